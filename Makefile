@@ -1,0 +1,62 @@
+# north-pulse build
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard sch/*.sch)))
+NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
+COSIM := $(BUILD)/cosim/pwm_gen_cosim.so
+CONFIG := signoff/northpulse.toml
+
+.PHONY: all netlist cosim typ trim-code test signoff setup clean
+
+all: netlist cosim
+
+# Python packages the measurements and tests import
+setup: $(BUILD)/.setup
+$(BUILD)/.setup: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+# Netlist each leaf cell as a subcircuit
+netlist: $(NETLISTS)
+$(BUILD)/netlist/%.spice: sch/%.sch
+	@mkdir -p $(BUILD)/netlist "$${HOME:-/tmp}/.xschem"
+	cd sch && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    --rcfile $(XSCHEMRC) -o $(abspath $(BUILD)/netlist) $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*"; exit 1; }
+
+# Build the PWM generator for d_cosim
+cosim: $(COSIM)
+$(COSIM): rtl/pwm_gen.sv rtl/pwm_gen_cosim.sv
+	@mkdir -p $(BUILD)/cosim
+	rm -rf $(BUILD)/cosim/obj
+	cd $(BUILD)/cosim && ngspice vlnggen -Mdir obj -o pwm_gen_cosim.so \
+	    $(abspath rtl/pwm_gen_cosim.sv) $(abspath rtl/pwm_gen.sv) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -s $@
+
+# Run the modulator at typical
+typ: setup netlist cosim
+	signoff sim $(CONFIG) mod_typ --corner tt
+
+# Unit tests of the measurement code
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off on every configuration
+signoff: setup netlist cosim
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD) spec
