@@ -12,7 +12,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/pwm_gen_cosim.so
 CONFIG := signoff/northpulse.toml
 
-.PHONY: all netlist cosim typ trim-code test signoff setup clean
+.PHONY: all netlist cosim typ test signoff check setup clean
 
 all: netlist cosim
 
@@ -36,11 +36,12 @@ $(BUILD)/netlist/%.spice: sch/%.sch
 cosim: $(COSIM)
 $(COSIM): rtl/pwm_gen.sv rtl/pwm_gen_cosim.sv
 	@mkdir -p $(BUILD)/cosim
-	rm -rf $(BUILD)/cosim/obj
-	cd $(BUILD)/cosim && ngspice vlnggen -Mdir obj -o pwm_gen_cosim.so \
-	    $(abspath rtl/pwm_gen_cosim.sv) $(abspath rtl/pwm_gen.sv) > vlnggen.log 2>&1 \
-	    || { cat vlnggen.log; exit 1; }
-	@test -s $@
+	rm -rf $(BUILD)/cosim/_obj_dir $(BUILD)/cosim/.so
+	cd $(BUILD)/cosim && POSIXLY_CORRECT=1 ngspice vlnggen --top-module pwm_gen_cosim \
+	    $(abspath rtl/pwm_gen_cosim.sv) $(abspath rtl/pwm_gen.sv) > vlnggen.log 2>&1
+	@# vlnggen names its library after a .v file, so .sv sources leave it as '.so'
+	@test -s $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+	mv $(BUILD)/cosim/.so $@
 
 # Run the modulator at typical
 typ: setup netlist cosim
@@ -50,13 +51,18 @@ typ: setup netlist cosim
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off on every configuration
+# Whole sign-off on every configuration, then the open items
 signoff: setup netlist cosim
-	@for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# Tests, then the whole sign-off
+check: test signoff
 
 clean:
 	rm -rf $(BUILD) spec

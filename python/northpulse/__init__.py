@@ -1,0 +1,1 @@
+"""north-pulse measurement and bench code."""

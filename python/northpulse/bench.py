@@ -1,0 +1,372 @@
+"""Modulator benches run by the sign-off tool as commands."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parents[2]
+TOP = ROOT / "spice" / "northpulse.spice"
+COSIM = ROOT / "build" / "cosim" / "pwm_gen_cosim.so"
+KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
+             / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
+
+PERIOD_NS = 50.0
+HIGH_NS = 24.9
+RESET_CYCLES = 2
+RECORD = 160
+DISCARD = 32
+KEPT = RECORD - DISCARD
+A1 = 0.1
+BALANCE_CYCLES = 8
+DUTY_HIGH = 12
+DUTY_LOW = 4
+TRIM_BITS = 5
+
+# rst falls with the clock at the start of phi2, so the strobe is low and the
+# first strobe after it sees x2 = -b2, never an exact zero
+RESET_RELEASE_NS = (RESET_CYCLES - 1) * PERIOD_NS + 25.0
+
+
+class BenchError(RuntimeError):
+    """A simulation that gave no usable result."""
+
+
+def log(message):
+    print(f"[{os.environ.get('SIGNOFF_CORNER', 'local')}] {message}", file=sys.stderr, flush=True)
+
+
+def corner():
+    """Supply, references and files of the run, from the sign-off tool."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_VREFH", "SIGNOFF_VREFL")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by the sign-off tool: " + ", ".join(missing) + " unset")
+    for path in (TOP, COSIM):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing (run make netlist cosim)")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vrefh": float(os.environ["SIGNOFF_VREFH"]),
+        "vrefl": float(os.environ["SIGNOFF_VREFL"]),
+    }
+
+
+def trim_levels(code):
+    """Trim bits of a code, LSB first."""
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise BenchError(f"trim code {code} outside 0..31")
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+def balance_top():
+    """The top with d cut from the comparator and brought out as a port.
+
+    Only the phases cell's d input moves, so every cell keeps its place in
+    the instance order and draws the same mismatch as in the judged deck.
+    """
+    text = TOP.read_text()
+    text, count = re.subn(r"^\.subckt northpulse (.*)$", r".subckt northpulse_balance \1 dforce",
+                          text, flags=re.M)
+    text, moved = re.subn(r"^(xphases vdd vss clk) d ", r"\1 dforce ", text, flags=re.M)
+    text = re.sub(r"^\.ends northpulse\s*$", ".ends northpulse_balance", text, flags=re.M)
+    if count != 1 or moved != 1:
+        raise BenchError("the top's subcircuit or phases line no longer matches the balance bench")
+    return text
+
+
+def common_sources(c, trim_code, test_en):
+    """Supply, references, inputs, clock, reset and trim through real source impedance."""
+    vcm = (c["vrefh"] + c["vrefl"]) / 2
+    vdd = c["vdd"]
+    lines = [
+        "* Supply, references and inputs through their source impedance",
+        f"vsupply supply 0 {vdd}",
+        "rsupply supply vdd 0.5",
+        "vground vss 0 0",
+        f"vrefh_source refh_source 0 {c['vrefh']}",
+        "rrefh refh_source vrefh 20",
+        f"vrefl_source refl_source 0 {c['vrefl']}",
+        "rrefl refl_source vrefl 20",
+        f"vinp_source inp_source 0 {vcm}",
+        "rinp inp_source vinp 20",
+        f"vinn_source inn_source 0 {vcm}",
+        "rinn inn_source vinn 20",
+        "",
+        "* Clock with 100 ps edges, reset released at the start of phi2",
+        f"vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {HIGH_NS}n {PERIOD_NS}n)",
+        "rclock clock_source clk 50",
+        f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE_NS}n {vdd} {RESET_RELEASE_NS + 0.1}n 0)",
+        "rreset reset_source rst 50",
+        f"vtest test_source 0 {vdd if test_en else 0}",
+        "rtest test_source test_en 1k",
+    ]
+    for bit, level in enumerate(trim_levels(trim_code)):
+        lines += [f"vtrim{bit} trim{bit}_source 0 {vdd * level}",
+                  f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    return lines
+
+
+def modulator_deck(c, duty, trim_code, wave):
+    """Whole modulator, pwm_gen co-simulated, one 160-cycle record."""
+    vdd = c["vdd"]
+    stop_ns = (RESET_CYCLES + RECORD + 1) * PERIOD_NS
+    start_ns = (RESET_CYCLES + DISCARD) * PERIOD_NS
+    end_ns = (RESET_CYCLES + RECORD) * PERIOD_NS
+    duty_bits = [(duty >> bit) & 1 for bit in (3, 2, 1, 0)]
+    lines = [
+        f"* north-pulse modulator, duty {duty}/16, trim code {trim_code}",
+        f".include {c['header']}",
+        f".include {c['netlist']}",
+        f".include {TOP}",
+        ".options method=gear reltol=1e-4",
+        "",
+        *common_sources(c, trim_code, test_en=True),
+        "",
+        "* Modulator, first in the deck so mismatch draws start with it",
+        "xnp vdd vss vinp vinn vrefh vrefl clk pwm test_en rst trim0 trim1 trim2 trim3 trim4 dout northpulse",
+        "",
+        "* Output load",
+        "xload dout_load dout vdd vss sg13g2_inv_1",
+        "",
+        "* PWM generator, co-simulated, with its output cell",
+    ]
+    for bit, level in zip((3, 2, 1, 0), duty_bits):
+        lines.append(f"vduty{bit} duty{bit} 0 {vdd * level}")
+    lines += [
+        "abridge [clk rst duty3 duty2 duty1 duty0] [dclk drst dduty3 dduty2 dduty1 dduty0] logic_in",
+        f".model logic_in adc_bridge in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} "
+        "rise_delay=10p fall_delay=10p",
+        "agenerator [dclk drst dduty3 dduty2 dduty1 dduty0] [dpwm] pwm_generator",
+        f".model pwm_generator d_cosim simulation=\"{COSIM}\"",
+        "adriver [dpwm] [pwm_logic] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+        "xpwm pwm pwm_logic vdd vss sg13g2_buf_1",
+        "",
+        ".control",
+        "save v(dout) v(xnp.x1p) v(xnp.x1n) i(vsupply) i(vrefh_source) i(vrefl_source)",
+        f"tran 0.2n {stop_ns}n",
+        f"meas tran isupply avg i(vsupply) from={start_ns}n to={end_ns}n",
+        f"meas tran irefh avg i(vrefh_source) from={start_ns}n to={end_ns}n",
+        f"meas tran irefl avg i(vrefl_source) from={start_ns}n to={end_ns}n",
+        f"wrdata {wave} v(dout) v(xnp.x1p) v(xnp.x1n)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def balance_deck(c, runs, wave_stem):
+    """int1 charge balance with d forced; several runs in one session keep one mismatch draw."""
+    vdd = c["vdd"]
+    stop_ns = (RESET_CYCLES + BALANCE_CYCLES + 1) * PERIOD_NS
+    lines = [
+        "* north-pulse first-integrator charge balance",
+        f".include {c['header']}",
+        f".include {c['netlist']}",
+        ".options method=gear reltol=1e-4",
+        "",
+        balance_top(),
+        "",
+        f".param pwm_level=1 d_level=1 {' '.join(f't{bit}=0' for bit in range(TRIM_BITS))}",
+        *[line for line in common_sources(c, 0, test_en=True)
+          if not line.startswith(("vtrim", "rtrim"))],
+    ]
+    for bit in range(TRIM_BITS):
+        lines += [f"vtrim{bit} trim{bit}_source 0 {{{vdd}*t{bit}}}",
+                  f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    lines += [
+        f"vpwm pwm_source 0 {{{vdd}*pwm_level}}",
+        "rpwm pwm_source pwm 50",
+        f"vd d_source 0 {{{vdd}*d_level}}",
+        "rd d_source dforce 50",
+        "",
+        "* Modulator with d forced, first in the deck like the judged one",
+        "xnp vdd vss vinp vinn vrefh vrefl clk pwm test_en rst trim0 trim1 trim2 trim3 trim4 dout dforce"
+        " northpulse_balance",
+        "xload dout_load dout vdd vss sg13g2_inv_1",
+        "",
+        ".control",
+        "save v(xnp.x1p) v(xnp.x1n)",
+    ]
+    for index, (code, polarity) in enumerate(runs):
+        level = 1 if polarity > 0 else 0
+        lines += [f"alterparam pwm_level={level}", f"alterparam d_level={level}"]
+        lines += [f"alterparam t{bit}={value}" for bit, value in enumerate(trim_levels(code))]
+        lines.append("reset")
+        lines += [
+            f"tran 0.2n {stop_ns}n",
+            f"wrdata {wave_stem}_{index}.txt v(xnp.x1p) v(xnp.x1n)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kit_cells(deck, netlist):
+    """Kit standard cells that the deck uses and the cell netlist lacks."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    defined |= set(re.findall(r"^\.subckt\s+(\S+)", deck, re.M | re.I))
+    used = set(re.findall(r"^x\S*\s.*?\s(sg13g2_\w+)\s*$", deck, re.M | re.I))
+    wanted = sorted(used - defined)
+    if not wanted:
+        return ""
+    library = KIT_CELLS.read_text()
+    blocks = []
+    for name in wanted:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", library, re.M | re.S | re.I)
+        if not match:
+            raise BenchError(f"kit cell {name} not found in {KIT_CELLS}")
+        blocks.append(match.group(0))
+    return "* Kit cells used above the leaf cells\n" + "\n".join(blocks) + "\n"
+
+
+def run_ngspice(c, name, deck):
+    """Run one deck on one thread; any ngspice error fails the bench."""
+    top = TOP.read_text() if f".include {TOP}" in deck else ""
+    deck = deck.replace(".control", kit_cells(top + deck, c["netlist"]) + ".control", 1)
+    path = c["dir"] / f"{name}.sp"
+    path.write_text(deck)
+    log_path = c["dir"] / f"{name}.log"
+    log(f"simulating {name}")
+    with open(log_path, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=c["dir"], stdout=out,
+                                stderr=subprocess.STDOUT, check=False)
+    text = log_path.read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if re.search(r"^(Error|.*fatal|.*Timestep too small|.*doAnalyses)", line, re.I)]
+    if result.returncode != 0 or problems:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}); see {log_path}: "
+                         + "; ".join(problems[:3]))
+    return text
+
+
+def measured(text, name):
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not match:
+        raise BenchError(f"measure {name} missing from the log")
+    return float(match.group(1))
+
+
+def read_wave(path, columns):
+    """Time and signal columns of an ngspice wrdata file."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path} was not written")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns or data.shape[0] < 10:
+        raise BenchError(f"{path} holds no usable waveform")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def phi1_sample_times(first_cycle, count):
+    return (first_cycle + np.arange(count)) * PERIOD_NS * 1e-9 + 20e-9
+
+
+def modulator_run(c, duty, trim_code):
+    """One 160-cycle record: bits, x1 at each phi1 and power."""
+    tag = f"duty{duty}_code{trim_code}"
+    wave = c["dir"] / f"{tag}.txt"
+    text = run_ngspice(c, tag, modulator_deck(c, duty, trim_code, wave))
+    time, (dout, x1p, x1n) = read_wave(wave, 3)
+    decision_times = (RESET_CYCLES + np.arange(RECORD)) * PERIOD_NS * 1e-9 + 40e-9
+    levels = np.interp(decision_times, time, dout)
+    if np.any(np.abs(levels - c["vdd"] / 2) < 0.2 * c["vdd"]):
+        raise BenchError(f"{tag}: dout is not at a logic level at every decision")
+    bits = (levels > c["vdd"] / 2).astype(int)
+    x1_times = phi1_sample_times(RESET_CYCLES, RECORD + 1)
+    x1 = (np.interp(x1_times, time, x1p) - np.interp(x1_times, time, x1n)) / (c["vrefh"] - c["vrefl"])
+    power = (-measured(text, "isupply") * c["vdd"]
+             - measured(text, "irefh") * c["vrefh"] - measured(text, "irefl") * c["vrefl"])
+    log(f"{tag}: first decisions {''.join(map(str, bits[:12]))}, power {1e3 * power:.3f} mW")
+    return {"bits": bits, "x1": x1, "power": power}
+
+
+def duty_pair(c, trim_code):
+    """The 12/16 and 4/16 records, run side by side."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        high, low = pool.map(lambda duty: modulator_run(c, duty, trim_code), (DUTY_HIGH, DUTY_LOW))
+    mean_high = measure.sinc2_mean(high["bits"], DISCARD, KEPT)
+    mean_low = measure.sinc2_mean(low["bits"], DISCARD, KEPT)
+    corrected_high = measure.state_corrected_mean(high["bits"], high["x1"], DISCARD, KEPT, A1)
+    corrected_low = measure.state_corrected_mean(low["bits"], low["x1"], DISCARD, KEPT, A1)
+    log(f"sinc2 means {mean_high:+.5f} (12/16), {mean_low:+.5f} (4/16)")
+    return {
+        "diff_err_pct": measure.duty_difference_error(mean_high, mean_low, DUTY_HIGH, DUTY_LOW),
+        "corrected_err_pct": measure.duty_difference_error(corrected_high, corrected_low,
+                                                           DUTY_HIGH, DUTY_LOW),
+        "power_mw": 1e3 * (high["power"] + low["power"]) / 2,
+    }
+
+
+def balance(c, codes):
+    """g - 1 at each code from +FS/d=+1 and -FS/d=-1 ramps of int1."""
+    runs = [(code, polarity) for code in codes for polarity in (+1, -1)]
+    stem = c["dir"] / "balance"
+    run_ngspice(c, "balance", balance_deck(c, runs, stem))
+    sample_times = phi1_sample_times(RESET_CYCLES, BALANCE_CYCLES + 1)
+    ramps = []
+    for index in range(len(runs)):
+        time, (x1p, x1n) = read_wave(f"{stem}_{index}.txt", 2)
+        ramps.append((np.interp(sample_times, time, x1p) - np.interp(sample_times, time, x1n))
+                     / (c["vrefh"] - c["vrefl"]))
+    errors = {}
+    for k, code in enumerate(codes):
+        errors[code] = measure.charge_balance_gain_error(ramps[2 * k], ramps[2 * k + 1], A1)
+        log(f"code {code}: g - 1 = {100 * errors[code]:+.4f} %")
+    return errors
+
+
+def mod_typ(c):
+    result = duty_pair(c, measure.TRIM_MID)
+    print(f"diff_err_pct = {result['diff_err_pct']:.4f}")
+    print(f"corrected_err_pct = {result['corrected_err_pct']:.4f}")
+    print(f"power_mw = {result['power_mw']:.4f}")
+
+
+def mod_trim(c):
+    gain_error = balance(c, [measure.TRIM_MID])[measure.TRIM_MID]
+    code = measure.trim_code(gain_error)
+    log(f"trim code {code}")
+    result = duty_pair(c, code)
+    print(f"gain_err_pct = {100 * gain_error:.4f}")
+    print(f"trim_code = {code}")
+    print(f"diff_err_pct = {result['diff_err_pct']:.4f}")
+    print(f"corrected_err_pct = {result['corrected_err_pct']:.4f}")
+
+
+def trim_bits(c):
+    codes = [0, 1, 2, 4, 8, 16, 31]
+    errors = measure.trim_bit_weights(balance(c, codes))
+    for bit, weight in enumerate(errors["weights"]):
+        print(f"bit{bit}_steps = {weight:.3f}")
+    print(f"weight_err_steps = {errors['worst']:.3f}")
+
+
+BENCHES = {"mod_typ": mod_typ, "mod_trim": mod_trim, "trim_bits": trim_bits}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](corner())
+    except (BenchError, measure.MeasurementError) as error:
+        log(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
