@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +28,11 @@ BALANCE_CYCLES = 8
 DUTY_HIGH = 12
 DUTY_LOW = 4
 TRIM_BITS = 5
+
+# Charge tolerance of the step control. At the default 1e-14 a record took over an
+# hour; 1e-12 with a 1 ns step limit moved x1 and x2 by under 0.05 mV in 12 cycles.
+OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-12"
+STEP = "1n"
 
 # rst falls with the clock at the start of phi2, so the strobe is low and the
 # first strobe after it sees x2 = -b2, never an exact zero
@@ -130,7 +134,7 @@ def modulator_deck(c, duty, trim_code, wave):
         f".include {c['header']}",
         f".include {c['netlist']}",
         f".include {TOP}",
-        ".options method=gear reltol=1e-4",
+        OPTIONS,
         "",
         *common_sources(c, trim_code, test_en=True),
         "",
@@ -156,11 +160,12 @@ def modulator_deck(c, duty, trim_code, wave):
         "",
         ".control",
         "save v(dout) v(xnp.x1p) v(xnp.x1n) i(vsupply) i(vrefh_source) i(vrefl_source)",
-        f"tran 0.2n {stop_ns}n",
+        f"tran {STEP} {stop_ns}n",
         f"meas tran isupply avg i(vsupply) from={start_ns}n to={end_ns}n",
         f"meas tran irefh avg i(vrefh_source) from={start_ns}n to={end_ns}n",
         f"meas tran irefl avg i(vrefl_source) from={start_ns}n to={end_ns}n",
         f"wrdata {wave} v(dout) v(xnp.x1p) v(xnp.x1n)",
+        f"print {drawn_probe(c['netlist'])}",
         ".endc",
         ".end",
     ]
@@ -175,7 +180,7 @@ def balance_deck(c, runs, wave_stem):
         "* north-pulse first-integrator charge balance",
         f".include {c['header']}",
         f".include {c['netlist']}",
-        ".options method=gear reltol=1e-4",
+        OPTIONS,
         "",
         balance_top(),
         "",
@@ -206,8 +211,9 @@ def balance_deck(c, runs, wave_stem):
         lines += [f"alterparam t{bit}={value}" for bit, value in enumerate(trim_levels(code))]
         lines.append("reset")
         lines += [
-            f"tran 0.2n {stop_ns}n",
+            f"tran {STEP} {stop_ns}n",
             f"wrdata {wave_stem}_{index}.txt v(xnp.x1p) v(xnp.x1n)",
+            f"print {drawn_probe(c['netlist'])}",
             "destroy all",
         ]
     lines += [".endc", ".end"]
@@ -230,6 +236,23 @@ def kit_cells(deck, netlist):
             raise BenchError(f"kit cell {name} not found in {KIT_CELLS}")
         blocks.append(match.group(0))
     return "* Kit cells used above the leaf cells\n" + "\n".join(blocks) + "\n"
+
+
+def drawn_probe(netlist):
+    """ngspice name of the drawn threshold shift of int1's first NMOS."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt int1 .*?^\.ends", text, re.M | re.S | re.I)
+    device = body and re.search(r"^(x\S+)\s.*\ssg13_lv_nmos\s", body.group(0), re.M | re.I)
+    if not device:
+        raise BenchError("no NMOS found in int1 to probe its mismatch draw")
+    return f"@n.xnp.xint1.{device.group(1).lower()}.nsg13_lv_nmos[delvto]"
+
+
+def drawn_value(text):
+    match = re.search(r"^@n\.xnp\.xint1\.\S+\[delvto\]\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not match:
+        raise BenchError("the drawn threshold shift of int1 is missing from the log")
+    return float(match.group(1))
 
 
 def run_ngspice(c, name, deck):
@@ -289,13 +312,13 @@ def modulator_run(c, duty, trim_code):
     power = (-measured(text, "isupply") * c["vdd"]
              - measured(text, "irefh") * c["vrefh"] - measured(text, "irefl") * c["vrefl"])
     log(f"{tag}: first decisions {''.join(map(str, bits[:12]))}, power {1e3 * power:.3f} mW")
-    return {"bits": bits, "x1": x1, "power": power}
+    return {"bits": bits, "x1": x1, "power": power, "drawn": drawn_value(text)}
 
 
 def duty_pair(c, trim_code):
-    """The 12/16 and 4/16 records, run side by side."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        high, low = pool.map(lambda duty: modulator_run(c, duty, trim_code), (DUTY_HIGH, DUTY_LOW))
+    """The 12/16 and 4/16 records, one after the other on one core."""
+    high = modulator_run(c, DUTY_HIGH, trim_code)
+    low = modulator_run(c, DUTY_LOW, trim_code)
     mean_high = measure.sinc2_mean(high["bits"], DISCARD, KEPT)
     mean_low = measure.sinc2_mean(low["bits"], DISCARD, KEPT)
     corrected_high = measure.state_corrected_mean(high["bits"], high["x1"], DISCARD, KEPT, A1)
@@ -306,6 +329,7 @@ def duty_pair(c, trim_code):
         "corrected_err_pct": measure.duty_difference_error(corrected_high, corrected_low,
                                                            DUTY_HIGH, DUTY_LOW),
         "power_mw": 1e3 * (high["power"] + low["power"]) / 2,
+        "drawn": (high["drawn"], low["drawn"]),
     }
 
 
@@ -313,7 +337,11 @@ def balance(c, codes):
     """g - 1 at each code from +FS/d=+1 and -FS/d=-1 ramps of int1."""
     runs = [(code, polarity) for code in codes for polarity in (+1, -1)]
     stem = c["dir"] / "balance"
-    run_ngspice(c, "balance", balance_deck(c, runs, stem))
+    text = run_ngspice(c, "balance", balance_deck(c, runs, stem))
+    draws = [float(value) for value in
+             re.findall(r"^@n\.xnp\.xint1\.\S+\[delvto\]\s*=\s*([-+0-9.eE]+)", text, re.M)]
+    if len(draws) != len(runs) or len(set(draws)) != 1:
+        raise BenchError(f"int1's drawn threshold shift changed between balance runs: {draws}")
     sample_times = phi1_sample_times(RESET_CYCLES, BALANCE_CYCLES + 1)
     ramps = []
     for index in range(len(runs)):
@@ -324,7 +352,7 @@ def balance(c, codes):
     for k, code in enumerate(codes):
         errors[code] = measure.charge_balance_gain_error(ramps[2 * k], ramps[2 * k + 1], A1)
         log(f"code {code}: g - 1 = {100 * errors[code]:+.4f} %")
-    return errors
+    return errors, draws[0]
 
 
 def mod_typ(c):
@@ -335,7 +363,8 @@ def mod_typ(c):
 
 
 def mod_trim(c):
-    gain_error = balance(c, [measure.TRIM_MID])[measure.TRIM_MID]
+    errors, balance_draw = balance(c, [measure.TRIM_MID])
+    gain_error = errors[measure.TRIM_MID]
     code = measure.trim_code(gain_error)
     log(f"trim code {code}")
     result = duty_pair(c, code)
@@ -343,11 +372,15 @@ def mod_trim(c):
     print(f"trim_code = {code}")
     print(f"diff_err_pct = {result['diff_err_pct']:.4f}")
     print(f"corrected_err_pct = {result['corrected_err_pct']:.4f}")
+    judged_draw = max(result["drawn"], key=lambda value: abs(value - balance_draw))
+    log(f"int1 drawn threshold shift: {1e6 * balance_draw:.3f} uV trimmed, "
+        f"{1e6 * judged_draw:.3f} uV judged")
+    print(f"draw_diff_uv = {1e6 * abs(judged_draw - balance_draw):.6f}")
 
 
 def trim_bits(c):
     codes = [0, 1, 2, 4, 8, 16, 31]
-    errors = measure.trim_bit_weights(balance(c, codes))
+    errors = measure.trim_bit_weights(balance(c, codes)[0])
     for bit, weight in enumerate(errors["weights"]):
         print(f"bit{bit}_steps = {weight:.3f}")
     print(f"weight_err_steps = {errors['worst']:.3f}")

@@ -1,0 +1,136 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification
+and the plan. Each finding below is a case that was worked through and failed. The fix is in the
+circuit, the benches or the measurement code, and the last column names the run that covers it.
+Figures in this table are schematic figures at the typical corner unless the run says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 160-cycle 12/16 minus 4/16 difference of an undamped loop (b2 = 2 a1 a2) reaches 2.2 %
+       with the gain trimmed to 0.125 % and a comparator offset, and a 0.01 % gain change moves
+       it by more than 0.5 %.
+     - serious
+     - Damped loop, b2 = 3 a1 a2 (Cdac2 = 75 fF against Ci2 = 1 pF). The benches also print the
+       error with the finite-record term of int1 removed, as a diagnostic.
+     - ``mod_typ`` and ``mod_trim`` print ``diff_err_pct`` and ``corrected_err_pct``. The model
+       sweep over gain residue, offset and leak is not built yet (listed as ``model`` in the
+       open items).
+   * - R2
+     - The model's integrator pole written as 1 - 1/(beta A) is six times too leaky, so the model
+       and the circuit disagree by 0.63 % at A = 50 dB.
+     - serious
+     - The model must use p = 1 - (Cs + Cdac + Cp)/(Ci A).
+     - Not covered yet, because the model is not built (``model`` in the open items).
+   * - R3
+     - A one-polarity charge-balance trim reads the OTA offset as gain (0.4 % a millivolt).
+     - serious
+     - Two runs from reset, +FS with d = +1 and -FS with d = -1. Half the difference of the two
+       int1 ramps is a1 (g - 1), and the offset and differential injection cancel.
+     - ``mod_trim`` and ``trim_bits`` (``charge_balance_gain_error`` and its unit test with a
+       planted offset). The bench with 3 mV planted on one int1 input device is not built yet.
+   * - R4
+     - A production fit in duty against the output in +-1 units gives every part code 31 and mixes
+       offset into gain.
+     - serious
+     - Centred fit in x = 2k/16 - 1 on the steps' sinc2 means, gain error e1, offset e0.
+     - Not covered yet, because the fitter is not built (``fitter`` in the open items).
+   * - R5
+     - ``model_trim`` run under the held condition alone trims and judges with the same
+       parameters, so the trimmed-gain row passes by construction.
+     - serious
+     - ``model_trim`` must make two parameter sets, one at 1.2 V and 27 C and one at the held
+       condition.
+     - Not covered yet (``model`` in the open items).
+   * - R6
+     - A 1.14 um trim unit is 1.2996 um^2, under the 1.30 um^2 of rule MIM.f, and a one-plate Cs
+       against unit Cdac gives g = 0.919 from the perimeter alone.
+     - serious
+     - Unit of 1.145 um square. Cs and the fixed part of Cdac come from one larger unit.
+     - The schematic uses the 1.145 um unit. DRC and the extracted charge balance wait for the
+       layout of int1 (``int1-layout`` in the open items).
+   * - R7
+     - x1 under PWM at the ends of the trim span reaches 0.50 to 0.54 V differential, beyond the
+       ss_cold swing.
+     - serious
+     - b2 = 3 a1 a2 lowers the peak to 0.415 V. Output common modes are centred in the real swing
+       from each integrator's own reference, and A0 is measured with the output held at
+       +-0.45 V differential.
+     - ``ota_gain`` at every corner. The duty-9/16 run at ss_cold with the x1 peak printed is not
+       run yet.
+   * - R8
+     - 14 runs of 160 cycles at 15 minutes each do not fit the CI time, and 1,600 MIM units would
+       add 13 to 19 minutes of extraction.
+     - moderate
+     - Each run must take 10 minutes or less on one thread. int1 stays under about 300 MIM
+       devices.
+     - Wall time of ``mod_typ`` in the README, from ``signoff sim`` at tt and ss_cold.
+   * - R9
+     - A trim code clipped at 0 or 31 passes silently with up to 0.34 % of gain error left.
+     - moderate
+     - ``trim_code`` fails with "out of trim range" outside -0.5 to 31.5.
+     - Unit test ``test_trim_code_out_of_range_fails``.
+   * - R10
+     - After reset the first strobe sees x2 = 0 exactly, so a matched StrongARM has nothing to
+       decide on and the model and circuit part from the first cycle.
+     - moderate
+     - rst sets the comparator's SR latch, and rst is released with the clock at the start of
+       phi2. The first DAC phase uses d = +1, so the first strobe sees x2 = -b2.
+     - ``mod_typ`` and ``mod_trim`` logs print the first decisions. The comparison with the
+       model's record waits for the model.
+   * - R11
+     - The loop's peak SQNR at OSR 32 is 56.4 to 57.5 dB, so the 60 dB row is at risk and 66 dB is
+       out of reach.
+     - serious
+     - No limit changes. Three recorded attempts at the row.
+     - Not covered yet (``model`` in the open items).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Swapped or wrongly weighted trim bits pass every check, because codes 0, 16 and 31 switch
+       bits 0 to 3 all together. A part with +2 % of gain error would then keep 1.75 %.
+     - serious
+     - int1's charge balance runs at codes 0, 1, 2, 4, 8, 16 and 31, and each bit's weight must
+       lie within half a step of its nominal.
+     - ``trim_bits`` with the row ``trim_weights`` at every corner, on the schematic now and on
+       the extracted int1 once it is drawn.
+   * - S2
+     - The trim deck, the parameter decks and the judged deck expand devices in different orders,
+       so one seed gives int1 different mismatch in each and the mismatch rows judge a chip that
+       was never trimmed.
+     - serious
+     - The charge-balance deck instantiates the same top level as the judged deck with only the
+       phases cell's d input moved to a port, so every cell keeps its place in the order. All
+       codes of one bench run in one ngspice session.
+     - ``mod_trim`` prints one drawn threshold shift of int1 from both decks. The parameter
+       decks wait for the model.
+   * - S3
+     - A 1 us supply ramp couples enough current through the mirror's gates to start a beta
+       multiplier whose start-up is broken, while the product's supply rises over 10 ms.
+     - serious
+     - The start-up works at DC, and ``bias_startup`` runs a 1 us ramp, a 10 ms ramp and full
+       supply from the zero-current state, and reports the slowest.
+     - ``bias_startup`` at every corner.

@@ -1,0 +1,109 @@
+Design failures
+===============
+
+Each entry gives what was seen, why, and what was changed. Figures are schematic figures from
+``signoff sim`` unless an entry says otherwise.
+
+bias
+----
+
+Supply sensitivity of the plain beta multiplier
+   The current moved 4 to 5 % per 100 mV of supply. The drain of the resistor-side NMOS
+   followed vdd, and long SG13G2 NMOS devices have an Early voltage of only about 6 V at
+   L = 4 um. A cascode on that device, gated from the cascode bias, brought it to 0.7 % per
+   100 mV.
+
+Start-up left partly on
+   After the core was moved into weak inversion the current at ss_cold was about 25 % high and
+   followed the supply. The NMOS gate fell to 0.25 to 0.3 V, too low for the 1u/1u sense device
+   to hold the start-up node down, so the pull-down on the PMOS gate stayed partly on. The sense
+   device now reads the cascode gate (0.48 V) with 2u/1u, and the start-up node sits at 1 to 3 mV.
+
+Output compliance lost
+   The output's bottom devices sat at 0.33 to 0.40 V, leaving nothing for a 0.35 V output. The
+   cascode gate came from a 1u/8u diode and sat too high. A 1u/2u diode puts them at 0.14 to
+   0.24 V across corners.
+
+Bench lost its first result
+   ``bias_startup`` printed no figure, because vectors of the first transient cannot be read once
+   the second has started. The first run's results are kept in control variables.
+
+phases
+------
+
+No operating point at ss_cold
+   ``phases`` stopped with "Transient op failed, timestep too small" at ss_cold. The two NOR
+   gates and their delay chains form a loop with more than one DC state. The bench now ramps the
+   supply from zero in 2 ns, as a real power-up does, and the loop starts from a defined state.
+
+comparator
+----------
+
+Wrong decision from unequal loads
+   The first cut fed the StrongARM outputs straight into a nand3b/o21ai latch, and a -1 mV input
+   decided the wrong way at tt. The latch gates loaded the two outputs differently depending on
+   the stored state, so the comparator favoured its previous decision. Both outputs now drive
+   matched inverters whose load does not depend on the latch state.
+
+False pulse on q
+   Both StrongARM outputs fall to about 0.45 vdd before one wins. With the NAND latch on them
+   directly, a repeated decision put a 90 mV pulse on q at tt. Low-threshold inverters (about
+   0.35 vdd) now stand in front of the latch.
+
+Too slow at 0.5 V input common mode, ss_cold
+   The first sizes resolved 1 mV in 2.0 ns. The short input devices have a higher threshold and
+   little gate drive at 0.5 V. An 8u/0.5u input pair and an 8u tail brought it to 0.98 ns.
+
+Reset fighting the precharge
+   Reset inside the StrongARM cut the tail and pulled one output low against the precharge
+   devices. It drew 240 uA and left the output at 0.46 V at ss_cold, too high to set the latch.
+   Reset now acts on the gates in front of the latch.
+
+Bench traps
+   The bench stopped with "timestep too small" at the second strobe edge when the strobe delay
+   was 49.95 ns under the 20 ps step limit, and runs with a delay of exactly 50 ns. In
+   ``.control`` lines ``<`` and ``>`` redirect output, so comparisons use ``lt`` and ``gt``.
+
+int1
+----
+
+Operating point failed silently
+   Gmin and source stepping failed. The bench started in the non-overlap gap, where the Cs, Cdac
+   and CMFB plates float, and in phi1 the DAC plates were shorted only to each other. Benches now
+   start in phi1, and the DAC plates go to a driven node in phi1.
+
+Settling of 22 ns with an output kick the wrong way
+   0.43 pC per side lands on the summing node at once, and the 40 uA cascode branches limited
+   the slew. The tail and source currents were raised.
+
+Slow settling tail of 6 ns
+   An NMOS-only top-plate switch at 0.6 V has about 3 kohm from body effect. Transmission gates
+   replaced it.
+
+Short step at ss_cold
+   A full-scale step came out at 82 mV instead of 100 mV, in 22.6 ns. Transmission gates at
+   mid-rail reach 4 kohm at 1.14 V and -40 C. The summing nodes now sit at 2/3 vdd (vcmx), and
+   the Cs and Cdac bottom plates go to vrefl rather than mid-rail.
+
+A0 of 43.8 dB at +-0.45 V
+   The output cascodes entered triode at the ends of the swing. Wider output cascodes, longer
+   NMOS cascodes, 60 uA branches and re-sized cascode bias diodes brought A0 to 53.4 dB.
+
+Reset residue and common-mode shift
+   Reset left 14 to 55 mV differential and moved the output common mode by up to 90 mV. With
+   the CMFB node pinned, the common-mode current imbalance flowed into a high-impedance divider
+   that also fed the summing nodes, a positive-feedback path through the tail's channel-length
+   modulation. The summing-node level now has its own tap (vcmx), the fold nodes are shorted in
+   reset, the divider is stiffer, and the sink widths are balanced.
+
+Wrong phase margins
+   The DC fixture's servo found a non-physical operating point at ss_cold (22 degrees) and is now
+   clamped to 0 to 0.8 V. Loop gain taken between summing node and output counted the
+   feed-forward through Ci, a right-half-plane zero near 35 MHz, and read 33 degrees. The bench
+   uses the return ratio of the transconductance instead, which agrees with a broken-loop
+   fixture. Under mismatch the differential and common-mode drives coupled, so they now run as
+   two separate AC analyses.
+
+Unknown subcircuit
+   A hierarchical int1_ota gave "unknown subckt", because the sign-off tool supplies only the
+   cells that a deck names. int1 is one flat cell, and benches reach inner nets by name.
