@@ -1,4 +1,4 @@
-* int1 differential and common-mode loop gain in phi2
+* Differential and common-mode loop gain of both integrators in phi2
 .param lbig=1g
 
 * supplies
@@ -43,8 +43,44 @@ io1 0 obp dc 0 ac 1u
 io2 obn 0 dc 0 ac 1u
 io3 0 obn dc 0 ac 0
 
-.save v(oap) v(oan) v(obp) v(obn) v(xa.xp) v(xa.xn) v(xb.xp) v(xb.xn) v(xa.vcmfb) v(xb.vcmfb)
 .ac dec 40 1k 10g
+
+* int2, held in phi2 with its own bias cell
+
+* Supplies and references
+vi2_refh i2_vrefh 0 {vrefh}
+vi2_refl i2_vrefl 0 {vrefl}
+vi2_inp i2_inp 0 {vdd/2}
+vi2_inn i2_inn 0 {vdd/2}
+
+* Bias cell, ib1 into a diode load
+xi2_bias vdd 0 i2_ib1 i2_ib2 bias
+xmi2_ib1 i2_ib1 i2_ib1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+
+* Switches held in phi2 with d = +1
+xi2_dut vdd 0 i2_inp i2_inn i2_vrefh i2_vrefl 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0
++ i2_ib2 i2_outp i2_outn int2
+
+* Comparator input load
+xci2_lp i2_outp 0 cap_cmim w=3u l=3u m=1
+xci2_ln i2_outn 0 cap_cmim w=3u l=3u m=1
+
+* DC closure, open above a few hertz
+* The inductors stand in for the charge that Ci2 and the CMFB caps hold in steady operation.
+li2_dp i2_outp xi2_dut.xp 1e6
+li2_dn i2_outn xi2_dut.xn 1e6
+ei2_cmfb i2_cmfb 0 vol='(v(i2_outp)+v(i2_outn))/2-v(xi2_dut.vcm)+v(xi2_dut.vbn)'
+li2_cmfb i2_cmfb xi2_dut.vcmfb 1e6
+
+* Test currents at the summing nodes, the outputs and vcmfb
+ii2_xp 0 xi2_dut.xp dc 0 ac 0
+ii2_xn xi2_dut.xn 0 dc 0 ac 0
+ii2_op 0 i2_outp dc 0 ac 0
+ii2_on i2_outn 0 dc 0 ac 0
+ii2_oc 0 i2_outn dc 0 ac 0
+ii2_fb 0 xi2_dut.vcmfb dc 0 ac 0
+
+.save v(oap) v(oan) v(obp) v(obn) v(xa.xp) v(xa.xn) v(xb.xp) v(xb.xn) v(xa.vcmfb) v(xb.vcmfb) v(xi2_dut.xp) v(xi2_dut.xn) v(i2_outp) v(i2_outn) v(xi2_dut.vcmfb)
 
 .control
 echo "loop_stability: differential drive"
@@ -99,6 +135,74 @@ meas ac tcm0 find vdb(tcm) at=1e3
 let cm_pm_deg = 180 + phcm
 let fcm_mhz = fcm / 1e6
 print tcm0 fcm_mhz
+print cm_pm_deg
+
+echo "int2"
+
+* Differential drive at the summing nodes, then at the outputs
+* Each analysis starts from an empty plot, so a failed one leaves no vectors behind and voids the figures.
+alter ii2_xp acmag=0.5
+alter ii2_xn acmag=0.5
+setplot new
+ac dec 40 10k 10g
+set i2_run1 = $curplot
+let i2_xx = v(xi2_dut.xp) - v(xi2_dut.xn)
+let i2_ox = v(i2_outp) - v(i2_outn)
+alter ii2_xp acmag=0
+alter ii2_xn acmag=0
+alter ii2_op acmag=0.5
+alter ii2_on acmag=0.5
+setplot new
+ac dec 40 10k 10g
+set i2_run2 = $curplot
+let i2_xo = v(xi2_dut.xp) - v(xi2_dut.xn)
+let i2_oo = v(i2_outp) - v(i2_outn)
+
+* Common-mode drive at the outputs, then at vcmfb
+alter ii2_on acmag=0
+alter ii2_oc acmag=0.5
+setplot new
+ac dec 40 10k 10g
+set i2_run3 = $curplot
+let i2_mm = (v(i2_outp) + v(i2_outn)) / 2
+let i2_fm = v(xi2_dut.vcmfb)
+alter ii2_op acmag=0
+alter ii2_oc acmag=0
+alter ii2_fb acmag=1
+setplot new
+ac dec 40 10k 10g
+let i2_mf = (v(i2_outp) + v(i2_outn)) / 2
+let i2_ff = v(xi2_dut.vcmfb)
+
+* Return ratio of the non-reciprocal coupling between the two nodes
+* The capacitors couple both ways alike, so the excess of one transfer over the other is the OTA's own.
+let i2_xo = {$i2_run2}.i2_xo
+let i2_t = (i2_xo - {$i2_run1}.i2_ox) * i2_xo / ({$i2_run1}.i2_xx * {$i2_run2}.i2_oo - i2_xo * i2_xo)
+let i2_fm = {$i2_run3}.i2_fm
+let i2_tcm = (i2_fm - i2_mf) * i2_fm / (i2_ff * {$i2_run3}.i2_mm - i2_fm * i2_fm)
+let i2_tmag = mag(i2_t)
+let i2_tph = cph(i2_t) * 180 / pi
+let i2_cmag = mag(i2_tcm)
+let i2_cph = cph(i2_tcm) * 180 / pi
+
+* Phase margins at the last point above unity loop gain, interpolated in log magnitude
+let pm_deg = 0
+let cm_pm_deg = 0
+let i2_k = mean(i2_tmag ge 1) * length(i2_tmag) - 1
+if i2_k ge 0 and i2_k lt length(i2_tmag) - 1
+  let i2_a = ln(i2_tmag[$&i2_k])
+  let i2_b = ln(i2_tmag[$&i2_k + 1])
+  let i2_ph = i2_tph[$&i2_k] + (i2_tph[$&i2_k + 1] - i2_tph[$&i2_k]) * i2_a / (i2_a - i2_b)
+  let pm_deg = 180 + i2_ph - 360 * floor((180 + i2_ph) / 360)
+end
+let i2_k = mean(i2_cmag ge 1) * length(i2_cmag) - 1
+if i2_k ge 0 and i2_k lt length(i2_cmag) - 1
+  let i2_a = ln(i2_cmag[$&i2_k])
+  let i2_b = ln(i2_cmag[$&i2_k + 1])
+  let i2_ph = i2_cph[$&i2_k] + (i2_cph[$&i2_k + 1] - i2_cph[$&i2_k]) * i2_a / (i2_a - i2_b)
+  let cm_pm_deg = 180 + i2_ph - 360 * floor((180 + i2_ph) / 360)
+end
+print pm_deg
 print cm_pm_deg
 .endc
 .end

@@ -1,4 +1,4 @@
-* int1 OTA gain with the output held at +-0.45 V differential
+* OTA gain of both integrators with the output held at +-0.45 V differential
 .param hold=0.225
 
 * supplies
@@ -42,8 +42,38 @@ cih2 acn xhi.xn 1
 cil1 acp xlo.xp 1
 cil2 acn xlo.xn 1
 
-.save v(ohp) v(ohn) v(olp) v(oln) v(xhi.xp) v(xhi.xn) v(xlo.xp) v(xlo.xn)
 .ac dec 5 1 10
+
+* int2, held in phi2 with its own bias cell
+
+* Supplies and references
+vi2_refh i2_vrefh 0 {vrefh}
+vi2_refl i2_vrefl 0 {vrefl}
+vi2_inp i2_inp 0 {vdd/2}
+vi2_inn i2_inn 0 {vdd/2}
+
+* Bias cell, ib1 into a diode load
+xi2_bias vdd 0 i2_ib1 i2_ib2 bias
+xmi2_ib1 i2_ib1 i2_ib1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+
+* Switches held in phi2 with d = +1
+xi2_dut vdd 0 i2_inp i2_inn i2_vrefh i2_vrefl 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0
++ i2_ib2 i2_outp i2_outn int2
+
+* Comparator input load
+xci2_lp i2_outp 0 cap_cmim w=3u l=3u m=1
+xci2_ln i2_outn 0 cap_cmim w=3u l=3u m=1
+
+* DC closure with the output offset by the held level
+* The CMFB level follows the steady-state charge of its caps, so vcmfb sits at the output common mode less (vcm - vbn).
+vi2_hp i2_outp i2_hp dc 0.225 ac 0.5
+vi2_hn i2_hn i2_outn dc 0.225 ac 0.5
+li2_dp i2_hp xi2_dut.xp 1e6
+li2_dn i2_hn xi2_dut.xn 1e6
+ei2_cmfb i2_cmfb 0 vol='(v(i2_outp)+v(i2_outn))/2-v(xi2_dut.vcm)+v(xi2_dut.vbn)'
+li2_cmfb i2_cmfb xi2_dut.vcmfb 1e6
+
+.save v(ohp) v(ohn) v(olp) v(oln) v(xhi.xp) v(xhi.xn) v(xlo.xp) v(xlo.xn) v(xi2_dut.xp) v(xi2_dut.xn) v(i2_outp) v(i2_outn)
 
 .control
 echo "ota_gain: operating points at +-0.45 V"
@@ -62,6 +92,35 @@ if a_lo_db lt a_hi_db
   let a0_db = a_lo_db
 end
 print a_hi_db a_lo_db
+print a0_db
+
+echo "int2"
+
+* Gain at 1 Hz, where the closure is a short, for each held level
+* Each analysis starts from an empty plot, so a failed one leaves its entries at zero.
+setplot const
+let i2_gain = vector(2) * 0
+let i2_vod = vector(2) * 0
+let i2_index = 0
+foreach i2_level 0.225 -0.225
+  alter vi2_hp dc = $i2_level
+  alter vi2_hn dc = $i2_level
+  setplot new
+  ac lin 1 1 1
+  let i2_vd = v(i2_outp) - v(i2_outn)
+  let i2_vi = v(xi2_dut.xp) - v(xi2_dut.xn)
+  let i2_gain[i2_index] = mag(i2_vd / i2_vi)
+  setplot new
+  op
+  let i2_vod[i2_index] = v(i2_outp) - v(i2_outn)
+  let i2_index = i2_index + 1
+end
+
+* Worse of the two, void when the output missed its level
+let a0_db = 0
+if vecmin(i2_gain) gt 1 and abs(i2_vod[0] - 0.45) lt 0.01 and abs(i2_vod[1] + 0.45) lt 0.01
+  let a0_db = db(vecmin(i2_gain))
+end
 print a0_db
 .endc
 .end

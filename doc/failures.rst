@@ -107,3 +107,58 @@ Wrong phase margins
 Unknown subcircuit
    A hierarchical int1_ota gave "unknown subckt", because the sign-off tool supplies only the
    cells that a deck names. int1 is one flat cell, and benches reach inner nets by name.
+
+int2
+----
+
+Gain of 33 to 38 dB in the first cut
+   The current sinks ran at 0.1 V drain voltage, in their linear region, with short devices.
+   Cascode biases that track the saturation voltage, wide low-density devices and L = 1 to 4 um
+   brought A0 to 56.6 dB.
+
+Gain collapse at 85 C with the output held at +-0.45 V
+   A0 fell to 34 dB because the diode-only cascode biases drifted. The tracking cascode biases
+   fixed it (52.6 dB at 85 C and 1.14 V).
+
+Phase margin of 44 to 50 degrees
+   The loop-gain formula counted the feed-forward through Ci2. The bench now takes the
+   non-reciprocal return ratio, as int1's does.
+
+Switches off at ss_cold
+   NMOS-only switches near 0.57 V are essentially off at ss_cold, and a 1u/2u transmission gate
+   is already 51 kohm there. Top-plate, summing-node, bottom-plate and CMFB switches became
+   transmission gates, and those in series with Cs2 were widened to 10u/20u.
+
+Output common mode 41 mV high
+   A 4u/1u CMFB device carried 1.3 uA instead of 2.5 uA. It was replaced with an exact unit
+   replica and the NMOS sink was made 6 % wider to balance the currents.
+
+Slewing for 16 ns at ss_cold
+   The slew was limited by the 7.5 uA cascode branch. The branch was raised to 10 uA and the
+   tail to 30 uA.
+
+Whole modulator
+---------------
+
+Run time of a 160-cycle record
+   The plan allows 10 minutes a record on one thread. At the default charge tolerance the
+   first record would have taken over an hour (0.6 s per simulated ns at tt), because the step
+   control held the phase generator's edges to a few picoseconds. Attempts:
+
+   1. reltol 1e-3: 0.32 s/ns, and a Newton tolerance of 0.6 mV on 0.6 V nodes, so not kept.
+   2. KLU solver: 10 % faster, not kept.
+   3. chgtol 1e-12 with a 1 ns step limit: 0.17 s/ns, x1 and x2 within 0.05 mV of the default
+      over 12 cycles (chgtol 1e-11 changed a decision and was rejected). Kept.
+   4. Phase generator with two RC delays in place of eight delay gates: 40 % less time in the
+      phase generator alone, but see the next entry. Reverted.
+
+   A record still takes about 25 minutes at tt, so the 10-minute budget is missed. The
+   timepoints sit in the 4 ns after each clock edge, where the phase generator and the switches
+   move. The runs are timed in the README.
+
+Timestep too small after a clock edge
+   Records stopped with "Timestep too small ... trouble with node vdd" about 2 ns after a clock
+   edge, at 2.7 us, 5.0 us and 0.05 us in different runs. The failures came with the rppd RC
+   delays in the phase generator and went away with the delay gates back in place, under the
+   same options. The phase generator keeps its delay gates. The top level also gained 20 pF of
+   supply decoupling, and the benches use abstol 1e-10.

@@ -50,6 +50,19 @@ C {lab_pin.sym} 940 400 2 0 {name=l15 lab=p1d}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 1100 400 0 0 {name=xp1db VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1060 400 0 0 {name=l16 lab=p1d}
 C {lab_pin.sym} 1140 400 2 0 {name=l17 lab=p1db}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 100 500 0 0 {name=xp1late1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {four sd3 gates: 1 ns non-overlap at ff_hot} 60 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 60 500 0 0 {name=l18 lab=p1d}
+C {lab_pin.sym} 140 500 2 0 {name=l19 lab=p1late1}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 500 0 0 {name=xp1late2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 260 500 0 0 {name=l20 lab=p1late1}
+C {lab_pin.sym} 340 500 2 0 {name=l21 lab=p1late2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 500 500 0 0 {name=xp1late3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 460 500 0 0 {name=l22 lab=p1late2}
+C {lab_pin.sym} 540 500 2 0 {name=l23 lab=p1late3}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 700 500 0 0 {name=xp1late4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 660 500 0 0 {name=l24 lab=p1late3}
+C {lab_pin.sym} 740 500 2 0 {name=l25 lab=p1late}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 100 700 0 0 {name=xphase2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 40 680 0 0 {name=l26 lab=clk}
 C {lab_pin.sym} 40 720 0 0 {name=l27 lab=p1late}
@@ -69,6 +82,18 @@ C {lab_pin.sym} 940 700 2 0 {name=l36 lab=p2d}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 1100 700 0 0 {name=xp2db VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1060 700 0 0 {name=l37 lab=p2d}
 C {lab_pin.sym} 1140 700 2 0 {name=l38 lab=p2db}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 100 800 0 0 {name=xp2late1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 60 800 0 0 {name=l39 lab=p2d}
+C {lab_pin.sym} 140 800 2 0 {name=l40 lab=p2late1}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 800 0 0 {name=xp2late2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 260 800 0 0 {name=l41 lab=p2late1}
+C {lab_pin.sym} 340 800 2 0 {name=l42 lab=p2late2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 500 800 0 0 {name=xp2late3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 460 800 0 0 {name=l43 lab=p2late2}
+C {lab_pin.sym} 540 800 2 0 {name=l44 lab=p2late3}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 700 800 0 0 {name=xp2late4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 660 800 0 0 {name=l45 lab=p2late3}
+C {lab_pin.sym} 740 800 2 0 {name=l46 lab=p2late}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 1000 0 0 {name=xdb VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 60 1000 0 0 {name=l47 lab=d}
 C {lab_pin.sym} 140 1000 2 0 {name=l48 lab=db}
@@ -124,29 +149,3 @@ C {lab_pin.sym} 1700 430 0 0 {name=lgdacn lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=Cwdacnb model=cparasitic C=25f spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 0 {name=lwdacnb lab=dacnb}
 C {lab_pin.sym} 1800 430 0 0 {name=lgdacnb lab=vss}
-T {RC delay, 17 kohm and 0.1 pF: 1 ns non-overlap at ff_hot with one slow node instead of a gate chain} 60 460 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 500 0 0 {name=xp1late_in VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 60 500 0 0 {name=lp1a lab=p1d}
-C {lab_pin.sym} 140 500 2 0 {name=lp1b lab=p1rc_in}
-C {sg13g2_pr/rppd.sym} 300 500 1 0 {name=Rp1late w=0.5e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 270 500 0 0 {name=lp1c lab=p1rc_in}
-C {lab_pin.sym} 330 500 2 0 {name=lp1d lab=p1rc}
-C {sg13g2_pr/cap_cmim.sym} 400 560 0 0 {name=Cp1late model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 530 0 0 {name=lp1e lab=p1rc}
-C {lab_pin.sym} 400 590 0 0 {name=lp1f lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 500 0 0 {name=xp1late_mid VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 560 500 0 0 {name=lp1g lab=p1rc}
-C {lab_pin.sym} 640 500 2 0 {name=lp1h lab=p1late}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 800 0 0 {name=xp2late_in VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 60 800 0 0 {name=lp2a lab=p2d}
-C {lab_pin.sym} 140 800 2 0 {name=lp2b lab=p2rc_in}
-C {sg13g2_pr/rppd.sym} 300 800 1 0 {name=Rp2late w=0.5e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 270 800 0 0 {name=lp2c lab=p2rc_in}
-C {lab_pin.sym} 330 800 2 0 {name=lp2d lab=p2rc}
-C {sg13g2_pr/cap_cmim.sym} 400 860 0 0 {name=Cp2late model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 830 0 0 {name=lp2e lab=p2rc}
-C {lab_pin.sym} 400 890 0 0 {name=lp2f lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 800 0 0 {name=xp2late_mid VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 560 800 0 0 {name=lp2g lab=p2rc}
-C {lab_pin.sym} 640 800 2 0 {name=lp2h lab=p2late}
-

@@ -20,4 +20,7 @@ xdout dout d vdd vss sg13g2_buf_2
 xdecouple_h vrefh vss cap_cmim w=80u l=80u
 xdecouple_l vrefl vss cap_cmim w=80u l=80u
 
+* Supply decoupling, 20 pF, for the phase drivers' edges
+xdecouple_vdd vdd vss cap_cmim w=115u l=115u
+
 .ends northpulse

@@ -19,23 +19,28 @@ KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs
 
 PERIOD_NS = 50.0
 HIGH_NS = 24.9
-RESET_CYCLES = 2
+SUPPLY_RAMP_NS = 20.0
+RESET_CYCLES = 10
 RECORD = 160
 DISCARD = 32
 KEPT = RECORD - DISCARD
 A1 = 0.1
 BALANCE_CYCLES = 8
+BALANCE_RESET = 2
+BALANCE_SEGMENT = BALANCE_RESET + BALANCE_CYCLES + 1
 DUTY_HIGH = 12
 DUTY_LOW = 4
 TRIM_BITS = 5
 
 # Charge tolerance of the step control. At the default 1e-14 a record took over an
 # hour; 1e-12 with a 1 ns step limit moved x1 and x2 by under 0.05 mV in 12 cycles.
-OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-12"
+# abstol of 0.1 nA leaves 5e-18 C a cycle, against 0.43 pC of signal charge.
+OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-12 abstol=1e-10"
 STEP = "1n"
 
-# rst falls with the clock at the start of phi2, so the strobe is low and the
-# first strobe after it sees x2 = -b2, never an exact zero
+# rst covers the bias start-up after the supply ramp. It falls with the clock at
+# the start of phi2, so the strobe is low and the first strobe after it sees
+# x2 = -b2, never an exact zero.
 RESET_RELEASE_NS = (RESET_CYCLES - 1) * PERIOD_NS + 25.0
 
 
@@ -95,8 +100,8 @@ def common_sources(c, trim_code, test_en):
     vcm = (c["vrefh"] + c["vrefl"]) / 2
     vdd = c["vdd"]
     lines = [
-        "* Supply, references and inputs through their source impedance",
-        f"vsupply supply 0 {vdd}",
+        "* Supply ramps up under reset, references and inputs through their source impedance",
+        f"vsupply supply 0 pwl(0 0 {SUPPLY_RAMP_NS}n {vdd})",
         "rsupply supply vdd 0.5",
         "vground vss 0 0",
         f"vrefh_source refh_source 0 {c['vrefh']}",
@@ -172,10 +177,35 @@ def modulator_deck(c, duty, trim_code, wave):
     return "\n".join(lines) + "\n"
 
 
-def balance_deck(c, runs, wave_stem):
-    """int1 charge balance with d forced; several runs in one session keep one mismatch draw."""
+def pwl(levels, first, length, vdd):
+    """PWL source text: one level a segment, switched 2 ns into the segment's first cycle."""
+    points = [f"0 {vdd * levels[0]}"]
+    for index in range(1, len(levels)):
+        edge = (first + index * length) * PERIOD_NS + 2.0
+        points += [f"{edge}n {vdd * levels[index - 1]}", f"{edge + 0.1}n {vdd * levels[index]}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def segment_start(index):
+    """First cycle of a balance segment: two reset cycles, then the ramp."""
+    return RESET_CYCLES - BALANCE_RESET + index * BALANCE_SEGMENT
+
+
+def balance_deck(c, runs, wave):
+    """int1 charge balance with d forced, every run a segment of one transient.
+
+    Each segment opens with a two-cycle integrator reset, as the production
+    trim does. One transient keeps one mismatch draw and one bias start-up.
+    """
     vdd = c["vdd"]
-    stop_ns = (RESET_CYCLES + BALANCE_CYCLES + 1) * PERIOD_NS
+    first = segment_start(0)
+    stop_ns = segment_start(len(runs)) * PERIOD_NS
+    polarity = [1 if sign > 0 else 0 for _, sign in runs]
+    reset_points = [f"0 {vdd}", f"{RESET_RELEASE_NS}n {vdd}", f"{RESET_RELEASE_NS + 0.1}n 0"]
+    for index in range(1, len(runs)):
+        rise = segment_start(index) * PERIOD_NS + 2.0
+        fall = (segment_start(index) + BALANCE_RESET - 1) * PERIOD_NS + 25.0
+        reset_points += [f"{rise}n 0", f"{rise + 0.1}n {vdd}", f"{fall}n {vdd}", f"{fall + 0.1}n 0"]
     lines = [
         "* north-pulse first-integrator charge balance",
         f".include {c['header']}",
@@ -184,17 +214,17 @@ def balance_deck(c, runs, wave_stem):
         "",
         balance_top(),
         "",
-        f".param pwm_level=1 d_level=1 {' '.join(f't{bit}=0' for bit in range(TRIM_BITS))}",
         *[line for line in common_sources(c, 0, test_en=True)
-          if not line.startswith(("vtrim", "rtrim"))],
+          if not line.startswith(("vtrim", "vreset"))],
+        f"vreset reset_source 0 pwl({' '.join(reset_points)})",
     ]
     for bit in range(TRIM_BITS):
-        lines += [f"vtrim{bit} trim{bit}_source 0 {{{vdd}*t{bit}}}",
-                  f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+        levels = [trim_levels(code)[bit] for code, _ in runs]
+        lines.append(f"vtrim{bit} trim{bit}_source 0 {pwl(levels, first, BALANCE_SEGMENT, vdd)}")
     lines += [
-        f"vpwm pwm_source 0 {{{vdd}*pwm_level}}",
+        f"vpwm pwm_source 0 {pwl(polarity, first, BALANCE_SEGMENT, vdd)}",
         "rpwm pwm_source pwm 50",
-        f"vd d_source 0 {{{vdd}*d_level}}",
+        f"vd d_source 0 {pwl(polarity, first, BALANCE_SEGMENT, vdd)}",
         "rd d_source dforce 50",
         "",
         "* Modulator with d forced, first in the deck like the judged one",
@@ -204,19 +234,12 @@ def balance_deck(c, runs, wave_stem):
         "",
         ".control",
         "save v(xnp.x1p) v(xnp.x1n)",
+        f"tran {STEP} {stop_ns}n",
+        f"wrdata {wave} v(xnp.x1p) v(xnp.x1n)",
+        f"print {drawn_probe(c['netlist'])}",
+        ".endc",
+        ".end",
     ]
-    for index, (code, polarity) in enumerate(runs):
-        level = 1 if polarity > 0 else 0
-        lines += [f"alterparam pwm_level={level}", f"alterparam d_level={level}"]
-        lines += [f"alterparam t{bit}={value}" for bit, value in enumerate(trim_levels(code))]
-        lines.append("reset")
-        lines += [
-            f"tran {STEP} {stop_ns}n",
-            f"wrdata {wave_stem}_{index}.txt v(xnp.x1p) v(xnp.x1n)",
-            f"print {drawn_probe(c['netlist'])}",
-            "destroy all",
-        ]
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -336,23 +359,19 @@ def duty_pair(c, trim_code):
 def balance(c, codes):
     """g - 1 at each code from +FS/d=+1 and -FS/d=-1 ramps of int1."""
     runs = [(code, polarity) for code in codes for polarity in (+1, -1)]
-    stem = c["dir"] / "balance"
-    text = run_ngspice(c, "balance", balance_deck(c, runs, stem))
-    draws = [float(value) for value in
-             re.findall(r"^@n\.xnp\.xint1\.\S+\[delvto\]\s*=\s*([-+0-9.eE]+)", text, re.M)]
-    if len(draws) != len(runs) or len(set(draws)) != 1:
-        raise BenchError(f"int1's drawn threshold shift changed between balance runs: {draws}")
-    sample_times = phi1_sample_times(RESET_CYCLES, BALANCE_CYCLES + 1)
+    wave = c["dir"] / "balance.txt"
+    text = run_ngspice(c, "balance", balance_deck(c, runs, wave))
+    time, (x1p, x1n) = read_wave(wave, 2)
     ramps = []
     for index in range(len(runs)):
-        time, (x1p, x1n) = read_wave(f"{stem}_{index}.txt", 2)
-        ramps.append((np.interp(sample_times, time, x1p) - np.interp(sample_times, time, x1n))
+        times = phi1_sample_times(segment_start(index) + BALANCE_RESET, BALANCE_CYCLES + 1)
+        ramps.append((np.interp(times, time, x1p) - np.interp(times, time, x1n))
                      / (c["vrefh"] - c["vrefl"]))
     errors = {}
     for k, code in enumerate(codes):
         errors[code] = measure.charge_balance_gain_error(ramps[2 * k], ramps[2 * k + 1], A1)
         log(f"code {code}: g - 1 = {100 * errors[code]:+.4f} %")
-    return errors, draws[0]
+    return errors, drawn_value(text)
 
 
 def mod_typ(c):
