@@ -150,15 +150,22 @@ Run time of a 160-cycle record
    3. chgtol 1e-12 with a 1 ns step limit: 0.17 s/ns, x1 and x2 within 0.05 mV of the default
       over 12 cycles (chgtol 1e-11 changed a decision and was rejected). Kept.
    4. Phase generator with two RC delays in place of eight delay gates: 40 % less time in the
-      phase generator alone, but see the next entry. Reverted.
+      phase generator alone. Reverted while the next entry was being traced, and not tried again.
 
    A record still takes about 25 minutes at tt, so the 10-minute budget is missed. The
    timepoints sit in the 4 ns after each clock edge, where the phase generator and the switches
    move. The runs are timed in the README.
 
 Timestep too small after a clock edge
-   Records stopped with "Timestep too small ... trouble with node vdd" about 2 ns after a clock
-   edge, at 2.7 us, 5.0 us and 0.05 us in different runs. The failures came with the rppd RC
-   delays in the phase generator and went away with the delay gates back in place, under the
-   same options. The phase generator keeps its delay gates. The top level also gained 20 pF of
-   supply decoupling, and the benches use abstol 1e-10.
+   Records and charge-balance runs stopped with "Timestep too small ... trouble with node vdd"
+   about 2 ns after a clock edge, at 0.05, 0.15, 2.7 and 5.0 us in different runs. The RC delays
+   in the phase generator were suspected first and removed (attempt 4 above), but the failure
+   came back with the delay gates. A 20 s reproducer showed that supply decoupling, supply
+   resistance, abstol and the output load made no difference, and that the run went through
+   with the comparator removed or its strobe held low. During reset int2's outputs are exactly
+   equal, so the StrongARM regenerated from a perfectly balanced input and Newton stalled at that
+   point. The comparator now holds its StrongARM in precharge while rst is high (a kit nor2b
+   gate on the strobe), which costs 0.15 ns of decision time (1.18 ns at ss_cold, against the
+   plan's target of 1 ns). A run that still stops this way, for instance on an almost balanced
+   input in operation, is run once more with the trapezoidal method, and the bench log says so.
+   The top level keeps its 20 pF of supply decoupling and the benches keep abstol 1e-10.

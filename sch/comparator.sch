@@ -14,7 +14,7 @@ C {opin.sym} 40 340 0 0 {name=p7 lab=q}
 C {opin.sym} 40 380 0 0 {name=p8 lab=qb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 870 2 0 {name=l1 lab=tail}
-C {lab_pin.sym} 580 900 0 0 {name=l2 lab=strobe}
+C {lab_pin.sym} 580 900 0 0 {name=l2 lab=clock}
 C {lab_pin.sym} 620 930 2 0 {name=l3 lab=vss}
 C {lab_pin.sym} 620 900 2 0 {name=l4 lab=vss}
 T {8u: 1 ns at ss_cold with 0.5 V CM} 660 860 0 0 0.2 0.2 {}
@@ -56,25 +56,25 @@ C {lab_pin.sym} 820 450 2 0 {name=l28 lab=vdd}
 T {regeneration} 860 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 450 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 480 2 0 {name=l29 lab=xa}
-C {lab_pin.sym} 180 450 0 0 {name=l30 lab=strobe}
+C {lab_pin.sym} 180 450 0 0 {name=l30 lab=clock}
 C {lab_pin.sym} 220 420 2 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 220 450 2 0 {name=l32 lab=vdd}
 T {precharge in under 1 ns} 260 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 450 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 480 2 0 {name=l33 lab=xb}
-C {lab_pin.sym} 980 450 0 0 {name=l34 lab=strobe}
+C {lab_pin.sym} 980 450 0 0 {name=l34 lab=clock}
 C {lab_pin.sym} 1020 420 2 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1020 450 2 0 {name=l36 lab=vdd}
 T {precharge in under 1 ns} 1060 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 650 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 680 2 0 {name=l37 lab=dp}
-C {lab_pin.sym} 180 650 0 0 {name=l38 lab=strobe}
+C {lab_pin.sym} 180 650 0 0 {name=l38 lab=clock}
 C {lab_pin.sym} 220 620 2 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 220 650 2 0 {name=l40 lab=vdd}
 T {precharge in under 1 ns} 260 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 650 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 680 2 0 {name=l41 lab=dn}
-C {lab_pin.sym} 980 650 0 0 {name=l42 lab=strobe}
+C {lab_pin.sym} 980 650 0 0 {name=l42 lab=clock}
 C {lab_pin.sym} 1020 620 2 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1020 650 2 0 {name=l44 lab=vdd}
 T {precharge in under 1 ns} 1060 610 0 0 0.2 0.2 {}
@@ -154,3 +154,9 @@ C {lab_pin.sym} 1940 780 0 0 {name=l86 lab=q}
 C {lab_pin.sym} 1940 820 0 0 {name=l87 lab=clrb}
 C {lab_pin.sym} 2060 800 2 0 {name=l88 lab=qb}
 T {x2 drive: q carries phases d and 10 fF of dout} 1940 870 0 0 0.2 0.2 {}
+
+C {sg13g2_stdcells/sg13g2_nor2b_2.sym} 300 1200 0 0 {name=xclock VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 240 1180 0 0 {name=lclock1 lab=rst}
+C {lab_pin.sym} 240 1220 0 0 {name=lclock2 lab=strobe}
+C {lab_pin.sym} 360 1200 2 0 {name=lclock3 lab=clock}
+T {no evaluation while rst is high: a balanced input during reset would only sit metastable} 200 1250 0 0 0.2 0.2 {}

@@ -279,23 +279,34 @@ def drawn_value(text):
 
 
 def run_ngspice(c, name, deck):
-    """Run one deck on one thread; any ngspice error fails the bench."""
+    """Run one deck on one thread; any ngspice error fails the bench.
+
+    A run that stops with "Timestep too small" is run once more with the
+    trapezoidal method, and the log says so. Gear stalled there on a
+    StrongARM regenerating from an almost balanced input.
+    """
     top = TOP.read_text() if f".include {TOP}" in deck else ""
     deck = deck.replace(".control", kit_cells(top + deck, c["netlist"]) + ".control", 1)
-    path = c["dir"] / f"{name}.sp"
-    path.write_text(deck)
-    log_path = c["dir"] / f"{name}.log"
-    log(f"simulating {name}")
-    with open(log_path, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=c["dir"], stdout=out,
-                                stderr=subprocess.STDOUT, check=False)
-    text = log_path.read_text(errors="replace")
-    problems = [line for line in text.splitlines()
-                if re.search(r"^(Error|.*fatal|.*Timestep too small|.*doAnalyses)", line, re.I)]
-    if result.returncode != 0 or problems:
-        raise BenchError(f"{name}: ngspice failed ({result.returncode}); see {log_path}: "
-                         + "; ".join(problems[:3]))
-    return text
+    for attempt, text in enumerate((deck, deck.replace("method=gear", "method=trap", 1))):
+        path = c["dir"] / f"{name}.sp"
+        path.write_text(text)
+        log_path = c["dir"] / f"{name}.log"
+        log(f"simulating {name}" + (" again with method=trap" if attempt else ""))
+        with open(log_path, "w") as out:
+            result = subprocess.run(["ngspice", "-b", str(path)], cwd=c["dir"], stdout=out,
+                                    stderr=subprocess.STDOUT, check=False)
+        output = log_path.read_text(errors="replace")
+        problems = [line for line in output.splitlines()
+                    if re.search(r"^(Error|.*fatal|.*Timestep too small|.*doAnalyses)", line, re.I)]
+        if result.returncode == 0 and not problems:
+            return output
+        stalled = any("Timestep too small" in line for line in problems)
+        if not stalled or attempt:
+            break
+        (c["dir"] / f"{name}.gear.log").write_text(output)
+        log(f"{name}: ngspice stopped with timestep too small under gear")
+    raise BenchError(f"{name}: ngspice failed ({result.returncode}); see {log_path}: "
+                     + "; ".join(problems[:3]))
 
 
 def measured(text, name):
