@@ -148,11 +148,12 @@ Run time of a 160-cycle record
    1. reltol 1e-3: 0.32 s/ns, and a Newton tolerance of 0.6 mV on 0.6 V nodes, so not kept.
    2. KLU solver: 10 % faster, not kept.
    3. chgtol 1e-12 with a 1 ns step limit: 0.17 s/ns, x1 and x2 within 0.05 mV of the default
-      over 12 cycles (chgtol 1e-11 changed a decision and was rejected). Kept.
+      over 12 cycles (chgtol 1e-11 changed a decision and was rejected). Kept at first, then
+      tightened to 3e-13 (next entry).
    4. Phase generator with two RC delays in place of eight delay gates: 40 % less time in the
       phase generator alone. Reverted while the next entry was being traced, and not tried again.
 
-   A record still takes about 25 minutes at tt, so the 10-minute budget is missed. The
+   The 10-minute budget is still missed (the README gives the measured times). The
    timepoints sit in the 4 ns after each clock edge, where the phase generator and the switches
    move. The runs are timed in the README.
 
@@ -160,12 +161,16 @@ Timestep too small after a clock edge
    Records and charge-balance runs stopped with "Timestep too small ... trouble with node vdd"
    about 2 ns after a clock edge, at 0.05, 0.15, 2.7 and 5.0 us in different runs. The RC delays
    in the phase generator were suspected first and removed (attempt 4 above), but the failure
-   came back with the delay gates. A 20 s reproducer showed that supply decoupling, supply
-   resistance, abstol and the output load made no difference, and that the run went through
-   with the comparator removed or its strobe held low. During reset int2's outputs are exactly
-   equal, so the StrongARM regenerated from a perfectly balanced input and Newton stalled at that
-   point. The comparator now holds its StrongARM in precharge while rst is high (a kit nor2b
-   gate on the strobe), which costs 0.15 ns of decision time (1.18 ns at ss_cold, against the
-   plan's target of 1 ns). A run that still stops this way, for instance on an almost balanced
-   input in operation, is run once more with the trapezoidal method, and the bench log says so.
-   The top level keeps its 20 pF of supply decoupling and the benches keep abstol 1e-10.
+   came back with the delay gates. Short reproducers showed two causes:
+
+   - During reset int2's outputs are exactly equal, so the StrongARM regenerated from a
+     perfectly balanced input and Newton stalled there. The comparator now holds its StrongARM
+     in precharge while rst is high (a kit nor2b gate on the strobe). This costs 0.15 ns of
+     decision time, 1.18 ns at ss_cold against the plan's target of 1 ns.
+   - With chgtol 1e-12, runs at ss_cold and under mismatch still stalled on the nodes fed
+     through a source resistance (vdd, then vrefh). They went through with the supply applied
+     directly or with chgtol 3e-13, and the benches use 3e-13 with the source resistances kept.
+
+   A run that still stops this way is run once more with the trapezoidal method and chgtol
+   1e-13, and the bench log says so. The top level also gained 20 pF of supply decoupling, and
+   the benches use abstol 1e-10.

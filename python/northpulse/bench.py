@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -33,9 +34,11 @@ DUTY_LOW = 4
 TRIM_BITS = 5
 
 # Charge tolerance of the step control. At the default 1e-14 a record took over an
-# hour; 1e-12 with a 1 ns step limit moved x1 and x2 by under 0.05 mV in 12 cycles.
+# hour. 1e-12 moved x1 and x2 by under 0.05 mV in 12 cycles but stalled Newton on
+# the nodes fed through a source resistance, so 3e-13 is used.
 # abstol of 0.1 nA leaves 5e-18 C a cycle, against 0.43 pC of signal charge.
-OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-12 abstol=1e-10"
+OPTIONS = ".options method=gear reltol=1e-4 chgtol=3e-13 abstol=1e-10"
+FALLBACK = ".options method=trap reltol=1e-4 chgtol=1e-13 abstol=1e-10"
 STEP = "1n"
 
 # rst covers the bias start-up after the supply ramp. It falls with the clock at
@@ -282,19 +285,20 @@ def run_ngspice(c, name, deck):
     """Run one deck on one thread; any ngspice error fails the bench.
 
     A run that stops with "Timestep too small" is run once more with the
-    trapezoidal method, and the log says so. Gear stalled there on a
-    StrongARM regenerating from an almost balanced input.
+    trapezoidal method and a tighter charge tolerance, and the log says so.
     """
     top = TOP.read_text() if f".include {TOP}" in deck else ""
     deck = deck.replace(".control", kit_cells(top + deck, c["netlist"]) + ".control", 1)
-    for attempt, text in enumerate((deck, deck.replace("method=gear", "method=trap", 1))):
+    for attempt, text in enumerate((deck, deck.replace(OPTIONS, FALLBACK, 1))):
         path = c["dir"] / f"{name}.sp"
         path.write_text(text)
         log_path = c["dir"] / f"{name}.log"
-        log(f"simulating {name}" + (" again with method=trap" if attempt else ""))
+        log(f"simulating {name}" + (" again with method=trap, chgtol=1e-13" if attempt else ""))
+        started = time.monotonic()
         with open(log_path, "w") as out:
             result = subprocess.run(["ngspice", "-b", str(path)], cwd=c["dir"], stdout=out,
                                     stderr=subprocess.STDOUT, check=False)
+        log(f"{name}: {(time.monotonic() - started) / 60:.1f} min")
         output = log_path.read_text(errors="replace")
         problems = [line for line in output.splitlines()
                     if re.search(r"^(Error|.*fatal|.*Timestep too small|.*doAnalyses)", line, re.I)]
