@@ -169,7 +169,10 @@ Timestep too small after a clock edge
      decision time, 1.18 ns at ss_cold against the plan's target of 1 ns.
    - With chgtol 1e-12, runs at ss_cold and under mismatch still stalled on the nodes fed
      through a source resistance (vdd, then vrefh). They went through with the supply applied
-     directly or with chgtol 3e-13, and the benches use 3e-13 with the source resistances kept.
+     directly or with chgtol 3e-13. A charge-balance run at ss_cold still stalled on vdd during
+     the supply ramp at 3e-13, and its operating point with the supply at zero failed. The
+     benches now use chgtol 3e-13, start with every node discharged (uic) under the supply
+     ramp, and apply the supply directly. References and inputs keep their 20 ohm.
 
    A run that still stops this way is run once more with the trapezoidal method and chgtol
    1e-13, and the bench log says so. The top level also gained 20 pF of supply decoupling, and

@@ -41,6 +41,8 @@ OPTIONS = ".options method=gear reltol=1e-4 chgtol=3e-13 abstol=1e-10"
 FALLBACK = ".options method=trap reltol=1e-4 chgtol=1e-13 abstol=1e-10"
 STEP = "1n"
 
+# Every node starts discharged (uic) and the supply ramps up, as at power-up; the
+# operating point with the supply at zero did not always solve at ss_cold.
 # rst covers the bias start-up after the supply ramp. It falls with the clock at
 # the start of phi2, so the strobe is low and the first strobe after it sees
 # x2 = -b2, never an exact zero.
@@ -104,8 +106,8 @@ def common_sources(c, trim_code, test_en):
     vdd = c["vdd"]
     lines = [
         "* Supply ramps up under reset, references and inputs through their source impedance",
-        f"vsupply supply 0 pwl(0 0 {SUPPLY_RAMP_NS}n {vdd})",
-        "rsupply supply vdd 0.5",
+        "* The supply is stiff: through 0.5 ohm Newton stalled on vdd at ss_cold.",
+        f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP_NS}n {vdd})",
         "vground vss 0 0",
         f"vrefh_source refh_source 0 {c['vrefh']}",
         "rrefh refh_source vrefh 20",
@@ -168,7 +170,7 @@ def modulator_deck(c, duty, trim_code, wave):
         "",
         ".control",
         "save v(dout) v(xnp.x1p) v(xnp.x1n) i(vsupply) i(vrefh_source) i(vrefl_source)",
-        f"tran {STEP} {stop_ns}n",
+        f"tran {STEP} {stop_ns}n uic",
         f"meas tran isupply avg i(vsupply) from={start_ns}n to={end_ns}n",
         f"meas tran irefh avg i(vrefh_source) from={start_ns}n to={end_ns}n",
         f"meas tran irefl avg i(vrefl_source) from={start_ns}n to={end_ns}n",
@@ -237,7 +239,7 @@ def balance_deck(c, runs, wave):
         "",
         ".control",
         "save v(xnp.x1p) v(xnp.x1n)",
-        f"tran {STEP} {stop_ns}n",
+        f"tran {STEP} {stop_ns}n uic",
         f"wrdata {wave} v(xnp.x1p) v(xnp.x1n)",
         f"print {drawn_probe(c['netlist'])}",
         ".endc",
