@@ -177,3 +177,13 @@ Timestep too small after a clock edge
    A run that still stops this way is run once more with the trapezoidal method and chgtol
    1e-13, and the bench log says so. The top level also gained 20 pF of supply decoupling, and
    the benches use abstol 1e-10.
+
+Measurement code
+----------------
+
+Trim bits 4 to 8 % light
+   The first ``trim_bits`` run at tt read bit 4 as 15.3 steps and every bit 4 to 8 % under its
+   weight, failing ``trim_weights``. The circuit was right. Scaled by the mid-code a1, a balance
+   ramp reads (Cs - Cdac(code)) / Cdac(16), which equals g - 1 only at code 16, and the weights
+   had been computed as if it were g - 1 at every code. The weights are now the differences from
+   code 0, which give 0.99, 1.99, 3.98, 7.96 and 15.93 steps from the same run.

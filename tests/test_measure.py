@@ -111,18 +111,28 @@ def test_state_corrected_mean_removes_the_record_term():
 def test_trim_bit_weights_known_and_swapped():
     step = measure.TRIM_STEP
 
-    def errors(weights):
+    def balance_errors(weights):
         cdac = {0: 384.0}
         for code in (1, 2, 4, 8, 16, 31):
             cdac[code] = 384.0 + sum(w for bit, w in enumerate(weights) if code >> bit & 1)
-        return {code: 400.0 / value - 1.0 for code, value in cdac.items()}
+        return {code: (400.0 - value) / 400.0 for code, value in cdac.items()}
 
-    good = measure.trim_bit_weights(errors([1, 2, 4, 8, 16]))
+    good = measure.trim_bit_weights(balance_errors([1, 2, 4, 8, 16]))
     assert good["weights"] == pytest.approx([1, 2, 4, 8, 16], abs=1e-9)
     assert good["worst"] == pytest.approx(0.0, abs=1e-9)
-    swapped = measure.trim_bit_weights(errors([8, 2, 4, 1, 16]))
+    swapped = measure.trim_bit_weights(balance_errors([8, 2, 4, 1, 16]))
+    assert swapped["weights"][0] == pytest.approx(8.0, abs=1e-9)
     assert swapped["worst"] == pytest.approx(7.0, abs=1e-9)
+    halved = measure.trim_bit_weights(balance_errors([0.5, 1, 2, 4, 8]))
+    assert halved["worst"] == pytest.approx(8.0, abs=1e-9)
     assert step == pytest.approx(1 / 400)
+
+
+def test_trim_bit_weights_from_a_simulated_balance():
+    errors = {0: 0.039942, 1: 0.037462, 2: 0.034970, 4: 0.029993, 8: 0.020037,
+              16: 0.000125, 31: -0.037221}
+    weights = measure.trim_bit_weights(errors)["weights"]
+    assert weights == pytest.approx([0.992, 1.989, 3.980, 7.962, 15.927], abs=0.002)
 
 
 def test_trim_bit_weights_need_every_code():

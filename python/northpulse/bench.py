@@ -387,7 +387,7 @@ def balance(c, codes):
     errors = {}
     for k, code in enumerate(codes):
         errors[code] = measure.charge_balance_gain_error(ramps[2 * k], ramps[2 * k + 1], A1)
-        log(f"code {code}: g - 1 = {100 * errors[code]:+.4f} %")
+        log(f"code {code}: (Cs - Cdac) / Cdac(16) = {100 * errors[code]:+.4f} %")
     return errors, drawn_value(text)
 
 

@@ -63,12 +63,13 @@ def ramp_slope(samples):
 
 
 def charge_balance_gain_error(ramp_plus, ramp_minus, a1):
-    """g - 1 from two charge-balance ramps of the first integrator.
+    """(Cs - Cdac) / Cdac from two charge-balance ramps of the first integrator.
 
     ramp_plus is x1 (in units of the reference difference) after each cycle at
     +FS with d = +1, ramp_minus at -FS with d = -1. Half their slope
-    difference is a1 (g - 1); the OTA offset and differential injection add the
-    same slope to both and cancel.
+    difference is (Cs - Cdac) / Ci; the OTA offset and differential injection
+    add the same slope to both and cancel. Divided by the a1 of the code
+    measured, this is g - 1.
     """
     if a1 <= 0:
         raise MeasurementError("a1 must be positive")
@@ -103,17 +104,17 @@ def state_corrected_mean(bits, x1, discard, kept, a1):
     return sinc2_mean(bits, discard, kept) + float(np.dot(weights, steps)) / a1
 
 
-def trim_bit_weights(gain_errors, mid=TRIM_MID, step=TRIM_STEP, bits=5):
-    """Weight of each trim bit in steps, from g - 1 measured at codes 0 and 2**k.
+def trim_bit_weights(balance_errors, step=TRIM_STEP, bits=5):
+    """Weight of each trim bit in steps, from charge-balance errors at codes 0 and 2**k.
 
-    Cdac(code) / Cdac(mid) = (1 + e(mid)) / (1 + e(code)), since g = Cs / Cdac.
+    Scaled by the mid-code a1, a balance ramp at any code reads
+    (Cs - Cdac(code)) / Cdac(mid), so the difference from code 0 is the
+    capacitance that the code adds, in units of Cdac(mid).
     """
-    needed = [0, mid] + [2 ** bit for bit in range(bits)]
-    missing = [code for code in needed if code not in gain_errors]
+    needed = [0] + [2 ** bit for bit in range(bits)]
+    missing = [code for code in needed if code not in balance_errors]
     if missing:
-        raise MeasurementError(f"no gain error at codes {missing}")
-    relative = {code: (1.0 + gain_errors[mid]) / (1.0 + error) - 1.0
-                for code, error in gain_errors.items()}
-    weights = [(relative[2 ** bit] - relative[0]) / step for bit in range(bits)]
+        raise MeasurementError(f"no balance error at codes {missing}")
+    weights = [(balance_errors[0] - balance_errors[2 ** bit]) / step for bit in range(bits)]
     worst = max(abs(weight - 2 ** bit) for bit, weight in enumerate(weights))
     return {"weights": weights, "worst": worst}

@@ -32,14 +32,14 @@ the edge term. Duties 12/16 and 4/16 give an ideal difference of 1.0 full scale.
 
 ## Results
 
-RESULTS_TABLE
+RESULTS
 
 ## Running it
 
 You need the tools of the `chip` machine: ngspice 45, xschem, Verilator, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command, which judges every figure against the locked
-limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
-`SIGNOFF OPEN` has every failure on the open list in `signoff/pending`.
+`$PDK_ROOT`, and `signoff`, the project's sign-off command, which judges every figure against
+the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
+`SIGNOFF OPEN` has every failure on the open list in `signoff/pending`, which the run prints.
 
 Run the modulator on transistors at the typical corner (this installs the Python packages,
 netlists the cells and builds the co-simulated PWM generator first):
@@ -59,15 +59,40 @@ While you design, run one bench at one corner:
 
 | Port | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.14 to 1.26 V |
+| vdd, vss | supply | 1.14 to 1.26 V, 20 pF of decoupling inside |
 | vinp, vinn | in | differential input, full scale +-0.5 V |
-| vrefh, vrefl | in | references, 0.85 V and 0.35 V, decoupled by 10 pF each inside |
+| vrefh, vrefl | in | references, 0.85 V and 0.35 V, 10 pF of decoupling each inside |
 | clk | in | 20 MHz sample clock, phi1 while high |
 | pwm | in | PWM test stimulus from `pwm_gen` |
-| test_en | in | high: the input switch takes vrefh and vrefl crossed by pwm |
-| rst | in | high: both integrators cleared and the first decision set to +1; release it with the falling clock edge |
+| test_en | in | high: the input switch takes vrefh and vrefl, crossed by pwm |
+| rst | in | high: both integrators cleared, the comparator held in precharge and d set to +1; release it with the falling clock edge |
 | trim0 to trim4 | in | DAC trim, code 16 at mid-scale, 0.25 % a step |
-| dout | out | bitstream, +1 high, valid from 2 ns after the rising clock edge |
+| dout | out | bitstream, high for +1, valid 2 ns after the rising clock edge |
+
+## Benches
+
+The block benches are ngspice decks in `benches/`. The modulator benches are commands of
+`python/northpulse/bench.py`, which write their decks around the top level, co-simulate `pwm_gen`
+through d_cosim and Verilator, and measure the bitstream.
+
+| Bench | What it runs |
+|---|---|
+| `int1_settle` | int1 with clocked switches, a full-scale step, time to 0.1 % |
+| `ota_gain` | both OTAs in their integrators, output held at +-0.45 V differential, gain at 1 Hz |
+| `loop_stability` | both integrators in phi2, differential and common-mode return ratios |
+| `comparator` | 1 mV of both signs at 0.5, 0.6 and 0.7 V common mode, the latch flipping every strobe |
+| `bias_startup` | 1 us and 10 ms supply ramps, and full supply from the zero-current state |
+| `phases`, `pwm_switch` | non-overlap of the clock phases, settling of a test-mode transition |
+| `mod_typ` | 160 cycles at duty 12/16 and 4/16, trim code 16 |
+| `mod_trim` | two-polarity charge balance of int1 to a trim code, then the same pair at that code |
+| `trim_bits` | int1's charge balance at codes 0, 1, 2, 4, 8, 16 and 31, each bit's weight |
+
+The block benches load each block with its next stage and drive it through 20 to 100 ohm with
+100 ps edges. `ota_gain` and `loop_stability` hold their operating point with bench-only
+fixtures (1 GH inductors that open in AC, and a clamped servo on the CMFB node in place of the
+charge that its switched capacitors hold). The modulator benches ramp the supply from zero under
+reset, drive it without series resistance, and feed references and inputs through 20 ohm.
+ngspice's transient is silent, so no run here contains noise.
 
 ## Files
 
