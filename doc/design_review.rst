@@ -115,8 +115,9 @@ Second review
      - serious
      - int1's charge balance runs at codes 0, 1, 2, 4, 8, 16 and 31, and each bit's weight must
        lie within half a step of its nominal.
-     - ``trim_bits`` with the row ``trim_weights`` at every corner, on the schematic now and on
-       the extracted int1 once it is drawn.
+     - ``trim_bits`` with the row ``trim_weights`` at tt, on the schematic now and on the
+       extracted int1 once it is drawn. The weights are capacitor ratios of one unit, which the
+       corners move alike, so the row runs at tt alone.
    * - S2
      - The trim deck, the parameter decks and the judged deck expand devices in different orders,
        so one seed gives int1 different mismatch in each and the mismatch rows judge a chip that

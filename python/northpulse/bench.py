@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 from pathlib import Path
@@ -356,9 +357,13 @@ def modulator_run(c, duty, trim_code):
 
 
 def duty_pair(c, trim_code):
-    """The 12/16 and 4/16 records, one after the other on one core."""
-    high = modulator_run(c, DUTY_HIGH, trim_code)
-    low = modulator_run(c, DUTY_LOW, trim_code)
+    """The 12/16 and 4/16 records, side by side.
+
+    Each record is one ngspice process on one thread. Run together they keep
+    the longest bench near the length of one record in a whole sign-off run.
+    """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        high, low = pool.map(lambda duty: modulator_run(c, duty, trim_code), (DUTY_HIGH, DUTY_LOW))
     mean_high = measure.sinc2_mean(high["bits"], DISCARD, KEPT)
     mean_low = measure.sinc2_mean(low["bits"], DISCARD, KEPT)
     corrected_high = measure.state_corrected_mean(high["bits"], high["x1"], DISCARD, KEPT, A1)
