@@ -32,7 +32,53 @@ the edge term. Duties 12/16 and 4/16 give an ideal difference of 1.0 full scale.
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (xschem netlists with estimated wire loads) in one
+whole sign-off run, `make check` on a clean clone of commit 049d2f1. No layout is drawn and no
+model is built yet, so no figure is extracted or from the model. Where two values stand in one
+cell, the first is int1's and the second int2's.
+
+| Figure | Limit | Unit | tt | ss_cold | ff_hot | mismatch, tt |
+|---|---|---|---|---|---|---|
+| First integrator settling to 0.1 % | at most 20 | ns | 12.3 | 19.6 | 8.01 | |
+| OTA gain in loop, output at +-0.45 V | at least 50 | dB | 53.4 / 56.6 | 54.8 / 55.0 | 50.5 / 56.3 | |
+| Differential phase margin | at least 60 | deg | 86.7 / 72.5 | 94.6 / 87.9 | 80.1 / 69.9 | |
+| Common-mode phase margin | at least 45 | deg | 117 / 137 | 111 / 124 | 120 / 155 | |
+| Comparator resolves 1 mV | at most 3 | ns | 0.786 | 1.18 | 0.616 | |
+| Bias start-up, slowest case | at most 5 | us | 0.289 | 0.327 | 0.259 | |
+| Clock phase non-overlap | at least 1 | ns | 1.32 | 1.45 | 1.23 | |
+| Test-mode input settling to 0.01 % | at most 20 | ns | 5.02 | 8.49 | 3.40 | |
+| Trim-bit weight error, worst bit | at most 0.5 | steps | 0.073 | | | |
+| 12/16 - 4/16 difference at code 16, error (`main_typical`) | -4 to 3.75 | % | -0.195 | | | |
+| Power, supply and references | at most 4.5 | mW | 0.843 | | | |
+| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | -0.195 | -0.684 | -0.293 | -0.684 to +0.098 |
+| Trim code from the charge balance | | | 16 | 15 | 16 | 15, 16, 16 |
+| Drawn int1 threshold shift, trim deck minus judged deck | at most 0 | uV | | | | 0 in every sample |
+
+Bias current per output is 10.4 uA at tt, 6.3 uA at ss_cold and 15.8 uA at ff_hot, and the bias
+cell draws 20.9 uA at tt. The trim bits weigh 0.99, 1.99, 3.98, 7.96 and 15.93 steps. Note the
+thin margins of int1's settling at ss_cold and its OTA gain at ff_hot, which both follow the bias
+current of a constant-gm cell.
+
+### Run time
+
+In that run the long benches shared 8 cores as 15 ngspice processes, and the whole sign-off
+took 62 minutes (473 minutes of processor time). Each 160-cycle record took 55 to 58 minutes
+of wall time there, the int1 charge balance 3.4 to 3.8 minutes, and `trim_bits` 29 minutes of
+balance at tt. In earlier `signoff sim` runs with 10 processes on 8 cores, a record took 27 to 34
+minutes at tt and 38 minutes at ss_cold. Both are beyond the plan's 10 minutes a record, which
+stays on the open list.
+
+| Bench | Runs | Wall time in the whole run |
+|---|---|---|
+| `mod_typ` | 2 records side by side, tt | 58 min |
+| `mod_trim` | balance, then 2 records side by side, 3 corners and 3 mismatch samples | about 61 min each |
+| `trim_bits` | one 162-cycle balance, tt | 29 min |
+
+The state-corrected error, with int1's finite-record term removed (a diagnostic that judges
+nothing), is -0.105 % at tt, -0.160 % at ss_cold and -0.140 % at ff_hot after trim. Every
+record's log prints its first decisions after reset (0010 or 0011, then the duty's pattern), so
+they can be compared with the model's record once the model exists.
+
 
 ## Running it
 
