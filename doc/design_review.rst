@@ -4,7 +4,8 @@ Design review of the plan
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification
 and the plan. Each finding below is a case that was worked through and failed. The fix is in the
 circuit, the benches or the measurement code, and the last column names the run that covers it.
-Figures in this table are schematic figures at the typical corner unless the run says otherwise.
+The figures in the failing cases come from the reviewers' behavioural runs of the ideal loop and
+their hand calculations. None of them is from a transistor run here.
 
 First review
 ------------
