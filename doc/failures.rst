@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each entry gives what was seen, why, and what was changed. Figures are schematic figures from
-``signoff sim`` unless an entry says otherwise.
+Each entry gives what was seen, why, and what was changed. Every figure is from the schematic.
+The block figures come from ``signoff sim`` runs of the block's bench or from plain ngspice runs
+of the same deck while the cell was designed. The whole-modulator figures come from ``signoff
+sim`` runs of ``mod_typ``, ``mod_trim`` and ``trim_bits``, or from shorter decks cut from them,
+as each entry says.
 
 bias
 ----

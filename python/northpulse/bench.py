@@ -4,9 +4,9 @@ import argparse
 import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -101,8 +101,11 @@ def balance_top():
     return text
 
 
-def common_sources(c, trim_code, test_en):
-    """Supply, references, inputs, clock, reset and trim through real source impedance."""
+def common_sources(c, reset, trims):
+    """Supply, references, inputs, clock, reset and trim through real source impedance.
+
+    reset and trims are the sources' values: a level or a PWL, one a trim bit.
+    """
     vcm = (c["vrefh"] + c["vrefl"]) / 2
     vdd = c["vdd"]
     lines = [
@@ -119,18 +122,23 @@ def common_sources(c, trim_code, test_en):
         f"vinn_source inn_source 0 {vcm}",
         "rinn inn_source vinn 20",
         "",
-        "* Clock with 100 ps edges, reset released at the start of phi2",
+        "* Clock with 100 ps edges, reset released at the start of phi2, test mode on",
         f"vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {HIGH_NS}n {PERIOD_NS}n)",
         "rclock clock_source clk 50",
-        f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE_NS}n {vdd} {RESET_RELEASE_NS + 0.1}n 0)",
+        f"vreset reset_source 0 {reset}",
         "rreset reset_source rst 50",
-        f"vtest test_source 0 {vdd if test_en else 0}",
+        f"vtest test_source 0 {vdd}",
         "rtest test_source test_en 1k",
     ]
-    for bit, level in enumerate(trim_levels(trim_code)):
-        lines += [f"vtrim{bit} trim{bit}_source 0 {vdd * level}",
+    for bit, trim in enumerate(trims):
+        lines += [f"vtrim{bit} trim{bit}_source 0 {trim}",
                   f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
     return lines
+
+
+def release_reset(vdd):
+    """Reset held from power-up and released once, at the start of phi2."""
+    return f"pwl(0 {vdd} {RESET_RELEASE_NS}n {vdd} {RESET_RELEASE_NS + 0.1}n 0)"
 
 
 def modulator_deck(c, duty, trim_code, wave):
@@ -147,7 +155,7 @@ def modulator_deck(c, duty, trim_code, wave):
         f".include {TOP}",
         OPTIONS,
         "",
-        *common_sources(c, trim_code, test_en=True),
+        *common_sources(c, release_reset(vdd), [vdd * level for level in trim_levels(trim_code)]),
         "",
         "* Modulator, first in the deck so mismatch draws start with it",
         "xnp vdd vss vinp vinn vrefh vrefl clk pwm test_en rst trim0 trim1 trim2 trim3 trim4 dout northpulse",
@@ -207,6 +215,8 @@ def balance_deck(c, runs, wave):
     first = segment_start(0)
     stop_ns = segment_start(len(runs)) * PERIOD_NS
     polarity = [1 if sign > 0 else 0 for _, sign in runs]
+    trims = [pwl([trim_levels(code)[bit] for code, _ in runs], first, BALANCE_SEGMENT, vdd)
+             for bit in range(TRIM_BITS)]
     reset_points = [f"0 {vdd}", f"{RESET_RELEASE_NS}n {vdd}", f"{RESET_RELEASE_NS + 0.1}n 0"]
     for index in range(1, len(runs)):
         rise = segment_start(index) * PERIOD_NS + 2.0
@@ -220,14 +230,7 @@ def balance_deck(c, runs, wave):
         "",
         balance_top(),
         "",
-        *[line for line in common_sources(c, 0, test_en=True)
-          if not line.startswith(("vtrim", "vreset"))],
-        f"vreset reset_source 0 pwl({' '.join(reset_points)})",
-    ]
-    for bit in range(TRIM_BITS):
-        levels = [trim_levels(code)[bit] for code, _ in runs]
-        lines.append(f"vtrim{bit} trim{bit}_source 0 {pwl(levels, first, BALANCE_SEGMENT, vdd)}")
-    lines += [
+        *common_sources(c, f"pwl({' '.join(reset_points)})", trims),
         f"vpwm pwm_source 0 {pwl(polarity, first, BALANCE_SEGMENT, vdd)}",
         "rpwm pwm_source pwm 50",
         f"vd d_source 0 {pwl(polarity, first, BALANCE_SEGMENT, vdd)}",
