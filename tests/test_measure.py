@@ -138,3 +138,17 @@ def test_trim_bit_weights_from_a_simulated_balance():
 def test_trim_bit_weights_need_every_code():
     with pytest.raises(measure.MeasurementError):
         measure.trim_bit_weights({0: 0.0, 16: 0.0, 1: 0.0})
+
+
+def test_charge_balance_offset_cancels_the_gain_term():
+    a1, gain_error, offset = 0.1, 0.004, 0.002
+    cycles = np.arange(9)
+    plus = (a1 * gain_error + a1 * offset) * cycles
+    minus = (-a1 * gain_error + a1 * offset) * cycles
+    assert measure.charge_balance_offset(plus, minus, a1) == pytest.approx(offset)
+    assert measure.charge_balance_gain_error(plus, minus, a1) == pytest.approx(gain_error)
+
+
+def test_charge_balance_offset_needs_a_positive_a1():
+    with pytest.raises(measure.MeasurementError):
+        measure.charge_balance_offset(np.zeros(9), np.zeros(9), 0.0)

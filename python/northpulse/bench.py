@@ -29,7 +29,10 @@ KEPT = RECORD - DISCARD
 A1 = 0.1
 BALANCE_CYCLES = 8
 BALANCE_RESET = 2
-BALANCE_SEGMENT = BALANCE_RESET + BALANCE_CYCLES + 1
+# trim_bits takes each bit's weight from a difference of two balances, so
+# 4-cycle ramps serve: on an 8-cycle run at tt, cutting each ramp to its first
+# 4 cycles moved the worst weight from 0.073 to 0.082 steps.
+WEIGHT_CYCLES = 4
 DUTY_HIGH = 12
 DUTY_LOW = 4
 TRIM_BITS = 5
@@ -38,8 +41,15 @@ TRIM_BITS = 5
 # hour. 1e-12 moved x1 and x2 by under 0.05 mV in 12 cycles but stalled Newton on
 # the nodes fed through a source resistance, so 3e-13 is used.
 # abstol of 0.1 nA leaves 5e-18 C a cycle, against 0.43 pC of signal charge.
-OPTIONS = ".options method=gear reltol=1e-4 chgtol=3e-13 abstol=1e-10"
+# trtol is raised from 7 to 10: on 40-cycle cuts at tt and ss_cold it kept every
+# decision and moved x1 by under 0.02 mV across the record, with 11 % fewer Newton
+# iterations. 15 moved x1 by 0.11 mV at ss_cold and 20 changed decisions at tt.
+OPTIONS = ".options method=gear reltol=1e-4 chgtol=3e-13 abstol=1e-10 trtol=10"
+# The d_cosim generator and its bridges make ngspice cut trtol to 1 for the whole
+# circuit, which doubles the run time. xtrtol sets it back.
+TRUNCATION = "set xtrtol=10"
 FALLBACK = ".options method=trap reltol=1e-4 chgtol=1e-13 abstol=1e-10"
+FALLBACK_TRUNCATION = "set xtrtol=7"
 STEP = "1n"
 
 # Every node starts discharged (uic) and the supply ramps up, as at power-up; the
@@ -179,6 +189,7 @@ def modulator_deck(c, duty, trim_code, wave):
         "",
         ".control",
         "save v(dout) v(xnp.x1p) v(xnp.x1n) i(vsupply) i(vrefh_source) i(vrefl_source)",
+        TRUNCATION,
         f"tran {STEP} {stop_ns}n uic",
         f"meas tran isupply avg i(vsupply) from={start_ns}n to={end_ns}n",
         f"meas tran irefh avg i(vrefh_source) from={start_ns}n to={end_ns}n",
@@ -200,27 +211,28 @@ def pwl(levels, first, length, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def segment_start(index):
-    """First cycle of a balance segment: two reset cycles, then the ramp."""
-    return RESET_CYCLES - BALANCE_RESET + index * BALANCE_SEGMENT
+def segment_start(index, cycles=BALANCE_CYCLES):
+    """First cycle of a balance segment: two reset cycles, the ramp, one cycle to read it."""
+    return RESET_CYCLES - BALANCE_RESET + index * (BALANCE_RESET + cycles + 1)
 
 
-def balance_deck(c, runs, wave):
+def balance_deck(c, runs, wave, cycles=BALANCE_CYCLES):
     """int1 charge balance with d forced, every run a segment of one transient.
 
     Each segment opens with a two-cycle integrator reset, as the production
     trim does. One transient keeps one mismatch draw and one bias start-up.
     """
     vdd = c["vdd"]
-    first = segment_start(0)
-    stop_ns = segment_start(len(runs)) * PERIOD_NS
+    length = BALANCE_RESET + cycles + 1
+    first = segment_start(0, cycles)
+    stop_ns = segment_start(len(runs), cycles) * PERIOD_NS
     polarity = [1 if sign > 0 else 0 for _, sign in runs]
-    trims = [pwl([trim_levels(code)[bit] for code, _ in runs], first, BALANCE_SEGMENT, vdd)
+    trims = [pwl([trim_levels(code)[bit] for code, _ in runs], first, length, vdd)
              for bit in range(TRIM_BITS)]
     reset_points = [f"0 {vdd}", f"{RESET_RELEASE_NS}n {vdd}", f"{RESET_RELEASE_NS + 0.1}n 0"]
     for index in range(1, len(runs)):
-        rise = segment_start(index) * PERIOD_NS + 2.0
-        fall = (segment_start(index) + BALANCE_RESET - 1) * PERIOD_NS + 25.0
+        rise = segment_start(index, cycles) * PERIOD_NS + 2.0
+        fall = (segment_start(index, cycles) + BALANCE_RESET - 1) * PERIOD_NS + 25.0
         reset_points += [f"{rise}n 0", f"{rise + 0.1}n {vdd}", f"{fall}n {vdd}", f"{fall + 0.1}n 0"]
     lines = [
         "* north-pulse first-integrator charge balance",
@@ -231,9 +243,9 @@ def balance_deck(c, runs, wave):
         balance_top(),
         "",
         *common_sources(c, f"pwl({' '.join(reset_points)})", trims),
-        f"vpwm pwm_source 0 {pwl(polarity, first, BALANCE_SEGMENT, vdd)}",
+        f"vpwm pwm_source 0 {pwl(polarity, first, length, vdd)}",
         "rpwm pwm_source pwm 50",
-        f"vd d_source 0 {pwl(polarity, first, BALANCE_SEGMENT, vdd)}",
+        f"vd d_source 0 {pwl(polarity, first, length, vdd)}",
         "rd d_source dforce 50",
         "",
         "* Modulator with d forced, first in the deck like the judged one",
@@ -243,6 +255,7 @@ def balance_deck(c, runs, wave):
         "",
         ".control",
         "save v(xnp.x1p) v(xnp.x1n)",
+        TRUNCATION,
         f"tran {STEP} {stop_ns}n uic",
         f"wrdata {wave} v(xnp.x1p) v(xnp.x1n)",
         f"print {drawn_probe(c['netlist'])}",
@@ -291,15 +304,20 @@ def run_ngspice(c, name, deck):
     """Run one deck on one thread; any ngspice error fails the bench.
 
     A run that stops with "Timestep too small" is run once more with the
-    trapezoidal method and a tighter charge tolerance, and the log says so.
+    trapezoidal method, a tighter charge tolerance and the truncation factor
+    checked against trtol = 1, and the log says so.
     """
     top = TOP.read_text() if f".include {TOP}" in deck else ""
     deck = deck.replace(".control", kit_cells(top + deck, c["netlist"]) + ".control", 1)
-    for attempt, text in enumerate((deck, deck.replace(OPTIONS, FALLBACK, 1))):
+    if deck.count(OPTIONS) != 1 or deck.count(TRUNCATION) != 1:
+        raise BenchError(f"{name}: the deck's options are not the ones the fallback replaces")
+    fallback = deck.replace(OPTIONS, FALLBACK).replace(TRUNCATION, FALLBACK_TRUNCATION)
+    for attempt, text in enumerate((deck, fallback)):
         path = c["dir"] / f"{name}.sp"
         path.write_text(text)
         log_path = c["dir"] / f"{name}.log"
-        log(f"simulating {name}" + (" again with method=trap, chgtol=1e-13" if attempt else ""))
+        log(f"simulating {name}" + (f" again with '{FALLBACK}' and '{FALLBACK_TRUNCATION}'"
+                                    if attempt else ""))
         started = time.monotonic()
         with open(log_path, "w") as out:
             result = subprocess.run(["ngspice", "-b", str(path)], cwd=c["dir"], stdout=out,
@@ -355,8 +373,13 @@ def modulator_run(c, duty, trim_code):
     x1 = (np.interp(x1_times, time, x1p) - np.interp(x1_times, time, x1n)) / (c["vrefh"] - c["vrefl"])
     power = (-measured(text, "isupply") * c["vdd"]
              - measured(text, "irefh") * c["vrefh"] - measured(text, "irefl") * c["vrefl"])
-    log(f"{tag}: first decisions {''.join(map(str, bits[:12]))}, power {1e3 * power:.3f} mW")
-    return {"bits": bits, "x1": x1, "power": power, "drawn": drawn_value(text)}
+    running = time > RESET_RELEASE_NS * 1e-9
+    wave_peak = float(np.max(np.abs(x1p[running] - x1n[running])))
+    sampled_peak = float(np.max(np.abs(x1))) * (c["vrefh"] - c["vrefl"])
+    log(f"{tag}: first decisions {''.join(map(str, bits[:12]))}, power {1e3 * power:.3f} mW, "
+        f"x1 peak {1e3 * sampled_peak:.1f} mV at phi1, {1e3 * wave_peak:.1f} mV anywhere")
+    return {"bits": bits, "x1": x1, "power": power, "drawn": drawn_value(text),
+            "x1_peak": sampled_peak, "x1_wave_peak": wave_peak}
 
 
 def duty_pair(c, trim_code):
@@ -381,22 +404,24 @@ def duty_pair(c, trim_code):
     }
 
 
-def balance(c, codes):
-    """g - 1 at each code from +FS/d=+1 and -FS/d=-1 ramps of int1."""
+def balance(c, codes, name="balance", cycles=BALANCE_CYCLES):
+    """g - 1 and int1's offset at each code from +FS/d=+1 and -FS/d=-1 ramps of int1."""
     runs = [(code, polarity) for code in codes for polarity in (+1, -1)]
-    wave = c["dir"] / "balance.txt"
-    text = run_ngspice(c, "balance", balance_deck(c, runs, wave))
+    wave = c["dir"] / f"{name}.txt"
+    text = run_ngspice(c, name, balance_deck(c, runs, wave, cycles))
     time, (x1p, x1n) = read_wave(wave, 2)
     ramps = []
     for index in range(len(runs)):
-        times = phi1_sample_times(segment_start(index) + BALANCE_RESET, BALANCE_CYCLES + 1)
+        times = phi1_sample_times(segment_start(index, cycles) + BALANCE_RESET, cycles + 1)
         ramps.append((np.interp(times, time, x1p) - np.interp(times, time, x1n))
                      / (c["vrefh"] - c["vrefl"]))
-    errors = {}
+    errors, offsets = {}, {}
     for k, code in enumerate(codes):
         errors[code] = measure.charge_balance_gain_error(ramps[2 * k], ramps[2 * k + 1], A1)
-        log(f"code {code}: (Cs - Cdac) / Cdac(16) = {100 * errors[code]:+.4f} %")
-    return errors, drawn_value(text)
+        offsets[code] = measure.charge_balance_offset(ramps[2 * k], ramps[2 * k + 1], A1)
+        log(f"{name} code {code}: (Cs - Cdac) / Cdac(16) = {100 * errors[code]:+.4f} %, "
+            f"offset {1e3 * offsets[code] * (c['vrefh'] - c['vrefl']):+.3f} mV")
+    return {"errors": errors, "offsets": offsets, "drawn": drawn_value(text)}
 
 
 def mod_typ(c):
@@ -407,8 +432,9 @@ def mod_typ(c):
 
 
 def mod_trim(c):
-    errors, balance_draw = balance(c, [measure.TRIM_MID])
-    gain_error = errors[measure.TRIM_MID]
+    trimmed = balance(c, [measure.TRIM_MID])
+    gain_error = trimmed["errors"][measure.TRIM_MID]
+    balance_draw = trimmed["drawn"]
     code = measure.trim_code(gain_error)
     log(f"trim code {code}")
     result = duty_pair(c, code)
@@ -424,13 +450,81 @@ def mod_trim(c):
 
 def trim_bits(c):
     codes = [0, 1, 2, 4, 8, 16, 31]
-    errors = measure.trim_bit_weights(balance(c, codes)[0])
+    errors = measure.trim_bit_weights(balance(c, codes, cycles=WEIGHT_CYCLES)["errors"])
     for bit, weight in enumerate(errors["weights"]):
         print(f"bit{bit}_steps = {weight:.3f}")
     print(f"weight_err_steps = {errors['worst']:.3f}")
 
 
-BENCHES = {"mod_typ": mod_typ, "mod_trim": mod_trim, "trim_bits": trim_bits}
+def int1_balance(c):
+    result = balance(c, [measure.TRIM_MID])
+    gain_error = result["errors"][measure.TRIM_MID]
+    offset = result["offsets"][measure.TRIM_MID]
+    print(f"gain_err_pct = {100 * gain_error:.4f}")
+    print(f"trim_code = {measure.trim_code(gain_error)}")
+    print(f"offset_mv = {1e3 * offset * (c['vrefh'] - c['vrefl']):.4f}")
+
+
+def input_pair(body):
+    """The first device of int1's input pair: two MOS sharing an inner source node."""
+    ports = {port.lower() for port in body.split("\n", 1)[0].split()[2:]}
+    devices = re.findall(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$",
+                         body, re.M | re.I)
+    by_source = {}
+    for device in devices:
+        name, drain, gate, source, bulk, model, sizes = device
+        if source.lower() not in ports:
+            by_source.setdefault((source, model, sizes), []).append(device)
+    pairs = [group for group in by_source.values()
+             if len(group) == 2 and group[0][2] != group[1][2] and group[0][1] != group[1][1]]
+    if len(pairs) != 1:
+        raise BenchError(f"int1's input pair is not unique ({len(pairs)} candidates)")
+    return pairs[0][0]
+
+
+def offset_netlist(c, millivolts):
+    """A copy of the cell netlist with a source in series with one input gate of int1's OTA."""
+    text = Path(c["netlist"]).read_text()
+    body = re.search(r"^\.subckt int1 .*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError("int1 is missing from the cell netlist")
+    name, drain, gate, source, bulk, model, sizes = input_pair(body.group(0))
+    line = re.search(rf"^{re.escape(name)}\s.*$", body.group(0), re.M).group(0)
+    shifted = (f"{name} {drain} {gate}_offset {source} {bulk} {model} {sizes}\n"
+               f"voffset_{name.lower()} {gate}_offset {gate} {millivolts}m")
+    log(f"{millivolts} mV in series with the gate of int1's {name} ({gate})")
+    path = c["dir"] / "cells_offset.spice"
+    path.write_text(text.replace(body.group(0), body.group(0).replace(line, shifted, 1), 1))
+    return dict(c, netlist=str(path))
+
+
+def trim_offset(c):
+    """Trim code with 3 mV on one of int1's input gates, beside the nominal code."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        nominal, shifted = pool.map(lambda job: balance(*job),
+                                    [(c, [measure.TRIM_MID], "balance"),
+                                     (offset_netlist(c, 3), [measure.TRIM_MID], "balance_offset")])
+    codes = []
+    for label, result in (("nominal", nominal), ("offset", shifted)):
+        gain_error = result["errors"][measure.TRIM_MID]
+        codes.append(measure.trim_code(gain_error))
+        print(f"{label}_gain_err_pct = {100 * gain_error:.4f}")
+        print(f"{label}_offset_mv = "
+              f"{1e3 * result['offsets'][measure.TRIM_MID] * (c['vrefh'] - c['vrefl']):.4f}")
+    print(f"nominal_code = {codes[0]}")
+    print(f"offset_code = {codes[1]}")
+    print(f"code_shift = {abs(codes[1] - codes[0])}")
+
+
+def mod_swing(c):
+    """One record at duty 9/16, mid-code, for int1's peak swing."""
+    result = modulator_run(c, 9, measure.TRIM_MID)
+    print(f"x1_peak_mv = {1e3 * result['x1_peak']:.2f}")
+    print(f"x1_wave_peak_mv = {1e3 * result['x1_wave_peak']:.2f}")
+
+
+BENCHES = {"mod_typ": mod_typ, "mod_trim": mod_trim, "trim_bits": trim_bits,
+           "int1_balance": int1_balance, "trim_offset": trim_offset, "mod_swing": mod_swing}
 
 
 def main(argv=None):

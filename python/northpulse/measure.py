@@ -76,6 +76,19 @@ def charge_balance_gain_error(ramp_plus, ramp_minus, a1):
     return (ramp_slope(ramp_plus) - ramp_slope(ramp_minus)) / (2.0 * a1)
 
 
+def charge_balance_offset(ramp_plus, ramp_minus, a1):
+    """Input-referred offset of the first integrator, in units of full scale.
+
+    The gain term has opposite signs in the two ramps and cancels in half
+    their slope sum, which leaves the drift that the OTA offset and the
+    differential injection add every cycle. Divided by a1, it is the input
+    that would cause the same drift.
+    """
+    if a1 <= 0:
+        raise MeasurementError("a1 must be positive")
+    return (ramp_slope(ramp_plus) + ramp_slope(ramp_minus)) / (2.0 * a1)
+
+
 def trim_code(gain_error, mid=TRIM_MID, step=TRIM_STEP, codes=TRIM_CODES):
     """Trim code that cancels a gain error measured at mid-code."""
     position = mid + gain_error / step
