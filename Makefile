@@ -12,7 +12,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/pwm_gen_cosim.so
 CONFIG := signoff/northpulse.toml
 
-.PHONY: all netlist cosim typ test signoff check setup clean
+.PHONY: all netlist cosim typ test signoff check setup clean corners mismatch
 
 all: netlist cosim
 
@@ -46,6 +46,14 @@ $(COSIM): rtl/pwm_gen.sv rtl/pwm_gen_cosim.sv
 # Run the modulator at typical
 typ: setup netlist cosim
 	signoff sim $(CONFIG) mod_typ --corner tt
+
+# Every bench at the three corners and the crossings, outside CI (REDUCED=1 for a short set)
+corners: setup netlist cosim
+	$(PYTHON) corners/run.py corners $(if $(REDUCED),--reduced)
+
+# Block benches and int1's charge balance under mismatch, outside CI
+mismatch: setup netlist cosim
+	$(PYTHON) corners/run.py mismatch $(if $(REDUCED),--reduced)
 
 # Unit tests of the measurement code
 test: setup

@@ -1,0 +1,36 @@
+"""Tests of the deck editing in the modulator benches."""
+
+import pytest
+
+from northpulse import bench
+
+INT1 = """.subckt int1 vdd vss inp inn vrefh vrefl outp outn
+XM1 fp xp tail vss sg13_lv_nmos w=64u l=0.7u ng=16 m=1
+XM2 fn xn tail vss sg13_lv_nmos w=64u l=0.7u ng=16 m=1
+XM3 tail vbn vss vss sg13_lv_nmos w=10u l=1u ng=1 m=26
+XS8N dp dacp vrefh vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+XS11N dn dacn vrefh vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_input_pair_skips_devices_on_ports():
+    device = bench.input_pair(INT1)
+    assert device[0] == "XM1"
+    assert device[2] == "xp"
+
+
+def test_input_pair_must_be_unique():
+    with pytest.raises(bench.BenchError):
+        bench.input_pair(INT1.replace("XM2 fn xn tail", "XM2 fn xn tail2"))
+
+
+def test_offset_netlist_adds_a_source_on_one_gate(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends\n" + INT1)
+    shifted = bench.offset_netlist({"netlist": str(netlist), "dir": tmp_path}, 3)
+    text = (tmp_path / "cells_offset.spice").read_text()
+    assert shifted["netlist"] == str(tmp_path / "cells_offset.spice")
+    assert "XM1 fp xp_offset tail vss sg13_lv_nmos" in text
+    assert "voffset_xm1 xp_offset xp 3m" in text
+    assert "XM2 fn xn tail vss" in text
