@@ -18,6 +18,8 @@ BLOCKS = ["int1_settle", "ota_gain", "comparator", "loop_stability", "bias_start
           "phases", "pwm_switch"]
 THREE = ["tt", "ss_cold", "ff_hot"]
 CROSSINGS = ["sf", "fs", "tt_wcs", "tt_bcs", "ss_bcs", "ff_wcs"]
+# Benches that run two ngspice processes side by side
+PAIRED = {"mod_typ", "mod_trim", "trim_offset"}
 CORNERS_CONFIG = "corners/corners.toml"
 MISMATCH_CONFIG = "corners/mismatch.toml"
 
@@ -93,8 +95,11 @@ def run_job(target, job, cores):
     out = BUILD / target / job.name
     log_path = BUILD / target / f"{job.name}.log"
     out.parent.mkdir(parents=True, exist_ok=True)
+
+    # Keep ngspice processes within the cores: paired benches take two each
+    jobs = max(1, cores // 2) if PAIRED & set(job.benches) else cores
     command = ["signoff", "sim", job.config, *job.benches, "--corner", ",".join(job.corners),
-               "-j", str(cores), "--out", str(out), *job.options]
+               "-j", str(jobs), "--out", str(out), *job.options]
     print(f"run: {job.name}: {' '.join(command)}", flush=True)
     started = time.monotonic()
     before = processor_seconds()
