@@ -156,9 +156,40 @@ Run time of a 160-cycle record
    4. Phase generator with two RC delays in place of eight delay gates: 40 % less time in the
       phase generator alone. Reverted while the next entry was being traced, and not tried again.
 
-   The 10-minute budget is still missed (the README gives the measured times). The
+   The 10-minute budget was still missed after these (27 to 58 minutes a record). The
    timepoints sit in the 4 ns after each clock edge, where the phase generator and the switches
-   move. The runs are timed in the README.
+   move. The attempts that followed are in the next entry.
+
+Sign-off cost beyond a small CI machine
+   The whole sign-off took 62 minutes and about 470 processor-minutes on 8 cores, so a 2-core
+   CI machine would need about 4 hours. Every modulator log said "Reducing trtol to 1 for
+   xspice 'A' devices": the co-simulated generator and its bridges cut trtol from 7 to 1 for the
+   whole circuit. Each attempt below ran a 40-cycle cut (51 cycles simulated) at duty 12/16,
+   code 16, on the schematic, against the first cut's options, on a machine shared with other
+   simulations, so it is compared by Newton iterations as well as by seconds.
+
+   5. ``set xtrtol=7``: 651 to 336 s at tt (106,810 to 55,721 iterations), 671 to 404 s at
+      ss_cold, with the same decisions. x1 moved by at most 0.016 mV at tt. At ss_cold it
+      carried a constant 0.164 mV from the reset period, where x1 is still drifting when reset
+      is released, and moved by 0.009 mV beyond that. Kept.
+   6. ``itl4=40`` changed nothing, so the 21 % of rejected points come from the truncation
+      error and not from Newton failing. ``method=trap`` saved 10 % of the iterations but no
+      time, and moved x1 by 0.049 mV. A 5 ns step limit moved x1 by 0.077 mV. ``reltol=3e-4``
+      changed the first decisions. ``vntol=1e-5`` saved 1.2 %. None kept.
+   7. ``trtol=10`` with ``set xtrtol=10``: 11.6 % fewer iterations at tt and 10.7 % at
+      ss_cold, with the same decisions, and x1 within 0.015 and 0.018 mV once the reset-period
+      shift is removed (0.229 mV with it at ss_cold, against 0.164 mV at xtrtol=7). Kept.
+      15 moved x1 by 0.111 mV at ss_cold and 20 changed decisions at tt.
+
+   ``trim_bits`` now runs 4-cycle ramps, since each weight is a difference of two balances: 17.4
+   to 9.5 minutes, worst weight 0.084 steps (0.073 with 8 cycles). With these options a
+   record takes 12.3 minutes at ff_hot and 15.7 to 15.9 at tt of processor time, still above the
+   10-minute budget. About 90 % of the time goes into the PSP model at about 6 Newton
+   iterations per accepted point, so the simulator's options have little left to give. The
+   phases cell holds 132 of the modulator's 410 MOS devices and switches every cycle, and is the
+   next place to look. The whole ``.ci/run`` is estimated at 290 to 310 processor-minutes
+   against 150; ``mod_trim`` at 3 corners and 3 mismatch samples is two thirds of it. Both
+   budgets stay on the open list with these figures.
 
 Timestep too small after a clock edge
    Records and charge-balance runs stopped with "Timestep too small ... trouble with node vdd"
