@@ -47,10 +47,10 @@ C {lab_pin.sym} 280 330 2 0 {name=l26 lab=ny}
 C {lab_pin.sym} 280 390 2 0 {name=l27 lab=nr}
 C {lab_pin.sym} 280 360 2 0 {name=l28 lab=vss}
 T {K = 4, units of MN1} 320 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 280 520 0 0 {name=R1 w=0.5e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 280 520 0 0 {name=R1 w=0.5e-6 l=817e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 490 2 0 {name=l29 lab=nr}
 C {lab_pin.sym} 280 550 2 0 {name=l30 lab=vss}
-T {11.4 k, I = n UT ln4 / R} 340 500 0 0 0.2 0.2 {}
+T {11.4 k of rsil: its +3100 ppm/K holds I = n UT ln4 / R flat in temperature} 340 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MN3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 200 0 0 {name=l31 lab=nbc}
 C {lab_pin.sym} 540 170 2 0 {name=l32 lab=nbc}
