@@ -49,11 +49,11 @@ typ: setup netlist cosim
 
 # Every bench at the three corners and the crossings, outside CI (REDUCED=1 for a short set)
 corners: setup netlist cosim
-	$(PYTHON) corners/run.py corners $(if $(REDUCED),--reduced)
+	$(PYTHON) corners/run.py corners $(if $(REDUCED),--reduced) $(if $(ONLY),--only $(ONLY))
 
 # Block benches and int1's charge balance under mismatch, outside CI
 mismatch: setup netlist cosim
-	$(PYTHON) corners/run.py mismatch $(if $(REDUCED),--reduced)
+	$(PYTHON) corners/run.py mismatch $(if $(REDUCED),--reduced) $(if $(ONLY),--only $(ONLY))
 
 # Unit tests of the measurement code
 test: setup
