@@ -31,6 +31,13 @@ Bench lost its first result
    ``bias_startup`` printed no figure, because vectors of the first transient cannot be read once
    the second has started. The first run's results are kept in control variables.
 
+Current rising when hot
+   The constant-gm core with an rppd resistor raised the branch currents from 10.4 uA at tt to
+   15.8 uA at ff_hot, and the current spread from ss_cold to ff_hot was 2.5 to 1. The hot
+   current took the output cascodes of int1 out of saturation (next section). R1 is now an rsil
+   resistor (0.5 um by 817 um), whose positive temperature coefficient holds the current at
+   10.3, 10.8 and 11.3 uA at -40, 27 and 85 C at tt. The spread is now 1.7 to 1.
+
 phases
 ------
 
@@ -110,6 +117,66 @@ Wrong phase margins
 Unknown subcircuit
    A hierarchical int1_ota gave "unknown subckt", because the sign-off tool supplies only the
    cells that a deck names. int1 is one flat cell, and benches reach inner nets by name.
+
+The entries below come from ``signoff sim`` runs of the block benches at the three process
+corners and at the supply and temperature pairs of the rows (1.14 or 1.26 V, -40 or 85 C), on
+the schematic.
+
+A0 of 43.9 dB at ff, 1.14 V, 85 C
+   The first cut met ``ota_gain`` at its three corners but not across the range: 43.9 dB at ff,
+   1.14 V, 85 C and 47.0 dB at ss, 1.14 V, 85 C, and 39.8 dB with the output held at +-0.5 V.
+   The PMOS cascode M6 was in triode at +0.225 V (Vds 0.129 V against a Vdsat of 0.166 V) and
+   the NMOS cascode M9 had 6 mV left, while the bias raised the current when hot. Ideal cascode
+   biases with doubled widths still reached only 49.6 dB, so the whole stack was redone: the
+   cascode branch runs at 20 units against a tail of 26 (7 units fell to 47.6 dB), M6 and M8 are
+   wider (400u/0.7u and 256u/1u), M1 and M2 are longer (180u/1u), and the cascode gates come
+   from self-cascode devices with triode feet (MNBC with MNBT, MPBC with MPBT), which track
+   Vdsat. With the rsil bias, A0 is 54.8 dB at +-0.5 V and 57.6 dB at +-0.45 V at ff, 1.14 V,
+   85 C.
+
+Wide single fingers mis-modelled
+   A 64u PMOS drawn as one finger carried 1 % of the current of the same device drawn as eight
+   fingers, and 20 um single fingers were about 25 % off. The first cut's 20u current-source
+   units were in that range. Every finger of int1 is now 5 um wide or less.
+
+Output common mode 0.40 V
+   M4 ran at 0.15 V of Vds against its diode's 0.5 V, so the cascode branch carried about half
+   its nominal current, the CMFB pulled vcmfb 65 to 88 mV below vbn, and the output common mode
+   fell to about 0.40 V. The fixed sink was cut to one unit, which balances the currents.
+
+Settling tail at ss_cold (T2)
+   Judged against the fully settled value, int1 reached 0.1 % only after 35 ns at ss_cold, with
+   0.23 % of error left at the sampling instant. The first bench could not see this (next
+   entry). The suspected cause, the unbypassed cascode bias vbpc, was not it: 100 pF on every
+   bias node changed nothing. The 15 disabled trim units per side were parked at vcm through
+   0.5 um NMOS switches, whose high resistance at mid-rail recharged them slowly. Parking them
+   on vrefl gave 19.9 ns and 0.034 % at the sampling instant.
+
+Settling bench capped at 22.7 ns
+   ``int1_settle`` took its final value 22.7 ns into the same phi2, so it could never read more
+   than 22.7 ns and judged a still-moving output against itself. It now runs eight warm-up
+   cycles, so that the CMFB charge is steady, and then holds the measured phi2 for 150 ns. It
+   judges the error against that held value, prints the held value's drift over its last
+   stretch (and voids the figure above 100 ppm), and prints the error at 15 ns, at 20 ns and at
+   the sampling instant. The first cut reads 28.5 ns on this bench at ss_cold.
+
+Reset pulls vcm down
+   Reset drags vcm down by 0.12 V through SR3 and SR4, so the CMFB capacitors start from a wrong
+   charge and take many cycles to recover. Larger CR capacitors (8.9 um) and a stronger SR6
+   help, and the settling bench waits eight cycles for it.
+
+Phase margin of 41.7 degrees in phi1 (T3)
+   ``loop_stability`` judged phi2 alone. In phi1 int1 holds x1 with Ci alone as feedback (beta
+   about 0.95) while int2's Cs2 loads it, and had 41.7 degrees at tt, 33 degrees after the output
+   stack was redone. A load capacitor of one Ci unit per side is now switched onto each output
+   in phi1 only (CL1, CL2 with SL1 and SL2), which gives 68.8 to 73.6 degrees without touching
+   phi2. The bench now measures both integrators in both phases, each loaded in that phase by
+   its real next stage, and judges the worst margin.
+
+Operating point lost at -40 C
+   With the phi1 loads added, ``ota_gain`` and ``loop_stability`` found no operating point at
+   -40 C, because the load plates float in phi2, where those benches hold int1. ngspice fell
+   back to a transient operating point that ran for over 7 minutes.
 
 int2
 ----
