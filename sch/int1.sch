@@ -171,22 +171,6 @@ C {lab_pin.sym} 1460 490 2 0 {name=l88 lab=sn}
 C {lab_pin.sym} 1460 550 2 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1460 520 2 0 {name=l90 lab=vss}
 T {3 units at vbn} 1500 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 520 0 0 {name=CWfp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 490 3 0 {name=l91 lab=fp}
-C {lab_pin.sym} 1800 550 1 0 {name=l92 lab=vss}
-T {estimated wire load} 1860 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2160 520 0 0 {name=CWfn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2160 490 3 0 {name=l93 lab=fn}
-C {lab_pin.sym} 2160 550 1 0 {name=l94 lab=vss}
-T {estimated wire load} 2220 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2520 520 0 0 {name=CWoutp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2520 490 3 0 {name=l95 lab=outp}
-C {lab_pin.sym} 2520 550 1 0 {name=l96 lab=vss}
-T {estimated wire load} 2580 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2880 520 0 0 {name=CWoutn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2880 490 3 0 {name=l97 lab=outn}
-C {lab_pin.sym} 2880 550 1 0 {name=l98 lab=vss}
-T {estimated wire load} 2940 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3240 520 0 0 {name=CC1 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3240 490 3 0 {name=l99 lab=outp}
 C {lab_pin.sym} 3240 550 1 0 {name=l100 lab=vcmfb}
@@ -771,19 +755,3 @@ C {lab_pin.sym} 1460 3350 2 0 {name=l468 lab=vcmfb}
 C {lab_pin.sym} 1460 3410 2 0 {name=l469 lab=vbn}
 C {lab_pin.sym} 1460 3380 2 0 {name=l470 lab=vss}
 T {weak, only defines vcmfb at DC} 1500 3330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 3380 0 0 {name=CWxp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 3350 3 0 {name=l471 lab=xp}
-C {lab_pin.sym} 1800 3410 1 0 {name=l472 lab=vss}
-T {estimated wire load} 1860 3330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2160 3380 0 0 {name=CWxn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 3350 3 0 {name=l473 lab=xn}
-C {lab_pin.sym} 2160 3410 1 0 {name=l474 lab=vss}
-T {estimated wire load} 2220 3330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2520 3380 0 0 {name=CWtp model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2520 3350 3 0 {name=l475 lab=tp}
-C {lab_pin.sym} 2520 3410 1 0 {name=l476 lab=vss}
-T {estimated wire load} 2580 3330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2880 3380 0 0 {name=CWtn model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2880 3350 3 0 {name=l477 lab=tn}
-C {lab_pin.sym} 2880 3410 1 0 {name=l478 lab=vss}
-T {estimated wire load} 2940 3330 0 0 0.2 0.2 {}

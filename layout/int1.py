@@ -1,0 +1,686 @@
+# int1 layout
+#
+# Run from the project's root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
+# Devices are rows of the kit's PCells with their pins brought out on Metal2, one horizontal Metal3
+# track per net in the channel between two rows, and one vertical Metal4 trunk per net at the sides.
+
+import math
+import os
+import sys
+
+import pya
+
+# Device table, sizes in um
+# mos: drain gate source w l ng m; cmim: top bottom; rppd: the two ends; inv: output input
+DEVICES = """
+MPD    pmos ib     ib     vdd        20     1   1   1
+MPB1   pmos vbn    ib     vdd        20     1   1   1
+MND    nmos vbn    vbn    vss        10     1   1   1
+MPB2   pmos vbnc   ib     vdd        20     1   1   1
+MNBC   nmos vbnc   vbnc   vss       1.9     1   1   1
+MNB3   nmos vbpc   vbn    vss        10     1   1   1
+MPBC   pmos vbpc   vbpc   vdd         4     1   1   1
+R1     rppd vdd    vcmx   -         0.5  19.3   1   1
+R2     rppd vcmx   vcm    -         0.5  9.65   1   1
+R3     rppd vcm    vss    -         0.5 28.95   1   1
+CCM1   cmim vcmx   vss    -        25.8  25.8   1   1
+CCM2   cmim vcm    vss    -        25.8  25.8   1   1
+M1     nmos fp     xp     tail       64   0.7  16   1
+M2     nmos fn     xn     tail       64   0.7  16   1
+M3     nmos tail   vbn    vss        10     1   1  26
+M4     pmos fp     ib     vdd        20     1   1  23
+M5     pmos fn     ib     vdd        20     1   1  23
+M6     pmos outp   vbpc   fp        144   0.5  24   1
+M7     pmos outn   vbpc   fn        144   0.5  24   1
+M8     nmos outp   vbnc   sp        128     1  32   1
+M9     nmos outn   vbnc   sn        128     1  32   1
+M10    nmos sp     vcmfb  vss        10     1   1   3
+M11    nmos sn     vcmfb  vss        10     1   1   3
+M12    nmos sp     vbn    vss      13.3     1   1   3
+M13    nmos sn     vbn    vss      13.3     1   1   3
+CC1    cmim outp   vcmfb  -         8.9   8.9   1   1
+CC2    cmim outn   vcmfb  -         8.9   8.9   1   1
+CR1    cmim cpt    cpb    -         6.3   6.3   1   1
+CR2    cmim cnt    cnb    -         6.3   6.3   1   1
+MC1N   nmos cpt    p1     vcm         1  0.13   1   1
+MC1P   pmos cpt    p1b    vcm         2  0.13   1   1
+MC2    nmos cpb    p1     vbn         1  0.13   1   1
+MC3N   nmos cnt    p1     vcm         1  0.13   1   1
+MC3P   pmos cnt    p1b    vcm         2  0.13   1   1
+MC4    nmos cnb    p1     vbn         1  0.13   1   1
+MC5N   nmos cpt    p2     outp        1  0.13   1   1
+MC5P   pmos cpt    p2b    outp        2  0.13   1   1
+MC6N   nmos cnt    p2     outn        1  0.13   1   1
+MC6P   pmos cnt    p2b    outn        2  0.13   1   1
+MC7    nmos cpb    p2     vcmfb       1  0.13   1   1
+MC8    nmos cnb    p2     vcmfb       1  0.13   1   1
+CS1    cmim tp     bp     -        4.74  4.74   1  25
+CS2    cmim tn     bn     -        4.74  4.74   1  25
+CD1    cmim tp     dp     -        4.74  4.74   1  24
+CD2    cmim tn     dn     -        4.74  4.74   1  24
+CT0P   cmim tp     up0    -       1.145 1.145   1   1
+CT0N   cmim tn     un0    -       1.145 1.145   1   1
+CT1P   cmim tp     up1    -       1.145 1.145   1   2
+CT1N   cmim tn     un1    -       1.145 1.145   1   2
+CT2P   cmim tp     up2    -       1.145 1.145   1   4
+CT2N   cmim tn     un2    -       1.145 1.145   1   4
+CT3P   cmim tp     up3    -       1.145 1.145   1   8
+CT3N   cmim tn     un3    -       1.145 1.145   1   8
+CT4P   cmim tp     up4    -       1.145 1.145   1  16
+CT4N   cmim tn     un4    -       1.145 1.145   1  16
+CI1    cmim xp     outp   -        37.8  37.8   1   4
+CI2    cmim xn     outn   -        37.8  37.8   1   4
+S1N    nmos bp     p1d    inp        16  0.13   1   1
+S1P    pmos bp     p1db   inp        32  0.13   1   1
+S2N    nmos bn     p1d    inn        16  0.13   1   1
+S2P    pmos bn     p1db   inn        32  0.13   1   1
+S3N    nmos tp     p1     vcmx        8  0.13   1   1
+S3P    pmos tp     p1b    vcmx       16  0.13   1   1
+S4N    nmos tn     p1     vcmx        8  0.13   1   1
+S4P    pmos tn     p1b    vcmx       16  0.13   1   1
+S5N    nmos tp     p2     xp          8  0.13   1   1
+S5P    pmos tp     p2b    xp         16  0.13   1   1
+S6N    nmos tn     p2     xn          8  0.13   1   1
+S6P    pmos tn     p2b    xn         16  0.13   1   1
+S7N    nmos bp     p2d    vrefl       8  0.13   1   1
+S7P    pmos bp     p2db   vrefl      16  0.13   1   1
+S14N   nmos bn     p2d    vrefl       8  0.13   1   1
+S14P   pmos bn     p2db   vrefl      16  0.13   1   1
+S8N    nmos dp     dacp   vrefh       8  0.13   1   1
+S8P    pmos dp     dacpb  vrefh      16  0.13   1   1
+S9N    nmos dp     dacn   vrefl       8  0.13   1   1
+S9P    pmos dp     dacnb  vrefl      16  0.13   1   1
+S10N   nmos dn     dacp   vrefl       8  0.13   1   1
+S10P   pmos dn     dacpb  vrefl      16  0.13   1   1
+S11N   nmos dn     dacn   vrefh       8  0.13   1   1
+S11P   pmos dn     dacnb  vrefh      16  0.13   1   1
+S12N   nmos dp     p1d    vrefl       8  0.13   1   1
+S12P   pmos dp     p1db   vrefl      16  0.13   1   1
+S13N   nmos dn     p1d    vrefl       8  0.13   1   1
+S13P   pmos dn     p1db   vrefl      16  0.13   1   1
+I0     inv  trimb0 trim0  -           -     -   1   1
+I1     inv  trimb1 trim1  -           -     -   1   1
+I2     inv  trimb2 trim2  -           -     -   1   1
+I3     inv  trimb3 trim3  -           -     -   1   1
+I4     inv  trimb4 trim4  -           -     -   1   1
+ST0PN  nmos up0    trim0  dp        0.5  0.13   1   1
+ST0PP  pmos up0    trimb0 dp          1  0.13   1   1
+SU0P   nmos up0    trimb0 vcm       0.5  0.13   1   1
+ST0NN  nmos un0    trim0  dn        0.5  0.13   1   1
+ST0NP  pmos un0    trimb0 dn          1  0.13   1   1
+SU0N   nmos un0    trimb0 vcm       0.5  0.13   1   1
+ST1PN  nmos up1    trim1  dp        0.5  0.13   1   1
+ST1PP  pmos up1    trimb1 dp          1  0.13   1   1
+SU1P   nmos up1    trimb1 vcm       0.5  0.13   1   1
+ST1NN  nmos un1    trim1  dn        0.5  0.13   1   1
+ST1NP  pmos un1    trimb1 dn          1  0.13   1   1
+SU1N   nmos un1    trimb1 vcm       0.5  0.13   1   1
+ST2PN  nmos up2    trim2  dp        0.5  0.13   1   1
+ST2PP  pmos up2    trimb2 dp          1  0.13   1   1
+SU2P   nmos up2    trimb2 vcm       0.5  0.13   1   1
+ST2NN  nmos un2    trim2  dn        0.5  0.13   1   1
+ST2NP  pmos un2    trimb2 dn          1  0.13   1   1
+SU2N   nmos un2    trimb2 vcm       0.5  0.13   1   1
+ST3PN  nmos up3    trim3  dp        0.5  0.13   1   1
+ST3PP  pmos up3    trimb3 dp          1  0.13   1   1
+SU3P   nmos up3    trimb3 vcm       0.5  0.13   1   1
+ST3NN  nmos un3    trim3  dn        0.5  0.13   1   1
+ST3NP  pmos un3    trimb3 dn          1  0.13   1   1
+SU3N   nmos un3    trimb3 vcm       0.5  0.13   1   1
+ST4PN  nmos up4    trim4  dp        0.5  0.13   1   1
+ST4PP  pmos up4    trimb4 dp          1  0.13   1   1
+SU4P   nmos up4    trimb4 vcm       0.5  0.13   1   1
+ST4NN  nmos un4    trim4  dn        0.5  0.13   1   1
+ST4NP  pmos un4    trimb4 dn          1  0.13   1   1
+SU4N   nmos un4    trimb4 vcm       0.5  0.13   1   1
+I5     inv  rstb   rst    -           -     -   1   1
+SR1N   nmos xp     rst    vcmx        8  0.13   1   1
+SR1P   pmos xp     rstb   vcmx       16  0.13   1   1
+SR2N   nmos xn     rst    vcmx        8  0.13   1   1
+SR2P   pmos xn     rstb   vcmx       16  0.13   1   1
+SR3N   nmos outp   rst    vcm         8  0.13   1   1
+SR3P   pmos outp   rstb   vcm        16  0.13   1   1
+SR4N   nmos outn   rst    vcm         8  0.13   1   1
+SR4P   pmos outn   rstb   vcm        16  0.13   1   1
+SR5    pmos fp     rstb   fn          4  0.13   1   1
+SR6    nmos vcmfb  rst    vbn      0.15     4   1   1
+"""
+
+PORTS = ("vdd vss inp inn vrefh vrefl p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb rst "
+         "trim0 trim1 trim2 trim3 trim4 ib outp outn").split()
+
+# Series pieces of each divider resistor, drawn as equal units
+SEGMENTS = {"R1": 2, "R2": 1, "R3": 3}
+
+# Widest drawn finger, um
+FINGER_MAX = {"nmos": 10.0, "pmos": 10.0}
+
+# Unit-capacitor array per side: active rows and columns, with a dummy ring outside
+ARRAY_ROWS = 8
+ARRAY_COLUMNS = 10
+ARRAY_PITCH = 7.0
+
+# Nets whose trunks run on the right; the rest run on the left
+RIGHT = set("""inn xn outn fn sn tn bn dn un0 un1 un2 un3 un4 cnt cnb vss p1b p1db p2b p2db dacn dacnb
+vrefl trimb0 trimb1 trimb2 trimb3 trimb4 rstb vbnc vbpc vcm""".split())
+
+# GDS layers
+L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
+     "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
+     "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0), "m4pin": (50, 2),
+     "m4text": (50, 25)}
+
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+TRACK_PITCH = 600
+TRACK_WIDTH = 280
+TRUNK_PITCH = 600
+CHANNEL_MARGIN = 1200
+ROW_GAP = 340
+
+
+def nm(um):
+    return int(round(um * 1000))
+
+
+def snap(value, grid=5):
+    return int(round(value / grid)) * grid
+
+
+class Device:
+    def __init__(self, line):
+        fields = line.split()
+        self.name, self.kind = fields[0], fields[1]
+        self.pins = [pin for pin in fields[2:5] if pin != "-"]
+        self.w = None if fields[5] == "-" else float(fields[5])
+        self.l = None if fields[6] == "-" else float(fields[6])
+        self.ng, self.m = int(fields[7]), int(fields[8])
+
+
+class Pin:
+    def __init__(self, net, x, y, up):
+        self.net, self.x, self.y, self.up = net, x, y, up
+
+
+class Row:
+    def __init__(self, name):
+        self.name = name
+        self.cell = None
+        self.pins = []
+        self.bottom = 0
+        self.top = 0
+        self.left = 0
+        self.right = 0
+
+
+# Layout and kit cells
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("int1")
+layers = {key: layout.layer(*value) for key, value in L.items()}
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        if cell is None:
+            sys.exit(f"the kit has no PCell {name}")
+        pcells[key] = cell
+    return pcells[key]
+
+
+stdlib = pya.Layout()
+stdlib.read(os.path.expandvars(STDCELLS))
+
+
+def stdcell(name):
+    found = layout.cell(name)
+    if found is None:
+        found = layout.create_cell(name)
+        found.copy_tree(stdlib.cell(name))
+    return found
+
+
+def shapes_of(cell, key):
+    """Boxes of one layer in a cell and its children, without repeats."""
+    seen = []
+    for found in cell.begin_shapes_rec(layers[key]):
+        box = found.shape().bbox().transformed(found.trans())
+        if box not in seen:
+            seen.append(box)
+    return seen
+
+
+def box(cell, key, x1, y1, x2, y2):
+    cell.shapes(layers[key]).insert(pya.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, key, x, y, half):
+    box(cell, key, x - half, y - half, x + half, y + half)
+
+
+def via_stack(cell, x, y, lowest, highest):
+    """Vias from metal `lowest` up to metal `highest` at one point, with landing pads."""
+    for level in range(lowest, highest):
+        square(cell, ("via1", "via2", "via3", "via4")[level - 1], x, y, 95)
+        if level > lowest:
+            box(cell, f"m{level}", x - 150, y - 250, x + 150, y + 250)
+
+
+devices = {}
+for text in DEVICES.strip().splitlines():
+    device = Device(text)
+    devices[device.name] = device
+placed = set()
+
+
+def fingers(name):
+    """(width in nm, count) of the drawn fingers of one MOS device."""
+    device = devices[name]
+    unit = device.w / device.ng
+    pieces = math.ceil(unit / FINGER_MAX[device.kind] - 1e-9)
+    return nm(unit / pieces / 0.005 * 0.005) // 5 * 5, device.ng * device.m * pieces
+
+
+def units(name):
+    width, count = fingers(name)
+    placed.add(name)
+    return [(name, width)] * count
+
+
+def interdigitated(first, second, middle=()):
+    """ABBA order of two matched devices, a shared middle group at the centre."""
+    a, b = units(first), units(second)
+    if len(a) != len(b):
+        sys.exit(f"{first} and {second} have different finger counts")
+    order = []
+    for index in range(len(a)):
+        order += [a[index], b[index]] if index % 2 == 0 else [b[index], a[index]]
+    if middle:
+        half = len(order) // 2
+        if (half % 2) == 1:
+            half -= 1
+        inner = [unit for name in middle for unit in units(name)]
+        order = order[:half] + inner + order[half:]
+    return order
+
+
+def mos_row(name, kind, order):
+    """One row of single-finger transistors, sources and drains up, gates down, tap strip on top."""
+    row = Row(name)
+    row.cell = layout.create_cell(f"row_{name}")
+    cell = row.cell
+    x = 0
+    height = 0
+    for device_name, width in order:
+        device = devices[device_name]
+        if device.kind != kind:
+            sys.exit(f"{device_name} is no {kind}")
+        instance = pcell(kind, w=f"{width / 1000:g}u", l=f"{device.l:g}u", ng=1)
+        activ = pya.Box()
+        for found in shapes_of(instance, "activ"):
+            activ += found
+        shift = pya.Trans(x - activ.left, -activ.bottom)
+        cell.insert(pya.CellInstArray(instance.cell_index(), shift))
+        strips = sorted({found.transformed(shift) for found in shapes_of(instance, "m1")},
+                        key=lambda found: found.left)
+        gate = shapes_of(instance, "poly")[0].transformed(shift)
+
+        # Drain and source up
+        drain, gate_net, source = device.pins
+        for strip, net in zip(strips, (drain, source)):
+            centre = strip.center().x
+            box(cell, "m1", centre - 145, strip.top - 350, centre + 145, strip.top)
+            box(cell, "via1", centre - 95, strip.top - 240, centre + 95, strip.top - 50)
+            row.pins.append(Pin(net, centre, strip.top - 290, True))
+
+        # Gate contact below the channel, gate down
+        centre = gate.center().x
+        half = max(gate.width(), 300) // 2
+        box(cell, "poly", centre - half, -475, centre + half, -175)
+        box(cell, "poly", gate.left, -475, gate.right, gate.bottom + 10)
+        box(cell, "cont", centre - 80, -405, centre + 80, -245)
+        box(cell, "m1", centre - 145, -510, centre + 145, -180)
+        box(cell, "via1", centre - 95, -420, centre + 95, -230)
+        row.pins.append(Pin(gate_net, centre, -180, False))
+
+        height = max(height, activ.height())
+        x += activ.width() + ROW_GAP
+    right = x - ROW_GAP
+
+    # Tap strip across the row, fed from both ends
+    tap_bottom = height + 700
+    box(cell, "activ", -1000, tap_bottom, right + 1000, tap_bottom + 360)
+    box(cell, "m1", -1000, tap_bottom, right + 1000, tap_bottom + 360)
+    for position in range(-900, right + 900 - 160, 400):
+        box(cell, "cont", position, tap_bottom + 100, position + 160, tap_bottom + 260)
+    supply = "vss" if kind == "nmos" else "vdd"
+    for position in (-600, right + 600):
+        box(cell, "via1", position - 95, tap_bottom + 85, position + 95, tap_bottom + 275)
+        row.pins.append(Pin(supply, position, tap_bottom + 35, True))
+    if kind == "nmos":
+        box(cell, "psd", -1100, tap_bottom - 100, right + 1100, tap_bottom + 460)
+        row.top = tap_bottom + 460
+    else:
+        box(cell, "psd", -180, -300, right + 180, height + 300)
+        box(cell, "nwell", -1500, -310, right + 1500, tap_bottom + 660)
+        row.top = tap_bottom + 660
+    row.bottom = -510
+    row.left, row.right = -1500, right + 1500
+    return row
+
+
+def resistor_row(name, names):
+    """Divider resistors as equal series units; each unit's lower end down, upper end up."""
+    row = Row(name)
+    row.cell = layout.create_cell(f"row_{name}")
+    cell = row.cell
+    x = 0
+    length = 0
+    for device_name in names:
+        device = devices[device_name]
+        placed.add(device_name)
+        count = SEGMENTS.get(device_name, 1)
+        piece = device.l / count
+        instance = pcell("rppd", w=f"{device.w:g}u", l=f"{piece:g}u", b=0)
+        ends = [device.pins[0]] + [f"{device_name.lower()}_{index}" for index in range(1, count)]
+        ends += [device.pins[1]]
+        for index in range(count):
+            cell.insert(pya.CellInstArray(instance.cell_index(), pya.Trans(x, 0)))
+            lower, upper = (ends[index], ends[index + 1]) if index % 2 == 0 else (ends[index + 1], ends[index])
+            centre = x + nm(device.w) // 2
+            top_end = nm(piece)
+            box(cell, "via1", centre - 95, -375, centre + 95, -185)
+            row.pins.append(Pin(lower, centre, -135, False))
+            box(cell, "via1", centre - 95, top_end + 185, centre + 95, top_end + 375)
+            row.pins.append(Pin(upper, centre, top_end + 135, True))
+            x += nm(device.w) + 1400
+            length = max(length, top_end)
+    row.left, row.right = -700, x - 700
+    row.bottom, row.top = -610, length + 610
+    return row
+
+
+def logic_row(name, names):
+    """Kit inverters side by side on shared rails, fed from the left."""
+    row = Row(name)
+    row.cell = layout.create_cell(f"row_{name}")
+    cell = row.cell
+    inverter = stdcell("sg13g2_inv_1")
+    for index, device_name in enumerate(names):
+        placed.add(device_name)
+        output, data = devices[device_name].pins
+        x = index * 1440
+        cell.insert(pya.CellInstArray(inverter.cell_index(), pya.Trans(x, 0)))
+        box(cell, "via1", x + 370, 1590, x + 560, 1780)
+        row.pins.append(Pin(data, x + 465, 1540, True))
+        box(cell, "via1", x + 875, 2400, x + 1065, 2590)
+        row.pins.append(Pin(output, x + 970, 2350, True))
+    box(cell, "m1", -2400, -220, 0, 220)
+    box(cell, "m1", -2400, 3560, 0, 4000)
+    box(cell, "via1", -1995, -95, -1805, 95)
+    row.pins.append(Pin("vss", -1900, -145, True))
+    box(cell, "via1", -1095, 3685, -905, 3875)
+    row.pins.append(Pin("vdd", -1000, 3635, True))
+    row.left, row.right = -2400, len(names) * 1440 + 240
+    row.bottom, row.top = -240, 4170
+    return row
+
+
+def plate_contact(cell, row, net, x, y):
+    """A bottom plate's landing, down to Metal2 and down into the channel."""
+    via_stack(cell, x, y, 2, 5)
+    row.pins.append(Pin(net, x, y + 145, False))
+
+
+def top_contact(cell, row, net, x, y):
+    """A Metal5 island under the top plate's TopMetal1, down to Metal2."""
+    box(cell, "m5", x - 310, y - 310, x + 310, y + 310)
+    square(cell, "topvia1", x, y, 210)
+    via_stack(cell, x, y, 2, 5)
+    row.pins.append(Pin(net, x, y + 145, False))
+
+
+def cap_block(cell, row, name, x):
+    """All units of one capacitor on a common plate pair; returns the right edge."""
+    device = devices[name]
+    placed.add(name)
+    size_x, size_y = nm(device.w), nm(device.l)
+    across = math.ceil(math.sqrt(device.m))
+    high = math.ceil(device.m / across)
+    instance = pcell("cmim", w=f"{device.w:g}u", l=f"{device.l:g}u")
+    left = x + 1900
+    for index in range(device.m):
+        column, line = index % across, index // across
+        cell.insert(pya.CellInstArray(instance.cell_index(),
+                                      pya.Trans(left + column * (size_x + 1200), line * (size_y + 1200))))
+    right = left + across * size_x + (across - 1) * 1200
+    height = high * size_y + (high - 1) * 1200
+    box(cell, "m5", left - 600, -600, right + 600, height + 600)
+    box(cell, "tm1", x, -600, right + 600, height + 600)
+    top_net, bottom_net = device.pins
+    top_contact(cell, row, top_net, x + 630, 1000)
+    plate_contact(cell, row, bottom_net, left - 300, -300)
+    row.top = max(row.top, height + 600)
+    return right + 600
+
+
+def caps_row(name, names):
+    row = Row(name)
+    row.cell = layout.create_cell(f"row_{name}")
+    x = 0
+    for device_name in names:
+        x = cap_block(row.cell, row, device_name, x) + 2500
+    row.left, row.right = 0, x - 2500
+    row.bottom = -600
+    return row
+
+
+def array_plan(top_net):
+    """Slot contents of one side's array: (device, bottom net, size) by row and column, centre column last."""
+    members = [device for device in devices.values()
+               if device.kind == "cmim" and device.pins[0] == top_net and device.w < 10]
+    pairs = []
+    odd = []
+    for device in sorted(members, key=lambda device: -device.m):
+        for _ in range(device.m // 2):
+            pairs.append(device)
+        if device.m % 2:
+            odd.append(device)
+        placed.add(device.name)
+    if len(odd) % 2:
+        odd.append(None)
+    counts = {}
+    for device in pairs:
+        counts[device.name] = counts.get(device.name, 0) + 1
+    spread = []
+    for device_name, count in counts.items():
+        spread += [((index + 0.5) / count, device_name) for index in range(count)]
+    spread.sort()
+    sequence = [(devices[device_name], devices[device_name]) for _, device_name in spread]
+    middle = len(sequence) // 2
+    sequence[middle:middle] = [(odd[index], odd[index + 1]) for index in range(0, len(odd), 2)]
+    half = ARRAY_ROWS // 2
+    if len(sequence) > half * ARRAY_COLUMNS:
+        sys.exit(f"{top_net}: {2 * len(sequence)} units do not fit the array")
+    plan = [[None] * ARRAY_COLUMNS for _ in range(ARRAY_ROWS)]
+    for index, (first, second) in enumerate(sequence):
+        line, column = index // ARRAY_COLUMNS, index % ARRAY_COLUMNS
+        if line % 2:
+            column = ARRAY_COLUMNS - 1 - column
+        plan[line][column] = first
+        plan[ARRAY_ROWS - 1 - line][ARRAY_COLUMNS - 1 - column] = second
+    return plan
+
+
+def array_row(name, plans, line):
+    """One row of the unit array: both sides, dummies outside; line -1 and ARRAY_ROWS are dummy rows."""
+    row = Row(name)
+    row.cell = layout.create_cell(f"row_{name}")
+    cell = row.cell
+    pitch = nm(ARRAY_PITCH)
+    unit = nm(4.74)
+    centre_gap = 3000
+    for side, (top_net, plan) in enumerate(plans):
+        slots = []
+        for column in range(-1, ARRAY_COLUMNS):
+            dummy = line < 0 or line >= ARRAY_ROWS or column < 0
+            device = None if dummy else plan[line][column]
+            if dummy:
+                net, size = ("vss" if line < 0 or line >= ARRAY_ROWS else top_net), 4.74
+            elif device is None:
+                net, size = top_net, 4.74
+            else:
+                net, size = device.pins[1], device.w
+            # Column -1 is outermost; the sides meet at the centre with a wider gap
+            offset = (ARRAY_COLUMNS - 1 - column) * pitch + unit // 2 + centre_gap // 2
+            middle = -offset if side == 0 else offset
+            slots.append((middle, nm(size), net))
+        low = min(middle for middle, _, _ in slots) - unit // 2
+        high = max(middle for middle, _, _ in slots) + unit // 2
+        for middle, size, net in slots:
+            instance = pcell("cmim", w=f"{size / 1000:g}u", l=f"{size / 1000:g}u")
+            corner = (snap(middle - size / 2), snap((unit - size) / 2))
+            cell.insert(pya.CellInstArray(instance.cell_index(), pya.Trans(*corner)))
+            plate_contact(cell, row, net, corner[0] - 300, corner[1] - 300)
+        strip_net = "vss" if line < 0 or line >= ARRAY_ROWS else top_net
+        if side == 0:
+            island = low - 600 - 300 - 310
+            box(cell, "tm1", island - 630, -600, high + 600, unit + 600)
+        else:
+            island = high + 600 + 300 + 310
+            box(cell, "tm1", low - 600, -600, island + 630, unit + 600)
+        top_contact(cell, row, strip_net, island, 1000)
+    row.left = -(ARRAY_COLUMNS * pitch + centre_gap // 2 + 2500)
+    row.right = -row.left
+    row.bottom, row.top = -600, unit + 600
+    return row
+
+
+# Floorplan, bottom to top
+rows = []
+rows.append(resistor_row("divider", ["R1", "R3", "R2"]))
+rows.append(logic_row("logic", [d.name for d in devices.values() if d.kind == "inv"]))
+rows.append(mos_row("sinks", "nmos", units("MND") + units("M12") + units("M10") + units("M3") + units("M11") + units("M13") + units("MNB3") + units("MNBC")))
+rows.append(mos_row("cascodes_n", "nmos", interdigitated("M8", "M9")))
+rows.append(mos_row("pair", "nmos", interdigitated("M1", "M2")))
+rows.append(mos_row("cascodes_p", "pmos", interdigitated("M6", "M7")))
+rows.append(mos_row("sources", "pmos", units("MPB1") + interdigitated("M4", "M5", middle=("MPD",))
+                    + units("MPB2") + units("MPBC")))
+rows.append(caps_row("cmfb", ["CC1", "CR1", "CCM1", "CCM2", "CR2", "CC2"]))
+rows.append(caps_row("integrating", ["CI1", "CI2"]))
+
+# Switches in rows of at most the array's width
+for kind in ("nmos", "pmos"):
+    rest = [name for name, device in devices.items() if device.kind == kind and name not in placed]
+    group, used, count = [], 0, 0
+    for name in rest:
+        width, fingers_count = fingers(name)
+        span = fingers_count * (width // 1000 + 1500)
+        if group and used + span > 150000:
+            rows.append(mos_row(f"switches_{kind}_{count}", kind, [u for n in group for u in units(n)]))
+            group, used, count = [], 0, count + 1
+        group.append(name)
+        used += span
+    if group:
+        rows.append(mos_row(f"switches_{kind}_{count}", kind, [u for n in group for u in units(n)]))
+
+plans = [("tp", array_plan("tp")), ("tn", array_plan("tn"))]
+for line in range(-1, ARRAY_ROWS + 1):
+    rows.append(array_row(f"array_{line + 1}", plans, line))
+
+missing = [name for name in devices if name not in placed]
+if missing:
+    sys.exit(f"not placed: {' '.join(missing)}")
+
+# Rows centred on x = 0
+for row in rows:
+    row.shift = snap(-(row.left + row.right) / 2, 10)
+    for pin in row.pins:
+        pin.x += row.shift
+core_left = min(row.left + row.shift for row in rows)
+core_right = max(row.right + row.shift for row in rows)
+
+# Trunk of each net at the sides, nearest nets first
+nets = sorted({pin.net for row in rows for pin in row.pins})
+trunk = {}
+left_nets = [net for net in nets if net not in RIGHT]
+right_nets = [net for net in nets if net in RIGHT]
+for index, net in enumerate(left_nets):
+    trunk[net] = core_left - 2000 - index * TRUNK_PITCH
+for index, net in enumerate(right_nets):
+    trunk[net] = core_right + 2000 + index * TRUNK_PITCH
+
+
+def pack(pins):
+    """Tracks for the pins that reach one side of a channel: [(net, x1, x2)] per track."""
+    spans = {}
+    for pin in pins:
+        low, high = spans.get(pin.net, (trunk[pin.net], trunk[pin.net]))
+        spans[pin.net] = (min(low, pin.x), max(high, pin.x))
+    tracks = []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for track in tracks:
+            if track[-1][2] + 200 + TRACK_PITCH < low:
+                track.append((net, low, high))
+                break
+        else:
+            tracks.append([(net, low, high)])
+    return tracks
+
+
+# Channels and rows stacked upwards
+y = 0
+track_y = {}
+for index in range(len(rows) + 1):
+    below = rows[index - 1].pins if index > 0 else []
+    above = rows[index].pins if index < len(rows) else []
+    lower = pack([pin for pin in below if pin.up])
+    upper = pack([pin for pin in above if not pin.up])
+    if index > 0:
+        y += rows[index - 1].top
+    y += CHANNEL_MARGIN
+    for number, track in enumerate(lower + upper):
+        level = y + number * TRACK_PITCH
+        for net, low, high in track:
+            box(top, "m3", low - 200, level - TRACK_WIDTH // 2, high + 200, level + TRACK_WIDTH // 2)
+            track_y.setdefault(net, []).append(level)
+            for pin in (below if number < len(lower) else above):
+                if pin.net == net and (pin.up == (number < len(lower))):
+                    square(top, "via2", pin.x, level, 95)
+                    pin.track = level
+            square(top, "via3", trunk[net], level, 95)
+    y += max(len(lower) + len(upper) - 1, 0) * TRACK_PITCH + CHANNEL_MARGIN
+    if index < len(rows):
+        rows[index].base = y - rows[index].bottom
+        y = rows[index].base
+
+# Rows in place, with their pins' drops
+for row in rows:
+    top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(row.shift, row.base)))
+    for pin in row.pins:
+        start = row.base + pin.y
+        end = pin.track + 145 if pin.up else pin.track - 145
+        box(top, "m2", pin.x - 100, start, pin.x + 100, end)
+
+# Trunks, with the ports labelled at their upper ends
+for net, levels in track_y.items():
+    x = trunk[net]
+    box(top, "m4", x - TRACK_WIDTH // 2, min(levels) - 200, x + TRACK_WIDTH // 2, max(max(levels) + 200, min(levels) + 800))
+for net in PORTS:
+    if net not in track_y:
+        sys.exit(f"port {net} has no pin")
+    x, level = trunk[net], max(track_y[net])
+    box(top, "m4pin", x - TRACK_WIDTH // 2, level - 200, x + TRACK_WIDTH // 2, level + 200)
+    top.shapes(layers["m4text"]).insert(pya.Text(net, pya.Trans(x, level)))
+
+output = os.environ.get("INT1_GDS", "build/layout/int1.gds")
+os.makedirs(os.path.dirname(output), exist_ok=True)
+layout.write(output)
+bbox = top.bbox()
+mims = sum(1 for _ in top.begin_shapes_rec(layout.layer(36, 0)))
+print(f"int1: {bbox.width() / 1000:.1f} x {bbox.height() / 1000:.1f} um, {len(rows)} rows, {mims} MIM, written to {output}")
