@@ -165,6 +165,12 @@ ARRAY_PITCH = 7.0
 RIGHT = set("""inn xn outn fn sn tn bn dn un0 un1 un2 un3 un4 cnt cnb vss p1b p1db p2b p2db dacn dacnb
 vrefl trimb0 trimb1 trimb2 trimb3 trimb4 rstb vbnc vbpc vcm""".split())
 
+# Trunks nearest the core, in order: the high-impedance nets between quiet ones
+NEAREST = ["vdd", "tp", "vcmx", "xp", "vrefh", "vss", "tn", "vcm", "xn", "vrefl"]
+
+# High-impedance nets get a track of their own between two supply tracks
+SHIELDED = {"tp": "vdd", "xp": "vdd", "tn": "vss", "xn": "vss"}
+
 # GDS layers
 L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
      "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
@@ -212,6 +218,7 @@ class Row:
         self.top = 0
         self.left = 0
         self.right = 0
+        self.spines = []
 
 
 # Layout and kit cells
@@ -518,24 +525,23 @@ def array_plan(top_net):
 
 
 def array_row(name, plans, line):
-    """One row of the unit array: both sides, dummies outside; line -1 and ARRAY_ROWS are dummy rows."""
+    """One row of the unit array: both sides, dummies outside; line -1 and ARRAY_ROWS are dummy rows.
+
+    Dummy units are shorted: their bottom plates join the Metal5 island under the row's own top plate.
+    Only the dummy rows and the first active row take their top plate down to the tracks; a TopMetal1
+    spine joins the active rows, so that no top-plate track runs beside the bottom plates' tracks."""
     row = Row(name)
     row.cell = layout.create_cell(f"row_{name}")
     cell = row.cell
     pitch = nm(ARRAY_PITCH)
     unit = nm(4.74)
     centre_gap = 3000
+    dummy_row = line < 0 or line >= ARRAY_ROWS
     for side, (top_net, plan) in enumerate(plans):
         slots = []
         for column in range(-1, ARRAY_COLUMNS):
-            dummy = line < 0 or line >= ARRAY_ROWS or column < 0
-            device = None if dummy else plan[line][column]
-            if dummy:
-                net, size = ("vss" if line < 0 or line >= ARRAY_ROWS else top_net), 4.74
-            elif device is None:
-                net, size = top_net, 4.74
-            else:
-                net, size = device.pins[1], device.w
+            device = None if dummy_row or column < 0 else plan[line][column]
+            net, size = (device.pins[1], device.w) if device else (None, 4.74)
             # Column -1 is outermost; the sides meet at the centre with a wider gap
             offset = (ARRAY_COLUMNS - 1 - column) * pitch + unit // 2 + centre_gap // 2
             middle = -offset if side == 0 else offset
@@ -546,16 +552,27 @@ def array_row(name, plans, line):
             instance = pcell("cmim", w=f"{size / 1000:g}u", l=f"{size / 1000:g}u")
             corner = (snap(middle - size / 2), snap((unit - size) / 2))
             cell.insert(pya.CellInstArray(instance.cell_index(), pya.Trans(*corner)))
-            plate_contact(cell, row, net, corner[0] - 300, corner[1] - 300)
-        strip_net = "vss" if line < 0 or line >= ARRAY_ROWS else top_net
+            if net:
+                plate_contact(cell, row, net, corner[0] - 300, corner[1] - 300)
+        strip_net = "vss" if dummy_row else top_net
         if side == 0:
-            island = low - 600 - 300 - 310
+            island = low - 1500
             box(cell, "tm1", island - 630, -600, high + 600, unit + 600)
         else:
-            island = high + 600 + 300 + 310
+            island = high + 1500
             box(cell, "tm1", low - 600, -600, island + 630, unit + 600)
-        top_contact(cell, row, strip_net, island, 1000)
-    row.left = -(ARRAY_COLUMNS * pitch + centre_gap // 2 + 2500)
+        # Dummy plates joined to the island
+        if dummy_row:
+            box(cell, "m5", low - 600, 400, high + 600, 1600)
+        box(cell, "m5", island, 400, low if side == 0 else high, 1600)
+        if dummy_row or line == 0:
+            top_contact(cell, row, strip_net, island, 1000)
+        else:
+            box(cell, "m5", island - 310, 690, island + 310, 1310)
+            square(cell, "topvia1", island, 1000, 210)
+        if not dummy_row:
+            row.spines.append((island - 630, island + 1010) if side == 0 else (island - 1010, island + 630))
+    row.left = -(ARRAY_COLUMNS * pitch + centre_gap // 2 + 3500)
     row.right = -row.left
     row.bottom, row.top = -600, unit + 600
     return row
@@ -567,10 +584,10 @@ rows.append(resistor_row("divider", ["R1", "R3", "R2"]))
 rows.append(logic_row("logic", [d.name for d in devices.values() if d.kind == "inv"]))
 rows.append(mos_row("sinks", "nmos", units("MND") + units("M12") + units("M10") + units("M3") + units("M11") + units("M13") + units("MNB3") + units("MNBC")))
 rows.append(mos_row("cascodes_n", "nmos", interdigitated("M8", "M9")))
-rows.append(mos_row("pair", "nmos", interdigitated("M1", "M2")))
 rows.append(mos_row("cascodes_p", "pmos", interdigitated("M6", "M7")))
 rows.append(mos_row("sources", "pmos", units("MPB1") + interdigitated("M4", "M5", middle=("MPD",))
                     + units("MPB2") + units("MPBC")))
+rows.append(mos_row("pair", "nmos", interdigitated("M1", "M2")))
 rows.append(caps_row("cmfb", ["CC1", "CR1", "CCM1", "CCM2", "CR2", "CC2"]))
 rows.append(caps_row("integrating", ["CI1", "CI2"]))
 
@@ -606,7 +623,8 @@ core_left = min(row.left + row.shift for row in rows)
 core_right = max(row.right + row.shift for row in rows)
 
 # Trunk of each net at the sides, nearest nets first
-nets = sorted({pin.net for row in rows for pin in row.pins})
+nets = sorted({pin.net for row in rows for pin in row.pins}, key=lambda net: (
+    NEAREST.index(net) if net in NEAREST else len(NEAREST), net))
 trunk = {}
 left_nets = [net for net in nets if net not in RIGHT]
 right_nets = [net for net in nets if net in RIGHT]
@@ -623,13 +641,18 @@ def pack(pins):
         low, high = spans.get(pin.net, (trunk[pin.net], trunk[pin.net]))
         spans[pin.net] = (min(low, pin.x), max(high, pin.x))
     tracks = []
+    for net in [net for net in SHIELDED if net in spans]:
+        low, high = spans.pop(net)
+        shield = SHIELDED[net]
+        guard = (shield, min(low, trunk[shield]), max(high, trunk[shield]))
+        tracks += [[guard + (False,)], [(net, low, high, True)], [guard + (False,)]]
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
         for track in tracks:
-            if track[-1][2] + 200 + TRACK_PITCH < low:
-                track.append((net, low, high))
+            if max(item[2] for item in track) + 200 + TRACK_PITCH < low:
+                track.append((net, low, high, True))
                 break
         else:
-            tracks.append([(net, low, high)])
+            tracks.append([(net, low, high, True)])
     return tracks
 
 
@@ -646,11 +669,11 @@ for index in range(len(rows) + 1):
     y += CHANNEL_MARGIN
     for number, track in enumerate(lower + upper):
         level = y + number * TRACK_PITCH
-        for net, low, high in track:
+        for net, low, high, reached in track:
             box(top, "m3", low - 200, level - TRACK_WIDTH // 2, high + 200, level + TRACK_WIDTH // 2)
             track_y.setdefault(net, []).append(level)
             for pin in (below if number < len(lower) else above):
-                if pin.net == net and (pin.up == (number < len(lower))):
+                if reached and pin.net == net and (pin.up == (number < len(lower))):
                     square(top, "via2", pin.x, level, 95)
                     pin.track = level
             square(top, "via3", trunk[net], level, 95)
@@ -666,6 +689,12 @@ for row in rows:
         start = row.base + pin.y
         end = pin.track + 145 if pin.up else pin.track - 145
         box(top, "m2", pin.x - 100, start, pin.x + 100, end)
+
+# Top-plate spines of the array's active rows
+for side in range(2):
+    spined = [row for row in rows if row.spines]
+    low, high = spined[0].spines[side]
+    box(top, "tm1", low + spined[0].shift, spined[0].base, high + spined[0].shift, spined[-1].base + nm(4.74))
 
 # Trunks, with the ports labelled at their upper ends
 for net, levels in track_y.items():
