@@ -12,7 +12,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/pwm_gen_cosim.so
 CONFIG := signoff/northpulse.toml
 
-.PHONY: all netlist cosim typ test signoff check setup clean
+.PHONY: all netlist cosim typ test signoff check setup clean layout layout-picture
 
 all: netlist cosim
 
@@ -42,6 +42,23 @@ $(COSIM): rtl/pwm_gen.sv rtl/pwm_gen_cosim.sv
 	@# vlnggen names its library after a .v file, so .sv sources leave it as '.so'
 	@test -s $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
+
+# Draw int1 from the kit's PCells and cells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
+$(BUILD)/layout/int1.gds: layout/int1.py
+	@mkdir -p $(BUILD)/layout
+	$(KLAYOUT) -r layout/int1.py
+
+# DRC, LVS, extraction and the extracted settling of int1
+layout: netlist $(BUILD)/layout/int1.gds
+	signoff run signoff/int1.toml
+
+# Picture of the drawn int1 for the documents
+layout-picture: $(BUILD)/layout/int1.gds
+	$(KLAYOUT) -r layout/snapshot.py
+
+# The sign-off configurations read the drawn int1
+signoff: $(BUILD)/layout/int1.gds
 
 # Run the modulator at typical
 typ: setup netlist cosim
