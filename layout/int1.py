@@ -168,8 +168,10 @@ vrefl trimb0 trimb1 trimb2 trimb3 trimb4 rstb vbnc vbpc vcm""".split())
 # Trunks nearest the core, in order: the high-impedance nets between quiet ones
 NEAREST = ["vdd", "tp", "vcmx", "xp", "vrefh", "vss", "tn", "vcm", "xn", "vrefl"]
 
-# High-impedance nets get a track of their own between two supply tracks
-SHIELDED = {"tp": "vdd", "xp": "vdd", "tn": "vss", "xn": "vss"}
+# High-impedance nets get a track of their own between two supply tracks, and the OTA's inner and
+# output nets one between two empty tracks
+SHIELDED = {"tp": "vdd", "xp": "vdd", "tn": "vss", "xn": "vss", "fp": None, "fn": None, "outp": None,
+            "outn": None}
 
 # GDS layers
 L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -554,22 +556,24 @@ def array_row(name, plans, line):
             cell.insert(pya.CellInstArray(instance.cell_index(), pya.Trans(*corner)))
             if net:
                 plate_contact(cell, row, net, corner[0] - 300, corner[1] - 300)
+        # Top plates joined by a TopMetal1 strip through the units' centres, clear of their plate rims
         strip_net = "vss" if dummy_row else top_net
+        middle_y = unit // 2
         if side == 0:
-            island = low - 1500
-            box(cell, "tm1", island - 630, -600, high + 600, unit + 600)
+            island = low - 2300
+            box(cell, "tm1", island - 630, middle_y - 1000, high - 600, middle_y + 1000)
         else:
-            island = high + 1500
-            box(cell, "tm1", low - 600, -600, island + 630, unit + 600)
+            island = high + 2300
+            box(cell, "tm1", low + 600, middle_y - 1000, island + 630, middle_y + 1000)
         # Dummy plates joined to the island
         if dummy_row:
-            box(cell, "m5", low - 600, 400, high + 600, 1600)
-        box(cell, "m5", island, 400, low if side == 0 else high, 1600)
+            box(cell, "m5", low - 600, middle_y - 600, high + 600, middle_y + 600)
+        box(cell, "m5", island, middle_y - 600, low if side == 0 else high, middle_y + 600)
         if dummy_row or line == 0:
-            top_contact(cell, row, strip_net, island, 1000)
+            top_contact(cell, row, strip_net, island, middle_y)
         else:
-            box(cell, "m5", island - 310, 690, island + 310, 1310)
-            square(cell, "topvia1", island, 1000, 210)
+            box(cell, "m5", island - 310, middle_y - 310, island + 310, middle_y + 310)
+            square(cell, "topvia1", island, middle_y, 210)
         if not dummy_row:
             row.spines.append((island - 630, island + 1010) if side == 0 else (island - 1010, island + 630))
     row.left = -(ARRAY_COLUMNS * pitch + centre_gap // 2 + 3500)
@@ -584,7 +588,7 @@ rows.append(resistor_row("divider", ["R1", "R3", "R2"]))
 rows.append(logic_row("logic", [d.name for d in devices.values() if d.kind == "inv"]))
 rows.append(mos_row("sinks", "nmos", units("MND") + units("M12") + units("M10") + units("M3") + units("M11") + units("M13") + units("MNB3") + units("MNBC")))
 rows.append(mos_row("cascodes_n", "nmos", interdigitated("M8", "M9")))
-rows.append(mos_row("cascodes_p", "pmos", interdigitated("M6", "M7")))
+rows.append(mos_row("cascodes_p", "pmos", interdigitated("M6", "M7", middle=("SR5",))))
 rows.append(mos_row("sources", "pmos", units("MPB1") + interdigitated("M4", "M5", middle=("MPD",))
                     + units("MPB2") + units("MPBC")))
 rows.append(mos_row("pair", "nmos", interdigitated("M1", "M2")))
@@ -644,7 +648,7 @@ def pack(pins):
     for net in [net for net in SHIELDED if net in spans]:
         low, high = spans.pop(net)
         shield = SHIELDED[net]
-        guard = (shield, min(low, trunk[shield]), max(high, trunk[shield]))
+        guard = (shield, min(low, trunk[shield]), max(high, trunk[shield])) if shield else (None, low, high)
         tracks += [[guard + (False,)], [(net, low, high, True)], [guard + (False,)]]
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
         for track in tracks:
@@ -670,6 +674,8 @@ for index in range(len(rows) + 1):
     for number, track in enumerate(lower + upper):
         level = y + number * TRACK_PITCH
         for net, low, high, reached in track:
+            if net is None:
+                continue
             box(top, "m3", low - 200, level - TRACK_WIDTH // 2, high + 200, level + TRACK_WIDTH // 2)
             track_y.setdefault(net, []).append(level)
             for pin in (below if number < len(lower) else above):
