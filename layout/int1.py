@@ -154,7 +154,7 @@ PORTS = ("vdd vss inp inn vrefh vrefl p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb
 SEGMENTS = {"R1": 2, "R2": 1, "R3": 3}
 
 # Widest drawn finger, um
-FINGER_MAX = {"nmos": 10.0, "pmos": 10.0}
+FINGER_MAX = {"nmos": 20.0, "pmos": 20.0}
 
 # Unit-capacitor array per side: active rows and columns, with a dummy ring outside
 ARRAY_ROWS = 8
@@ -165,13 +165,22 @@ ARRAY_PITCH = 7.0
 RIGHT = set("""inn xn outn fn sn tn bn dn un0 un1 un2 un3 un4 cnt cnb vss p1b p1db p2b p2db dacn dacnb
 vrefl trimb0 trimb1 trimb2 trimb3 trimb4 rstb vbnc vbpc vcm""".split())
 
-# Trunks nearest the core, in order: the high-impedance nets between quiet ones
-NEAREST = ["vdd", "tp", "vcmx", "xp", "vrefh", "vss", "tn", "vcm", "xn", "vrefl"]
+# Trunks nearest the core, in order, with empty places (None) beside the high-impedance nets; each
+# trim plate's trunk lies between two static trim controls
+NEAREST = {
+    "left": ["vdd", "tp", None, "vcmx", None, "xp", None, "vrefh", "trim0", "up0", "trim1", "up1", "trim2",
+             "up2", "trim3", "up3", "trim4", "up4", "rst"],
+    "right": ["vss", "tn", None, "vcm", None, "xn", None, "vrefl", "trimb0", "un0", "trimb1", "un1", "trimb2",
+              "un2", "trimb3", "un3", "trimb4", "un4", "rstb"],
+}
 
-# High-impedance nets get a track of their own between two supply tracks, and the OTA's inner and
-# output nets one between two empty tracks
+# Nets whose tracks lie between two supply tracks (the top plates, the virtual grounds, and the trim
+# plates, which are held only weakly while their bit is off), and between two empty tracks (the OTA's
+# inner and output nets)
 SHIELDED = {"tp": "vdd", "xp": "vdd", "tn": "vss", "xn": "vss", "fp": None, "fn": None, "outp": None,
             "outn": None}
+SHIELDED.update({f"up{bit}": "vdd" for bit in range(5)})
+SHIELDED.update({f"un{bit}": "vss" for bit in range(5)})
 
 # GDS layers
 L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -361,24 +370,28 @@ def mos_row(name, kind, order):
         x += activ.width() + ROW_GAP
     right = x - ROW_GAP
 
-    # Tap strip across the row, fed from both ends
-    tap_bottom = height + 700
-    box(cell, "activ", -1000, tap_bottom, right + 1000, tap_bottom + 360)
-    box(cell, "m1", -1000, tap_bottom, right + 1000, tap_bottom + 360)
-    for position in range(-900, right + 900 - 160, 400):
-        box(cell, "cont", position, tap_bottom + 100, position + 160, tap_bottom + 260)
+    # Tap strips across the row, fed from both ends: one above, and one below the gate contacts of a
+    # tall row, so that every diffusion lies within the latch-up distance of a tap
     supply = "vss" if kind == "nmos" else "vdd"
-    for position in (-600, right + 600):
-        box(cell, "via1", position - 95, tap_bottom + 85, position + 95, tap_bottom + 275)
-        row.pins.append(Pin(supply, position, tap_bottom + 35, True))
+    taps = [(height + 700, True)] + ([(-1400, False)] if height > 15000 else [])
+    for tap_bottom, up in taps:
+        box(cell, "activ", -1000, tap_bottom, right + 1000, tap_bottom + 360)
+        box(cell, "m1", -1000, tap_bottom, right + 1000, tap_bottom + 360)
+        for position in range(-900, right + 900 - 160, 400):
+            box(cell, "cont", position, tap_bottom + 100, position + 160, tap_bottom + 260)
+        for position in (-600, right + 600):
+            box(cell, "via1", position - 95, tap_bottom + 85, position + 95, tap_bottom + 275)
+            row.pins.append(Pin(supply, position, tap_bottom + 35 if up else tap_bottom + 325, up))
+        if kind == "nmos":
+            box(cell, "psd", -1100, tap_bottom - 100, right + 1100, tap_bottom + 460)
+    low = min(tap_bottom for tap_bottom, _ in taps)
+    high = height + 700
     if kind == "nmos":
-        box(cell, "psd", -1100, tap_bottom - 100, right + 1100, tap_bottom + 460)
-        row.top = tap_bottom + 460
+        row.top, row.bottom = high + 460, min(-510, low - 100)
     else:
         box(cell, "psd", -180, -300, right + 180, height + 300)
-        box(cell, "nwell", -1500, -310, right + 1500, tap_bottom + 660)
-        row.top = tap_bottom + 660
-    row.bottom = -510
+        box(cell, "nwell", -1500, min(-310, low - 300), right + 1500, high + 660)
+        row.top, row.bottom = high + 660, min(-510, low - 300)
     row.left, row.right = -1500, right + 1500
     return row
 
@@ -627,15 +640,14 @@ core_left = min(row.left + row.shift for row in rows)
 core_right = max(row.right + row.shift for row in rows)
 
 # Trunk of each net at the sides, nearest nets first
-nets = sorted({pin.net for row in rows for pin in row.pins}, key=lambda net: (
-    NEAREST.index(net) if net in NEAREST else len(NEAREST), net))
+nets = sorted({pin.net for row in rows for pin in row.pins})
 trunk = {}
-left_nets = [net for net in nets if net not in RIGHT]
-right_nets = [net for net in nets if net in RIGHT]
-for index, net in enumerate(left_nets):
-    trunk[net] = core_left - 2000 - index * TRUNK_PITCH
-for index, net in enumerate(right_nets):
-    trunk[net] = core_right + 2000 + index * TRUNK_PITCH
+for side, direction, edge in (("left", -1, core_left), ("right", 1, core_right)):
+    order = [net for net in NEAREST[side] if net is None or net in nets]
+    order += [net for net in nets if (net in RIGHT) == (side == "right") and net not in order]
+    for index, net in enumerate(order):
+        if net is not None:
+            trunk[net] = edge + direction * (2000 + index * TRUNK_PITCH)
 
 
 def pack(pins):
