@@ -174,10 +174,15 @@ NEAREST = {
               "un2", "trimb3", "un3", "trimb4", "un4", "rstb"],
 }
 
-# Nets whose tracks lie between two supply tracks (the top plates, the virtual grounds, and the trim
-# plates, which are held only weakly while their bit is off), and between two empty tracks (the OTA's
+# Twin nets of the two sides, for mirrored placement and trunk order
+TWIN = dict(pair.split("/") for pair in """xp/xn tp/tn fp/fn outp/outn sp/sn bp/bn dp/dn inp/inn cpt/cnt
+cpb/cnb dacp/dacn dacpb/dacnb up0/un0 up1/un1 up2/un2 up3/un3 up4/un4""".split())
+TWIN.update({second: first for first, second in list(TWIN.items())})
+
+# Nets whose tracks lie between two supply tracks (the trim plates, which are held only weakly while
+# their bit is off), and between two empty tracks (the top plates, the virtual grounds, and the OTA's
 # inner and output nets)
-SHIELDED = {"tp": "vdd", "xp": "vdd", "tn": "vss", "xn": "vss", "fp": None, "fn": None, "outp": None,
+SHIELDED = {"tp": None, "xp": None, "tn": None, "xn": None, "fp": None, "fn": None, "outp": None,
             "outn": None}
 SHIELDED.update({f"up{bit}": "vdd" for bit in range(5)})
 SHIELDED.update({f"un{bit}": "vss" for bit in range(5)})
@@ -304,10 +309,10 @@ def fingers(name):
     return nm(unit / pieces / 0.005 * 0.005) // 5 * 5, device.ng * device.m * pieces
 
 
-def units(name):
+def units(name, mirror=False):
     width, count = fingers(name)
     placed.add(name)
-    return [(name, width)] * count
+    return [(name, width, mirror)] * count
 
 
 def interdigitated(first, second, middle=()):
@@ -324,7 +329,7 @@ def interdigitated(first, second, middle=()):
             half -= 1
         inner = [unit for name in middle for unit in units(name)]
         order = order[:half] + inner + order[half:]
-    return order
+    return [(name, width, index >= len(order) / 2) for index, (name, width, _) in enumerate(order)]
 
 
 def mos_row(name, kind, order):
@@ -334,7 +339,7 @@ def mos_row(name, kind, order):
     cell = row.cell
     x = 0
     height = 0
-    for device_name, width in order:
+    for device_name, width, mirror in order:
         device = devices[device_name]
         if device.kind != kind:
             sys.exit(f"{device_name} is no {kind}")
@@ -348,9 +353,9 @@ def mos_row(name, kind, order):
                         key=lambda found: found.left)
         gate = shapes_of(instance, "poly")[0].transformed(shift)
 
-        # Drain and source up
+        # Drain and source up, swapped in the mirrored half of a row
         drain, gate_net, source = device.pins
-        for strip, net in zip(strips, (drain, source)):
+        for strip, net in zip(strips, (source, drain) if mirror else (drain, source)):
             centre = strip.center().x
             box(cell, "m1", centre - 145, strip.top - 350, centre + 145, strip.top)
             box(cell, "via1", centre - 95, strip.top - 240, centre + 95, strip.top - 50)
@@ -467,15 +472,15 @@ def top_contact(cell, row, net, x, y):
     row.pins.append(Pin(net, x, y + 145, False))
 
 
-def cap_block(cell, row, name, x):
-    """All units of one capacitor on a common plate pair; returns the right edge."""
+def cap_block(cell, row, name, x, mirror=False):
+    """All units of one capacitor on a common plate pair, top-plate contact outside; returns the right edge."""
     device = devices[name]
     placed.add(name)
     size_x, size_y = nm(device.w), nm(device.l)
     across = math.ceil(math.sqrt(device.m))
     high = math.ceil(device.m / across)
     instance = pcell("cmim", w=f"{device.w:g}u", l=f"{device.l:g}u")
-    left = x + 1900
+    left = x + (0 if mirror else 1900)
     for index in range(device.m):
         column, line = index % across, index // across
         cell.insert(pya.CellInstArray(instance.cell_index(),
@@ -483,20 +488,25 @@ def cap_block(cell, row, name, x):
     right = left + across * size_x + (across - 1) * 1200
     height = high * size_y + (high - 1) * 1200
     box(cell, "m5", left - 600, -600, right + 600, height + 600)
-    box(cell, "tm1", x, -600, right + 600, height + 600)
     top_net, bottom_net = device.pins
-    top_contact(cell, row, top_net, x + 630, 1000)
-    plate_contact(cell, row, bottom_net, left - 300, -300)
+    if mirror:
+        box(cell, "tm1", left - 600, -600, right + 1900 + 600, height + 600)
+        top_contact(cell, row, top_net, right + 1900 - 630 + 600, 1000)
+        plate_contact(cell, row, bottom_net, right + 300, -300)
+    else:
+        box(cell, "tm1", x, -600, right + 600, height + 600)
+        top_contact(cell, row, top_net, x + 630, 1000)
+        plate_contact(cell, row, bottom_net, left - 300, -300)
     row.top = max(row.top, height + 600)
-    return right + 600
+    return right + 600 + (1900 if mirror else 0)
 
 
 def caps_row(name, names):
     row = Row(name)
     row.cell = layout.create_cell(f"row_{name}")
     x = 0
-    for device_name in names:
-        x = cap_block(row.cell, row, device_name, x) + 2500
+    for index, device_name in enumerate(names):
+        x = cap_block(row.cell, row, device_name, x, mirror=2 * index >= len(names)) + 2500
     row.left, row.right = 0, x - 2500
     row.bottom = -600
     return row
@@ -599,7 +609,7 @@ def array_row(name, plans, line):
 rows = []
 rows.append(resistor_row("divider", ["R1", "R3", "R2"]))
 rows.append(logic_row("logic", [d.name for d in devices.values() if d.kind == "inv"]))
-rows.append(mos_row("sinks", "nmos", units("MND") + units("M12") + units("M10") + units("M3") + units("M11") + units("M13") + units("MNB3") + units("MNBC")))
+rows.append(mos_row("sinks", "nmos", units("MND") + units("M12") + units("M10") + units("M3") + units("M11", True) + units("M13", True) + units("MNB3", True) + units("MNBC", True)))
 rows.append(mos_row("cascodes_n", "nmos", interdigitated("M8", "M9")))
 rows.append(mos_row("cascodes_p", "pmos", interdigitated("M6", "M7", middle=("SR5",))))
 rows.append(mos_row("sources", "pmos", units("MPB1") + interdigitated("M4", "M5", middle=("MPD",))
@@ -608,20 +618,42 @@ rows.append(mos_row("pair", "nmos", interdigitated("M1", "M2")))
 rows.append(caps_row("cmfb", ["CC1", "CR1", "CCM1", "CCM2", "CR2", "CC2"]))
 rows.append(caps_row("integrating", ["CI1", "CI2"]))
 
-# Switches in rows of at most the array's width
+# Switches in mirrored rows: each device of one side with its twin of the other side at the mirrored
+# place, devices that serve both sides in the middle
+def twin_of(device, candidates):
+    mapped = [TWIN.get(net, net) for net in device.pins]
+    for other in candidates:
+        same_size = (other.w, other.l, other.ng, other.m) == (device.w, device.l, device.ng, device.m)
+        if same_size and other.pins[1] == mapped[1] and {other.pins[0], other.pins[2]} == {mapped[0], mapped[2]}:
+            return other
+    return None
+
+
 for kind in ("nmos", "pmos"):
-    rest = [name for name, device in devices.items() if device.kind == kind and name not in placed]
-    group, used, count = [], 0, 0
-    for name in rest:
-        width, fingers_count = fingers(name)
-        span = fingers_count * (width // 1000 + 1500)
-        if group and used + span > 150000:
-            rows.append(mos_row(f"switches_{kind}_{count}", kind, [u for n in group for u in units(n)]))
-            group, used, count = [], 0, count + 1
-        group.append(name)
+    rest = [device for name, device in devices.items() if device.kind == kind and name not in placed]
+    pairs, middle = [], []
+    while rest:
+        device = rest.pop(0)
+        other = twin_of(device, rest)
+        if other is None or other is device:
+            middle.append(device)
+        else:
+            rest.remove(other)
+            pairs.append((device, other))
+    groups, used = [[]], 0
+    for device, other in pairs:
+        width, count = fingers(device.name)
+        span = 2 * count * (width // 1000 + 1500)
+        if groups[-1] and used + span > 150000:
+            groups.append([])
+            used = 0
+        groups[-1].append((device, other))
         used += span
-    if group:
-        rows.append(mos_row(f"switches_{kind}_{count}", kind, [u for n in group for u in units(n)]))
+    for number, group in enumerate(groups):
+        left = [unit for device, _ in group for unit in units(device.name)]
+        right = [unit for _, other in reversed(group) for unit in units(other.name, mirror=True)]
+        centre = [unit for device in middle for unit in units(device.name)] if number == len(groups) - 1 else []
+        rows.append(mos_row(f"switches_{kind}_{number}", kind, left + centre + right))
 
 plans = [("tp", array_plan("tp")), ("tn", array_plan("tn"))]
 for line in range(-1, ARRAY_ROWS + 1):
@@ -644,7 +676,15 @@ nets = sorted({pin.net for row in rows for pin in row.pins})
 trunk = {}
 for side, direction, edge in (("left", -1, core_left), ("right", 1, core_right)):
     order = [net for net in NEAREST[side] if net is None or net in nets]
-    order += [net for net in nets if (net in RIGHT) == (side == "right") and net not in order]
+    ordered = set(net for both in NEAREST.values() for net in both)
+    left_rest = [net for net in nets if net not in RIGHT and net not in ordered]
+    right_rest = [net for net in nets if net in RIGHT and net not in ordered]
+    paired = [net for net in left_rest if TWIN.get(net) in right_rest]
+    if side == "left":
+        order += paired + [net for net in left_rest if net not in paired]
+    else:
+        twins = [TWIN[net] for net in paired]
+        order += twins + [net for net in right_rest if net not in twins]
     for index, net in enumerate(order):
         if net is not None:
             trunk[net] = edge + direction * (2000 + index * TRUNK_PITCH)
