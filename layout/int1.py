@@ -701,7 +701,13 @@ def pack(pins):
         low, high = spans.pop(net)
         shield = SHIELDED[net]
         guard = (shield, min(low, trunk[shield]), max(high, trunk[shield])) if shield else (None, low, high)
-        tracks += [[guard + (False,)], [(net, low, high, True)], [guard + (False,)]]
+        # Neighbours share the guard between them
+        if tracks and tracks[-1][0][0] == shield and not tracks[-1][0][3]:
+            previous = tracks[-1][0]
+            tracks[-1][0] = (shield, min(previous[1], guard[1]), max(previous[2], guard[2]), False)
+        else:
+            tracks.append([guard + (False,)])
+        tracks += [[(net, low, high, True)], [guard + (False,)]]
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
         for track in tracks:
             if max(item[2] for item in track) + 200 + TRACK_PITCH < low:
