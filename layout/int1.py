@@ -579,15 +579,16 @@ def array_row(name, plans, line):
             cell.insert(pya.CellInstArray(instance.cell_index(), pya.Trans(*corner)))
             if net:
                 plate_contact(cell, row, net, corner[0] - 300, corner[1] - 300)
-        # Top plates joined by a TopMetal1 strip through the units' centres, clear of their plate rims
+        # Top plates joined by a TopMetal1 strip of the least width through the units' centres, clear of
+        # most of their plate rims, since what the strip overlaps of a rim adds to the unit
         strip_net = "vss" if dummy_row else top_net
         middle_y = unit // 2
         if side == 0:
             island = low - 2300
-            box(cell, "tm1", island - 630, middle_y - 1000, high - 600, middle_y + 1000)
+            box(cell, "tm1", island - 630, middle_y - 820, high - 600, middle_y + 820)
         else:
             island = high + 2300
-            box(cell, "tm1", low + 600, middle_y - 1000, island + 630, middle_y + 1000)
+            box(cell, "tm1", low + 600, middle_y - 820, island + 630, middle_y + 820)
         # Dummy plates joined to the island
         if dummy_row:
             box(cell, "m5", low - 600, middle_y - 600, high + 600, middle_y + 600)
