@@ -616,8 +616,22 @@ rows.append(mos_row("cascodes_p", "pmos", interdigitated("M6", "M7", middle=("SR
 rows.append(mos_row("sources", "pmos", units("MPB1") + interdigitated("M4", "M5", middle=("MPD",))
                     + units("MPB2") + units("MPBC")))
 rows.append(mos_row("pair", "nmos", interdigitated("M1", "M2")))
-rows.append(caps_row("cmfb", ["CC1", "CR1", "CCM1", "CCM2", "CR2", "CC2"]))
 rows.append(caps_row("integrating", ["CI1", "CI2"]))
+
+# The other capacitors in one row, twins at mirrored places
+others = [device for device in devices.values() if device.kind == "cmim" and device.name not in placed
+          and device.pins[0] not in ("tp", "tn")]
+sides, centre = [], []
+while others:
+    device = others.pop(0)
+    mapped = [TWIN.get(net, net) for net in device.pins]
+    other = next((o for o in others if o.pins == mapped and (o.w, o.l, o.m) == (device.w, device.l, device.m)), None)
+    if other is None:
+        centre.append(device.name)
+    else:
+        others.remove(other)
+        sides.append((device.name, other.name))
+rows.insert(-1, caps_row("small_caps", [a for a, _ in sides] + centre + [b for _, b in reversed(sides)]))
 
 # Switches in mirrored rows: each device of one side with its twin of the other side at the mirrored
 # place, devices that serve both sides in the middle
