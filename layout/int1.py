@@ -315,6 +315,17 @@ def units(name, mirror=False):
     return [(name, width, mirror)] * count
 
 
+def dummies(name):
+    """One finger of a device's size at each end of its row, every terminal on the well's supply."""
+    device = devices[name]
+    supply = "vss" if device.kind == "nmos" else "vdd"
+    width, _ = fingers(name)
+    dummy = Device(f"D{name} {device.kind} {supply} {supply} {supply} {width / 1000:g} {device.l:g} 1 1")
+    devices[dummy.name] = dummy
+    placed.add(dummy.name)
+    return [(dummy.name, width, False)], [(dummy.name, width, True)]
+
+
 def interdigitated(first, second, middle=()):
     """ABBA order of two matched devices, a shared middle group at the centre."""
     a, b = units(first), units(second)
@@ -613,9 +624,11 @@ rows.append(logic_row("logic", [d.name for d in devices.values() if d.kind == "i
 rows.append(mos_row("sinks", "nmos", units("MND") + units("M12") + units("M10") + units("M3") + units("M11", True) + units("M13", True) + units("MNB3", True) + units("MNBC", True)))
 rows.append(mos_row("cascodes_n", "nmos", interdigitated("M8", "M9")))
 rows.append(mos_row("cascodes_p", "pmos", interdigitated("M6", "M7", middle=("SR5",))))
-rows.append(mos_row("sources", "pmos", units("MPB1") + interdigitated("M4", "M5", middle=("MPD",))
-                    + units("MPB2") + units("MPBC")))
-rows.append(mos_row("pair", "nmos", interdigitated("M1", "M2")))
+left_dummy, right_dummy = dummies("M4")
+rows.append(mos_row("sources", "pmos", units("MPB1") + left_dummy + interdigitated("M4", "M5", middle=("MPD",))
+                    + right_dummy + units("MPB2") + units("MPBC")))
+left_dummy, right_dummy = dummies("M1")
+rows.append(mos_row("pair", "nmos", left_dummy + interdigitated("M1", "M2") + right_dummy))
 rows.append(caps_row("integrating", ["CI1", "CI2"]))
 
 # The other capacitors in one row, twins at mirrored places
