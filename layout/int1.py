@@ -14,35 +14,35 @@ import pya
 # Device table, sizes in um
 # mos: drain gate source w l ng m; cmim: top bottom; rppd: the two ends; inv: output input
 DEVICES = """
-MPD    pmos ib     ib     vdd        20     1   1   1
-MPB1   pmos vbn    ib     vdd        20     1   1   1
-MND    nmos vbn    vbn    vss        10     1   1   1
-MPB2   pmos vbnc   ib     vdd        20     1   1   1
-MNBC   nmos vbnc   vbnc   vss       1.9     1   1   1
-MNB3   nmos vbpc   vbn    vss        10     1   1   1
-MPBC   pmos vbpc   vbpc   vdd         4     1   1   1
+MPD    pmos ib     ib     vdd        10     1   2   2
+MPB1   pmos vbn    ib     vdd        10     1   2   2
+MND    nmos vbn    vbn    vss        10     2   2   2
+MPB2   pmos vbnc   ib     vdd        10     1   2   2
+MNBC   nmos vbnc   vbnc   nrn        40     1   8   1
+MNB3   nmos vbpc   vbn    vss        10     2   2   2
+MPBC   pmos vbpc   vbpc   nrp        64   0.7  16   1
 R1     rppd vdd    vcmx   -         0.5  19.3   1   1
 R2     rppd vcmx   vcm    -         0.5  9.65   1   1
 R3     rppd vcm    vss    -         0.5 28.95   1   1
 CCM1   cmim vcmx   vss    -        25.8  25.8   1   1
 CCM2   cmim vcm    vss    -        25.8  25.8   1   1
-M1     nmos fp     xp     tail       64   0.7  16   1
-M2     nmos fn     xn     tail       64   0.7  16   1
-M3     nmos tail   vbn    vss        10     1   1  26
-M4     pmos fp     ib     vdd        20     1   1  23
-M5     pmos fn     ib     vdd        20     1   1  23
-M6     pmos outp   vbpc   fp        144   0.5  24   1
-M7     pmos outn   vbpc   fn        144   0.5  24   1
-M8     nmos outp   vbnc   sp        128     1  32   1
-M9     nmos outn   vbnc   sn        128     1  32   1
-M10    nmos sp     vcmfb  vss        10     1   1   3
-M11    nmos sn     vcmfb  vss        10     1   1   3
-M12    nmos sp     vbn    vss      13.3     1   1   3
-M13    nmos sn     vbn    vss      13.3     1   1   3
+M1     nmos fp     xp     tail      180     1  36   1
+M2     nmos fn     xn     tail      180     1  36   1
+M3     nmos tail   vbn    vss        10     2   2  52
+M4     pmos fp     ib     vdd        10     1   2  40
+M5     pmos fn     ib     vdd        10     1   2  40
+M6     pmos outp   vbpc   fp        400   0.7  80   1
+M7     pmos outn   vbpc   fn        400   0.7  80   1
+M8     nmos outp   vbnc   sp        256     1  64   1
+M9     nmos outn   vbnc   sn        256     1  64   1
+M10    nmos sp     vcmfb  vss        10     2   2   7
+M11    nmos sn     vcmfb  vss        10     2   2   7
+M12    nmos sp     vbn    vss        10     2   2   1
+M13    nmos sn     vbn    vss        10     2   2   1
 CC1    cmim outp   vcmfb  -         8.9   8.9   1   1
 CC2    cmim outn   vcmfb  -         8.9   8.9   1   1
-CR1    cmim cpt    cpb    -         6.3   6.3   1   1
-CR2    cmim cnt    cnb    -         6.3   6.3   1   1
+CR1    cmim cpt    cpb    -         8.9   8.9   1   1
+CR2    cmim cnt    cnb    -         8.9   8.9   1   1
 MC1N   nmos cpt    p1     vcm         1  0.13   1   1
 MC1P   pmos cpt    p1b    vcm         2  0.13   1   1
 MC2    nmos cpb    p1     vbn         1  0.13   1   1
@@ -106,34 +106,34 @@ I3     inv  trimb3 trim3  -           -     -   1   1
 I4     inv  trimb4 trim4  -           -     -   1   1
 ST0PN  nmos up0    trim0  dp        0.5  0.13   1   1
 ST0PP  pmos up0    trimb0 dp          1  0.13   1   1
-SU0P   nmos up0    trimb0 vcm       0.5  0.13   1   1
+SU0P   nmos up0    trimb0 vrefl     0.5  0.13   1   1
 ST0NN  nmos un0    trim0  dn        0.5  0.13   1   1
 ST0NP  pmos un0    trimb0 dn          1  0.13   1   1
-SU0N   nmos un0    trimb0 vcm       0.5  0.13   1   1
+SU0N   nmos un0    trimb0 vrefl     0.5  0.13   1   1
 ST1PN  nmos up1    trim1  dp        0.5  0.13   1   1
 ST1PP  pmos up1    trimb1 dp          1  0.13   1   1
-SU1P   nmos up1    trimb1 vcm       0.5  0.13   1   1
+SU1P   nmos up1    trimb1 vrefl     0.5  0.13   1   1
 ST1NN  nmos un1    trim1  dn        0.5  0.13   1   1
 ST1NP  pmos un1    trimb1 dn          1  0.13   1   1
-SU1N   nmos un1    trimb1 vcm       0.5  0.13   1   1
+SU1N   nmos un1    trimb1 vrefl     0.5  0.13   1   1
 ST2PN  nmos up2    trim2  dp        0.5  0.13   1   1
 ST2PP  pmos up2    trimb2 dp          1  0.13   1   1
-SU2P   nmos up2    trimb2 vcm       0.5  0.13   1   1
+SU2P   nmos up2    trimb2 vrefl     0.5  0.13   1   1
 ST2NN  nmos un2    trim2  dn        0.5  0.13   1   1
 ST2NP  pmos un2    trimb2 dn          1  0.13   1   1
-SU2N   nmos un2    trimb2 vcm       0.5  0.13   1   1
+SU2N   nmos un2    trimb2 vrefl     0.5  0.13   1   1
 ST3PN  nmos up3    trim3  dp        0.5  0.13   1   1
 ST3PP  pmos up3    trimb3 dp          1  0.13   1   1
-SU3P   nmos up3    trimb3 vcm       0.5  0.13   1   1
+SU3P   nmos up3    trimb3 vrefl     0.5  0.13   1   1
 ST3NN  nmos un3    trim3  dn        0.5  0.13   1   1
 ST3NP  pmos un3    trimb3 dn          1  0.13   1   1
-SU3N   nmos un3    trimb3 vcm       0.5  0.13   1   1
+SU3N   nmos un3    trimb3 vrefl     0.5  0.13   1   1
 ST4PN  nmos up4    trim4  dp        0.5  0.13   1   1
 ST4PP  pmos up4    trimb4 dp          1  0.13   1   1
-SU4P   nmos up4    trimb4 vcm       0.5  0.13   1   1
+SU4P   nmos up4    trimb4 vrefl     0.5  0.13   1   1
 ST4NN  nmos un4    trim4  dn        0.5  0.13   1   1
 ST4NP  pmos un4    trimb4 dn          1  0.13   1   1
-SU4N   nmos un4    trimb4 vcm       0.5  0.13   1   1
+SU4N   nmos un4    trimb4 vrefl     0.5  0.13   1   1
 I5     inv  rstb   rst    -           -     -   1   1
 SR1N   nmos xp     rst    vcmx        8  0.13   1   1
 SR1P   pmos xp     rstb   vcmx       16  0.13   1   1
@@ -144,7 +144,15 @@ SR3P   pmos outp   rstb   vcm        16  0.13   1   1
 SR4N   nmos outn   rst    vcm         8  0.13   1   1
 SR4P   pmos outn   rstb   vcm        16  0.13   1   1
 SR5    pmos fp     rstb   fn          4  0.13   1   1
-SR6    nmos vcmfb  rst    vbn      0.15     4   1   1
+SR6    nmos vcmfb  rst    vbn         1  0.13   1   1
+MNBT   nmos nrn    vbnc   vss         4     2   1   1
+MPBT   pmos nrp    vbpc   vdd        12     1   3   1
+CL1    cmim lp     vss    -        37.8  37.8   1   1
+CL2    cmim ln     vss    -        37.8  37.8   1   1
+SL1N   nmos lp     p1     outp        8  0.13   1   1
+SL1P   pmos outp   p1b    lp         16  0.13   1   1
+SL2N   nmos ln     p1     outn        8  0.13   1   1
+SL2P   pmos outn   p1b    ln         16  0.13   1   1
 """
 
 PORTS = ("vdd vss inp inn vrefh vrefl p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb rst "
@@ -153,8 +161,9 @@ PORTS = ("vdd vss inp inn vrefh vrefl p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb
 # Series pieces of each divider resistor, drawn as equal units
 SEGMENTS = {"R1": 2, "R2": 1, "R3": 3}
 
-# Widest drawn finger, um
+# Widest drawn finger, um, and most fingers in one drawn unit (a PCell sharing its diffusions)
 FINGER_MAX = {"nmos": 20.0, "pmos": 20.0}
+UNIT_FINGERS = 2
 
 # Unit-capacitor array per side: active rows and columns, with a dummy ring outside
 ARRAY_ROWS = 8
@@ -162,7 +171,7 @@ ARRAY_COLUMNS = 10
 ARRAY_PITCH = 7.0
 
 # Nets whose trunks run on the right; the rest run on the left
-RIGHT = set("""inn xn outn fn sn tn bn dn un0 un1 un2 un3 un4 cnt cnb vss p1b p1db p2b p2db dacn dacnb
+RIGHT = set("""ln inn xn outn fn sn tn bn dn un0 un1 un2 un3 un4 cnt cnb vss p1b p1db p2b p2db dacn dacnb
 vrefl trimb0 trimb1 trimb2 trimb3 trimb4 rstb vbnc vbpc vcm""".split())
 
 # Trunks nearest the core, in order, with empty places (None) beside the high-impedance nets; each
@@ -176,7 +185,7 @@ NEAREST = {
 
 # Twin nets of the two sides, for mirrored placement and trunk order
 TWIN = dict(pair.split("/") for pair in """xp/xn tp/tn fp/fn outp/outn sp/sn bp/bn dp/dn inp/inn cpt/cnt
-cpb/cnb dacp/dacn dacpb/dacnb up0/un0 up1/un1 up2/un2 up3/un3 up4/un4""".split())
+cpb/cnb dacp/dacn dacpb/dacnb lp/ln up0/un0 up1/un1 up2/un2 up3/un3 up4/un4""".split())
 TWIN.update({second: first for first, second in list(TWIN.items())})
 
 # Nets whose tracks lie between two supply tracks (the trim plates, which are held only weakly while
@@ -302,45 +311,52 @@ placed = set()
 
 
 def fingers(name):
-    """(width in nm, count) of the drawn fingers of one MOS device."""
+    """(finger width in nm, fingers in a unit, count of units) of one MOS device as drawn."""
     device = devices[name]
-    unit = device.w / device.ng
-    pieces = math.ceil(unit / FINGER_MAX[device.kind] - 1e-9)
-    return nm(unit / pieces / 0.005 * 0.005) // 5 * 5, device.ng * device.m * pieces
+    finger = device.w / device.ng
+    pieces = math.ceil(finger / FINGER_MAX[device.kind] - 1e-9)
+    group = max(count for count in range(1, UNIT_FINGERS + 1) if device.ng % count == 0)
+    return nm(finger / pieces) // 5 * 5, group, device.m * pieces * device.ng // group
 
 
 def units(name, mirror=False):
-    width, count = fingers(name)
+    width, group, count = fingers(name)
     placed.add(name)
-    return [(name, width, mirror)] * count
+    return [(name, width, group, mirror)] * count
 
 
 def dummies(name):
     """One finger of a device's size at each end of its row, every terminal on the well's supply."""
     device = devices[name]
     supply = "vss" if device.kind == "nmos" else "vdd"
-    width, _ = fingers(name)
-    dummy = Device(f"D{name} {device.kind} {supply} {supply} {supply} {width / 1000:g} {device.l:g} 1 1")
+    width, group, _ = fingers(name)
+    dummy = Device(f"D{name} {device.kind} {supply} {supply} {supply} {group * width / 1000:g} {device.l:g} "
+                   f"{group} 1")
     devices[dummy.name] = dummy
     placed.add(dummy.name)
-    return [(dummy.name, width, False)], [(dummy.name, width, True)]
+    return [(dummy.name, width, group, False)], [(dummy.name, width, group, True)]
 
 
-def interdigitated(first, second, middle=()):
-    """ABBA order of two matched devices, a shared middle group at the centre."""
+def interdigitated(first, second, middle=(), lines=1):
+    """Two matched devices in ABBA order, over `lines` rows (BAAB on every second one), and a shared
+    middle group split over the rows' centres; the right half of each row is mirrored."""
     a, b = units(first), units(second)
-    if len(a) != len(b):
-        sys.exit(f"{first} and {second} have different finger counts")
-    order = []
-    for index in range(len(a)):
-        order += [a[index], b[index]] if index % 2 == 0 else [b[index], a[index]]
-    if middle:
-        half = len(order) // 2
-        if (half % 2) == 1:
-            half -= 1
-        inner = [unit for name in middle for unit in units(name)]
-        order = order[:half] + inner + order[half:]
-    return [(name, width, index >= len(order) / 2) for index, (name, width, _) in enumerate(order)]
+    if len(a) != len(b) or len(a) % lines:
+        sys.exit(f"{first} and {second} do not split into {lines} equal rows")
+    inner = [unit for name in middle for unit in units(name)]
+    orders = []
+    share = len(a) // lines
+    for line in range(lines):
+        order = []
+        for index in range(line * share, (line + 1) * share):
+            pair = [a[index], b[index]] if (index + line) % 2 == 0 else [b[index], a[index]]
+            order += pair
+        centre = inner[line * len(inner) // lines:(line + 1) * len(inner) // lines]
+        half = len(order) // 2 - (len(order) // 2) % 2
+        order = order[:half] + centre + order[half:]
+        orders.append([(name, width, group, index >= len(order) / 2)
+                       for index, (name, width, group, _) in enumerate(order)])
+    return orders
 
 
 def mos_row(name, kind, order):
@@ -350,11 +366,11 @@ def mos_row(name, kind, order):
     cell = row.cell
     x = 0
     height = 0
-    for device_name, width, mirror in order:
+    for device_name, width, group, mirror in order:
         device = devices[device_name]
         if device.kind != kind:
             sys.exit(f"{device_name} is no {kind}")
-        instance = pcell(kind, w=f"{width / 1000:g}u", l=f"{device.l:g}u", ng=1)
+        instance = pcell(kind, w=f"{group * width / 1000:g}u", l=f"{device.l:g}u", ng=group)
         activ = pya.Box()
         for found in shapes_of(instance, "activ"):
             activ += found
@@ -362,25 +378,29 @@ def mos_row(name, kind, order):
         cell.insert(pya.CellInstArray(instance.cell_index(), shift))
         strips = sorted({found.transformed(shift) for found in shapes_of(instance, "m1")},
                         key=lambda found: found.left)
-        gate = shapes_of(instance, "poly")[0].transformed(shift)
+        gates = sorted({found.transformed(shift) for found in shapes_of(instance, "poly")},
+                       key=lambda found: found.left)
 
         # Drain and source up, swapped in the mirrored half of a row
         drain, gate_net, source = device.pins
-        for strip, net in zip(strips, (source, drain) if mirror else (drain, source)):
+        ends = (source, drain) if mirror else (drain, source)
+        for index, strip in enumerate(strips):
+            net = ends[index % 2]
             centre = strip.center().x
             box(cell, "m1", centre - 145, strip.top - 350, centre + 145, strip.top)
             box(cell, "via1", centre - 95, strip.top - 240, centre + 95, strip.top - 50)
             row.pins.append(Pin(net, centre, strip.top - 290, True))
 
-        # Gate contact below the channel, gate down
-        centre = gate.center().x
-        half = max(gate.width(), 300) // 2
-        box(cell, "poly", centre - half, -475, centre + half, -175)
-        box(cell, "poly", gate.left, -475, gate.right, gate.bottom + 10)
-        box(cell, "cont", centre - 80, -405, centre + 80, -245)
-        box(cell, "m1", centre - 145, -510, centre + 145, -180)
-        box(cell, "via1", centre - 95, -420, centre + 95, -230)
-        row.pins.append(Pin(gate_net, centre, -180, False))
+        # Gate contacts below the channel, gates down
+        for gate in gates:
+            centre = gate.center().x
+            half = max(gate.width(), 300) // 2
+            box(cell, "poly", centre - half, -475, centre + half, -175)
+            box(cell, "poly", gate.left, -475, gate.right, gate.bottom + 10)
+            box(cell, "cont", centre - 80, -405, centre + 80, -245)
+            box(cell, "m1", centre - 145, -510, centre + 145, -180)
+            box(cell, "via1", centre - 95, -420, centre + 95, -230)
+            row.pins.append(Pin(gate_net, centre, -180, False))
 
         height = max(height, activ.height())
         x += activ.width() + ROW_GAP
@@ -621,14 +641,30 @@ def array_row(name, plans, line):
 rows = []
 rows.append(resistor_row("divider", ["R1", "R3", "R2"]))
 rows.append(logic_row("logic", [d.name for d in devices.values() if d.kind == "inv"]))
-rows.append(mos_row("sinks", "nmos", units("MND") + units("M12") + units("M10") + units("M3") + units("M11", True) + units("M13", True) + units("MNB3", True) + units("MNBC", True)))
-rows.append(mos_row("cascodes_n", "nmos", interdigitated("M8", "M9")))
-rows.append(mos_row("cascodes_p", "pmos", interdigitated("M6", "M7", middle=("SR5",))))
+
+
+def mirrored(order):
+    """The right half of a row drawn mirrored."""
+    return [(name, width, group, index >= len(order) / 2) for index, (name, width, group, _) in enumerate(order)]
+
+
+# Tail and sinks over two rows, the tail device in the middle
+tail, left, right = units("M3"), units("M12") + units("M10"), units("M13") + units("M11")
+rows.append(mos_row("sinks_0", "nmos", mirrored(left[:len(left) // 2] + tail[:len(tail) // 2]
+                                                 + right[:len(right) // 2][::-1])))
+rows.append(mos_row("sinks_1", "nmos", mirrored(left[len(left) // 2:] + tail[len(tail) // 2:]
+                                                 + right[len(right) // 2:][::-1])))
+
+# The matched pairs, the larger ones over two rows
+for line, order in enumerate(interdigitated("M8", "M9", lines=2)):
+    rows.append(mos_row(f"cascodes_n_{line}", "nmos", order))
+for line, order in enumerate(interdigitated("M6", "M7", middle=("SR5",), lines=2)):
+    rows.append(mos_row(f"cascodes_p_{line}", "pmos", order))
 left_dummy, right_dummy = dummies("M4")
-rows.append(mos_row("sources", "pmos", units("MPB1") + left_dummy + interdigitated("M4", "M5", middle=("MPD",))
-                    + right_dummy + units("MPB2") + units("MPBC")))
+for line, order in enumerate(interdigitated("M4", "M5", middle=("MPD",), lines=2)):
+    rows.append(mos_row(f"sources_{line}", "pmos", left_dummy + order + right_dummy))
 left_dummy, right_dummy = dummies("M1")
-rows.append(mos_row("pair", "nmos", left_dummy + interdigitated("M1", "M2") + right_dummy))
+rows.append(mos_row("pair", "nmos", left_dummy + interdigitated("M1", "M2")[0] + right_dummy))
 rows.append(caps_row("integrating", ["CI1", "CI2"]))
 
 # The other capacitors in one row, twins at mirrored places
@@ -670,8 +706,8 @@ for kind in ("nmos", "pmos"):
             pairs.append((device, other))
     groups, used = [[]], 0
     for device, other in pairs:
-        width, count = fingers(device.name)
-        span = 2 * count * (width // 1000 + 1500)
+        width, group, count = fingers(device.name)
+        span = 2 * count * group * (width // 1000 + 1500)
         if groups[-1] and used + span > 150000:
             groups.append([])
             used = 0

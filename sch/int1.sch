@@ -31,48 +31,48 @@ C {ipin.sym} -400 920 0 0 {name=p24 lab=trim4}
 C {iopin.sym} -400 960 0 0 {name=p25 lab=ib}
 C {opin.sym} -400 1000 0 0 {name=p26 lab=outp}
 C {opin.sym} -400 1040 0 0 {name=p27 lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=1u w=10u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 20 -30 2 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 30 2 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vdd}
-T {PMOS unit 20/1, takes ib} 60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=MPB1 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS unit 10/1 in 5 um fingers, two take ib} 60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=MPB1 l=1u w=10u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 0 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 380 -30 2 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 380 30 2 0 {name=l7 lab=vbn}
 C {lab_pin.sym} 380 0 2 0 {name=l8 lab=vdd}
-T {10 uA} 420 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MND l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ib into the vbn diode} 420 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MND l=2u w=10u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 0 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 740 -30 2 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 740 30 2 0 {name=l11 lab=vss}
 C {lab_pin.sym} 740 0 2 0 {name=l12 lab=vss}
-T {NMOS unit 10/1, 10 uA} 780 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MPB2 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NMOS unit 10/2, ib/2 each} 780 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MPB2 l=1u w=10u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 0 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} 1100 -30 2 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1100 30 2 0 {name=l15 lab=vbnc}
 C {lab_pin.sym} 1100 0 2 0 {name=l16 lab=vdd}
-T {10 uA} 1140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MNBC l=1u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ib into the vbnc self-cascode} 1140 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MNBC l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 0 0 0 {name=l17 lab=vbnc}
 C {lab_pin.sym} 1460 -30 2 0 {name=l18 lab=vbnc}
-C {lab_pin.sym} 1460 30 2 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1460 30 2 0 {name=l19 lab=nrn}
 C {lab_pin.sym} 1460 0 2 0 {name=l20 lab=vss}
-T {weak diode, sink Vds 0.2 V} 1500 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNB3 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vbnc diode at the density of M8} 1500 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNB3 l=2u w=10u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l21 lab=vbn}
 C {lab_pin.sym} 1820 -30 2 0 {name=l22 lab=vbpc}
 C {lab_pin.sym} 1820 30 2 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1820 0 2 0 {name=l24 lab=vss}
-T {10 uA} 1860 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MPBC l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ib out of the vbpc self-cascode} 1860 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MPBC l=0.7u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 0 0 0 {name=l25 lab=vbpc}
-C {lab_pin.sym} 2180 -30 2 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 2180 -30 2 0 {name=l26 lab=nrp}
 C {lab_pin.sym} 2180 30 2 0 {name=l27 lab=vbpc}
 C {lab_pin.sym} 2180 0 2 0 {name=l28 lab=vdd}
-T {weak diode, source Vsd 0.2 V} 2220 -50 0 0 0.2 0.2 {}
+T {vbpc diode at the density of M6} 2220 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=R1 w=0.5e-6 l=19.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 -30 3 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 2520 30 1 0 {name=l30 lab=vcmx}
@@ -93,84 +93,84 @@ C {sg13g2_pr/cap_cmim.sym} 360 260 0 0 {name=CCM2 model=cap_cmim w=25.8u l=25.8u
 C {lab_pin.sym} 360 230 3 0 {name=l37 lab=vcm}
 C {lab_pin.sym} 360 290 1 0 {name=l38 lab=vss}
 T {1 pF against switch charge} 420 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=M1 l=0.7u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=M1 l=1u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 260 0 0 {name=l39 lab=xp}
 C {lab_pin.sym} 740 230 2 0 {name=l40 lab=fp}
 C {lab_pin.sym} 740 290 2 0 {name=l41 lab=tail}
 C {lab_pin.sym} 740 260 2 0 {name=l42 lab=vss}
-T {gm/Id 14, 130 uA} 780 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=M2 l=0.7u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long channel for fold-node resistance} 780 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=M2 l=1u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 260 0 0 {name=l43 lab=xn}
 C {lab_pin.sym} 1100 230 2 0 {name=l44 lab=fn}
 C {lab_pin.sym} 1100 290 2 0 {name=l45 lab=tail}
 C {lab_pin.sym} 1100 260 2 0 {name=l46 lab=vss}
-T {gm/Id 14, 130 uA} 1140 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=M3 l=1u w=10u ng=1 m=26 model=sg13_lv_nmos spiceprefix=X}
+T {long channel for fold-node resistance} 1140 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=M3 l=2u w=10u ng=2 m=52 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 260 0 0 {name=l47 lab=vbn}
 C {lab_pin.sym} 1460 230 2 0 {name=l48 lab=tail}
 C {lab_pin.sym} 1460 290 2 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1460 260 2 0 {name=l50 lab=vss}
-T {22 units, 270 uA at vcmx} 1500 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=M4 l=1u w=20u ng=1 m=23 model=sg13_lv_pmos spiceprefix=X}
+T {26 ib tail} 1500 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=M4 l=1u w=10u ng=2 m=40 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 260 0 0 {name=l51 lab=ib}
 C {lab_pin.sym} 1820 230 2 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 1820 290 2 0 {name=l53 lab=fp}
 C {lab_pin.sym} 1820 260 2 0 {name=l54 lab=vdd}
-T {20 units, 200 uA} 1860 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 260 0 0 {name=M5 l=1u w=20u ng=1 m=23 model=sg13_lv_pmos spiceprefix=X}
+T {20 ib; the cascode branch is kept small for headroom at 85 C} 1860 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 260 0 0 {name=M5 l=1u w=10u ng=2 m=40 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 260 0 0 {name=l55 lab=ib}
 C {lab_pin.sym} 2180 230 2 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 2180 290 2 0 {name=l57 lab=fn}
 C {lab_pin.sym} 2180 260 2 0 {name=l58 lab=vdd}
-T {20 units, 200 uA} 2220 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 260 0 0 {name=M6 l=0.5u w=144u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 ib; the cascode branch is kept small for headroom at 85 C} 2220 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 260 0 0 {name=M6 l=0.7u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2500 260 0 0 {name=l59 lab=vbpc}
 C {lab_pin.sym} 2540 230 2 0 {name=l60 lab=fp}
 C {lab_pin.sym} 2540 290 2 0 {name=l61 lab=outp}
 C {lab_pin.sym} 2540 260 2 0 {name=l62 lab=vdd}
-T {cascode, 60 uA, Vdsat 0.13 V} 2580 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 260 0 0 {name=M7 l=0.5u w=144u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, low Vdsat at 1.14 V and 85 C} 2580 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 260 0 0 {name=M7 l=0.7u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 260 0 0 {name=l63 lab=vbpc}
 C {lab_pin.sym} 2900 230 2 0 {name=l64 lab=fn}
 C {lab_pin.sym} 2900 290 2 0 {name=l65 lab=outn}
 C {lab_pin.sym} 2900 260 2 0 {name=l66 lab=vdd}
-T {cascode, 60 uA, Vdsat 0.13 V} 2940 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3240 260 0 0 {name=M8 l=1u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, low Vdsat at 1.14 V and 85 C} 2940 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 260 0 0 {name=M8 l=1u w=256u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 260 0 0 {name=l67 lab=vbnc}
 C {lab_pin.sym} 3260 230 2 0 {name=l68 lab=outp}
 C {lab_pin.sym} 3260 290 2 0 {name=l69 lab=sp}
 C {lab_pin.sym} 3260 260 2 0 {name=l70 lab=vss}
-T {cascode, 60 uA, Vdsat 0.13 V} 3300 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M9 l=1u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, low Vdsat at 1.14 V and 85 C} 3300 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M9 l=1u w=256u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 520 0 0 {name=l71 lab=vbnc}
 C {lab_pin.sym} 20 490 2 0 {name=l72 lab=outn}
 C {lab_pin.sym} 20 550 2 0 {name=l73 lab=sn}
 C {lab_pin.sym} 20 520 2 0 {name=l74 lab=vss}
-T {cascode, 60 uA, Vdsat 0.13 V} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=M10 l=1u w=10u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, low Vdsat at 1.14 V and 85 C} 60 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=M10 l=2u w=10u ng=2 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 520 0 0 {name=l75 lab=vcmfb}
 C {lab_pin.sym} 380 490 2 0 {name=l76 lab=sp}
 C {lab_pin.sym} 380 550 2 0 {name=l77 lab=vss}
 C {lab_pin.sym} 380 520 2 0 {name=l78 lab=vss}
-T {3 units under CMFB control} 420 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=M11 l=1u w=10u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB share; with M12 it sinks what M4 leaves} 420 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=M11 l=2u w=10u ng=2 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 520 0 0 {name=l79 lab=vcmfb}
 C {lab_pin.sym} 740 490 2 0 {name=l80 lab=sn}
 C {lab_pin.sym} 740 550 2 0 {name=l81 lab=vss}
 C {lab_pin.sym} 740 520 2 0 {name=l82 lab=vss}
-T {3 units under CMFB control} 780 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 520 0 0 {name=M12 l=1u w=13.3u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB share; with M13 it sinks what M5 leaves} 780 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 520 0 0 {name=M12 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 520 0 0 {name=l83 lab=vbn}
 C {lab_pin.sym} 1100 490 2 0 {name=l84 lab=sp}
 C {lab_pin.sym} 1100 550 2 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1100 520 2 0 {name=l86 lab=vss}
-T {3 units at vbn, less load on vcmfb} 1140 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 520 0 0 {name=M13 l=1u w=13.3u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {one unit at vbn} 1140 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 520 0 0 {name=M13 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 520 0 0 {name=l87 lab=vbn}
 C {lab_pin.sym} 1460 490 2 0 {name=l88 lab=sn}
 C {lab_pin.sym} 1460 550 2 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1460 520 2 0 {name=l90 lab=vss}
-T {3 units at vbn} 1500 470 0 0 0.2 0.2 {}
+T {one unit at vbn} 1500 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3240 520 0 0 {name=CC1 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 3240 490 3 0 {name=l99 lab=outp}
 C {lab_pin.sym} 3240 550 1 0 {name=l100 lab=vcmfb}
@@ -179,14 +179,14 @@ C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=CC2 model=cap_cmim w=8.9u l=8.9u m=1 
 C {lab_pin.sym} 0 750 3 0 {name=l101 lab=outn}
 C {lab_pin.sym} 0 810 1 0 {name=l102 lab=vcmfb}
 T {120 fF} 60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 780 0 0 {name=CR1 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 780 0 0 {name=CR1 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 750 3 0 {name=l103 lab=cpt}
 C {lab_pin.sym} 360 810 1 0 {name=l104 lab=cpb}
-T {60 fF, refreshed in phi1} 420 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 780 0 0 {name=CR2 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+T {as CC1, so the CMFB charge settles in a few cycles} 420 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 780 0 0 {name=CR2 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 750 3 0 {name=l105 lab=cnt}
 C {lab_pin.sym} 720 810 1 0 {name=l106 lab=cnb}
-T {60 fF, refreshed in phi1} 780 730 0 0 0.2 0.2 {}
+T {as CC2, so the CMFB charge settles in a few cycles} 780 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 780 0 0 {name=MC1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 780 0 0 {name=l107 lab=p1}
 C {lab_pin.sym} 1100 750 2 0 {name=l108 lab=cpt}
@@ -526,9 +526,9 @@ T {static, minimum size} 1860 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2340 0 0 {name=SU0P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 2340 0 0 {name=l317 lab=trimb0}
 C {lab_pin.sym} 2180 2310 2 0 {name=l318 lab=up0}
-C {lab_pin.sym} 2180 2370 2 0 {name=l319 lab=vcm}
+C {lab_pin.sym} 2180 2370 2 0 {name=l319 lab=vrefl}
 C {lab_pin.sym} 2180 2340 2 0 {name=l320 lab=vss}
-T {static, minimum size} 2220 2290 0 0 0.2 0.2 {}
+T {parks a disabled unit on vrefl, where the switch is strong} 2220 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 2340 0 0 {name=ST0NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2500 2340 0 0 {name=l321 lab=trim0}
 C {lab_pin.sym} 2540 2310 2 0 {name=l322 lab=un0}
@@ -544,9 +544,9 @@ T {static, minimum size} 2940 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3240 2340 0 0 {name=SU0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 2340 0 0 {name=l329 lab=trimb0}
 C {lab_pin.sym} 3260 2310 2 0 {name=l330 lab=un0}
-C {lab_pin.sym} 3260 2370 2 0 {name=l331 lab=vcm}
+C {lab_pin.sym} 3260 2370 2 0 {name=l331 lab=vrefl}
 C {lab_pin.sym} 3260 2340 2 0 {name=l332 lab=vss}
-T {static, minimum size} 3300 2290 0 0 0.2 0.2 {}
+T {parks a disabled unit on vrefl, where the switch is strong} 3300 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=ST1PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2600 0 0 {name=l333 lab=trim1}
 C {lab_pin.sym} 20 2570 2 0 {name=l334 lab=up1}
@@ -562,9 +562,9 @@ T {static, minimum size} 420 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2600 0 0 {name=SU1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 2600 0 0 {name=l341 lab=trimb1}
 C {lab_pin.sym} 740 2570 2 0 {name=l342 lab=up1}
-C {lab_pin.sym} 740 2630 2 0 {name=l343 lab=vcm}
+C {lab_pin.sym} 740 2630 2 0 {name=l343 lab=vrefl}
 C {lab_pin.sym} 740 2600 2 0 {name=l344 lab=vss}
-T {static, minimum size} 780 2550 0 0 0.2 0.2 {}
+T {parks a disabled unit on vrefl, where the switch is strong} 780 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2600 0 0 {name=ST1NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2600 0 0 {name=l345 lab=trim1}
 C {lab_pin.sym} 1100 2570 2 0 {name=l346 lab=un1}
@@ -580,9 +580,9 @@ T {static, minimum size} 1500 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2600 0 0 {name=SU1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 2600 0 0 {name=l353 lab=trimb1}
 C {lab_pin.sym} 1820 2570 2 0 {name=l354 lab=un1}
-C {lab_pin.sym} 1820 2630 2 0 {name=l355 lab=vcm}
+C {lab_pin.sym} 1820 2630 2 0 {name=l355 lab=vrefl}
 C {lab_pin.sym} 1820 2600 2 0 {name=l356 lab=vss}
-T {static, minimum size} 1860 2550 0 0 0.2 0.2 {}
+T {parks a disabled unit on vrefl, where the switch is strong} 1860 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2600 0 0 {name=ST2PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 2600 0 0 {name=l357 lab=trim2}
 C {lab_pin.sym} 2180 2570 2 0 {name=l358 lab=up2}
@@ -598,9 +598,9 @@ T {static, minimum size} 2580 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 2600 0 0 {name=SU2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 2600 0 0 {name=l365 lab=trimb2}
 C {lab_pin.sym} 2900 2570 2 0 {name=l366 lab=up2}
-C {lab_pin.sym} 2900 2630 2 0 {name=l367 lab=vcm}
+C {lab_pin.sym} 2900 2630 2 0 {name=l367 lab=vrefl}
 C {lab_pin.sym} 2900 2600 2 0 {name=l368 lab=vss}
-T {static, minimum size} 2940 2550 0 0 0.2 0.2 {}
+T {parks a disabled unit on vrefl, where the switch is strong} 2940 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3240 2600 0 0 {name=ST2NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 2600 0 0 {name=l369 lab=trim2}
 C {lab_pin.sym} 3260 2570 2 0 {name=l370 lab=un2}
@@ -616,9 +616,9 @@ T {static, minimum size} 60 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 2860 0 0 {name=SU2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 2860 0 0 {name=l377 lab=trimb2}
 C {lab_pin.sym} 380 2830 2 0 {name=l378 lab=un2}
-C {lab_pin.sym} 380 2890 2 0 {name=l379 lab=vcm}
+C {lab_pin.sym} 380 2890 2 0 {name=l379 lab=vrefl}
 C {lab_pin.sym} 380 2860 2 0 {name=l380 lab=vss}
-T {static, minimum size} 420 2810 0 0 0.2 0.2 {}
+T {parks a disabled unit on vrefl, where the switch is strong} 420 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2860 0 0 {name=ST3PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 2860 0 0 {name=l381 lab=trim3}
 C {lab_pin.sym} 740 2830 2 0 {name=l382 lab=up3}
@@ -634,9 +634,9 @@ T {static, minimum size} 1140 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2860 0 0 {name=SU3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2860 0 0 {name=l389 lab=trimb3}
 C {lab_pin.sym} 1460 2830 2 0 {name=l390 lab=up3}
-C {lab_pin.sym} 1460 2890 2 0 {name=l391 lab=vcm}
+C {lab_pin.sym} 1460 2890 2 0 {name=l391 lab=vrefl}
 C {lab_pin.sym} 1460 2860 2 0 {name=l392 lab=vss}
-T {static, minimum size} 1500 2810 0 0 0.2 0.2 {}
+T {parks a disabled unit on vrefl, where the switch is strong} 1500 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2860 0 0 {name=ST3NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 2860 0 0 {name=l393 lab=trim3}
 C {lab_pin.sym} 1820 2830 2 0 {name=l394 lab=un3}
@@ -652,9 +652,9 @@ T {static, minimum size} 2220 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 2860 0 0 {name=SU3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2500 2860 0 0 {name=l401 lab=trimb3}
 C {lab_pin.sym} 2540 2830 2 0 {name=l402 lab=un3}
-C {lab_pin.sym} 2540 2890 2 0 {name=l403 lab=vcm}
+C {lab_pin.sym} 2540 2890 2 0 {name=l403 lab=vrefl}
 C {lab_pin.sym} 2540 2860 2 0 {name=l404 lab=vss}
-T {static, minimum size} 2580 2810 0 0 0.2 0.2 {}
+T {parks a disabled unit on vrefl, where the switch is strong} 2580 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 2860 0 0 {name=ST4PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 2860 0 0 {name=l405 lab=trim4}
 C {lab_pin.sym} 2900 2830 2 0 {name=l406 lab=up4}
@@ -670,9 +670,9 @@ T {static, minimum size} 3300 2810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=SU4P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 3120 0 0 {name=l413 lab=trimb4}
 C {lab_pin.sym} 20 3090 2 0 {name=l414 lab=up4}
-C {lab_pin.sym} 20 3150 2 0 {name=l415 lab=vcm}
+C {lab_pin.sym} 20 3150 2 0 {name=l415 lab=vrefl}
 C {lab_pin.sym} 20 3120 2 0 {name=l416 lab=vss}
-T {static, minimum size} 60 3070 0 0 0.2 0.2 {}
+T {parks a disabled unit on vrefl, where the switch is strong} 60 3070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 3120 0 0 {name=ST4NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 3120 0 0 {name=l417 lab=trim4}
 C {lab_pin.sym} 380 3090 2 0 {name=l418 lab=un4}
@@ -688,9 +688,9 @@ T {static, minimum size} 780 3070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3120 0 0 {name=SU4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3120 0 0 {name=l425 lab=trimb4}
 C {lab_pin.sym} 1100 3090 2 0 {name=l426 lab=un4}
-C {lab_pin.sym} 1100 3150 2 0 {name=l427 lab=vcm}
+C {lab_pin.sym} 1100 3150 2 0 {name=l427 lab=vrefl}
 C {lab_pin.sym} 1100 3120 2 0 {name=l428 lab=vss}
-T {static, minimum size} 1140 3070 0 0 0.2 0.2 {}
+T {parks a disabled unit on vrefl, where the switch is strong} 1140 3070 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1440 3120 0 0 {name=XI5 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1400 3120 0 0 {name=l429 lab=rst}
 C {lab_pin.sym} 1480 3120 2 0 {name=l430 lab=rstb}
@@ -749,9 +749,53 @@ C {lab_pin.sym} 1100 3350 2 0 {name=l464 lab=fn}
 C {lab_pin.sym} 1100 3410 2 0 {name=l465 lab=fp}
 C {lab_pin.sym} 1100 3380 2 0 {name=l466 lab=vdd}
 T {shorts the fold nodes in reset} 1140 3330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 3380 0 0 {name=SR6 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 3380 0 0 {name=SR6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 3380 0 0 {name=l467 lab=rst}
 C {lab_pin.sym} 1460 3350 2 0 {name=l468 lab=vcmfb}
 C {lab_pin.sym} 1460 3410 2 0 {name=l469 lab=vbn}
 C {lab_pin.sym} 1460 3380 2 0 {name=l470 lab=vss}
-T {weak, only defines vcmfb at DC} 1500 3330 0 0 0.2 0.2 {}
+T {sets the CMFB charge in reset} 1500 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3670 0 0 {name=MNBT l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3670 0 0 {name=l479 lab=vbnc}
+C {lab_pin.sym} 20 3640 2 0 {name=l480 lab=nrn}
+C {lab_pin.sym} 20 3700 2 0 {name=l481 lab=vss}
+C {lab_pin.sym} 20 3670 2 0 {name=l482 lab=vss}
+T {triode foot, sets the Vds of M10 to M13} 60 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 3670 0 0 {name=MPBT l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 3670 0 0 {name=l483 lab=vbpc}
+C {lab_pin.sym} 380 3640 2 0 {name=l484 lab=vdd}
+C {lab_pin.sym} 380 3700 2 0 {name=l485 lab=nrp}
+C {lab_pin.sym} 380 3670 2 0 {name=l486 lab=vdd}
+T {triode foot, sets the Vds of M4 and M5} 420 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 3670 0 0 {name=CL1 w=37.8u l=37.8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 720 3640 3 0 {name=l487 lab=lp}
+C {lab_pin.sym} 720 3700 1 0 {name=l488 lab=vss}
+T {phi1 load, 2.15 pF: phase margin while Ci alone feeds back} 780 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 3670 0 0 {name=CL2 w=37.8u l=37.8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1080 3640 3 0 {name=l489 lab=ln}
+C {lab_pin.sym} 1080 3700 1 0 {name=l490 lab=vss}
+T {phi1 load, 2.15 pF: phase margin while Ci alone feeds back} 1140 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 3670 0 0 {name=SL1N l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 3670 0 0 {name=l491 lab=p1}
+C {lab_pin.sym} 1460 3640 2 0 {name=l492 lab=lp}
+C {lab_pin.sym} 1460 3700 2 0 {name=l493 lab=outp}
+C {lab_pin.sym} 1460 3670 2 0 {name=l494 lab=vss}
+T {phi1 load switch} 1500 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3670 0 0 {name=SL1P l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 3670 0 0 {name=l495 lab=p1b}
+C {lab_pin.sym} 1820 3640 2 0 {name=l496 lab=lp}
+C {lab_pin.sym} 1820 3700 2 0 {name=l497 lab=outp}
+C {lab_pin.sym} 1820 3670 2 0 {name=l498 lab=vdd}
+T {phi1 load switch} 1860 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 3670 0 0 {name=SL2N l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 3670 0 0 {name=l499 lab=p1}
+C {lab_pin.sym} 2180 3640 2 0 {name=l500 lab=ln}
+C {lab_pin.sym} 2180 3700 2 0 {name=l501 lab=outn}
+C {lab_pin.sym} 2180 3670 2 0 {name=l502 lab=vss}
+T {phi1 load switch} 2220 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 3670 0 0 {name=SL2P l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2500 3670 0 0 {name=l503 lab=p1b}
+C {lab_pin.sym} 2540 3640 2 0 {name=l504 lab=ln}
+C {lab_pin.sym} 2540 3700 2 0 {name=l505 lab=outn}
+C {lab_pin.sym} 2540 3670 2 0 {name=l506 lab=vdd}
+T {phi1 load switch} 2580 3620 0 0 0.2 0.2 {}
