@@ -177,9 +177,9 @@ vrefl trimb0 trimb1 trimb2 trimb3 trimb4 rstb vbnc vbpc vcm""".split())
 # Trunks nearest the core, in order, with empty places (None) beside the high-impedance nets; each
 # trim plate's trunk lies between two static trim controls
 NEAREST = {
-    "left": ["vdd", "tp", None, "vcmx", None, "xp", None, "vrefh", "trim0", "up0", "trim1", "up1", "trim2",
+    "left": ["vdd", "tp", None, "vcmx", None, "xp", None, "outp", None, "fp", None, "vrefh", "trim0", "up0", "trim1", "up1", "trim2",
              "up2", "trim3", "up3", "trim4", "up4", "rst"],
-    "right": ["vss", "tn", None, "vcm", None, "xn", None, "vrefl", "trimb0", "un0", "trimb1", "un1", "trimb2",
+    "right": ["vss", "tn", None, "vcm", None, "xn", None, "outn", None, "fn", None, "vrefl", "trimb0", "un0", "trimb1", "un1", "trimb2",
               "un2", "trimb3", "un3", "trimb4", "un4", "rstb"],
 }
 
@@ -209,6 +209,7 @@ TRACK_WIDTH = 280
 TRUNK_PITCH = 600
 CHANNEL_MARGIN = 1200
 ROW_GAP = 340
+DEVICE_GAP = 800
 
 
 def nm(um):
@@ -339,7 +340,7 @@ def dummies(name):
 
 def interdigitated(first, second, middle=(), lines=1):
     """Two matched devices in ABBA order, over `lines` rows (BAAB on every second one), and a shared
-    middle group split over the rows' centres; the right half of each row is mirrored."""
+    middle group split over the rows' centres."""
     a, b = units(first), units(second)
     if len(a) != len(b) or len(a) % lines:
         sys.exit(f"{first} and {second} do not split into {lines} equal rows")
@@ -354,8 +355,8 @@ def interdigitated(first, second, middle=(), lines=1):
         centre = inner[line * len(inner) // lines:(line + 1) * len(inner) // lines]
         half = len(order) // 2 - (len(order) // 2) % 2
         order = order[:half] + centre + order[half:]
-        orders.append([(name, width, group, index >= len(order) / 2)
-                       for index, (name, width, group, _) in enumerate(order)])
+        # Sources outermost, so that neighbouring units of the two devices meet on their shared net
+        orders.append([(name, width, group, True) for name, width, group, _ in order])
     return orders
 
 
@@ -366,7 +367,7 @@ def mos_row(name, kind, order):
     cell = row.cell
     x = 0
     height = 0
-    for device_name, width, group, mirror in order:
+    for position, (device_name, width, group, mirror) in enumerate(order):
         device = devices[device_name]
         if device.kind != kind:
             sys.exit(f"{device_name} is no {kind}")
@@ -404,6 +405,9 @@ def mos_row(name, kind, order):
 
         height = max(height, activ.height())
         x += activ.width() + ROW_GAP
+        following = order[position + 1:position + 2]
+        if following and following[0][0] != device_name:
+            x += DEVICE_GAP - ROW_GAP
     right = x - ROW_GAP
 
     # Tap strips across the row, fed from both ends: one above, and one below the gate contacts of a
@@ -765,8 +769,8 @@ def pack(pins):
         low, high = spans.pop(net)
         shield = SHIELDED[net]
         guard = (shield, min(low, trunk[shield]), max(high, trunk[shield])) if shield else (None, low, high)
-        # Neighbours share the guard between them
-        if tracks and tracks[-1][0][0] == shield and not tracks[-1][0][3]:
+        # Neighbours share a supply guard; two empty tracks part two spaced nets
+        if shield and tracks and tracks[-1][0][0] == shield and not tracks[-1][0][3]:
             previous = tracks[-1][0]
             tracks[-1][0] = (shield, min(previous[1], guard[1]), max(previous[2], guard[2]), False)
         else:
