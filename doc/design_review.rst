@@ -136,3 +136,60 @@ Second review
      - The start-up works at DC, and ``bias_startup`` runs a 1 us ramp, a 10 ms ramp and full
        supply from the zero-current state, and reports the slowest.
      - ``bias_startup`` at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was read again with its netlists, benches and logs, and short copies of the
+project's own decks were run at the corners and across the supply and temperature range. The
+block rows now hold at each process corner at 1.14 and 1.26 V and at -40 and 85 C. The figures
+in the failing cases are from those runs, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - int1's A0 is 43.9 dB at ff, 1.14 V, 85 C and 47.0 dB at ss, 1.14 V, 85 C, because the
+       output cascodes run out of headroom while the constant-gm bias raises the current when
+       hot.
+     - serious
+     - Output stack redone with self-cascode biases that track Vdsat, wider cascodes, a longer
+       input pair and a cascode branch of 20 units against a tail of 26. The bias resistor is
+       rsil, whose temperature coefficient holds the current flat.
+     - ``ota_gain`` at every corner and supply and temperature pair, both OTAs.
+   * - T2
+     - ``int1_settle`` takes its final value 22.7 ns into the same phase, so it can never read
+       more than 22.7 ns. At ss_cold the true 0.1 % settling takes 31 to 35 ns.
+     - serious
+     - The bench holds the measured phi2 for 150 ns and judges against that settled value,
+       with its drift printed. The slow tail came from the disabled trim units parked at vcm
+       through small switches, not from the cascode bias; they are now parked on vrefl.
+     - ``int1_settle`` at every corner and pair, on the schematic in the models configuration
+       and on the extracted int1 in int1's own configuration.
+   * - T3
+     - ``loop_stability`` measures phi2 only. In phi1 int1 holds x1 with Ci alone under int2's
+       Cs2 and has 40.6 to 44.3 degrees.
+     - serious
+     - A load capacitor of one Ci unit per side is switched onto int1's outputs in phi1 only.
+       The bench measures both integrators in both phases with their real next stages.
+     - ``loop_stability`` at every corner and pair, every margin printed.
+   * - T4
+     - The sign-off costs about 470 processor-minutes, about 4 hours on a 2-core CI machine,
+       and any XSPICE device cuts trtol to 1 for the whole circuit.
+     - serious
+     - ``xtrtol`` set for every simulation, ``trtol`` 10 in the modulator decks, 4-cycle ramps in
+       ``trim_bits``. The 150-minute budget is still missed (open item ``ci-time``).
+     - ``.ci/run`` prints its wall and processor time.
+   * - T5
+     - x1 reaches 0.459 V differential in the ss_cold record, beyond the +-0.45 V at which A0 was
+       held.
+     - moderate
+     - ``ota_gain`` holds both OTAs at +-0.45 V and at +-0.5 V and judges the worse.
+     - ``ota_gain``; the records print x1's peak at the end of phi1 and anywhere in the cycle.
+
