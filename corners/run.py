@@ -74,7 +74,8 @@ def mismatch_jobs(reduced):
     jobs = [
         Job("blocks", MISMATCH_CONFIG,
             ["comparator_offset", "int1_settle", "loop_stability", "int1_balance"], ["tt"],
-            "Block benches and int1's charge balance under mismatch at tt, fixed seeds"),
+            "Block benches and int1's charge balance under mismatch at tt, 1.2 V and 27 C, "
+            "fixed seeds", own_conditions(1.2, 27)),
         Job("planted_offset", MISMATCH_CONFIG, ["trim_offset"], ["tt"],
             "int1's charge balance with 3 mV in series with one input gate, beside the "
             "nominal code"),
@@ -84,7 +85,7 @@ def mismatch_jobs(reduced):
             Job("blocks", MISMATCH_CONFIG,
                 ["comparator_offset", "int1_settle", "loop_stability", "int1_balance"], ["tt"],
                 "Reduced set: block benches and int1's charge balance on 3 samples at tt",
-                ["--samples", "3"]),
+                ["--samples", "3", *own_conditions(1.2, 27)]),
             Job("planted_offset", MISMATCH_CONFIG, ["trim_offset"], ["tt"],
                 "int1's charge balance with 3 mV in series with one input gate, beside the "
                 "nominal code"),
