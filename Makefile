@@ -76,12 +76,22 @@ mismatch: setup netlist cosim
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off on every configuration, then the open items
+# Whole sign-off on every configuration side by side, then the open items
+# Each run's printout is kept in build/logs and shown whole once that run ends.
 signoff: setup netlist cosim
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p $(BUILD)/logs; status=0; runs=""; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config, printout in $(BUILD)/logs/$$name.log"; \
+	    signoff run $$config > $(BUILD)/logs/$$name.log 2>&1 & \
+	    runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	    code=0; wait $${run%%:*} || code=$$?; \
+	    echo "== signoff run signoff/$${run#*:}.toml, exit status $$code"; \
+	    cat $(BUILD)/logs/$${run#*:}.log; \
+	    [ $$code -eq 0 ] || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
