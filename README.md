@@ -101,6 +101,19 @@ While you design, run one bench at one corner:
 
     signoff sim signoff/northpulse.toml BENCH --corner tt
 
+Draw int1 and run its own sign-off (DRC, LVS, capacitance extraction and the settling bench on
+the extracted netlist at every corner), and redraw the picture of it:
+
+    make layout
+    make layout-picture
+
+Run the benches outside CI, at the crossings of process, passives, supply and temperature, and
+under mismatch. Each writes a table to `doc/corners.rst` or `doc/mismatch.rst`. `CORES` sets how
+many simulations run at once, `ONLY` names a subset of the jobs and `REDUCED=1` runs a short set:
+
+    make corners CORES=4
+    make mismatch CORES=4
+
 ## Ports
 
 | Port | Direction | Function |
@@ -123,15 +136,16 @@ through d_cosim and Verilator, and measure the bitstream.
 
 | Bench | What it runs |
 |---|---|
-| `int1_settle` | int1 with clocked switches, a full-scale step, time to 0.1 % |
-| `ota_gain` | both OTAs in their integrators, output held at +-0.45 V differential, gain at 1 Hz |
-| `loop_stability` | both integrators in phi2, differential and common-mode return ratios |
+| `int1_settle` | int1 with clocked switches and int2 as its load, eight warm-up cycles, then a full-scale step whose phi2 is held for 150 ns; time to 0.1 % of the held value, with its drift |
+| `ota_gain` | both OTAs in their integrators, output held at +-0.45 and +-0.5 V differential, the worse gain at 1 Hz |
+| `loop_stability` | both integrators in both phases with their real next stage as load, differential and common-mode return ratios, the worst margin |
 | `comparator` | 1 mV of both signs at 0.5, 0.6 and 0.7 V common mode, the latch flipping every strobe |
 | `bias_startup` | 1 us and 10 ms supply ramps, and full supply from the zero-current state |
 | `phases`, `pwm_switch` | non-overlap of the clock phases, settling of a test-mode transition |
 | `mod_typ` | 160 cycles at duty 12/16 and 4/16, trim code 16 |
 | `mod_trim` | two-polarity charge balance of int1 to a trim code, then the same pair at that code |
-| `trim_bits` | int1's charge balance at codes 0, 1, 2, 4, 8, 16 and 31, each bit's weight |
+| `trim_bits` | int1's charge balance at codes 0, 1, 2, 4, 8, 16 and 31, 4-cycle ramps, each bit's weight |
+| `comparator_offset`, `int1_balance`, `trim_offset`, `mod_swing` | outside CI: comparator offset by bisection, int1's gain error and offset, the code with 3 mV on one of int1's input gates, a duty-9/16 record with x1's peak |
 
 The block benches load each block with its next stage and drive it through 20 to 100 ohm with
 100 ps edges. `ota_gain` and `loop_stability` hold their operating point with bench-only
@@ -148,7 +162,9 @@ ngspice's transient is silent, so no run here contains noise.
 | `spice/northpulse.spice` | hand-written top level |
 | `rtl/` | `pwm_gen` and its d_cosim wrapper |
 | `benches/` | ngspice decks of the block benches |
+| `layout/` | `int1.py`, the KLayout script that draws int1 from the kit's PCells, and `snapshot.py`, which draws its picture |
+| `corners/` | configurations and runner of `make corners` and `make mismatch` |
 | `python/northpulse/` | modulator benches and the measurement code (sinc2 mean, duty difference, charge-balance trim) |
-| `tests/` | unit tests of the measurement code |
+| `tests/` | unit tests of the measurement code, and `faults/`, the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
-| `doc/` | review table and design failures |
+| `doc/` | review table, design failures, corner and mismatch tables, and the picture of int1 |
