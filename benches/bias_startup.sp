@@ -73,7 +73,10 @@ set keep_idd = $&idd_ua
 * run case b
 echo "bias_startup: 10 ms ramp"
 save vamb#branch
-tran 1u 10.05m 0 2u
+
+* Start with a 0.1 us step: the first step leaves the zero-bias state, where the
+* rsil model does not converge at -40 C if the step is too long or too short.
+tran 0.1u 10.05m 0 2u
 let ib = vamb#branch
 let iend_b = ib[length(ib) - 1]
 let t_ramp10ms_us = 1000

@@ -58,6 +58,13 @@ lsb sb xb.vcmfb {lbig}
 lsc sc xc.vcmfb {lbig}
 lsd sd xd.vcmfb {lbig}
 
+* int1's phi1 loads float in phi2. Inductors hold them at the outputs of a and b,
+* which is the charge they carry into phi2, so the operating point stays defined when cold.
+lla1 oap xa.lp {lbig}
+lla2 oan xa.ln {lbig}
+llb1 obp xb.lp {lbig}
+llb2 obn xb.ln {lbig}
+
 vcm2 vcm2 0 {vdd/2}
 
 * int2 wiring on the outputs of a and b
@@ -118,6 +125,10 @@ li2_dp i2_outp xi2_dut.xp 1e6
 li2_dn i2_outn xi2_dut.xn 1e6
 ei2_cmfb i2_cmfb 0 vol='(v(i2_outp)+v(i2_outn))/2-v(xi2_dut.vcm)+v(xi2_dut.vbn)'
 li2_cmfb i2_cmfb xi2_dut.vcmfb 1e6
+
+* int2's phi1 loads float in phi2, so inductors hold them at the outputs
+li2_lp i2_outp xi2_dut.lp 1e6
+li2_ln i2_outn xi2_dut.ln 1e6
 
 * Test currents at the summing nodes, the outputs and vcmfb
 ii2_xp 0 xi2_dut.xp dc 0 ac 0

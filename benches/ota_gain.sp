@@ -45,6 +45,17 @@ bsl2 sl2 0 v=max(0, min(0.8, v(xlo2.vbn)+20*(0.5*(v(olp2)+v(oln2))-v(xlo2.vcm)))
 lsh2 sh2 xhi2.vcmfb 1g
 lsl2 sl2 xlo2.vcmfb 1g
 
+* int1's phi1 loads float in phi2. Inductors hold them at the outputs, which is
+* the charge they carry into phi2, so the operating point stays defined when cold.
+llh1 ohp xhi.lp 1g
+llh2 ohn xhi.ln 1g
+lll1 olp xlo.lp 1g
+lll2 oln xlo.ln 1g
+llh3 ohp2 xhi2.lp 1g
+llh4 ohn2 xhi2.ln 1g
+lll3 olp2 xlo2.lp 1g
+lll4 oln2 xlo2.ln 1g
+
 * int2 wiring on the outputs
 xcw1 ohp 0 cparasitic c=5f
 xcw2 ohn 0 cparasitic c=5f
@@ -88,6 +99,10 @@ xi2_dut vdd 0 i2_inp i2_inn i2_vrefh i2_vrefl 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vd
 * Comparator input load
 xci2_lp i2_outp 0 cap_cmim w=3u l=3u m=1
 xci2_ln i2_outn 0 cap_cmim w=3u l=3u m=1
+
+* int2's phi1 loads float in phi2, so inductors hold them at the outputs
+li2_lp i2_outp xi2_dut.lp 1e6
+li2_ln i2_outn xi2_dut.ln 1e6
 
 * DC closure with the output offset by the held level
 * The CMFB level follows the steady-state charge of its caps, so vcmfb sits at the output common mode less (vcm - vbn).

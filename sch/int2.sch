@@ -117,60 +117,60 @@ C {lab_pin.sym} 820 810 2 0 {name=l54 lab=vss}
 C {lab_pin.sym} 780 780 0 0 {name=l55 lab=vbn}
 C {lab_pin.sym} 820 780 2 0 {name=l56 lab=vss}
 T {tail 30 uA, slew of the phi2 charge dump} 860 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M4 l=2u w=16u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M4 l=2u w=16u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 2 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 20 550 2 0 {name=l58 lab=fp}
 C {lab_pin.sym} -20 520 0 0 {name=l59 lab=ib}
 C {lab_pin.sym} 20 520 2 0 {name=l60 lab=vdd}
-T {25 uA, input 15 uA plus cascode 10 uA} 60 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=M5 l=2u w=16u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+T {22.5 uA, input 15 uA plus cascode 7.5 uA: the smaller cascode current raises the output resistance at +-0.5 V} 60 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=M5 l=2u w=16u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 490 2 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 420 550 2 0 {name=l62 lab=fn}
 C {lab_pin.sym} 380 520 0 0 {name=l63 lab=ib}
 C {lab_pin.sym} 420 520 2 0 {name=l64 lab=vdd}
-T {25 uA, input 15 uA plus cascode 10 uA} 460 500 0 0 0.2 0.2 {}
+T {22.5 uA, input 15 uA plus cascode 7.5 uA: the smaller cascode current raises the output resistance at +-0.5 V} 460 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=M6 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 490 2 0 {name=l65 lab=fp}
 C {lab_pin.sym} 820 550 2 0 {name=l66 lab=outp}
 C {lab_pin.sym} 780 520 0 0 {name=l67 lab=vbpc}
 C {lab_pin.sym} 820 520 2 0 {name=l68 lab=vdd}
-T {10 uA, sets the slew current of its side, wide for low saturation voltage} 860 500 0 0 0.2 0.2 {}
+T {7.5 uA, sets the slew current of its side, wide for low saturation voltage} 860 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=M7 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 490 2 0 {name=l69 lab=fn}
 C {lab_pin.sym} 1220 550 2 0 {name=l70 lab=outn}
 C {lab_pin.sym} 1180 520 0 0 {name=l71 lab=vbpc}
 C {lab_pin.sym} 1220 520 2 0 {name=l72 lab=vdd}
-T {10 uA, sets the slew current of its side, wide for low saturation voltage} 1260 500 0 0 0.2 0.2 {}
+T {7.5 uA, sets the slew current of its side, wide for low saturation voltage} 1260 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M8 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 750 2 0 {name=l73 lab=outp}
 C {lab_pin.sym} 1220 810 2 0 {name=l74 lab=sp}
 C {lab_pin.sym} 1180 780 0 0 {name=l75 lab=vbnc}
 C {lab_pin.sym} 1220 780 2 0 {name=l76 lab=vss}
-T {10 uA, sets the slew current of its side, wide for low saturation voltage} 1260 760 0 0 0.2 0.2 {}
+T {7.5 uA, sets the slew current of its side, wide for low saturation voltage} 1260 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M9 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 750 2 0 {name=l77 lab=outn}
 C {lab_pin.sym} 1620 810 2 0 {name=l78 lab=sn}
 C {lab_pin.sym} 1580 780 0 0 {name=l79 lab=vbnc}
 C {lab_pin.sym} 1620 780 2 0 {name=l80 lab=vss}
-T {10 uA, sets the slew current of its side, wide for low saturation voltage} 1660 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 780 0 0 {name=M10 l=4u w=16u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {7.5 uA, sets the slew current of its side, wide for low saturation voltage} 1660 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 780 0 0 {name=M10 l=4u w=16u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 750 2 0 {name=l81 lab=sp}
 C {lab_pin.sym} 2020 810 2 0 {name=l82 lab=vss}
 C {lab_pin.sym} 1980 780 0 0 {name=l83 lab=vbn}
 C {lab_pin.sym} 2020 780 2 0 {name=l84 lab=vss}
-T {fixed 7.5 uA of the sink} 2060 760 0 0 0.2 0.2 {}
+T {fixed 5 uA of the sink, following the 7.5 uA cascode current} 2060 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=M12 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 490 2 0 {name=l85 lab=sp}
 C {lab_pin.sym} 2020 550 2 0 {name=l86 lab=vss}
 C {lab_pin.sym} 1980 520 0 0 {name=l87 lab=vcmfb}
 C {lab_pin.sym} 2020 520 2 0 {name=l88 lab=vss}
 T {2.5 uA at vcmfb = vbn, one unit} 2060 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 780 0 0 {name=M11 l=4u w=16u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 780 0 0 {name=M11 l=4u w=16u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 750 2 0 {name=l89 lab=sn}
 C {lab_pin.sym} 2420 810 2 0 {name=l90 lab=vss}
 C {lab_pin.sym} 2380 780 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 2420 780 2 0 {name=l92 lab=vss}
-T {fixed 7.5 uA of the sink} 2460 760 0 0 0.2 0.2 {}
+T {fixed 5 uA of the sink, following the 7.5 uA cascode current} 2460 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 520 0 0 {name=M13 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 490 2 0 {name=l93 lab=sn}
 C {lab_pin.sym} 2420 550 2 0 {name=l94 lab=vss}
@@ -178,22 +178,22 @@ C {lab_pin.sym} 2380 520 0 0 {name=l95 lab=vcmfb}
 C {lab_pin.sym} 2420 520 2 0 {name=l96 lab=vss}
 T {2.5 uA at vcmfb = vbn, one unit} 2460 500 0 0 0.2 0.2 {}
 T {switched-capacitor CMFB, refreshed in phi1} 0 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=CC1 model=cap_cmim w=4.03u l=4.03u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=CC1 model=cap_cmim w=4.03u l=4.03u m=6 spiceprefix=X}
 C {lab_pin.sym} 0 1010 2 0 {name=l97 lab=outp}
 C {lab_pin.sym} 0 1070 2 0 {name=l98 lab=vcmfb}
-T {50 fF sense cap} 60 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1040 0 0 {name=CC2 model=cap_cmim w=4.03u l=4.03u m=2 spiceprefix=X}
+T {150 fF sense cap: against the 0.7 pF of the M12/M13 gates it keeps the common-mode loop gain above 2 in phi1} 60 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1040 0 0 {name=CC2 model=cap_cmim w=4.03u l=4.03u m=6 spiceprefix=X}
 C {lab_pin.sym} 400 1010 2 0 {name=l99 lab=outn}
 C {lab_pin.sym} 400 1070 2 0 {name=l100 lab=vcmfb}
-T {50 fF sense cap} 460 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1040 0 0 {name=CR1 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
+T {150 fF sense cap: against the 0.7 pF of the M12/M13 gates it keeps the common-mode loop gain above 2 in phi1} 460 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1040 0 0 {name=CR1 model=cap_cmim w=4.03u l=4.03u m=3 spiceprefix=X}
 C {lab_pin.sym} 800 1010 2 0 {name=l101 lab=cpt}
 C {lab_pin.sym} 800 1070 2 0 {name=l102 lab=cpb}
-T {25 fF refresh cap} 860 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1040 0 0 {name=CR2 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
+T {75 fF refresh cap, half of CC as before} 860 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1040 0 0 {name=CR2 model=cap_cmim w=4.03u l=4.03u m=3 spiceprefix=X}
 C {lab_pin.sym} 1200 1010 2 0 {name=l103 lab=cnt}
 C {lab_pin.sym} 1200 1070 2 0 {name=l104 lab=cnb}
-T {25 fF refresh cap} 1260 1020 0 0 0.2 0.2 {}
+T {75 fF refresh cap, half of CC as before} 1260 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 2 0 {name=l105 lab=cpt}
 C {lab_pin.sym} 20 1330 2 0 {name=l106 lab=vcm}
@@ -524,3 +524,36 @@ C {lab_pin.sym} 2800 3150 2 0 {name=l314 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3200 3120 0 0 {name=CWvcmfb model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 3200 3090 2 0 {name=l315 lab=vcmfb}
 C {lab_pin.sym} 3200 3150 2 0 {name=l316 lab=vss}
+T {phi1 loads} 0 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CL1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3370 2 0 {name=l901 lab=lp}
+C {lab_pin.sym} 0 3430 2 0 {name=l902 lab=vss}
+T {phi1 load, 0.3 pF: phase margin while Ci2 alone feeds back and the comparator loads the output} 60 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 3400 0 0 {name=CL2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 3370 2 0 {name=l903 lab=ln}
+C {lab_pin.sym} 400 3430 2 0 {name=l904 lab=vss}
+T {phi1 load, 0.3 pF: phase margin while Ci2 alone feeds back and the comparator loads the output} 460 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3400 0 0 {name=SL1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 3400 0 0 {name=l905 lab=p1}
+C {lab_pin.sym} 820 3370 2 0 {name=l906 lab=lp}
+C {lab_pin.sym} 820 3430 2 0 {name=l907 lab=outp}
+C {lab_pin.sym} 820 3400 2 0 {name=l908 lab=vss}
+T {phi1 load switch} 860 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3400 0 0 {name=SL1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 3400 0 0 {name=l909 lab=p1b}
+C {lab_pin.sym} 1220 3370 2 0 {name=l910 lab=lp}
+C {lab_pin.sym} 1220 3430 2 0 {name=l911 lab=outp}
+C {lab_pin.sym} 1220 3400 2 0 {name=l912 lab=vdd}
+T {phi1 load switch} 1260 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3400 0 0 {name=SL2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3400 0 0 {name=l913 lab=p1}
+C {lab_pin.sym} 1620 3370 2 0 {name=l914 lab=ln}
+C {lab_pin.sym} 1620 3430 2 0 {name=l915 lab=outn}
+C {lab_pin.sym} 1620 3400 2 0 {name=l916 lab=vss}
+T {phi1 load switch} 1660 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3400 0 0 {name=SL2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 3400 0 0 {name=l917 lab=p1b}
+C {lab_pin.sym} 2020 3370 2 0 {name=l918 lab=ln}
+C {lab_pin.sym} 2020 3430 2 0 {name=l919 lab=outn}
+C {lab_pin.sym} 2020 3400 2 0 {name=l920 lab=vdd}
+T {phi1 load switch} 2060 3350 0 0 0.2 0.2 {}
