@@ -47,10 +47,10 @@ C {lab_pin.sym} 280 330 2 0 {name=l26 lab=ny}
 C {lab_pin.sym} 280 390 2 0 {name=l27 lab=nr}
 C {lab_pin.sym} 280 360 2 0 {name=l28 lab=vss}
 T {K = 4, units of MN1} 320 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 280 520 0 0 {name=R1 w=0.5e-6 l=408.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 280 520 0 0 {name=R1 w=0.5e-6 l=745e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 490 2 0 {name=l29 lab=nr}
-C {lab_pin.sym} 280 550 2 0 {name=l30 lab=nm}
-T {5.7 k of rsil in series with R2, 11.4 k at about +1600 ppm/K. gm then swings less with temperature than on rsil alone, which int1 needs to settle at ss and 85 C and for its phase margin when cold} 340 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 550 2 0 {name=l30 lab=vss}
+T {10.4 k of rsil: its +3100 ppm/K holds I = n UT ln4 / R flat in temperature. Sized for the current int1 needs to settle within 20 ns at ss and 1.26 V, cold and hot} 340 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MN3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 200 0 0 {name=l31 lab=nbc}
 C {lab_pin.sym} 540 170 2 0 {name=l32 lab=nbc}
@@ -127,7 +127,3 @@ C {iopin.sym} 0 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -160 0 0 {name=p2 lab=vss}
 C {opin.sym} 200 -200 0 0 {name=p3 lab=ib1}
 C {opin.sym} 200 -160 0 0 {name=p4 lab=ib2}
-C {sg13g2_pr/rppd.sym} 280 720 0 0 {name=R2 w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 280 690 2 0 {name=l79 lab=nm}
-C {lab_pin.sym} 280 750 2 0 {name=l80 lab=vss}
-T {5.7 k of rppd, +170 ppm/K} 340 700 0 0 0.2 0.2 {}
