@@ -38,6 +38,20 @@ Current rising when hot
    resistor (0.5 um by 817 um), whose positive temperature coefficient holds the current at
    10.3, 10.8 and 11.3 uA at -40, 27 and 85 C at tt. The spread is now 1.7 to 1.
 
+No result at -40 C
+   ``bias_startup`` stopped with "Timestep too small, initial timepoint" at ib1a at tt, -40 C,
+   1.26 V once the resistor was rsil. With an ideal resistor in its place the run went through,
+   and whether it failed depended on the first step: the rsil model does not converge from zero
+   bias when cold. The 10 ms ramp now starts with a 0.1 us step. Every combination then passed,
+   the slowest at 0.332 us.
+
+int1 settling set by the bias current
+   At ss_cold, 85 C, 1.26 V int1 overshot and settled in 20.85 ns. A resistor half rsil and half
+   rppd gave 15.89 ns there but 22.15 ns at ss_cold, -40 C. Three quarters rsil gave 20.57 ns at
+   -40 C. A single 10.4 kohm rsil resistor, about 10 % more current, gave 15.55 ns hot and 15.37
+   ns cold at 1.26 V, and 19.02 ns at worst over every combination, on the schematic. int1 then
+   draws 483 uA instead of 431 uA at ss_cold, 85 C, 1.26 V.
+
 phases
 ------
 
@@ -176,7 +190,19 @@ Phase margin of 41.7 degrees in phi1 (T3)
 Operating point lost at -40 C
    With the phi1 loads added, ``ota_gain`` and ``loop_stability`` found no operating point at
    -40 C, because the load plates float in phi2, where those benches hold int1. ngspice fell
-   back to a transient operating point that ran for over 7 minutes.
+   back to a transient operating point that ran for over 7 minutes. Each held copy now has 1 GH
+   inductors from its outputs to the load plates, which stand in for the charge those plates
+   carry into phi2, and int2's phi1 loads have the same fixture. At tt, 85 C, 1.26 V the margins
+   are the same with and without it (64.669 and 68.848 degrees, 124.84 and 144.85 degrees in
+   common mode). At ss_cold, -40 C the bench still finds no operating point (int2 in phi1 at
+   1.14 V, int1 at 1.26 V), and ``loop_stability`` and ``cm_stability`` stay open there.
+
+Phase margin of int1 in phi2 at ff_hot
+   Once -40 C had an operating point, int1's phi2 margin read 54.9 degrees at ff_hot, -40 C,
+   1.26 V (58.2 at -40 C, 1.14 V and 59.5 at 85 C, 1.26 V). It is the same with the earlier
+   bias resistor, so it is int1's own and was hidden by the missing operating point. It stays
+   open, because int1's devices were frozen for the layout.
+
 
 int2
 ----
@@ -206,6 +232,74 @@ Output common mode 41 mV high
 Slewing for 16 ns at ss_cold
    The slew was limited by the 7.5 uA cascode branch. The branch was raised to 10 uA and the
    tail to 30 uA.
+
+Phase margin of 46 degrees in phi1
+   In phi1 int2 holds x2 with Ci2 alone while its output drives only the comparator, so the loop
+   is too fast for its second pole: 46.0 degrees at tt, 85 C, 1.26 V. A 150 fF load switched on
+   in phi1 gave 62.1 degrees, 300 fF (a 14 um cap_cmim per side, through a 2u/4u transmission
+   gate) gave 71.5 degrees and was kept. The worst over the corners is now 69.4 degrees where the
+   bench runs.
+
+Common-mode margin void in phi1
+   The phi1 common-mode margin came out void at 85 C. It was no instability: the loop gain never
+   reached 1 (0.89 at tt, 85 C), because the 50 fF sense capacitors were small against about
+   0.7 pF of M12 and M13 gate. Shorter M12 and M13 gave a loop gain of 3.66 but broke their
+   replica of the vbn device. Three times the sense and reference capacitors gave 2.08 and was
+   kept. The phi1 margin is now at least 117 degrees.
+
+A0 of 51.4 dB at +-0.5 V
+   At ff_hot, 85 C, 1.14 V int2's A0 at +-0.5 V was 51.4 dB against a target of 53 (56.8 dB at
+   zero output), because the output stack runs out of headroom. Wider triode feet on the cascode
+   biases gave 48.6 dB and narrower ones 49.6 dB. Wider cascodes gave 50.5 and 51.5 dB. A cascode
+   current of 7.5 uA instead of 10 uA gave 53.0 dB, but the 10 % more bias current needed for
+   int1's settling (bias section) took it back to 51.1 dB. The row's 50 dB holds. The 53 dB
+   target stays open.
+
+int1 layout
+-----------
+
+The figures in this section come from the extracted int1 (capacitance only) with ``signoff run
+signoff/int1.toml`` and ``signoff sim`` while the cell was drawn, at tt, 1.14 V, 85 C unless an
+entry says otherwise.
+
+Top-plate wiring beside the trim plates
+   The first extraction gave 35.7 fF between the top plate and trim bit 0's plate (bit 0 is one
+   2.15 fF unit), 125 fF between bits 3 and 4 and 55 fF between the top plate and the fixed
+   DAC's plate. Every dummy in an active row had its bottom plate on the top-plate net, so a
+   top-plate track ran in every channel next to the trim tracks, and the trim trunks lay side by
+   side. Dummies now join a Metal5 island under their own top plate, one drop per side feeds a
+   TopMetal1 spine, trim tracks lie between supply tracks and each trim trunk between two static
+   trim controls: 0.8 fF and 12 fF.
+
+Off trim units slowed the settling
+   On the first-cut circuit int1 settled in 18.2 ns extracted against 13.0 ns on the schematic.
+   The DAC plate's edges kicked the off units, held at vcm through 0.5 um switches, and vcm took
+   about 7 ns to recover. Shielding gave 15.6 ns and mirrored placement 14.85 ns. The repaired
+   circuit parks the off units on vrefl.
+
+Reset common mode moved by split fingers
+   The output common mode in reset is set only by the OTA's current balance into the vcm
+   divider. Drawing the 20 um and 13.3 um devices as 10 um and 6.65 um fingers moved it from 0.62
+   to 0.73 V, and its recovery fell into the measured phase. Fingers now keep the schematic's
+   width, with a tap strip under tall rows, and the reset level is 0.623 V against 0.620 V on the
+   schematic.
+
+Unlike matched units side by side
+   On the repaired circuit the response overshot 4.4 % at 15 ns and settled in 21.3 ns (15.9 ns on
+   the schematic). Neighbouring common-centroid units met on the fold nodes and on the outputs
+   (67 fF between fp and fn, 53 fF between outp and outn), and the phi1 load's trunk lay beside
+   outp (43 fF). Units now meet on their shared source net with a 1.5 um gap, and the output and
+   fold-node trunks have empty neighbours: 32 fF, 18 fF, and 282 fF on outp in all (363 before).
+   int1 settles in 19.8 ns.
+
+Trim step heavier than drawn
+   ``trim_bits`` on the extracted int1 read the bits 14 to 24 % above their weights (1.24, 2.35,
+   4.69, 9.37 and 18.28 steps, worst 2.28 against 0.5). The rim of a trim unit's plate adds 0.31
+   to 0.55 fF to its 2.15 fF, against about 1.6 % on the 4.74 um unit of Cs and Cdac. Narrowing the
+   TopMetal1 strip to its 1.64 um minimum took only a few percent of it, and a lone minimum unit
+   still extracts 0.139 fF of fringe. The ratio of the two units must move in the circuit (a Cs
+   and Cdac unit of about 5.1 um would hold 16 extracted trim units), so ``trim_weights`` stays
+   open.
 
 Whole modulator
 ---------------
