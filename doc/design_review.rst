@@ -60,8 +60,10 @@ First review
        against unit Cdac gives g = 0.919 from the perimeter alone.
      - serious
      - Unit of 1.145 um square. Cs and the fixed part of Cdac come from one larger unit.
-     - The schematic uses the 1.145 um unit. DRC and the extracted charge balance wait for the
-       layout of int1 (``int1-layout`` in the open items).
+     - int1 is drawn with the 1.145 um unit and passes DRC in int1's own sign-off. On the
+       extracted int1 ``trim_bits`` reads the bits 14 to 24 % heavy (worst 2.28 steps against
+       0.5), because the unit's plate rim adds 0.31 to 0.55 fF. The ratio of the two units must
+       move in the circuit, and ``trim_weights`` stays open.
    * - R7
      - x1 under PWM at the ends of the trim span reaches 0.50 to 0.54 V differential, beyond the
        ss_cold swing.
@@ -69,15 +71,20 @@ First review
      - b2 = 3 a1 a2 lowers the peak to 0.415 V. Output common modes are centred in the real swing
        from each integrator's own reference, and A0 is measured with the output held at
        +-0.45 V differential.
-     - ``ota_gain`` at every corner. The duty-9/16 run at ss_cold with the x1 peak printed is not
-       run yet.
+     - ``ota_gain`` at every corner and supply and temperature pair, now held at +-0.5 V as
+       well. ``make corners`` has the duty-9/16 record at ss_cold (``mod_swing``), which printed
+       a peak of 412 mV at the end of phi1 and 591 mV for a few ns after the start of phi2 in a
+       reduced run on the first cut's circuit; the records in CI print both peaks.
    * - R8
      - 14 runs of 160 cycles at 15 minutes each do not fit the CI time, and 1,600 MIM units would
        add 13 to 19 minutes of extraction.
      - moderate
      - Each run must take 10 minutes or less on one thread. int1 stays under about 300 MIM
        devices.
-     - Wall time of ``mod_typ`` in the README, from ``signoff sim`` at tt and ss_cold.
+     - int1 is drawn with 236 MIM devices (60 of them dummies), and its capacitance extraction
+       takes about 11 s. A record still takes 12.3 to 15.9 processor-minutes and the whole CI
+       run misses its 150 processor-minutes (``record-time`` and ``ci-time`` in the open items).
+       ``.ci/run`` prints its wall and processor time.
    * - R9
      - A trim code clipped at 0 or 31 passes silently with up to 0.34 % of gain error left.
      - moderate

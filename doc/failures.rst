@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what was seen, why, and what was changed. Every figure is from the schematic.
+Each entry gives what was seen, why, and what was changed. Every figure is from the schematic,
+except in the section on int1's layout, whose figures come from the extracted int1.
 The block figures come from ``signoff sim`` runs of the block's bench or from plain ngspice runs
 of the same deck while the cell was designed. The whole-modulator figures come from ``signoff
 sim`` runs of ``mod_typ``, ``mod_trim`` and ``trim_bits``, or from shorter decks cut from them,
