@@ -149,8 +149,9 @@ through d_cosim and Verilator, and measure the bitstream.
 
 The block benches load each block with its next stage and drive it through 20 to 100 ohm with
 100 ps edges. `ota_gain` and `loop_stability` hold their operating point with bench-only
-fixtures (1 GH inductors that open in AC, and a clamped servo on the CMFB node in place of the
-charge that its switched capacitors hold). The modulator benches ramp the supply from zero under
+fixtures: 1 GH inductors that open in AC, a clamped servo on the CMFB node in place of the
+charge that its switched capacitors hold, and inductors from each output to its phi1 load
+plate in place of the charge that plate carries into phi2. The modulator benches ramp the supply from zero under
 reset, drive it without series resistance, and feed references and inputs through 20 ohm.
 ngspice's transient is silent, so no run here contains noise.
 
