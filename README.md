@@ -30,6 +30,16 @@ with u = (vinp - vinn)/(vrefh - vrefl). In test mode the input switch puts vrefh
 sampling capacitors, high for k of every 16 samples, so the decimated mean is g (2k/16 - 1) less
 the edge term. Duties 12/16 and 4/16 give an ideal difference of 1.0 full scale.
 
+## Layout of int1
+
+int1 is drawn by `layout/int1.py` from the kit's PCells, 253 by 572 um with 236 MIM devices.
+The input pair, the fold-node sources and both cascode pairs are common-centroid over two rows
+with dummy fingers at the ends. Cs, the fixed part of Cdac and the trim units share one array of
+8 by 10 units a side inside a ring of dummies, each trim bit's units spread along the array in
+point-mirrored pairs, and the two halves of the differential circuit are mirror images.
+
+![int1 layout](doc/int1_layout.png)
+
 ## Results
 
 Every figure below is from the schematic (xschem netlists with estimated wire loads) in one
