@@ -102,7 +102,9 @@ xcw1 outp 0 cparasitic c=5f
 xcw2 outn 0 cparasitic c=5f
 
 .save v(outp) v(outn) v(p2) v(vdd) i(vddi)
-.tran 0.02n 576n 0 0.02n
+* A 0.1 ns print step leaves the step size to the truncation error. With 0.02 ns forced the
+* extracted int1 took over 10 processor-minutes a run, against 3.2, for 0.01 ns of difference.
+.tran 0.1n 576n
 
 .control
 echo "int1_settle: transient, reset released at 60 ns, measured phi2 from 426 ns held to 576 ns"
