@@ -175,6 +175,14 @@ Settling bench capped at 22.7 ns
    stretch (and voids the figure above 100 ppm), and prints the error at 15 ns, at 20 ns and at
    the sampling instant. The first cut reads 28.5 ns on this bench at ss_cold.
 
+Settling bench too slow on the extracted int1
+   In the first whole sign-off with the drawn int1, each ``int1_settle`` run on the extracted
+   netlist had used 10.5 processor-minutes after 24 minutes and none had finished, so the 24 runs
+   of the two configurations alone would have taken about half the CI budget. The bench forced a
+   0.02 ns step over its 576 ns. With a 0.1 ns print step and the step left to the truncation
+   error, a run at tt, -40 C, 1.14 V took 3.2 processor-minutes and read 17.116 ns against 17.126
+   ns with the forced step, with the same error at the sampling instant (0.0204 %).
+
 Reset pulls vcm down
    Reset drags vcm down by 0.12 V through SR3 and SR4, so the CMFB capacitors start from a wrong
    charge and take many cycles to recover. Larger CR capacitors (8.9 um) and a stronger SR6
