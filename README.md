@@ -42,53 +42,64 @@ point-mirrored pairs, and the two halves of the differential circuit are mirror 
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated wire loads) in one
-whole sign-off run, `make check` on a clean clone of commit 049d2f1. No layout is drawn and no
-model is built yet, so no figure is extracted or from the model. Where two values stand in one
-cell, the first is int1's and the second int2's.
+The block rows hold at each process corner at 1.14 and 1.26 V and at -40 and 85 C. Each cell
+below is the worst of those four supply and temperature pairs. The runs are:
 
-| Figure | Limit | Unit | tt | ss_cold | ff_hot | mismatch, tt |
+- **A**: the whole sign-off, `.ci/run` on a clean clone of commit 8fc2924 with an empty HOME. It
+  simulates int1 from its extracted layout (capacitance only) and every other cell from the
+  schematic. It was stopped before its end, so only the rows named A below come from it.
+- **B**: `signoff sim` of each block bench at each corner and pair, on the schematic of commit
+  ced4450 (the same circuits as A, with int1's estimated wire loads in place of its layout).
+- **C**: the first cut's whole sign-off on the schematic (commit 049d2f1), before int1 and int2
+  were repaired. Its modulator figures are the last ones measured and are not yet repeated on
+  the repaired circuits.
+
+Where two values stand in one cell, the first is int1's and the second int2's.
+
+| Figure | Limit | Unit | View, run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| First integrator settling to 0.1 % | at most 20 | ns | 12.3 | 19.6 | 8.01 | |
-| OTA gain in loop, output at +-0.45 V | at least 50 | dB | 53.4 / 56.6 | 54.8 / 55.0 | 50.5 / 56.3 | |
-| Differential phase margin | at least 60 | deg | 86.7 / 72.5 | 94.6 / 87.9 | 80.1 / 69.9 | |
-| Common-mode phase margin | at least 45 | deg | 117 / 137 | 111 / 124 | 120 / 155 | |
-| Comparator resolves 1 mV | at most 3 | ns | 0.786 | 1.18 | 0.616 | |
-| Bias start-up, slowest case | at most 5 | us | 0.289 | 0.327 | 0.259 | |
-| Clock phase non-overlap | at least 1 | ns | 1.32 | 1.45 | 1.23 | |
-| Test-mode input settling to 0.01 % | at most 20 | ns | 5.02 | 8.49 | 3.40 | |
-| Trim-bit weight error, worst bit | at most 0.5 | steps | 0.073 | | | |
-| 12/16 - 4/16 difference at code 16, error (`main_typical`) | -4 to 3.75 | % | -0.195 | | | |
-| Power, supply and references | at most 4.5 | mW | 0.843 | | | |
-| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | -0.195 | -0.684 | -0.293 | -0.684 to +0.098 |
-| Trim code from the charge balance | | | 16 | 15 | 16 | 15, 16, 16 |
-| Drawn int1 threshold shift, trim deck minus judged deck | at most 0 | uV | | | | 0 in every sample |
+| First integrator settling to 0.1 % | at most 20 | ns | extracted, A | 19.5 | 24.7 | 16.2 |
+| First integrator settling to 0.1 % | at most 20 | ns | schematic, B | | 19.0 | |
+| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | int1 extracted, int2 schematic, A | 55.1 / 52.9 | 56.2 / 53.3 | 53.0 / 51.1 |
+| Differential phase margin, both phases | at least 60 | deg | schematic, B | | no operating point at -40 C | 54.9 |
+| Common-mode phase margin, both phases | at least 45 | deg | schematic, B | 105 | no operating point at -40 C | |
+| Comparator resolves 1 mV | at most 3 | ns | schematic, A | 0.868 | 1.18 | 0.694 |
+| Bias start-up, slowest case | at most 5 | us | schematic, B | 0.332 (worst of all) | | |
+| Clock phase non-overlap | at least 1 | ns | schematic, B | | | 1.23 (worst of all) |
+| Test-mode input settling to 0.01 % | at most 20 | ns | schematic, B | | 8.49 (worst of all) | |
+| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | schematic, C | -0.195 | -0.684 | -0.293 |
+| Power, supply and references | at most 4.5 | mW | schematic, C | 0.843 | | |
 
-Bias current per output is 10.4 uA at tt, 6.3 uA at ss_cold and 15.8 uA at ff_hot, and the bias
-cell draws 20.9 uA at tt. The trim bits weigh 0.99, 1.99, 3.98, 7.96 and 15.93 steps. Note the
-thin margins of int1's settling at ss_cold and its OTA gain at ff_hot, which both follow the bias
-current of a constant-gm cell.
+An empty cell was not recorded by run B, which reported the worst value of each figure and
+where it fell. int1 settles in 12.8 to 24.7 ns on the extracted netlist and misses the limit at
+ss_cold, -40 C, 1.14 V (24.7 ns) and at ss_cold, 85 C, 1.26 V (22.0 ns), because the wiring adds
+up to about 5 ns to the schematic's 19.0 ns. int1's differential margin in phi2 is 54.9 to 59.5
+degrees at ff_hot, and at ss_cold, -40 C `loop_stability` finds no operating point. These rows,
+the trim-bit weights on the extracted int1 (worst 2.28 steps against 0.5, from `trim_bits` in a
+run made while int1 was drawn) and int2's A0 target of 53 dB are on the open list in
+`signoff/pending`, each with its reason.
+
+The extracted int1 passes DRC with no violation and LVS with 145 devices and 27 ports matched
+(run A). The planted layout fault, trim bit 1 wired to bit 2's plate track, is caught by LVS in
+the same run.
 
 ### Run time
 
-In that run the long benches shared 8 cores as 15 ngspice processes, and the whole sign-off
-took 62 minutes (473 minutes of processor time). Each 160-cycle record took 55 to 58 minutes
-of wall time there, the int1 charge balance 3.4 to 3.8 minutes, and `trim_bits` 29 minutes of
-balance at tt. In earlier `signoff sim` runs with 10 processes on 8 cores, a record took 27 to 34
-minutes at tt and 38 minutes at ss_cold. Both are beyond the plan's 10 minutes a record, which
-stays on the open list.
+The whole sign-off is estimated at 290 to 310 processor-minutes, against a budget of 150, from
+timed runs of each bench on the schematic, and the extracted int1 adds to it. A 160-cycle record
+takes 12.3 processor-minutes at ff_hot and 15.7 to 15.9 at tt on the schematic, against a budget
+of 10. `trim_bits` takes 9.5 minutes. In run A the extracted int1's settling bench took about 3
+processor-minutes a run, its charge balance 5 to 7. `.ci/run` prints its own wall and processor
+time when it ends. Both budgets are on the open list, and `doc/failures.rst` records every
+attempt at them.
 
-| Bench | Runs | Wall time in the whole run |
+| Bench | Runs in a whole sign-off | Processor time a run |
 |---|---|---|
-| `mod_typ` | 2 records side by side, tt | 58 min |
-| `mod_trim` | balance, then 2 records side by side, 3 corners and 3 mismatch samples | about 61 min each |
-| `trim_bits` | one 162-cycle balance, tt | 29 min |
-
-The state-corrected error, with int1's finite-record term removed (a diagnostic that judges
-nothing), is -0.105 % at tt, -0.160 % at ss_cold and -0.140 % at ff_hot after trim. Every
-record's log prints its first decisions after reset (0010 or 0011, then the duty's pattern), so
-they can be compared with the model's record once the model exists.
-
+| `mod_typ` | 2 records side by side, tt | 15.7 to 15.9 min a record (schematic) |
+| `mod_trim` | balance, then 2 records side by side, 3 corners and 3 mismatch samples | 2.3 to 2.8 min balance, 12.3 to 15.9 min a record (schematic) |
+| `trim_bits` | one 106-cycle balance, tt | 9.5 min (schematic) |
+| `int1_settle` | 12 in each of two configurations | about 3.2 min (extracted) |
+| other block benches | 12 each | 0.2 to 0.5 min (schematic) |
 
 ## Running it
 
