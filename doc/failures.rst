@@ -310,6 +310,13 @@ Trim step heavier than drawn
    and Cdac unit of about 5.1 um would hold 16 extracted trim units), so ``trim_weights`` stays
    open.
 
+Gain deck without an operating point at ss_cold, -40 C, 1.26 V
+   In the first whole sign-off with the drawn int1, ``ota_gain`` at ss_cold, -40 C, 1.26 V printed
+   int1's gain (64.5 dB) but not int2's. The deck solves int2's operating point with the two
+   extracted int1 copies in the same circuit, and gmin and source stepping both failed, so
+   ngspice fell back to a transient operating point and the run reached its 30-minute limit. On
+   the schematic the same pair had converged. Not mended yet, and on the open list.
+
 Whole modulator
 ---------------
 

@@ -70,7 +70,7 @@ Where two values stand in one cell, the first is int1's and the second int2's.
 | 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | schematic, C | -0.195 | -0.684 | -0.293 |
 | Power, supply and references | at most 4.5 | mW | schematic, C | 0.843 | | |
 
-int2's gain at ss_cold, -40 C, 1.26 V had not come out when run A was stopped, so its ss_cold cell is the worst of the other three pairs. An empty cell was not recorded by run B, which reported the worst value of each figure and
+int2's gain at ss_cold, -40 C, 1.26 V did not come out of run A: with the extracted int1 in the same deck its operating point fell back to a transient one and the run reached its 30-minute limit. The ss_cold cell is the worst of the other three pairs, and the case is on the open list. An empty cell was not recorded by run B, which reported the worst value of each figure and
 where it fell. int1 settles in 12.8 to 24.7 ns on the extracted netlist and misses the limit at
 ss_cold, -40 C, 1.14 V (24.7 ns) and at ss_cold, 85 C, 1.26 V (22.0 ns), because the wiring adds
 up to about 5 ns to the schematic's 19.0 ns. int1's differential margin in phi2 is 54.9 to 59.5
