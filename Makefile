@@ -49,27 +49,32 @@ $(BUILD)/layout/int1.gds: layout/int1.py
 	@mkdir -p $(BUILD)/layout
 	$(KLAYOUT) -r layout/int1.py
 
+# Extract int1 and merge its parallel fingers and MIM units for simulation
+$(BUILD)/layout/int1.pex.spice: $(BUILD)/layout/int1.gds layout/reduce.py $(NETLISTS)
+	signoff extract signoff/int1.toml int1
+	$(PYTHON) layout/reduce.py $(BUILD)/extracted/int1.spice $@
+
 # DRC, LVS, extraction and the extracted settling of int1
-layout: netlist $(BUILD)/layout/int1.gds
+layout: netlist $(BUILD)/layout/int1.pex.spice
 	signoff run signoff/int1.toml
 
 # Picture of the drawn int1 for the documents
 layout-picture: $(BUILD)/layout/int1.gds
 	$(KLAYOUT) -r layout/snapshot.py
 
-# The sign-off configurations read the drawn int1
-signoff: $(BUILD)/layout/int1.gds
+# The sign-off configurations read the drawn int1 and its reduced extraction
+signoff: $(BUILD)/layout/int1.gds $(BUILD)/layout/int1.pex.spice
 
 # Run the modulator at typical
-typ: setup netlist cosim
+typ: setup netlist cosim $(BUILD)/layout/int1.pex.spice
 	signoff sim $(CONFIG) mod_typ --corner tt
 
 # Every bench at the three corners and the crossings, outside CI (REDUCED=1 for a short set)
-corners: setup netlist cosim
+corners: setup netlist cosim $(BUILD)/layout/int1.pex.spice
 	$(PYTHON) corners/run.py corners $(if $(REDUCED),--reduced) $(if $(ONLY),--only $(ONLY))
 
 # Block benches and int1's charge balance under mismatch, outside CI
-mismatch: setup netlist cosim
+mismatch: setup netlist cosim $(BUILD)/layout/int1.pex.spice
 	$(PYTHON) corners/run.py mismatch $(if $(REDUCED),--reduced) $(if $(ONLY),--only $(ONLY))
 
 # Unit tests of the measurement code
