@@ -51,7 +51,7 @@ $(BUILD)/layout/int1.gds: layout/int1.py
 
 # Extract int1 and merge its parallel fingers and MIM units for simulation
 $(BUILD)/layout/int1.pex.spice: $(BUILD)/layout/int1.gds layout/reduce.py $(NETLISTS)
-	signoff extract signoff/int1.toml int1
+	signoff extract signoff/int1.toml int1 -D extracted=
 	$(PYTHON) layout/reduce.py $(BUILD)/extracted/int1.spice $@
 
 # DRC, LVS, extraction and the extracted settling of int1
