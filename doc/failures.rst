@@ -310,6 +310,21 @@ Trim step heavier than drawn
    and Cdac unit of about 5.1 um would hold 16 extracted trim units), so ``trim_weights`` stays
    open.
 
+Every deck with the drawn int1 three times slower
+   The first CI run on the drawn int1 did not finish within its 120 minutes. Its int1
+   configuration ended, but the modulator benches were still running: in run A a charge
+   balance took 9.4 to 13.3 minutes against 2.3 to 2.8 on the schematic, and the settling
+   bench 3.2 processor-minutes a run. Magic extracts every finger and every MIM unit as
+   its own device, so the extracted int1 held 814 MOS and 236 MIM devices against the
+   schematic's 106 MOS, and the PSP model is evaluated for each of them at every Newton
+   iteration. ``layout/reduce.py`` now merges devices with the same model, size and nets into
+   one device with m, as LVS merges them (120 MOS and 27 MIM remain, with every wiring
+   capacitor), and both configurations simulate that netlist through ``extracted``. At
+   ss_cold, -40 C, 1.14 V the settling bench reads 24.649 ns on it against 24.673 ns on the
+   full extraction, in 87 s instead of 192 s. ``mod_typ`` at tt on the reduced netlist took
+   16.7 processor-minutes a record on a loaded machine, with main_typical at -0.391 % and
+   0.888 mW.
+
 Gain deck without an operating point at ss_cold, -40 C, 1.26 V
    In the first whole sign-off with the drawn int1, ``ota_gain`` at ss_cold, -40 C, 1.26 V printed
    int1's gain (64.5 dB) but not int2's. The deck solves int2's operating point with the two
@@ -357,6 +372,11 @@ Sign-off cost beyond a small CI machine
       ss_cold, with the same decisions, and x1 within 0.015 and 0.018 mV once the reset-period
       shift is removed (0.229 mV with it at ss_cold, against 0.164 mV at xtrtol=7). Kept.
       15 moved x1 by 0.111 mV at ss_cold and 20 changed decisions at tt.
+
+   8. On a 30-cycle cut at tt with the reduced extraction of int1 (4,292 accepted and 915
+      rejected points, 5.2 iterations a point, 80 % of the time in device loading):
+      ``abstol=1e-9`` saved 0.7 % of the iterations and no time. ``chgtol=1e-12`` stopped
+      with "timestep too small" 27 ns into the supply ramp. None kept.
 
    ``trim_bits`` now runs 4-cycle ramps, since each weight is a difference of two balances: 17.4
    to 9.5 minutes, worst weight 0.084 steps (0.073 with 8 cycles). With these options a
