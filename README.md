@@ -38,6 +38,12 @@ with dummy fingers at the ends. Cs, the fixed part of Cdac and the trim units sh
 8 by 10 units a side inside a ring of dummies, each trim bit's units spread along the array in
 point-mirrored pairs, and the two halves of the differential circuit are mirror images.
 
+Magic extracts every finger and every MIM unit of the drawing as its own device, which made each
+deck that holds int1 two to three times slower. `make build/layout/int1.pex.spice` extracts int1
+and merges the devices that share their model, size and nets into one device with `m`, as LVS
+does, keeping every wiring capacitor (`layout/reduce.py`). Both sign-off configurations simulate
+that netlist.
+
 ![int1 layout](doc/int1_layout.png)
 
 ## Results
