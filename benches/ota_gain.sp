@@ -2,42 +2,44 @@
 .param hold=0.225 hold2=0.25
 
 * supplies
-vdd vdd 0 {vdd}
-vrh vrefh 0 {vrefh}
-vrl vrefl 0 {vrefl}
-vin vin 0 {vdd/2}
-xbias vdd 0 ib1 ib2 bias
+* int1's copies run from vdd1 and int2's from vdd2. Every reference and held level
+* follows its own supply, so a part whose supply is set to zero sits at zero.
+vdd1 vdd1 0 {vdd}
+erh vrefh 0 vdd1 0 {vrefh/vdd}
+erl vrefl 0 vdd1 0 {vrefl/vdd}
+ein vin 0 vdd1 0 0.5
+xbias vdd1 0 ib1 ib2 bias
 
 * two copies held in phi2 with d = +1 at code 16, output held high and low
-xhi vdd 0 vin vin vrefh vrefl 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 0 0 0 0 vdd ib1 ohp ohn int1
-xlo vdd 0 vin vin vrefh vrefl 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 0 0 0 0 vdd ib2 olp oln int1
+xhi vdd1 0 vin vin vrefh vrefl 0 vdd1 0 vdd1 vdd1 0 vdd1 0 vdd1 0 0 vdd1 0 0 0 0 0 vdd1 ib1 ohp ohn int1
+xlo vdd1 0 vin vin vrefh vrefl 0 vdd1 0 vdd1 vdd1 0 vdd1 0 vdd1 0 0 vdd1 0 0 0 0 0 vdd1 ib2 olp oln int1
 
 * two more at +-0.5 V, the largest swing of the modulator records with margin
-xbias2 vdd 0 ib3 ib4 bias
-xhi2 vdd 0 vin vin vrefh vrefl 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 0 0 0 0 vdd ib3 ohp2 ohn2 int1
-xlo2 vdd 0 vin vin vrefh vrefl 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 0 0 0 0 vdd ib4 olp2 oln2 int1
+xbias2 vdd1 0 ib3 ib4 bias
+xhi2 vdd1 0 vin vin vrefh vrefl 0 vdd1 0 vdd1 vdd1 0 vdd1 0 vdd1 0 0 vdd1 0 0 0 0 0 vdd1 ib3 ohp2 ohn2 int1
+xlo2 vdd1 0 vin vin vrefh vrefl 0 vdd1 0 vdd1 vdd1 0 vdd1 0 vdd1 0 0 vdd1 0 0 0 0 0 vdd1 ib4 olp2 oln2 int1
 
 * DC fixture through 1 GH inductors, which open in AC. The summing nodes
 * follow the outputs, offset by the held level and by vcmx - vcm (vdd/6),
 * and a clamped servo sets vcmfb.
-vfh1 ohp ahp {hold-vdd/6}
-vfh2 ahn ohn {hold+vdd/6}
+efh1 ohp ahp vdd1 0 {hold/vdd-1/6}
+efh2 ahn ohn vdd1 0 {hold/vdd+1/6}
 lfh1 ahp xhi.xp 1g
 lfh2 ahn xhi.xn 1g
-vfl1 alp olp {hold+vdd/6}
-vfl2 oln aln {hold-vdd/6}
+efl1 alp olp vdd1 0 {hold/vdd+1/6}
+efl2 oln aln vdd1 0 {hold/vdd-1/6}
 lfl1 alp xlo.xp 1g
 lfl2 aln xlo.xn 1g
 bsh sh 0 v=max(0, min(0.8, v(xhi.vbn)+20*(0.5*(v(ohp)+v(ohn))-v(xhi.vcm))))
 bsl sl 0 v=max(0, min(0.8, v(xlo.vbn)+20*(0.5*(v(olp)+v(oln))-v(xlo.vcm))))
 lsh sh xhi.vcmfb 1g
 lsl sl xlo.vcmfb 1g
-vgh1 ohp2 bhp {hold2-vdd/6}
-vgh2 bhn ohn2 {hold2+vdd/6}
+egh1 ohp2 bhp vdd1 0 {hold2/vdd-1/6}
+egh2 bhn ohn2 vdd1 0 {hold2/vdd+1/6}
 lgh1 bhp xhi2.xp 1g
 lgh2 bhn xhi2.xn 1g
-vgl1 blp olp2 {hold2+vdd/6}
-vgl2 oln2 bln {hold2-vdd/6}
+egl1 blp olp2 vdd1 0 {hold2/vdd+1/6}
+egl2 oln2 bln vdd1 0 {hold2/vdd-1/6}
 lgl1 blp xlo2.xp 1g
 lgl2 bln xlo2.xn 1g
 bsh2 sh2 0 v=max(0, min(0.8, v(xhi2.vbn)+20*(0.5*(v(ohp2)+v(ohn2))-v(xhi2.vcm))))
@@ -78,46 +80,120 @@ cih4 acn xhi2.xn 1
 cil3 acp xlo2.xp 1
 cil4 acn xlo2.xn 1
 
-.ac dec 5 1 10
+* int2, four copies held in phi2 with d = +1, each with its own bias cell
+vdd2 vdd2 0 {vdd}
+ei2_refh i2_vrefh 0 vdd2 0 {vrefh/vdd}
+ei2_refl i2_vrefl 0 vdd2 0 {vrefl/vdd}
+ei2_inp i2_inp 0 vdd2 0 0.5
+ei2_inn i2_inn 0 vdd2 0 0.5
+xi2b_hi vdd2 0 i2d_hi i2_ib_hi bias
+xi2b_lo vdd2 0 i2d_lo i2_ib_lo bias
+xi2b_hi2 vdd2 0 i2d_hi2 i2_ib_hi2 bias
+xi2b_lo2 vdd2 0 i2d_lo2 i2_ib_lo2 bias
+xmi2d_hi i2d_hi i2d_hi vdd2 vdd2 sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xmi2d_lo i2d_lo i2d_lo vdd2 vdd2 sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xmi2d_hi2 i2d_hi2 i2d_hi2 vdd2 vdd2 sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xmi2d_lo2 i2d_lo2 i2d_lo2 vdd2 vdd2 sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xi2_hi vdd2 0 i2_inp i2_inn i2_vrefh i2_vrefl 0 vdd2 0 vdd2 vdd2 0 vdd2 0 vdd2 0 0 vdd2 0
++ i2_ib_hi i2_hp i2_hn int2
+xi2_lo vdd2 0 i2_inp i2_inn i2_vrefh i2_vrefl 0 vdd2 0 vdd2 vdd2 0 vdd2 0 vdd2 0 0 vdd2 0
++ i2_ib_lo i2_lp i2_ln int2
+xi2_hi2 vdd2 0 i2_inp i2_inn i2_vrefh i2_vrefl 0 vdd2 0 vdd2 vdd2 0 vdd2 0 vdd2 0 0 vdd2 0
++ i2_ib_hi2 i2_hp2 i2_hn2 int2
+xi2_lo2 vdd2 0 i2_inp i2_inn i2_vrefh i2_vrefl 0 vdd2 0 vdd2 vdd2 0 vdd2 0 vdd2 0 0 vdd2 0
++ i2_ib_lo2 i2_lp2 i2_ln2 int2
 
-* int2, held in phi2 with its own bias cell
-
-* Supplies and references
-vi2_refh i2_vrefh 0 {vrefh}
-vi2_refl i2_vrefl 0 {vrefl}
-vi2_inp i2_inp 0 {vdd/2}
-vi2_inn i2_inn 0 {vdd/2}
-
-* Bias cell, ib1 into a diode load
-xi2_bias vdd 0 i2_ib1 i2_ib2 bias
-xmi2_ib1 i2_ib1 i2_ib1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-
-* Switches held in phi2 with d = +1
-xi2_dut vdd 0 i2_inp i2_inn i2_vrefh i2_vrefl 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0
-+ i2_ib2 i2_outp i2_outn int2
-
-* Comparator input load
-xci2_lp i2_outp 0 cap_cmim w=3u l=3u m=1
-xci2_ln i2_outn 0 cap_cmim w=3u l=3u m=1
+* comparator input load
+xci2_1 i2_hp 0 cap_cmim w=3u l=3u m=1
+xci2_2 i2_hn 0 cap_cmim w=3u l=3u m=1
+xci2_3 i2_lp 0 cap_cmim w=3u l=3u m=1
+xci2_4 i2_ln 0 cap_cmim w=3u l=3u m=1
+xci2_5 i2_hp2 0 cap_cmim w=3u l=3u m=1
+xci2_6 i2_hn2 0 cap_cmim w=3u l=3u m=1
+xci2_7 i2_lp2 0 cap_cmim w=3u l=3u m=1
+xci2_8 i2_ln2 0 cap_cmim w=3u l=3u m=1
 
 * int2's phi1 loads float in phi2, so inductors hold them at the outputs
-li2_lp i2_outp xi2_dut.lp 1e6
-li2_ln i2_outn xi2_dut.ln 1e6
+li2_l1 i2_hp xi2_hi.lp 1e6
+li2_l2 i2_hn xi2_hi.ln 1e6
+li2_l3 i2_lp xi2_lo.lp 1e6
+li2_l4 i2_ln xi2_lo.ln 1e6
+li2_l5 i2_hp2 xi2_hi2.lp 1e6
+li2_l6 i2_hn2 xi2_hi2.ln 1e6
+li2_l7 i2_lp2 xi2_lo2.lp 1e6
+li2_l8 i2_ln2 xi2_lo2.ln 1e6
 
-* DC closure with the output offset by the held level
+* DC closure with the output offset by the held level, and the AC drive
 * The CMFB level follows the steady-state charge of its caps, so vcmfb sits at the output common mode less (vcm - vbn).
-vi2_hp i2_outp i2_hp dc 0.225 ac 0.5
-vi2_hn i2_hn i2_outn dc 0.225 ac 0.5
-li2_dp i2_hp xi2_dut.xp 1e6
-li2_dn i2_hn xi2_dut.xn 1e6
-ei2_cmfb i2_cmfb 0 vol='(v(i2_outp)+v(i2_outn))/2-v(xi2_dut.vcm)+v(xi2_dut.vbn)'
-li2_cmfb i2_cmfb xi2_dut.vcmfb 1e6
+ei2_h1 i2_hp i2_gh1 vdd2 0 {hold/vdd}
+vi2_h1 i2_gh1 i2_fh1 dc 0 ac 0.5
+ei2_h2 i2_fh2 i2_gh2 vdd2 0 {hold/vdd}
+vi2_h2 i2_gh2 i2_hn dc 0 ac 0.5
+li2_h1 i2_fh1 xi2_hi.xp 1e6
+li2_h2 i2_fh2 xi2_hi.xn 1e6
+ei2_cmh i2_sh 0 vol='(v(i2_hp)+v(i2_hn))/2-v(xi2_hi.vcm)+v(xi2_hi.vbn)'
+li2_cmh i2_sh xi2_hi.vcmfb 1e6
+ei2_l1 i2_lp i2_gl1 vdd2 0 {-hold/vdd}
+vi2_l1 i2_gl1 i2_fl1 dc 0 ac 0.5
+ei2_l2 i2_fl2 i2_gl2 vdd2 0 {-hold/vdd}
+vi2_l2 i2_gl2 i2_ln dc 0 ac 0.5
+li2_l1f i2_fl1 xi2_lo.xp 1e6
+li2_l2f i2_fl2 xi2_lo.xn 1e6
+ei2_cml i2_sl 0 vol='(v(i2_lp)+v(i2_ln))/2-v(xi2_lo.vcm)+v(xi2_lo.vbn)'
+li2_cml i2_sl xi2_lo.vcmfb 1e6
+ei2_h3 i2_hp2 i2_gh3 vdd2 0 {hold2/vdd}
+vi2_h3 i2_gh3 i2_fh3 dc 0 ac 0.5
+ei2_h4 i2_fh4 i2_gh4 vdd2 0 {hold2/vdd}
+vi2_h4 i2_gh4 i2_hn2 dc 0 ac 0.5
+li2_h3 i2_fh3 xi2_hi2.xp 1e6
+li2_h4 i2_fh4 xi2_hi2.xn 1e6
+ei2_cmh2 i2_sh2 0 vol='(v(i2_hp2)+v(i2_hn2))/2-v(xi2_hi2.vcm)+v(xi2_hi2.vbn)'
+li2_cmh2 i2_sh2 xi2_hi2.vcmfb 1e6
+ei2_l3 i2_lp2 i2_gl3 vdd2 0 {-hold2/vdd}
+vi2_l3 i2_gl3 i2_fl3 dc 0 ac 0.5
+ei2_l4 i2_fl4 i2_gl4 vdd2 0 {-hold2/vdd}
+vi2_l4 i2_gl4 i2_ln2 dc 0 ac 0.5
+li2_l3f i2_fl3 xi2_lo2.xp 1e6
+li2_l4f i2_fl4 xi2_lo2.xn 1e6
+ei2_cml2 i2_sl2 0 vol='(v(i2_lp2)+v(i2_ln2))/2-v(xi2_lo2.vcm)+v(xi2_lo2.vbn)'
+li2_cml2 i2_sl2 xi2_lo2.vcmfb 1e6
 
-.save v(ohp) v(ohn) v(olp) v(oln) v(xhi.xp) v(xhi.xn) v(xlo.xp) v(xlo.xn) v(ohp2) v(ohn2) v(olp2) v(oln2) v(xhi2.xp) v(xhi2.xn) v(xlo2.xp) v(xlo2.xn) v(xi2_dut.xp) v(xi2_dut.xn) v(i2_outp) v(i2_outn)
+.save v(vdd1) v(ohp) v(ohn) v(olp) v(oln) v(xhi.xp) v(xhi.xn) v(xlo.xp) v(xlo.xn) v(ohp2) v(ohn2) v(olp2) v(oln2)
++ v(xhi2.xp) v(xhi2.xn) v(xlo2.xp) v(xlo2.xn) v(i2_hp) v(i2_hn) v(i2_lp) v(i2_ln) v(i2_hp2) v(i2_hn2)
++ v(i2_lp2) v(i2_ln2) v(xi2_hi.xp) v(xi2_hi.xn) v(xi2_lo.xp) v(xi2_lo.xn) v(xi2_hi2.xp) v(xi2_hi2.xn)
++ v(xi2_lo2.xp) v(xi2_lo2.xn)
 
 .control
-echo "ota_gain: operating points at +-0.45 V and +-0.5 V"
-op
+
+* Solve each integrator with the other one unpowered
+* Both in one circuit made every operating point several times slower than the two apart,
+* since gmin stepping then walks the whole matrix. An unpowered part solves at once.
+* Each AC analysis keeps its operating point as a plot of its own, which the checks read.
+option keepopinfo
+
+* An analysis that fails leaves no plot, so each gain starts void in the constant plot.
+setplot const
+let a0_db = 0
+echo "ota_gain: int1 at +-0.45 V and +-0.5 V, AC at 1 Hz"
+alter vdd2 dc = 0
+setplot new
+ac lin 1 1 1
+set ac_plot = $curplot
+
+* Find the operating point of this analysis, the plot made just before it
+set prev = none
+set op_plot = none
+foreach plot_name $plots
+  strcmp same $plot_name $curplot
+  if $same = 0
+    set op_plot = $prev
+  end
+  set prev = $plot_name
+end
+
+* Check the held levels
+setplot $op_plot
+set supply = $&v(vdd1)
 let out_hi_v = v(ohp) - v(ohn)
 let out_lo_v = v(olp) - v(oln)
 let out_hi2_v = v(ohp2) - v(ohn2)
@@ -125,14 +201,13 @@ let out_lo2_v = v(olp2) - v(oln2)
 print out_hi_v out_lo_v out_hi2_v out_lo2_v
 let held = abs(out_hi_v - 0.45) lt 0.01 and abs(out_lo_v + 0.45) lt 0.01 and abs(out_hi2_v - 0.5) lt 0.01 and abs(out_lo2_v + 0.5) lt 0.01
 set held_ok = $&held
-echo "ota_gain: AC at 1 Hz"
-run
 
-* gain at 1 Hz, the worst of the four held levels, void when an output missed its level
-let a_hi_db = db(abs(v(ohp) - v(ohn))[0] / abs(v(xhi.xp) - v(xhi.xn))[0])
-let a_lo_db = db(abs(v(olp) - v(oln))[0] / abs(v(xlo.xp) - v(xlo.xn))[0])
-let a_hi2_db = db(abs(v(ohp2) - v(ohn2))[0] / abs(v(xhi2.xp) - v(xhi2.xn))[0])
-let a_lo2_db = db(abs(v(olp2) - v(oln2))[0] / abs(v(xlo2.xp) - v(xlo2.xn))[0])
+* gain of int1, the worst of the four held levels, void when an output missed its level
+setplot $ac_plot
+let a_hi_db = db(abs(v(ohp) - v(ohn)) / abs(v(xhi.xp) - v(xhi.xn)))
+let a_lo_db = db(abs(v(olp) - v(oln)) / abs(v(xlo.xp) - v(xlo.xn)))
+let a_hi2_db = db(abs(v(ohp2) - v(ohn2)) / abs(v(xhi2.xp) - v(xhi2.xn)))
+let a_lo2_db = db(abs(v(olp2) - v(oln2)) / abs(v(xlo2.xp) - v(xlo2.xn)))
 let a0_db = a_hi_db
 if a_lo_db lt a0_db
   let a0_db = a_lo_db
@@ -151,32 +226,45 @@ print a_hi_db a_lo_db a_hi2_db a_lo2_db
 print a0_db
 
 echo "int2"
-
-* Gain at 1 Hz, where the closure is a short, for each held level
-* Each analysis starts from an empty plot, so a failed one leaves its entries at zero.
-setplot const
-let i2_gain = vector(4) * 0
-let i2_vod = vector(4) * 0
-let i2_index = 0
-foreach i2_level 0.225 -0.225 0.25 -0.25
-  alter vi2_hp dc = $i2_level
-  alter vi2_hn dc = $i2_level
-  setplot new
-  ac lin 1 1 1
-  let i2_vd = v(i2_outp) - v(i2_outn)
-  let i2_vi = v(xi2_dut.xp) - v(xi2_dut.xn)
-  let i2_gain[i2_index] = mag(i2_vd / i2_vi)
-  setplot new
-  op
-  let i2_vod[i2_index] = v(i2_outp) - v(i2_outn)
-  let i2_index = i2_index + 1
+echo "ota_gain: int2 at +-0.45 V and +-0.5 V, AC at 1 Hz"
+alter vdd1 dc = 0
+alter vdd2 dc = $supply
+setplot new
+ac lin 1 1 1
+set ac_plot = $curplot
+set prev = none
+set op_plot = none
+foreach plot_name $plots
+  strcmp same $plot_name $curplot
+  if $same = 0
+    set op_plot = $prev
+  end
+  set prev = $plot_name
 end
 
-* Worst of the four, void when the output missed its level
+* Check the held levels
+setplot $op_plot
+let i2_hi_v = v(i2_hp) - v(i2_hn)
+let i2_lo_v = v(i2_lp) - v(i2_ln)
+let i2_hi2_v = v(i2_hp2) - v(i2_hn2)
+let i2_lo2_v = v(i2_lp2) - v(i2_ln2)
+print i2_hi_v i2_lo_v i2_hi2_v i2_lo2_v
+let i2_held = abs(i2_hi_v - 0.45) lt 0.01 and abs(i2_lo_v + 0.45) lt 0.01 and abs(i2_hi2_v - 0.5) lt 0.01 and abs(i2_lo2_v + 0.5) lt 0.01
+set i2_held_ok = $&i2_held
+
+* gain of int2, the worst of the four held levels, void when an output missed its level
+setplot $ac_plot
+let i2_gain = vector(4)
+let i2_gain[0] = mag((v(i2_hp) - v(i2_hn)) / (v(xi2_hi.xp) - v(xi2_hi.xn)))
+let i2_gain[1] = mag((v(i2_lp) - v(i2_ln)) / (v(xi2_lo.xp) - v(xi2_lo.xn)))
+let i2_gain[2] = mag((v(i2_hp2) - v(i2_hn2)) / (v(xi2_hi2.xp) - v(xi2_hi2.xn)))
+let i2_gain[3] = mag((v(i2_lp2) - v(i2_ln2)) / (v(xi2_lo2.xp) - v(xi2_lo2.xn)))
 let a0_db = 0
-let i2_held = abs(i2_vod[0] - 0.45) lt 0.01 and abs(i2_vod[1] + 0.45) lt 0.01 and abs(i2_vod[2] - 0.5) lt 0.01 and abs(i2_vod[3] + 0.5) lt 0.01
-if vecmin(i2_gain) gt 1 and i2_held
+if vecmin(i2_gain) gt 1 and $i2_held_ok
   let a0_db = db(vecmin(i2_gain))
+end
+if $i2_held_ok = 0
+  echo "int2 output missed its held level, gain void"
 end
 let i2_a_db = db(i2_gain)
 print i2_a_db

@@ -28,60 +28,60 @@ C {iopin.sym} -600 460 0 0 {name=p20 lab=ib}
 C {opin.sym} -600 500 0 0 {name=p21 lab=outp}
 C {opin.sym} -600 540 0 0 {name=p22 lab=outn}
 T {bias and references} 0 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=2u w=16u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=1u w=16u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 2 0 {name=l2 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vdd}
 T {diode for ib2, 10 uA, unit 2.5 uA} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPB1 l=2u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPB1 l=1u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 2 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 420 30 2 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 380 0 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 420 0 2 0 {name=l8 lab=vdd}
 T {5 uA into MNB} 460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MNB l=4u w=17u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MNB l=2u w=17u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 230 2 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 420 290 2 0 {name=l10 lab=vss}
 C {lab_pin.sym} 380 260 0 0 {name=l11 lab=vbn}
 C {lab_pin.sym} 420 260 2 0 {name=l12 lab=vss}
 T {unit 6 % wide, since MPB1 drain sits higher than MPD} 460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPB2 l=2u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPB2 l=1u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 2 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 820 30 2 0 {name=l14 lab=vbnc}
 C {lab_pin.sym} 780 0 0 0 {name=l15 lab=ib}
 C {lab_pin.sym} 820 0 2 0 {name=l16 lab=vdd}
 T {5 uA} 860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=MNBC l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=MNBC l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 230 2 0 {name=l17 lab=vbnc}
 C {lab_pin.sym} 820 290 2 0 {name=l18 lab=nrn}
 C {lab_pin.sym} 780 260 0 0 {name=l19 lab=vbnc}
 C {lab_pin.sym} 820 260 2 0 {name=l20 lab=vss}
 T {density of M8, so sp sits at the MNBT drop} 860 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 260 0 0 {name=MNBT l=2u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 260 0 0 {name=MNBT l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 230 2 0 {name=l21 lab=nrn}
 C {lab_pin.sym} 2420 290 2 0 {name=l22 lab=vss}
 C {lab_pin.sym} 2380 260 0 0 {name=l23 lab=vbnc}
 C {lab_pin.sym} 2420 260 2 0 {name=l24 lab=vss}
-T {triode, 0.14 V at tt, tracks the sink saturation voltage} 2460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MNBP l=4u w=16u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {triode, sets the sink drain at 1.14 V and 85 C, where the cascode needs the room} 2460 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MNBP l=2u w=16u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 2 0 {name=l25 lab=vbpc}
 C {lab_pin.sym} 1220 290 2 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1180 260 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 1220 260 2 0 {name=l28 lab=vss}
 T {5 uA} 1260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPBC l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPBC l=0.5u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 2 0 {name=l29 lab=nrp}
 C {lab_pin.sym} 1220 30 2 0 {name=l30 lab=vbpc}
 C {lab_pin.sym} 1180 0 0 0 {name=l31 lab=vbpc}
 C {lab_pin.sym} 1220 0 2 0 {name=l32 lab=vdd}
 T {density of M6, so fp sits one MPBT drop below vdd} 1260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPBT l=1u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPBT l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 2 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 2420 30 2 0 {name=l34 lab=nrp}
 C {lab_pin.sym} 2380 0 0 0 {name=l35 lab=vbpc}
 C {lab_pin.sym} 2420 0 2 0 {name=l36 lab=vdd}
-T {triode, 0.15 V at tt, tracks the source saturation voltage} 2460 -20 0 0 0.2 0.2 {}
+T {triode, sets the source drain at 1.14 V and 85 C, where the cascode needs the room} 2460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=RCM1 w=0.5e-6 l=11e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 2 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1600 30 2 0 {name=l38 lab=vcm}
@@ -111,67 +111,67 @@ C {lab_pin.sym} 420 810 2 0 {name=l50 lab=tail}
 C {lab_pin.sym} 380 780 0 0 {name=l51 lab=xn}
 C {lab_pin.sym} 420 780 2 0 {name=l52 lab=vss}
 T {15 uA, weak inversion, gm 0.3 mS, L 1u for gain} 460 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 780 0 0 {name=M3 l=4u w=16u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 780 0 0 {name=M3 l=2u w=16u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 750 2 0 {name=l53 lab=tail}
 C {lab_pin.sym} 820 810 2 0 {name=l54 lab=vss}
 C {lab_pin.sym} 780 780 0 0 {name=l55 lab=vbn}
 C {lab_pin.sym} 820 780 2 0 {name=l56 lab=vss}
 T {tail 30 uA, slew of the phi2 charge dump} 860 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M4 l=2u w=16u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M4 l=1u w=16u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 2 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 20 550 2 0 {name=l58 lab=fp}
 C {lab_pin.sym} -20 520 0 0 {name=l59 lab=ib}
 C {lab_pin.sym} 20 520 2 0 {name=l60 lab=vdd}
-T {22.5 uA, input 15 uA plus cascode 7.5 uA: the smaller cascode current raises the output resistance at +-0.5 V} 60 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=M5 l=2u w=16u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+T {22.5 uA, input 15 uA plus cascode 7.5 uA. L 1u, as its whole mirror, keeps it in saturation with +-0.5 V out at 1.14 V and 85 C} 60 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=M5 l=1u w=16u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 490 2 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 420 550 2 0 {name=l62 lab=fn}
 C {lab_pin.sym} 380 520 0 0 {name=l63 lab=ib}
 C {lab_pin.sym} 420 520 2 0 {name=l64 lab=vdd}
-T {22.5 uA, input 15 uA plus cascode 7.5 uA: the smaller cascode current raises the output resistance at +-0.5 V} 460 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=M6 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {22.5 uA, input 15 uA plus cascode 7.5 uA. L 1u, as its whole mirror, keeps it in saturation with +-0.5 V out at 1.14 V and 85 C} 460 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=M6 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 490 2 0 {name=l65 lab=fp}
 C {lab_pin.sym} 820 550 2 0 {name=l66 lab=outp}
 C {lab_pin.sym} 780 520 0 0 {name=l67 lab=vbpc}
 C {lab_pin.sym} 820 520 2 0 {name=l68 lab=vdd}
-T {7.5 uA, sets the slew current of its side, wide for low saturation voltage} 860 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=M7 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {7.5 uA, sets the slew current of its side, 64u wide for a low saturation voltage at 85 C} 860 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=M7 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 490 2 0 {name=l69 lab=fn}
 C {lab_pin.sym} 1220 550 2 0 {name=l70 lab=outn}
 C {lab_pin.sym} 1180 520 0 0 {name=l71 lab=vbpc}
 C {lab_pin.sym} 1220 520 2 0 {name=l72 lab=vdd}
-T {7.5 uA, sets the slew current of its side, wide for low saturation voltage} 1260 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M8 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {7.5 uA, sets the slew current of its side, 64u wide for a low saturation voltage at 85 C} 1260 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M8 l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 750 2 0 {name=l73 lab=outp}
 C {lab_pin.sym} 1220 810 2 0 {name=l74 lab=sp}
 C {lab_pin.sym} 1180 780 0 0 {name=l75 lab=vbnc}
 C {lab_pin.sym} 1220 780 2 0 {name=l76 lab=vss}
-T {7.5 uA, sets the slew current of its side, wide for low saturation voltage} 1260 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M9 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {7.5 uA, sets the slew current of its side, 32u wide for a low saturation voltage at 85 C} 1260 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M9 l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 750 2 0 {name=l77 lab=outn}
 C {lab_pin.sym} 1620 810 2 0 {name=l78 lab=sn}
 C {lab_pin.sym} 1580 780 0 0 {name=l79 lab=vbnc}
 C {lab_pin.sym} 1620 780 2 0 {name=l80 lab=vss}
-T {7.5 uA, sets the slew current of its side, wide for low saturation voltage} 1660 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 780 0 0 {name=M10 l=4u w=16u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {7.5 uA, sets the slew current of its side, 32u wide for a low saturation voltage at 85 C} 1660 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 780 0 0 {name=M10 l=2u w=16u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 750 2 0 {name=l81 lab=sp}
 C {lab_pin.sym} 2020 810 2 0 {name=l82 lab=vss}
 C {lab_pin.sym} 1980 780 0 0 {name=l83 lab=vbn}
 C {lab_pin.sym} 2020 780 2 0 {name=l84 lab=vss}
-T {fixed 5 uA of the sink, following the 7.5 uA cascode current} 2060 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=M12 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed 5 uA of the sink, following the 7.5 uA cascode current. L 2u, as the whole vbn mirror, for headroom at 1.14 V and 85 C} 2060 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=M12 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 490 2 0 {name=l85 lab=sp}
 C {lab_pin.sym} 2020 550 2 0 {name=l86 lab=vss}
 C {lab_pin.sym} 1980 520 0 0 {name=l87 lab=vcmfb}
 C {lab_pin.sym} 2020 520 2 0 {name=l88 lab=vss}
 T {2.5 uA at vcmfb = vbn, one unit} 2060 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 780 0 0 {name=M11 l=4u w=16u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 780 0 0 {name=M11 l=2u w=16u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 750 2 0 {name=l89 lab=sn}
 C {lab_pin.sym} 2420 810 2 0 {name=l90 lab=vss}
 C {lab_pin.sym} 2380 780 0 0 {name=l91 lab=vbn}
 C {lab_pin.sym} 2420 780 2 0 {name=l92 lab=vss}
-T {fixed 5 uA of the sink, following the 7.5 uA cascode current} 2460 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 520 0 0 {name=M13 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed 5 uA of the sink, following the 7.5 uA cascode current. L 2u, as the whole vbn mirror, for headroom at 1.14 V and 85 C} 2460 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 520 0 0 {name=M13 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 490 2 0 {name=l93 lab=sn}
 C {lab_pin.sym} 2420 550 2 0 {name=l94 lab=vss}
 C {lab_pin.sym} 2380 520 0 0 {name=l95 lab=vcmfb}
