@@ -158,6 +158,14 @@ li2_l4f i2_fl4 xi2_lo2.xn 1e6
 ei2_cml2 i2_sl2 0 vol='(v(i2_lp2)+v(i2_ln2))/2-v(xi2_lo2.vcm)+v(xi2_lo2.vbn)'
 li2_cml2 i2_sl2 xi2_lo2.vcmfb 1e6
 
+* Start Newton at the held levels of int1
+* Without a start its operating point fell back to a transient one at ff_hot, -40 C, 1.14 V,
+* which never ends with 1 GH in the loop.
+.nodeset v(ohp)={vdd/2+hold} v(ohn)={vdd/2-hold} v(olp)={vdd/2-hold} v(oln)={vdd/2+hold}
+.nodeset v(ohp2)={vdd/2+hold2} v(ohn2)={vdd/2-hold2} v(olp2)={vdd/2-hold2} v(oln2)={vdd/2+hold2}
+.nodeset v(xhi.xp)={2*vdd/3} v(xhi.xn)={2*vdd/3} v(xlo.xp)={2*vdd/3} v(xlo.xn)={2*vdd/3}
+.nodeset v(xhi2.xp)={2*vdd/3} v(xhi2.xn)={2*vdd/3} v(xlo2.xp)={2*vdd/3} v(xlo2.xn)={2*vdd/3}
+
 .save v(vdd1) v(ohp) v(ohn) v(olp) v(oln) v(xhi.xp) v(xhi.xn) v(xlo.xp) v(xlo.xn) v(ohp2) v(ohn2) v(olp2) v(oln2)
 + v(xhi2.xp) v(xhi2.xn) v(xlo2.xp) v(xlo2.xn) v(i2_hp) v(i2_hn) v(i2_lp) v(i2_ln) v(i2_hp2) v(i2_hn2)
 + v(i2_lp2) v(i2_ln2) v(xi2_hi.xp) v(xi2_hi.xn) v(xi2_lo.xp) v(xi2_lo.xn) v(xi2_hi2.xp) v(xi2_hi2.xn)
