@@ -264,6 +264,16 @@ A0 of 51.4 dB at +-0.5 V
    int1's settling (bias section) took it back to 51.1 dB. The row's 50 dB holds. The 53 dB
    target stays open.
 
+A0 of 51.1 dB at ff_hot, 85 C, 1.14 V, mended
+   At +-0.25 V a side the cascodes M6 and M9 sat 12 and 33 mV below saturation while the
+   sources M4 and M11 had 34 and 43 mV to spare, so the low side had 0.311 V for 0.302 V of
+   saturation voltage. Wider cascodes alone gave 49.1 dB and halving the bias devices' length
+   alone 48.9 to 51.2 dB. Both together, with the cascode replicas at the cascodes' density and
+   their triode feet at 3u (NMOS) and 6u (PMOS), gave 54.45 dB at worst over the 12 corner and
+   supply and temperature points (``signoff sim`` of ``ota_gain``, int1 extracted). The triode
+   feet were swept from 1.8u/3.8u to 5.5u/9u (47.4 to 54.45 dB). int2's margins stay at least
+   67.9 degrees differential and 102.0 degrees common mode.
+
 int1 layout
 -----------
 
@@ -327,10 +337,20 @@ Every deck with the drawn int1 three times slower
 
 Gain deck without an operating point at ss_cold, -40 C, 1.26 V
    In the first whole sign-off with the drawn int1, ``ota_gain`` at ss_cold, -40 C, 1.26 V printed
-   int1's gain (64.5 dB) but not int2's. The deck solves int2's operating point with the two
+   int1's gain (64.5 dB) but not int2's. The deck solved int2's operating point with four
    extracted int1 copies in the same circuit, and gmin and source stepping both failed, so
-   ngspice fell back to a transient operating point and the run reached its 30-minute limit. On
-   the schematic the same pair had converged. Not mended yet, and on the open list.
+   ngspice fell back to a transient operating point and the run reached its 30-minute limit.
+   Every AC analysis of the gain and stability decks solved the whole circuit again with gmin
+   stepping, about 95 % of their run time, and one solve with int2 beside the int1 copies took
+   28 s. int2 now runs in held copies of its own, each integrator's copies from their own supply
+   with the other supply at zero, so each is solved apart (7 s and 2 s), and each AC analysis
+   keeps its operating point for the held-level checks (``keepopinfo``). The gain deck starts
+   int1 at its held levels (``.nodeset``), without which ff_hot, -40 C, 1.14 V fell back to a
+   transient operating point. Every point of the 12 now converges, on the extracted int1 and on
+   the schematic, with int1's figures equal to the earlier deck's to 5 digits. ``ota_gain``
+   went from 97.8 to 16.3 s and ``loop_stability`` from 59.6 to 32.6 s (tt, 85 C, 1.14 V).
+   A coarser step in ``int1_settle`` (0.5 or 1 ns) read 17.5 or 18.4 ns against 15.0 ns, and a
+   50 or 100 ps step in ``comparator`` read 1.4 to 1.8 % fast, so both steps stay.
 
 Whole modulator
 ---------------
