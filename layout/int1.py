@@ -20,7 +20,7 @@ MND    nmos vbn    vbn    vss        10     2   2   2
 MPB2   pmos vbnc   ib     vdd        10     1   2   2
 MNBC   nmos vbnc   vbnc   nrn        40     1   8   1
 MNB3   nmos vbpc   vbn    vss        10     2   2   2
-MPBC   pmos vbpc   vbpc   nrp        64   0.7  16   1
+MPBC   pmos vbpc   vbpc   nrp        40   0.5   8   1
 R1     rppd vdd    vcmx   -         0.5  19.3   1   1
 R2     rppd vcmx   vcm    -         0.5  9.65   1   1
 R3     rppd vcm    vss    -         0.5 28.95   1   1
@@ -31,8 +31,8 @@ M2     nmos fn     xn     tail      180     1  36   1
 M3     nmos tail   vbn    vss        10     2   2  52
 M4     pmos fp     ib     vdd        10     1   2  40
 M5     pmos fn     ib     vdd        10     1   2  40
-M6     pmos outp   vbpc   fp        400   0.7  80   1
-M7     pmos outn   vbpc   fn        400   0.7  80   1
+M6     pmos outp   vbpc   fp        280   0.5  56   1
+M7     pmos outn   vbpc   fn        280   0.5  56   1
 M8     nmos outp   vbnc   sp        256     1  64   1
 M9     nmos outn   vbnc   sn        256     1  64   1
 M10    nmos sp     vcmfb  vss        10     2   2   7
@@ -49,12 +49,12 @@ MC2    nmos cpb    p1     vbn         1  0.13   1   1
 MC3N   nmos cnt    p1     vcm         1  0.13   1   1
 MC3P   pmos cnt    p1b    vcm         2  0.13   1   1
 MC4    nmos cnb    p1     vbn         1  0.13   1   1
-MC5N   nmos cpt    p2     outp        1  0.13   1   1
-MC5P   pmos cpt    p2b    outp        2  0.13   1   1
-MC6N   nmos cnt    p2     outn        1  0.13   1   1
-MC6P   pmos cnt    p2b    outn        2  0.13   1   1
-MC7    nmos cpb    p2     vcmfb       1  0.13   1   1
-MC8    nmos cnb    p2     vcmfb       1  0.13   1   1
+MC5N   nmos cpt    p2     outp        4  0.13   1   1
+MC5P   pmos cpt    p2b    outp        8  0.13   1   1
+MC6N   nmos cnt    p2     outn        4  0.13   1   1
+MC6P   pmos cnt    p2b    outn        8  0.13   1   1
+MC7    nmos cpb    p2     vcmfb       4  0.13   1   1
+MC8    nmos cnb    p2     vcmfb       4  0.13   1   1
 CS1    cmim tp     bp     -        4.74  4.74   1  25
 CS2    cmim tn     bn     -        4.74  4.74   1  25
 CD1    cmim tp     dp     -        4.74  4.74   1  24
@@ -63,42 +63,44 @@ CT0P   cmim tp     up0    -       1.145 1.145   1   1
 CT0N   cmim tn     un0    -       1.145 1.145   1   1
 CT1P   cmim tp     up1    -       1.145 1.145   1   2
 CT1N   cmim tn     un1    -       1.145 1.145   1   2
-CT2P   cmim tp     up2    -       1.145 1.145   1   4
-CT2N   cmim tn     un2    -       1.145 1.145   1   4
-CT3P   cmim tp     up3    -       1.145 1.145   1   8
-CT3N   cmim tn     un3    -       1.145 1.145   1   8
-CT4P   cmim tp     up4    -       1.145 1.145   1  16
-CT4N   cmim tn     un4    -       1.145 1.145   1  16
+CT2P   cmim tp     up2    -       1.645 1.645   1   2
+CT2N   cmim tn     un2    -       1.645 1.645   1   2
+CT3P   cmim tp     up3    -       2.345 2.345   1   2
+CT3N   cmim tn     un3    -       2.345 2.345   1   2
+CT4P   cmim tp     up4    -       3.335 3.335   1   2
+CT4N   cmim tn     un4    -       3.335 3.335   1   2
+CK1    cmim tp     vss    -        4.74  4.74   1   2
+CK2    cmim tn     vss    -        4.74  4.74   1   2
 CI1    cmim xp     outp   -        37.8  37.8   1   4
 CI2    cmim xn     outn   -        37.8  37.8   1   4
-S1N    nmos bp     p1d    inp        16  0.13   1   1
-S1P    pmos bp     p1db   inp        32  0.13   1   1
-S2N    nmos bn     p1d    inn        16  0.13   1   1
-S2P    pmos bn     p1db   inn        32  0.13   1   1
+S1N    nmos bp     p1d    inp        16  0.13   2   1
+S1P    pmos bp     p1db   inp        32  0.13   4   1
+S2N    nmos bn     p1d    inn        16  0.13   2   1
+S2P    pmos bn     p1db   inn        32  0.13   4   1
 S3N    nmos tp     p1     vcmx        8  0.13   1   1
-S3P    pmos tp     p1b    vcmx       16  0.13   1   1
+S3P    pmos tp     p1b    vcmx       16  0.13   2   1
 S4N    nmos tn     p1     vcmx        8  0.13   1   1
-S4P    pmos tn     p1b    vcmx       16  0.13   1   1
+S4P    pmos tn     p1b    vcmx       16  0.13   2   1
 S5N    nmos tp     p2     xp          8  0.13   1   1
-S5P    pmos tp     p2b    xp         16  0.13   1   1
+S5P    pmos tp     p2b    xp         32  0.13   4   1
 S6N    nmos tn     p2     xn          8  0.13   1   1
-S6P    pmos tn     p2b    xn         16  0.13   1   1
+S6P    pmos tn     p2b    xn         32  0.13   4   1
 S7N    nmos bp     p2d    vrefl       8  0.13   1   1
-S7P    pmos bp     p2db   vrefl      16  0.13   1   1
+S7P    pmos bp     p2db   vrefl      16  0.13   2   1
 S14N   nmos bn     p2d    vrefl       8  0.13   1   1
-S14P   pmos bn     p2db   vrefl      16  0.13   1   1
+S14P   pmos bn     p2db   vrefl      16  0.13   2   1
 S8N    nmos dp     dacp   vrefh       8  0.13   1   1
-S8P    pmos dp     dacpb  vrefh      16  0.13   1   1
+S8P    pmos dp     dacpb  vrefh      16  0.13   2   1
 S9N    nmos dp     dacn   vrefl       8  0.13   1   1
-S9P    pmos dp     dacnb  vrefl      16  0.13   1   1
+S9P    pmos dp     dacnb  vrefl      16  0.13   2   1
 S10N   nmos dn     dacp   vrefl       8  0.13   1   1
-S10P   pmos dn     dacpb  vrefl      16  0.13   1   1
+S10P   pmos dn     dacpb  vrefl      16  0.13   2   1
 S11N   nmos dn     dacn   vrefh       8  0.13   1   1
-S11P   pmos dn     dacnb  vrefh      16  0.13   1   1
+S11P   pmos dn     dacnb  vrefh      16  0.13   2   1
 S12N   nmos dp     p1d    vrefl       8  0.13   1   1
-S12P   pmos dp     p1db   vrefl      16  0.13   1   1
+S12P   pmos dp     p1db   vrefl      16  0.13   2   1
 S13N   nmos dn     p1d    vrefl       8  0.13   1   1
-S13P   pmos dn     p1db   vrefl      16  0.13   1   1
+S13P   pmos dn     p1db   vrefl      16  0.13   2   1
 I0     inv  trimb0 trim0  -           -     -   1   1
 I1     inv  trimb1 trim1  -           -     -   1   1
 I2     inv  trimb2 trim2  -           -     -   1   1
@@ -136,23 +138,23 @@ ST4NP  pmos un4    trimb4 dn          1  0.13   1   1
 SU4N   nmos un4    trimb4 vrefl     0.5  0.13   1   1
 I5     inv  rstb   rst    -           -     -   1   1
 SR1N   nmos xp     rst    vcmx        8  0.13   1   1
-SR1P   pmos xp     rstb   vcmx       16  0.13   1   1
+SR1P   pmos xp     rstb   vcmx       16  0.13   2   1
 SR2N   nmos xn     rst    vcmx        8  0.13   1   1
-SR2P   pmos xn     rstb   vcmx       16  0.13   1   1
+SR2P   pmos xn     rstb   vcmx       16  0.13   2   1
 SR3N   nmos outp   rst    vcm         8  0.13   1   1
-SR3P   pmos outp   rstb   vcm        16  0.13   1   1
+SR3P   pmos outp   rstb   vcm        16  0.13   2   1
 SR4N   nmos outn   rst    vcm         8  0.13   1   1
-SR4P   pmos outn   rstb   vcm        16  0.13   1   1
+SR4P   pmos outn   rstb   vcm        16  0.13   2   1
 SR5    pmos fp     rstb   fn          4  0.13   1   1
 SR6    nmos vcmfb  rst    vbn         1  0.13   1   1
-MNBT   nmos nrn    vbnc   vss         4     2   1   1
+MNBT   nmos nrn    vbnc   vss         6     2   1   1
 MPBT   pmos nrp    vbpc   vdd        12     1   3   1
 CL1    cmim lp     vss    -        37.8  37.8   1   1
 CL2    cmim ln     vss    -        37.8  37.8   1   1
 SL1N   nmos lp     p1     outp        8  0.13   1   1
-SL1P   pmos outp   p1b    lp         16  0.13   1   1
+SL1P   pmos outp   p1b    lp         16  0.13   2   1
 SL2N   nmos ln     p1     outn        8  0.13   1   1
-SL2P   pmos outn   p1b    ln         16  0.13   1   1
+SL2P   pmos outn   p1b    ln         16  0.13   2   1
 """
 
 PORTS = ("vdd vss inp inn vrefh vrefl p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb rst "
@@ -166,7 +168,7 @@ FINGER_MAX = {"nmos": 20.0, "pmos": 20.0}
 UNIT_FINGERS = 2
 
 # Unit-capacitor array per side: active rows and columns, with a dummy ring outside
-ARRAY_ROWS = 8
+ARRAY_ROWS = 6
 ARRAY_COLUMNS = 10
 ARRAY_PITCH = 7.0
 
