@@ -69,8 +69,8 @@ CT3P   cmim tp     up3    -       2.345 2.345   1   2
 CT3N   cmim tn     un3    -       2.345 2.345   1   2
 CT4P   cmim tp     up4    -       3.335 3.335   1   2
 CT4N   cmim tn     un4    -       3.335 3.335   1   2
-CK1    cmim tp     vss    -        4.74  4.74   1   2
-CK2    cmim tn     vss    -        4.74  4.74   1   2
+CK1    cmim tp     vss    -       1.145 1.145   1   2
+CK2    cmim tn     vss    -       1.145 1.145   1   2
 CI1    cmim xp     outp   -        37.8  37.8   1   4
 CI2    cmim xn     outn   -        37.8  37.8   1   4
 S1N    nmos bp     p1d    inp        16  0.13   2   1
