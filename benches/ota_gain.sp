@@ -2,8 +2,7 @@
 .param hold=0.225 hold2=0.25
 
 * supplies
-* int1's copies run from vdd1 and int2's from vdd2. Every reference and held level
-* follows its own supply, so a part whose supply is set to zero sits at zero.
+* int1's copies run from vdd1 and int2's from vdd2, each with its own references and held levels
 vdd1 vdd1 0 {vdd}
 erh vrefh 0 vdd1 0 {vrefh/vdd}
 erl vrefl 0 vdd1 0 {vrefl/vdd}
@@ -158,13 +157,17 @@ li2_l4f i2_fl4 xi2_lo2.xn 1e6
 ei2_cml2 i2_sl2 0 vol='(v(i2_lp2)+v(i2_ln2))/2-v(xi2_lo2.vcm)+v(xi2_lo2.vbn)'
 li2_cml2 i2_sl2 xi2_lo2.vcmfb 1e6
 
-* Start Newton at the held levels of int1
-* Without a start its operating point fell back to a transient one at ff_hot, -40 C, 1.14 V,
+* Start Newton at the held levels of both integrators
+* Without a start int1's operating point fell back to a transient one at ff_hot, -40 C, 1.14 V,
 * which never ends with 1 GH in the loop.
 .nodeset v(ohp)={vdd/2+hold} v(ohn)={vdd/2-hold} v(olp)={vdd/2-hold} v(oln)={vdd/2+hold}
 .nodeset v(ohp2)={vdd/2+hold2} v(ohn2)={vdd/2-hold2} v(olp2)={vdd/2-hold2} v(oln2)={vdd/2+hold2}
 .nodeset v(xhi.xp)={2*vdd/3} v(xhi.xn)={2*vdd/3} v(xlo.xp)={2*vdd/3} v(xlo.xn)={2*vdd/3}
 .nodeset v(xhi2.xp)={2*vdd/3} v(xhi2.xn)={2*vdd/3} v(xlo2.xp)={2*vdd/3} v(xlo2.xn)={2*vdd/3}
+.nodeset v(i2_hp)={vdd/2+hold} v(i2_hn)={vdd/2-hold} v(i2_lp)={vdd/2-hold} v(i2_ln)={vdd/2+hold}
+.nodeset v(i2_hp2)={vdd/2+hold2} v(i2_hn2)={vdd/2-hold2} v(i2_lp2)={vdd/2-hold2} v(i2_ln2)={vdd/2+hold2}
+.nodeset v(xi2_hi.xp)={vdd/2} v(xi2_hi.xn)={vdd/2} v(xi2_lo.xp)={vdd/2} v(xi2_lo.xn)={vdd/2}
+.nodeset v(xi2_hi2.xp)={vdd/2} v(xi2_hi2.xn)={vdd/2} v(xi2_lo2.xp)={vdd/2} v(xi2_lo2.xn)={vdd/2}
 
 .save v(vdd1) v(ohp) v(ohn) v(olp) v(oln) v(xhi.xp) v(xhi.xn) v(xlo.xp) v(xlo.xn) v(ohp2) v(ohn2) v(olp2) v(oln2)
 + v(xhi2.xp) v(xhi2.xn) v(xlo2.xp) v(xlo2.xn) v(i2_hp) v(i2_hn) v(i2_lp) v(i2_ln) v(i2_hp2) v(i2_hn2)
@@ -173,17 +176,17 @@ li2_cml2 i2_sl2 xi2_lo2.vcmfb 1e6
 
 .control
 
-* Solve each integrator with the other one unpowered
-* Both in one circuit made every operating point several times slower than the two apart,
-* since gmin stepping then walks the whole matrix. An unpowered part solves at once.
-* Each AC analysis keeps its operating point as a plot of its own, which the checks read.
+* Solve both integrators in one operating point from their start values
+* Solved apart, with the other part's supply at zero, the start values of the unpowered part
+* held int2 off its levels at ss_cold, -40 C, 1.14 V, or int1 at the same point once int2 had
+* start values too. The AC analysis keeps its operating point as a plot of its own, which the
+* checks read.
 option keepopinfo
 
 * An analysis that fails leaves no plot, so each gain starts void in the constant plot.
 setplot const
 let a0_db = 0
-echo "ota_gain: int1 at +-0.45 V and +-0.5 V, AC at 1 Hz"
-alter vdd2 dc = 0
+echo "ota_gain: int1 and int2 at +-0.45 V and +-0.5 V, AC at 1 Hz"
 setplot new
 ac lin 1 1 1
 set ac_plot = $curplot
@@ -201,7 +204,6 @@ end
 
 * Check the held levels
 setplot $op_plot
-set supply = $&v(vdd1)
 let out_hi_v = v(ohp) - v(ohn)
 let out_lo_v = v(olp) - v(oln)
 let out_hi2_v = v(ohp2) - v(ohn2)
@@ -234,21 +236,7 @@ print a_hi_db a_lo_db a_hi2_db a_lo2_db
 print a0_db
 
 echo "int2"
-echo "ota_gain: int2 at +-0.45 V and +-0.5 V, AC at 1 Hz"
-alter vdd1 dc = 0
-alter vdd2 dc = $supply
-setplot new
-ac lin 1 1 1
-set ac_plot = $curplot
-set prev = none
-set op_plot = none
-foreach plot_name $plots
-  strcmp same $plot_name $curplot
-  if $same = 0
-    set op_plot = $prev
-  end
-  set prev = $plot_name
-end
+echo "ota_gain: int2 at +-0.45 V and +-0.5 V, from the same analysis"
 
 * Check the held levels
 setplot $op_plot

@@ -209,8 +209,43 @@ Operating point lost at -40 C
 Phase margin of int1 in phi2 at ff_hot
    Once -40 C had an operating point, int1's phi2 margin read 54.9 degrees at ff_hot, -40 C,
    1.26 V (58.2 at -40 C, 1.14 V and 59.5 at 85 C, 1.26 V). It is the same with the earlier
-   bias resistor, so it is int1's own and was hidden by the missing operating point. It stays
-   open, because int1's devices were frozen for the layout.
+   bias resistor, so it is int1's own and was hidden by the missing operating point. The
+   fold-node pole sat near the crossover (an equivalent second pole at about 250 MHz against a
+   crossover of about 150 MHz), and M6's gate was the largest part of the fold node's
+   capacitance. Attempts at ff_hot, -40 C, 1.26 V on the schematic (plain ngspice on the bench
+   deck): M6 at 200u/0.7u gave 57.5 degrees, more cascode current 57.3, M6 at 200u with M1 at
+   120u and 5u/0.5u PMOS units 61.8 (A0 50.3 dB at +-0.5 V, ff_hot, 85 C, 1.14 V), M6 at
+   200u/0.35u 71.3 (A0 51.7 dB). M6 and M7 at 280u/0.5u, with MPBC at the same density and the
+   NMOS triode foot MNBT widened from 4 to 6 um, gave 63.9 degrees on the schematic and 65.2
+   degrees extracted, with A0 at 53.17 dB (schematic) and 52.94 dB (extracted).
+
+Wide PMOS switches slowed the charge transfer
+   The extracted int1 settled in up to 24.7 ns, and with a 10 mV linear step the schematic still
+   had -0.77 % of error at 15 ns. The kit's PMOS model loses drive per micrometre on wide single
+   fingers: at ss, -40 C and 0.76 V of Vsg it gives 4.7 uA/um up to 12 um, 4.16 at 16 um, 2.33 at
+   20 um and 1.04 at 24 um. S5P and S6P (16 um) slowed the transfer into the summing node, and
+   the 32 um input switches S1P and S2P were nearly off. Every PMOS switch is now built of
+   fingers of 8 um or less, and S5P and S6P are 32 um in four fingers: 18.96 to 13.21 ns on the
+   schematic at ss_cold, -40 C, 1.14 V. int2's 20 um single-finger PMOS switches (XS5P, XS7P)
+   sit in the same range and are not changed yet.
+
+CMFB capacitors charging through minimum switches
+   CR1 and CR2 followed the output with a time constant of 5 to 8 ns, because MC5 to MC8 sit at
+   mid-rail at ss_cold. Four times wider switches gave 18.96 to 17.65 ns on the schematic and
+   eight times 18.73 ns.
+
+Settling at ss_cold, 85 C, 1.14 V, extracted
+   After the two entries above, the extracted int1 settles in 12.2 to 20.4 ns over the 12 points
+   (``signoff sim`` of ``int1_settle`` in int1's configuration), and misses only at ss_cold, 85 C,
+   1.14 V (20.41 ns). The output first steps about 2.6 steps the wrong way through Ci, slews
+   back at about 35 % of the step a nanosecond, overshoots by 7 % and decays with about 1.7 ns.
+   The extraction puts about 183 fF on the fold node fp, 260 fF on outp and 149 fF on xp.
+   Attempts on the schematic at that point, where it reads 15.83 ns: M4 at 48 units gave
+   17.13 ns with A0 at 47.9 dB, and M8 and M9 at 128u/0.5u gave 15.25 ns with A0 at 51.8 dB.
+   Before the switch repair, at ss_cold, -40 C, 1.14 V (18.96 ns), three times the cascode
+   current gave 21.35 ns and a narrower MPBT foot 19.86 ns with A0 at 46.3 dB at ff_hot. None
+   was kept. Extracted, parked fill units of minimum size in place of 4.74 um gave 20.61 to
+   20.41 ns.
 
 
 int2
@@ -316,9 +351,15 @@ Trim step heavier than drawn
    4.69, 9.37 and 18.28 steps, worst 2.28 against 0.5). The rim of a trim unit's plate adds 0.31
    to 0.55 fF to its 2.15 fF, against about 1.6 % on the 4.74 um unit of Cs and Cdac. Narrowing the
    TopMetal1 strip to its 1.64 um minimum took only a few percent of it, and a lone minimum unit
-   still extracts 0.139 fF of fringe. The ratio of the two units must move in the circuit (a Cs
-   and Cdac unit of about 5.1 um would hold 16 extracted trim units), so ``trim_weights`` stays
-   open.
+   still extracts 0.139 fF of fringe. Each unit carries a fixed 0.3 to 0.55 fF from the top
+   plate to its own bottom plate, 14 to 23 % of a 2.15 fF unit but 1.6 % of a 34.5 fF one. Each
+   bit is now two units sized to its weight (bit 0 one 1.145 um unit, bits 1 to 4 two units of
+   1.145, 1.645, 2.345 and 3.335 um, each 1, 2, 4 or 8 unit capacitances in the kit's model),
+   point-symmetric about the array's centre, and two parked fill units per side complete the
+   array of 6 by 10 with the top plate on tp or tn and the bottom plate on vss. The bits read
+   1.213, 2.330, 4.356, 8.363 and 16.372 steps extracted (worst 0.372) and 0.994 to 15.975
+   steps on the schematic (worst 0.025), from ``trim_bits`` at tt. int1 now holds 192 MIM
+   devices.
 
 Every deck with the drawn int1 three times slower
    The first CI run on the drawn int1 did not finish within its 120 minutes. Its int1
