@@ -246,6 +246,11 @@ Settling at ss_cold, 85 C, 1.14 V, extracted
    current gave 21.35 ns and a narrower MPBT foot 19.86 ns with A0 at 46.3 dB at ff_hot. None
    was kept. Extracted, parked fill units of minimum size in place of 4.74 um gave 20.61 to
    20.41 ns.
+   More bias current for int1 alone (the ib1 mirror of the bias cell 12.5 % and 25 % wider)
+   gave 18.11 and 15.81 ns extracted at that point, but int1's A0 at +-0.5 V fell to 51.32 and
+   49.68 dB at ff_hot, 85 C, 1.14 V, the phi2 margin to 60.48 degrees at ff_hot, -40 C, 1.26 V
+   with 25 %, and with 12.5 % ``loop_stability`` lost int1's operating point at that pair. Not
+   kept, so the row stays open at 20.41 ns.
 
 
 int2
@@ -392,6 +397,15 @@ Gain deck without an operating point at ss_cold, -40 C, 1.26 V
    went from 97.8 to 16.3 s and ``loop_stability`` from 59.6 to 32.6 s (tt, 85 C, 1.14 V).
    A coarser step in ``int1_settle`` (0.5 or 1 ns) read 17.5 or 18.4 ns against 15.0 ns, and a
    50 or 100 ps step in ``comparator`` read 1.4 to 1.8 % fast, so both steps stay.
+
+Gain deck off its held levels with the repaired int1
+   With int1's switch and phase-margin repair, ``ota_gain`` at ss_cold, -40 C, 1.14 V found
+   int2's copies at -0.02 to -0.05 V instead of +-0.45 V, and the deck voided the gain. int1's
+   start values (``.nodeset``) stayed in force while int1 was unpowered for int2's solve, and
+   start values added for int2 made int1's own solve fall back to a transient operating point
+   at the same pair. Both integrators are now solved in one operating point, each started at
+   its held levels: all 12 points give the same gains as before where both had converged, in
+   about 14 s a run.
 
 Whole modulator
 ---------------
