@@ -484,6 +484,25 @@ Timestep too small after a clock edge
    1e-13, and the bench log says so. The top level also gained 20 pF of supply decoupling, and
    the benches use abstol 1e-10.
 
+Timestep too small at ss_cold with the drawn int1
+   With the extracted int1, both records of ``mod_trim`` at ss_cold stopped under gear, the
+   4/16 record at 1227.77 ns and the 12/16 one at 2227.77 ns ("trouble with node vrefh"), each
+   2.77 ns after the clock's fall, just as p2 starts to rise. Both went through with the
+   trapezoidal fallback, in 22.6 and 22.7 processor-minutes after 2.6 and 4.4 minutes of gear.
+   Studied on the 4/16 record cut to 1.4 us (plain ngspice on the bench's deck): the full
+   extraction stops at the same instant, so the merge of parallel devices is not the cause, and
+   the schematic int1 runs through. At every p2 edge gear accepts one step of about 229 ps in
+   which p1late falls by 1.11 V and p2raw rises to 0.70 V, because chgtol (3e-13) lies above
+   the charge of a logic node; at some of these edges no later step is accepted. The failing
+   state differs from one that passed a cycle earlier by at most 39 mV, on a comparator node,
+   so which edge fails follows millivolts of state and not the layout: removing one 19 fF
+   wiring capacitor, or every capacitor on the phase nets, moves the stop away, and removing
+   the supply's wiring capacitors moves it to the first p2 edge. KLU, itl4=40, XSPICE input
+   limiting and grounding the floating metal changed nothing. Gear with chgtol 1e-13 passed
+   both stops within 0.038 mV of gear's x1 with the same decisions, but ran 1.6 times gear's
+   time and slower than the fallback; ``set xtrtol=7`` ran a whole record through but moved x1
+   by 0.058 mV in the 12/16 record. The fallback stays, and its cost is in the run times.
+
 Measurement code
 ----------------
 
