@@ -60,10 +60,10 @@ First review
        against unit Cdac gives g = 0.919 from the perimeter alone.
      - serious
      - Unit of 1.145 um square. Cs and the fixed part of Cdac come from one larger unit.
-     - int1 is drawn with the 1.145 um unit and passes DRC in int1's own sign-off. On the
-       extracted int1 ``trim_bits`` reads the bits 14 to 24 % heavy (worst 2.28 steps against
-       0.5), because the unit's plate rim adds 0.31 to 0.55 fF. The ratio of the two units must
-       move in the circuit, and ``trim_weights`` stays open.
+     - int1 is drawn and passes DRC in int1's own sign-off. With one 1.145 um unit a bit, the
+       extracted bits read 14 to 24 % heavy, because each unit's rim adds 0.3 to 0.55 fF. Each
+       bit is now two units sized to its weight (bit 0 one unit), and ``trim_weights`` on the
+       extracted int1 is met.
    * - R7
      - x1 under PWM at the ends of the trim span reaches 0.50 to 0.54 V differential, beyond the
        ss_cold swing.
@@ -81,8 +81,7 @@ First review
      - moderate
      - Each run must take 10 minutes or less on one thread. int1 stays under about 300 MIM
        devices.
-     - int1 is drawn with 236 MIM devices (60 of them dummies), and its capacitance extraction
-       takes about 11 s. A record still takes 12.3 to 15.9 processor-minutes and the whole CI
+     - int1 is drawn with 192 MIM devices, and its capacitance extraction takes about 9 s. A record still takes 12.3 to 15.9 processor-minutes and the whole CI
        run misses its 150 processor-minutes (``record-time`` and ``ci-time`` in the open items).
        ``.ci/run`` prints its wall and processor time.
    * - R9
@@ -168,30 +167,39 @@ in the failing cases are from those runs, on the schematic.
      - serious
      - Output stack redone with self-cascode biases that track Vdsat, wider cascodes, a longer
        input pair and a cascode branch of 20 units against a tail of 26. The bias resistor is
-       rsil, whose temperature coefficient holds the current flat.
-     - ``ota_gain`` at every corner and supply and temperature pair, both OTAs.
+       rsil, whose temperature coefficient holds the current flat. int2's bias devices are
+       shorter and its cascodes wider, with replicas at the cascodes' density.
+     - ``ota_gain`` at every corner and supply and temperature pair, both OTAs. The 53 dB
+       margin is met by int2 (54.45 dB at worst) and missed by int1 (52.94 dB at ff_hot, 85 C,
+       1.14 V, extracted), which stays in ``int1-margins``.
    * - T2
      - ``int1_settle`` takes its final value 22.7 ns into the same phase, so it can never read
        more than 22.7 ns. At ss_cold the true 0.1 % settling takes 31 to 35 ns.
      - serious
      - The bench holds the measured phi2 for 150 ns and judges against that settled value,
        with its drift printed. The slow tail came from the disabled trim units parked at vcm
-       through small switches, not from the cascode bias; they are now parked on vrefl.
-     - ``int1_settle`` at every corner and pair, on the schematic in the models configuration
-       and on the extracted int1 in int1's own configuration.
+       through small switches, not from the cascode bias; they are now parked on vrefl. Wide
+       single-finger PMOS switches, which the kit's model weakens, are split into fingers of
+       8 um or less, and the CMFB switches are four times wider.
+     - ``int1_settle`` at every corner and pair on the extracted int1, in both configurations:
+       12.2 to 20.4 ns, open at ss_cold, 85 C, 1.14 V (20.41 ns).
    * - T3
      - ``loop_stability`` measures phi2 only. In phi1 int1 holds x1 with Ci alone under int2's
        Cs2 and has 40.6 to 44.3 degrees.
      - serious
      - A load capacitor of one Ci unit per side is switched onto int1's outputs in phi1 only.
-       The bench measures both integrators in both phases with their real next stages.
+       The bench measures both integrators in both phases with their real next stages. int1's
+       PMOS cascodes M6 and M7 are 280u/0.5u, which moves the fold-node pole away from the
+       crossover in phi2.
      - ``loop_stability`` at every corner and pair, every margin printed.
    * - T4
      - The sign-off costs about 470 processor-minutes, about 4 hours on a 2-core CI machine,
        and any XSPICE device cuts trtol to 1 for the whole circuit.
      - serious
      - ``xtrtol`` set for every simulation, ``trtol`` 10 in the modulator decks, 4-cycle ramps in
-       ``trim_bits``. The 150-minute budget is still missed (open item ``ci-time``).
+       ``trim_bits``. The drawn int1 is simulated with its parallel devices merged, and the gain
+       and stability decks solve fewer operating points. The 150-minute budget is still missed
+       (open item ``ci-time``).
      - ``.ci/run`` prints its wall and processor time.
    * - T5
      - x1 reaches 0.459 V differential in the ss_cold record, beyond the +-0.45 V at which A0 was
