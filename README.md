@@ -32,11 +32,13 @@ the edge term. Duties 12/16 and 4/16 give an ideal difference of 1.0 full scale.
 
 ## Layout of int1
 
-int1 is drawn by `layout/int1.py` from the kit's PCells, 253 by 572 um with 236 MIM devices.
+int1 is drawn by `layout/int1.py` from the kit's PCells, 253 by 495 um with 192 MIM devices.
 The input pair, the fold-node sources and both cascode pairs are common-centroid over two rows
 with dummy fingers at the ends. Cs, the fixed part of Cdac and the trim units share one array of
-8 by 10 units a side inside a ring of dummies, each trim bit's units spread along the array in
-point-mirrored pairs, and the two halves of the differential circuit are mirror images.
+6 by 10 units a side inside a ring of dummies. Each trim bit is two units sized to its weight
+(bit 0 is one unit), placed point-symmetric about the array's centre, so the fixed rim
+capacitance of a unit stays a small part of each bit. The two halves of the differential
+circuit are mirror images.
 
 Magic extracts every finger and every MIM unit of the drawing as its own device, which made each
 deck that holds int1 two to three times slower. `make build/layout/int1.pex.spice` extracts int1
