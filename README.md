@@ -53,61 +53,71 @@ that netlist.
 The block rows hold at each process corner at 1.14 and 1.26 V and at -40 and 85 C. Each cell
 below is the worst of those four supply and temperature pairs. The runs are:
 
-- **A**: the whole sign-off, `.ci/run` on a clean clone of commit 8fc2924 with an empty HOME. It
-  simulates int1 from its extracted layout (capacitance only) and every other cell from the
-  schematic. It was stopped before its end, so only the rows named A below come from it.
-- **B**: `signoff sim` of each block bench at each corner and pair, on the schematic of commit
-  ced4450 (the same circuits as A, with int1's estimated wire loads in place of its layout).
-- **C**: the first cut's whole sign-off on the schematic (commit 049d2f1), before int1 and int2
-  were repaired. Its modulator figures are the last ones measured and are not yet repeated on
-  the repaired circuits.
+- **D**: the whole sign-off, `.ci/run` on a clean clone of commit 8a1a7ac with an empty HOME.
+  It simulates int1 from its drawn layout (capacitance extraction with parallel devices merged)
+  and every other cell from the schematic. Both configurations ended `SIGNOFF OPEN`. Later
+  commits change the documents, the open list's reasons and the order of the benches in the
+  configuration, not a circuit or a bench.
+- **E**: `signoff sim --schematic` of `int1_settle`, `ota_gain` and `loop_stability` at every
+  corner and pair, on the same commit, with int1's schematic in place of its layout.
 
 Where two values stand in one cell, the first is int1's and the second int2's.
 
 | Figure | Limit | Unit | View, run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| First integrator settling to 0.1 % | at most 20 | ns | extracted, A | 19.5 | 24.7 | 16.2 |
-| First integrator settling to 0.1 % | at most 20 | ns | schematic, B | | 19.0 | |
-| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | int1 extracted, int2 schematic, A | 55.1 / 52.9 | 56.2 / 53.3 | 53.0 / 51.1 |
-| Differential phase margin, both phases | at least 60 | deg | schematic, B | | no operating point at -40 C | 54.9 |
-| Common-mode phase margin, both phases | at least 45 | deg | schematic, B | 105 | no operating point at -40 C | |
-| Comparator resolves 1 mV | at most 3 | ns | schematic, A | 0.868 | 1.18 | 0.694 |
-| Bias start-up, slowest case | at most 5 | us | schematic, B | 0.332 (worst of all) | | |
-| Clock phase non-overlap | at least 1 | ns | schematic, B | | | 1.23 (worst of all) |
-| Test-mode input settling to 0.01 % | at most 20 | ns | schematic, B | | 8.49 (worst of all) | |
-| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | schematic, C | -0.195 | -0.684 | -0.293 |
-| Power, supply and references | at most 4.5 | mW | schematic, C | 0.843 | | |
+| First integrator settling to 0.1 % | at most 20 | ns | extracted, D | 17.6 | 20.4 | 14.4 |
+| First integrator settling to 0.1 % | at most 20 | ns | schematic, E | 14.5 | 16.1 | 12.0 |
+| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | int1 extracted, D | 54.09 / 55.40 | 54.20 / 54.64 | 52.94 / 54.45 |
+| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | schematic, E | 54.23 / 55.40 | 54.27 / 54.64 | 53.17 / 54.45 |
+| Differential phase margin, both phases | at least 60 | deg | int1 extracted, D | 68.9 / 71.0 | 61.5 / 70.7 | 65.2 / 67.9 |
+| Differential phase margin, both phases | at least 60 | deg | schematic, E | 68.6 / 71.0 | 56.8 / 70.7 | 63.9 / 67.9 (three pairs) |
+| Common-mode phase margin, both phases | at least 45 | deg | int1 extracted, D | 107.2 | 102.0 | 113.4 |
+| Comparator resolves 1 mV | at most 3 | ns | schematic, D | 0.868 | 1.18 | 0.694 |
+| Bias start-up, slowest case | at most 5 | us | schematic, D | 0.332 | 0.313 | 0.258 |
+| Clock phase non-overlap | at least 1 | ns | schematic, D | 1.32 | 1.45 | 1.23 |
+| Test-mode input settling to 0.01 % | at most 20 | ns | schematic, D | 5.02 | 8.49 | 3.40 |
+| Trim-bit weight error, worst bit | at most 0.5 | steps | int1 extracted, D | 0.372 | | |
+| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | int1 extracted, D | -0.098 (code 17) | -0.195 (code 17) | -0.146 (code 17) |
+| The same on three mismatch samples (`main_trimmed_mismatch`) | -1 to 1 | % | int1 extracted, D | +0.342, -0.195, -0.488 (code 16) | | |
+| 12/16 - 4/16 difference at mid-code (`main_typical`) | -4 to 3.75 | % | int1 extracted, D | +0.098 | | |
+| Power, supply and references | at most 4.5 | mW | int1 extracted, D | 0.888 | | |
 
-int2's gain at ss_cold, -40 C, 1.26 V did not come out of run A: with the extracted int1 in the same deck its operating point fell back to a transient one and the run reached its 30-minute limit. The ss_cold cell is the worst of the other three pairs, and the case is on the open list. An empty cell was not recorded by run B, which reported the worst value of each figure and
-where it fell. int1 settles in 12.8 to 24.7 ns on the extracted netlist and misses the limit at
-ss_cold, -40 C, 1.14 V (24.7 ns) and at ss_cold, 85 C, 1.26 V (22.0 ns), because the wiring adds
-up to about 5 ns to the schematic's 19.0 ns. int1's differential margin in phi2 is 54.9 to 59.5
-degrees at ff_hot, and at ss_cold, -40 C `loop_stability` finds no operating point. These rows,
-the trim-bit weights on the extracted int1 (worst 2.28 steps against 0.5, from `trim_bits` in a
-run made while int1 was drawn) and int2's A0 target of 53 dB are on the open list in
-`signoff/pending`, each with its reason.
+The modulator rows are on transistors over 160 cycles, with the PWM generator co-simulated.
+int1's drawn threshold shift was the same in the trim and judged decks of every mismatch sample
+(`trim_draw_match`, 0 uV).
 
-The extracted int1 passes DRC with no violation and LVS with 145 devices and 27 ports matched
-(run A). The planted layout fault, trim bit 1 wired to bit 2's plate track, is caught by LVS in
-the same run.
+One row is missed. The extracted int1 settles in 12.2 to 20.4 ns and misses the limit at
+ss_cold, 85 C, 1.14 V (20.41 ns), where the schematic needs 15.8 ns. It stays on the open list
+in `signoff/pending`, with the attempts in `doc/failures.rst`. The margins set before drawing
+are met except int1's settling on the schematic (16.1 ns against 15), int1's A0 at +-0.5 V
+(52.94 dB extracted against 53) and, on int1's schematic alone, its phi1 margin at ss_cold,
+-40 C, 1.14 V (56.8 degrees against 61.5 extracted). On the schematic `loop_stability` found no
+operating point at ff_hot, -40 C, 1.14 V and was stopped, so that pair has no figure in run E.
+These are on the open list as `int1-margins`.
+
+The extracted int1 passes DRC with no violation and LVS with 147 devices and 27 ports matched
+(run D). The planted faults are caught in the same run: the layout fault, trim bit 1 wired to
+bit 2's plate track, by LVS, and the bias start-up device that cannot pull by `bias_startup`
+(8 of the 12 combinations outside the limit).
 
 ### Run time
 
-The whole sign-off is estimated at 290 to 310 processor-minutes, against a budget of 150, from
-timed runs of each bench on the schematic, and the extracted int1 adds to it. A 160-cycle record
-takes 12.3 processor-minutes at ff_hot and 15.7 to 15.9 at tt on the schematic, against a budget
-of 10. `trim_bits` takes 9.5 minutes. In run A the extracted int1's settling bench took about 3
-processor-minutes a run, its charge balance 5 to 7. `.ci/run` prints its own wall and processor
-time when it ends. Both budgets are on the open list, and `doc/failures.rst` records every
-attempt at them.
+Run D took 70 minutes of wall time and 350 processor-minutes on a machine with 8 cores, against a
+budget of 150 processor-minutes. `.ci/run` prints both when it ends. The block benches are
+estimated at about 45 processor-minutes in all from timed single runs, and the modulator benches
+take the rest. At ss_cold the gear method stopped at a p2 edge in both records, after 8 and 38
+minutes, so each ran again with the trapezoidal method (`doc/failures.rst`). Both budgets are on
+the open list. The times below were taken from single runs on a machine without other load,
+except where a range includes run D, whose eight cores ran up to 20 simulations at once.
 
 | Bench | Runs in a whole sign-off | Processor time a run |
 |---|---|---|
-| `mod_typ` | 2 records side by side, tt | 15.7 to 15.9 min a record (schematic) |
-| `mod_trim` | balance, then 2 records side by side, 3 corners and 3 mismatch samples | 2.3 to 2.8 min balance, 12.3 to 15.9 min a record (schematic) |
-| `trim_bits` | one 106-cycle balance, tt | 9.5 min (schematic) |
-| `int1_settle` | 12 in each of two configurations | about 3.2 min (extracted) |
-| other block benches | 12 each | 0.2 to 0.5 min (schematic) |
+| `mod_typ` | 2 records side by side, tt | 15 to 17 min a record |
+| `mod_trim` | balance, then 2 records side by side, 3 corners and 3 mismatch samples | 2.5 to 3.5 min balance, 15 to 17 min a record, and at ss_cold a second run of each record with the trapezoidal method (20 to 23 min) |
+| `trim_bits` | one 106-cycle balance, tt | 9.5 to 15 min |
+| `int1_settle` | 12 in each of two configurations | about 1.5 min |
+| `ota_gain`, `loop_stability` | 12 each | about 0.25 and 0.5 to 0.75 min |
+| other block benches | 12 each, or 3 | 0.1 to 1 min |
 
 ## Running it
 
