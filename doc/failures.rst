@@ -379,7 +379,8 @@ Every deck with the drawn int1 three times slower
    ss_cold, -40 C, 1.14 V the settling bench reads 24.649 ns on it against 24.673 ns on the
    full extraction, in 87 s instead of 192 s. ``mod_typ`` at tt on the reduced netlist took
    16.7 processor-minutes a record on a loaded machine, with main_typical at -0.391 % and
-   0.888 mW.
+   0.888 mW. With the later int1 and int2 repairs, the whole ``.ci/run`` on commit 8a1a7ac took
+   70 minutes and 350 processor-minutes on 8 cores, which still misses the budget of 150.
 
 Gain deck without an operating point at ss_cold, -40 C, 1.26 V
    In the first whole sign-off with the drawn int1, ``ota_gain`` at ss_cold, -40 C, 1.26 V printed
