@@ -191,7 +191,9 @@ in the failing cases are from those runs, on the schematic.
        The bench measures both integrators in both phases with their real next stages. int1's
        PMOS cascodes M6 and M7 are 280u/0.5u, which moves the fold-node pole away from the
        crossover in phi2.
-     - ``loop_stability`` at every corner and pair, every margin printed.
+     - ``loop_stability`` at every corner and pair, every margin printed: 61.5 to 76.7 degrees
+       with the extracted int1 in the whole sign-off on commit 8a1a7ac. On int1's schematic the
+       phi1 margin is 56.8 degrees at ss_cold, -40 C, 1.14 V (open item ``int1-margins``).
    * - T4
      - The sign-off costs about 470 processor-minutes, about 4 hours on a 2-core CI machine,
        and any XSPICE device cuts trtol to 1 for the whole circuit.
@@ -200,11 +202,14 @@ in the failing cases are from those runs, on the schematic.
        ``trim_bits``. The drawn int1 is simulated with its parallel devices merged, and the gain
        and stability decks solve fewer operating points. The 150-minute budget is still missed
        (open item ``ci-time``).
-     - ``.ci/run`` prints its wall and processor time.
+     - ``.ci/run`` prints its wall and processor time: 70 minutes and 350 processor-minutes on
+       8 cores for commit 8a1a7ac.
    * - T5
      - x1 reaches 0.459 V differential in the ss_cold record, beyond the +-0.45 V at which A0 was
        held.
      - moderate
      - ``ota_gain`` holds both OTAs at +-0.45 V and at +-0.5 V and judges the worse.
      - ``ota_gain``; the records print x1's peak at the end of phi1 and anywhere in the cycle.
+       In the whole sign-off on commit 8a1a7ac the largest was 284 mV at the end of phi1 and
+       401 mV anywhere, in the 12/16 record at ss_cold.
 
