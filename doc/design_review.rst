@@ -210,6 +210,6 @@ in the failing cases are from those runs, on the schematic.
      - moderate
      - ``ota_gain`` holds both OTAs at +-0.45 V and at +-0.5 V and judges the worse.
      - ``ota_gain``; the records print x1's peak at the end of phi1 and anywhere in the cycle.
-       In the whole sign-off on commit 8a1a7ac the largest was 284 mV at the end of phi1 and
-       401 mV anywhere, in the 12/16 record at ss_cold.
+       In the whole sign-off on commit 8a1a7ac the largest was 292 mV at the end of phi1 and
+       430 mV anywhere, in the 12/16 record of the third mismatch sample at tt.
 
