@@ -88,7 +88,7 @@ int1's drawn threshold shift was the same in the trim and judged decks of every 
 
 One row is missed. The extracted int1 settles in 12.2 to 20.4 ns and misses the limit at
 ss_cold, 85 C, 1.14 V (20.41 ns), where the schematic needs 15.8 ns. It stays on the open list
-in `signoff/pending`, with the attempts in `doc/failures.rst`. The margins set before drawing
+in `signoff/pending`, with the attempts under Design failures. The margins set before drawing
 are met except int1's settling on the schematic (16.1 ns against 15), int1's A0 at +-0.5 V
 (52.94 dB extracted against 53) and, on int1's schematic alone, its phi1 margin at ss_cold,
 -40 C, 1.14 V (56.8 degrees against 61.5 extracted). On the schematic `loop_stability` found no
@@ -106,7 +106,7 @@ Run D took 70 minutes of wall time and 350 processor-minutes on a machine with 8
 budget of 150 processor-minutes. `.ci/run` prints both when it ends. The block benches are
 estimated at about 45 processor-minutes in all from timed single runs, and the modulator benches
 take the rest. At ss_cold the gear method stopped at a p2 edge in both records, after 8 and 38
-minutes, so each ran again with the trapezoidal method (`doc/failures.rst`). Both budgets are on
+minutes, so each ran again with the trapezoidal method. Both budgets are on
 the open list. The times below were taken from single runs on a machine without other load,
 except where a range includes run D, whose eight cores ran up to 20 simulations at once.
 
