@@ -34,3 +34,10 @@ def test_offset_netlist_adds_a_source_on_one_gate(tmp_path):
     assert "XM1 fp xp_offset tail vss sg13_lv_nmos" in text
     assert "voffset_xm1 xp_offset xp 3m" in text
     assert "XM2 fn xn tail vss" in text
+
+
+def test_input_pair_ignores_other_pairs_on_an_inner_node():
+    switches = ("XT3 up3 trim3 dp vss sg13_lv_nmos w=0.5u l=0.13u\n"
+                "XT4 up4 trim4 dp vss sg13_lv_nmos w=0.5u l=0.13u\n.ends")
+    device = bench.input_pair(INT1.replace(".ends", switches))
+    assert device[0] == "XM1"

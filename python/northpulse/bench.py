@@ -60,6 +60,10 @@ STEP = "1n"
 RESET_RELEASE_NS = (RESET_CYCLES - 1) * PERIOD_NS + 25.0
 
 
+# int1's summing nodes, the gates of its input pair
+SUMMING_NODES = {"xp", "xn"}
+
+
 class BenchError(RuntimeError):
     """A simulation that gave no usable result."""
 
@@ -466,7 +470,11 @@ def int1_balance(c):
 
 
 def input_pair(body):
-    """The first device of int1's input pair: two MOS sharing an inner source node."""
+    """The first device of int1's input pair: two MOS on the summing nodes sharing a source.
+
+    The gates are named, since the extracted int1 holds other matched pairs on an inner
+    source node, such as the trim switches on dp.
+    """
     ports = {port.lower() for port in body.split("\n", 1)[0].split()[2:]}
     devices = re.findall(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$",
                          body, re.M | re.I)
@@ -476,7 +484,8 @@ def input_pair(body):
         if source.lower() not in ports:
             by_source.setdefault((source, model, sizes), []).append(device)
     pairs = [group for group in by_source.values()
-             if len(group) == 2 and group[0][2] != group[1][2] and group[0][1] != group[1][1]]
+             if len(group) == 2 and {group[0][2].lower(), group[1][2].lower()} == SUMMING_NODES
+             and group[0][1] != group[1][1]]
     if len(pairs) != 1:
         raise BenchError(f"int1's input pair is not unique ({len(pairs)} candidates)")
     return pairs[0][0]
