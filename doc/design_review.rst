@@ -41,7 +41,9 @@ First review
      - Two runs from reset, +FS with d = +1 and -FS with d = -1. Half the difference of the two
        int1 ramps is a1 (g - 1), and the offset and differential injection cancel.
      - ``mod_trim`` and ``trim_bits`` (``charge_balance_gain_error`` and its unit test with a
-       planted offset). The bench with 3 mV planted on one int1 input device is not built yet.
+       planted offset). ``trim_offset`` in ``make mismatch`` puts 3 mV in series with one gate
+       of int1's input pair: on the extracted int1 at tt the gain error moved from 0.2426 % to
+       0.2422 % and the code stayed 17, while the offset moved from -0.63 to 5.99 mV.
    * - R4
      - A production fit in duty against the output in +-1 units gives every part code 31 and mixes
        offset into gain.
@@ -73,8 +75,8 @@ First review
        +-0.45 V differential.
      - ``ota_gain`` at every corner and supply and temperature pair, now held at +-0.5 V as
        well. ``make corners`` has the duty-9/16 record at ss_cold (``mod_swing``), which printed
-       a peak of 412 mV at the end of phi1 and 591 mV for a few ns after the start of phi2 in a
-       reduced run on the first cut's circuit; the records in CI print both peaks.
+       a peak of 421 mV at the end of phi1 and 540 mV for a few ns after the start of phi2 with
+       the drawn int1 at code 16; the records in CI print both peaks.
    * - R8
      - 14 runs of 160 cycles at 15 minutes each do not fit the CI time, and 1,600 MIM units would
        add 13 to 19 minutes of extraction.
