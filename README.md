@@ -100,6 +100,33 @@ The extracted int1 passes DRC with no violation and LVS with 147 devices and 27 
 bit 2's plate track, by LVS, and the bias start-up device that cannot pull by `bias_startup`
 (8 of the 12 combinations outside the limit).
 
+### Corners, crossings and mismatch
+
+`make corners` and `make mismatch` ran outside CI on commit 8a1a7ac, with int1 extracted, and
+their tables are in `doc/corners.rst` and `doc/mismatch.rst`, failures included. The mismatch
+run was paused for about 20 minutes while run D used the machine, so its wall time includes the
+pause. `make corners` ran the block benches at the three corners and at the six crossings of
+process and passives at 1.2 V and 27 C, and the trim and record pair at ss, 1.14 V, 85 C and at
+ff, 1.26 V, -40 C. It did not run its own modulator pair and `trim_bits` at the three corners;
+run D has the pair at those corners and `trim_bits` at tt. The duty-9/16 record at ss_cold ran
+as its own `make corners ONLY=swing` (commit 85bad1a, the same circuits).
+
+| Case | Result |
+|---|---|
+| Block rows at the three corners, each at its own supply and temperature | met (int1 settles in 16.2, 18.9 and 14.4 ns) |
+| int1 settling at the crossings | 11.5 to 22.4 ns; misses at ff with wcs passives (22.36 ns) and at tt with wcs passives (20.27 ns), where the wcs rsil lowers the bias current while the wcs capacitors load int1 more |
+| Other block rows at the crossings | met: A0 at least 55.7 dB, phase margins at least 69.1 and 108.6 degrees, comparator 1.01 ns, start-up 0.29 us, non-overlap 1.14 ns, test-mode settling 6.07 ns |
+| `main_trimmed` at ss, 1.14 V, 85 C | -0.78 % (code 17) |
+| `main_trimmed` at ff, 1.26 V, -40 C | -0.15 % (code 17) |
+| int1's peak swing, duty 9/16 at ss_cold, code 16 | 421 mV at the end of phi1, 540 mV anywhere |
+| Comparator offset, 20 samples | -4.43 to 7.17 mV, sigma 3.04 mV |
+| int1 settling, 20 samples | 13.3 to 18.8 ns |
+| Phase margins, 20 samples | at least 68.6 and 113.9 degrees |
+| int1's charge balance, 10 samples | gain error -0.11 to +0.51 %, codes 16 to 18 |
+| 3 mV on one input gate of int1 | code 17 with and without it (run after the mismatch run, on commit 465dc2d, once the bench found int1's input pair in the extracted netlist) |
+
+The settling misses at the wcs-passive crossings are on the open list as `crossing-settle`.
+
 ### Run time
 
 Run D took 70 minutes of wall time and 350 processor-minutes on a machine with 8 cores, against a
