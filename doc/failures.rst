@@ -502,7 +502,10 @@ Timestep too small at ss_cold with the drawn int1
    limiting and grounding the floating metal changed nothing. Gear with chgtol 1e-13 passed
    both stops within 0.038 mV of gear's x1 with the same decisions, but ran 1.6 times gear's
    time and slower than the fallback; ``set xtrtol=7`` ran a whole record through but moved x1
-   by 0.058 mV in the 12/16 record. The fallback stays, and its cost is in the run times.
+   by 0.058 mV in the 12/16 record. The fallback stays, and its cost is in the run times. In
+   the whole sign-off on the repaired circuits both ss_cold records stopped again (after 8 and
+   38 minutes of gear), and in ``make corners`` the 12/16 record at ff, 1.26 V, -40 C and the
+   duty-9/16 record at ss_cold did too; every one of them ended with the fallback.
 
 Measurement code
 ----------------
