@@ -368,9 +368,9 @@ Trim step heavier than drawn
 
 Every deck with the drawn int1 three times slower
    The first CI run on the drawn int1 did not finish within its 120 minutes. Its int1
-   configuration ended, but the modulator benches were still running: in run A a charge
-   balance took 9.4 to 13.3 minutes against 2.3 to 2.8 on the schematic, and the settling
-   bench 3.2 processor-minutes a run. Magic extracts every finger and every MIM unit as
+   configuration ended, but the modulator benches were still running. In the whole sign-off
+   of commit 8fc2924 a charge balance took 9.4 to 13.3 minutes against 2.3 to 2.8 on the
+   schematic, and the settling bench 3.2 processor-minutes a run. Magic extracts every finger and every MIM unit as
    its own device, so the extracted int1 held 814 MOS and 236 MIM devices against the
    schematic's 106 MOS, and the PSP model is evaluated for each of them at every Newton
    iteration. ``layout/reduce.py`` now merges devices with the same model, size and nets into
