@@ -107,9 +107,11 @@ their tables are in `doc/corners.rst` and `doc/mismatch.rst`, failures included.
 run was paused for about 20 minutes while run D used the machine, so its wall time includes the
 pause. `make corners` ran the block benches at the three corners and at the six crossings of
 process and passives at 1.2 V and 27 C, and the trim and record pair at ss, 1.14 V, 85 C and at
-ff, 1.26 V, -40 C. It did not run its own modulator pair and `trim_bits` at the three corners;
-run D has the pair at those corners and `trim_bits` at tt. The duty-9/16 record at ss_cold ran
-as its own `make corners ONLY=swing` (commit 85bad1a, the same circuits).
+ff, 1.26 V, -40 C. It did not run its own modulator job (`mod_typ` and `mod_trim` at the three
+corners); run D has `mod_trim` at those corners and `mod_typ` at tt. The duty-9/16 record at
+ss_cold ran as its own `make corners ONLY=swing` (commit 85bad1a), and `trim_bits` at ss_cold
+and ff_hot as `signoff sim corners/corners.toml trim_bits` (commit d06817f), both on the same
+circuits.
 
 | Case | Result |
 |---|---|
@@ -118,6 +120,7 @@ as its own `make corners ONLY=swing` (commit 85bad1a, the same circuits).
 | Other block rows at the crossings | met: A0 at least 55.7 dB, phase margins at least 69.1 and 108.6 degrees, comparator 1.01 ns, start-up 0.29 us, non-overlap 1.14 ns, test-mode settling 6.07 ns |
 | `main_trimmed` at ss, 1.14 V, 85 C | -0.78 % (code 17) |
 | `main_trimmed` at ff, 1.26 V, -40 C | -0.15 % (code 17) |
+| Trim-bit weight error at ss_cold and ff_hot | 0.294 and 0.278 steps |
 | int1's peak swing, duty 9/16 at ss_cold, code 16 | 421 mV at the end of phi1, 540 mV anywhere |
 | Comparator offset, 20 samples | -4.43 to 7.17 mV, sigma 3.04 mV |
 | int1 settling, 20 samples | 13.3 to 18.8 ns |
