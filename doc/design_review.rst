@@ -65,7 +65,8 @@ First review
      - int1 is drawn and passes DRC in int1's own sign-off. With one 1.145 um unit a bit, the
        extracted bits read 14 to 24 % heavy, because each unit's rim adds 0.3 to 0.55 fF. Each
        bit is now two units sized to its weight (bit 0 one unit), and ``trim_weights`` on the
-       extracted int1 is met.
+       extracted int1 is met: worst 0.372 steps at tt in the whole sign-off on commit 8a1a7ac,
+       and 0.294 and 0.278 steps at ss_cold and ff_hot outside CI.
    * - R7
      - x1 under PWM at the ends of the trim span reaches 0.50 to 0.54 V differential, beyond the
        ss_cold swing.
