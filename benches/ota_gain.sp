@@ -169,7 +169,7 @@ li2_cml2 i2_sl2 xi2_lo2.vcmfb 1e6
 .nodeset v(xi2_hi.xp)={vdd/2} v(xi2_hi.xn)={vdd/2} v(xi2_lo.xp)={vdd/2} v(xi2_lo.xn)={vdd/2}
 .nodeset v(xi2_hi2.xp)={vdd/2} v(xi2_hi2.xn)={vdd/2} v(xi2_lo2.xp)={vdd/2} v(xi2_lo2.xn)={vdd/2}
 
-.save v(vdd1) v(ohp) v(ohn) v(olp) v(oln) v(xhi.xp) v(xhi.xn) v(xlo.xp) v(xlo.xn) v(ohp2) v(ohn2) v(olp2) v(oln2)
+.save v(ohp) v(ohn) v(olp) v(oln) v(xhi.xp) v(xhi.xn) v(xlo.xp) v(xlo.xn) v(ohp2) v(ohn2) v(olp2) v(oln2)
 + v(xhi2.xp) v(xhi2.xn) v(xlo2.xp) v(xlo2.xn) v(i2_hp) v(i2_hn) v(i2_lp) v(i2_ln) v(i2_hp2) v(i2_hn2)
 + v(i2_lp2) v(i2_ln2) v(xi2_hi.xp) v(xi2_hi.xn) v(xi2_lo.xp) v(xi2_lo.xn) v(xi2_hi2.xp) v(xi2_hi2.xn)
 + v(xi2_lo2.xp) v(xi2_lo2.xn)
