@@ -8,8 +8,12 @@ vdd1 vdd1 0 {vdd}
 erh vrefh 0 vdd1 0 {vrefh/vdd}
 erl vrefl 0 vdd1 0 {vrefl/vdd}
 ein vin 0 vdd1 0 0.5
-xbias vdd1 0 ib1 ib2 bias
-xbias1 vdd1 0 ib3 ib4 bias
+* each int1 copy takes int1's output (ib1) of a bias cell of its own; ib2 of these cells
+* runs into a node of its own
+xbias vdd1 0 ib1 i1d_1 bias
+xbias1 vdd1 0 ib2 i1d_2 bias
+xbias2 vdd1 0 ib3 i1d_3 bias
+xbias3 vdd1 0 ib4 i1d_4 bias
 
 * int1 in phi2 with d = +1 at code 16, two copies a and b
 xa vdd1 0 vin vin vrefh vrefl 0 vdd1 0 vdd1 vdd1 0 vdd1 0 vdd1 0 0 vdd1 0 0 0 0 0 vdd1 ib1 oap oan int1
@@ -96,18 +100,30 @@ id3 0 odn dc 0 ac 0
 
 .ac dec 40 1k 10g
 
-* int2 in eight copies, four held in phi2 and four in phi1, each pair of copies
-* fed from one bias cell. In each phase copy x is driven at the summing nodes,
+* Start Newton with int1's outputs at their common mode and its summing nodes at vcmx
+* Without a start, int1's operating point failed in all three methods (gmin, source
+* stepping, transient) at ff_hot, -40 C, 1.26 V once int1's bias was 8 % higher.
+.nodeset v(oap)={vdd/2} v(oan)={vdd/2} v(obp)={vdd/2} v(obn)={vdd/2}
+.nodeset v(ocp)={vdd/2} v(ocn)={vdd/2} v(odp)={vdd/2} v(odn)={vdd/2}
+.nodeset v(xa.xp)={2*vdd/3} v(xa.xn)={2*vdd/3} v(xb.xp)={2*vdd/3} v(xb.xn)={2*vdd/3}
+.nodeset v(xc.xp)={2*vdd/3} v(xc.xn)={2*vdd/3} v(xd.xp)={2*vdd/3} v(xd.xn)={2*vdd/3}
+
+* int2 in eight copies, four held in phi2 and four in phi1, each fed from int2's output (ib2)
+* of a bias cell of its own. In each phase copy x is driven at the summing nodes,
 * copy o at the outputs, copy m at the outputs in common mode and copy f at vcmfb.
 vdd2 vdd2 0 {vdd}
 ei2_refh i2_vrefh 0 vdd2 0 {vrefh/vdd}
 ei2_refl i2_vrefl 0 vdd2 0 {vrefl/vdd}
 ei2_inp i2_inp 0 vdd2 0 0.5
 ei2_inn i2_inn 0 vdd2 0 0.5
-xi2b_2a vdd2 0 i2_ib_2x i2_ib_2o bias
-xi2b_2b vdd2 0 i2_ib_2m i2_ib_2f bias
-xi2b_1a vdd2 0 i2_ib_1x i2_ib_1o bias
-xi2b_1b vdd2 0 i2_ib_1m i2_ib_1f bias
+xi2b_2x vdd2 0 i2d_2x i2_ib_2x bias
+xi2b_2o vdd2 0 i2d_2o i2_ib_2o bias
+xi2b_2m vdd2 0 i2d_2m i2_ib_2m bias
+xi2b_2f vdd2 0 i2d_2f i2_ib_2f bias
+xi2b_1x vdd2 0 i2d_1x i2_ib_1x bias
+xi2b_1o vdd2 0 i2d_1o i2_ib_1o bias
+xi2b_1m vdd2 0 i2d_1m i2_ib_1m bias
+xi2b_1f vdd2 0 i2d_1f i2_ib_1f bias
 
 * phi2 with d = +1
 xi2_2x vdd2 0 i2_inp i2_inn i2_vrefh i2_vrefl 0 vdd2 0 vdd2 vdd2 0 vdd2 0 vdd2 0 0 vdd2 0

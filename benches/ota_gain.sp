@@ -7,14 +7,18 @@ vdd1 vdd1 0 {vdd}
 erh vrefh 0 vdd1 0 {vrefh/vdd}
 erl vrefl 0 vdd1 0 {vrefl/vdd}
 ein vin 0 vdd1 0 0.5
-xbias vdd1 0 ib1 ib2 bias
+* each int1 copy takes int1's output (ib1) of a bias cell of its own; ib2 of these cells
+* runs into a node of its own, as in the int2 copies below
+xbias vdd1 0 ib1 i1d_1 bias
+xbias1 vdd1 0 ib2 i1d_2 bias
 
 * two copies held in phi2 with d = +1 at code 16, output held high and low
 xhi vdd1 0 vin vin vrefh vrefl 0 vdd1 0 vdd1 vdd1 0 vdd1 0 vdd1 0 0 vdd1 0 0 0 0 0 vdd1 ib1 ohp ohn int1
 xlo vdd1 0 vin vin vrefh vrefl 0 vdd1 0 vdd1 vdd1 0 vdd1 0 vdd1 0 0 vdd1 0 0 0 0 0 vdd1 ib2 olp oln int1
 
 * two more at +-0.5 V, the largest swing of the modulator records with margin
-xbias2 vdd1 0 ib3 ib4 bias
+xbias2 vdd1 0 ib3 i1d_3 bias
+xbias3 vdd1 0 ib4 i1d_4 bias
 xhi2 vdd1 0 vin vin vrefh vrefl 0 vdd1 0 vdd1 vdd1 0 vdd1 0 vdd1 0 0 vdd1 0 0 0 0 0 vdd1 ib3 ohp2 ohn2 int1
 xlo2 vdd1 0 vin vin vrefh vrefl 0 vdd1 0 vdd1 vdd1 0 vdd1 0 vdd1 0 0 vdd1 0 0 0 0 0 vdd1 ib4 olp2 oln2 int1
 

@@ -151,10 +151,10 @@ MNBT   nmos nrn    vbnc   vss         6     2   1   1
 MPBT   pmos nrp    vbpc   vdd        12     1   3   1
 CL1    cmim lp     vss    -        37.8  37.8   1   1
 CL2    cmim ln     vss    -        37.8  37.8   1   1
-SL1N   nmos lp     p1     outp        8  0.13   1   1
-SL1P   pmos outp   p1b    lp         16  0.13   2   1
-SL2N   nmos ln     p1     outn        8  0.13   1   1
-SL2P   pmos outn   p1b    ln         16  0.13   2   1
+SL1N   nmos lp     p1     outp       16  0.13   2   1
+SL1P   pmos outp   p1b    lp         32  0.13   4   1
+SL2N   nmos ln     p1     outn       16  0.13   2   1
+SL2P   pmos outn   p1b    ln         32  0.13   4   1
 """
 
 PORTS = ("vdd vss inp inn vrefh vrefl p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb rst "

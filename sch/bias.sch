@@ -69,18 +69,18 @@ C {lab_pin.sym} 800 330 2 0 {name=l40 lab=nx}
 C {lab_pin.sym} 800 390 2 0 {name=l41 lab=vss}
 C {lab_pin.sym} 800 360 2 0 {name=l42 lab=vss}
 T {diode via cascode, Vds matched} 840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MN7 l=2u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MN7 l=2u w=8.8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 200 0 0 {name=l43 lab=nbc}
 C {lab_pin.sym} 1060 170 2 0 {name=l44 lab=ib1}
 C {lab_pin.sym} 1060 230 2 0 {name=l45 lab=x1}
 C {lab_pin.sym} 1060 200 2 0 {name=l46 lab=vss}
 T {L 2u, 6 MOhm out} 1100 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=MN6 l=4u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=MN6 l=4u w=4.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 360 0 0 {name=l47 lab=nbo}
 C {lab_pin.sym} 1060 330 2 0 {name=l48 lab=x1}
 C {lab_pin.sym} 1060 390 2 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1060 360 2 0 {name=l50 lab=vss}
-T {2 units, 10 uA} 1100 340 0 0 0.2 0.2 {}
+T {2.2 units, 11 uA: the extracted int1 settles within 20 ns at ss, 1.14 V, 85 C} 1100 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MN9 l=2u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 200 0 0 {name=l51 lab=nbc}
 C {lab_pin.sym} 1320 170 2 0 {name=l52 lab=ib2}
