@@ -65,8 +65,8 @@ First review
      - int1 is drawn and passes DRC in int1's own sign-off. With one 1.145 um unit a bit, the
        extracted bits read 14 to 24 % heavy, because each unit's rim adds 0.3 to 0.55 fF. Each
        bit is now two units sized to its weight (bit 0 one unit), and ``trim_weights`` on the
-       extracted int1 is met: worst 0.372 steps at tt in the whole sign-off on commit 8a1a7ac,
-       and 0.294 and 0.278 steps at ss_cold and ff_hot outside CI.
+       extracted int1 is met: worst 0.369 steps at tt in the whole sign-off on commit 713bfad,
+       and 0.314 and 0.355 steps at ss_cold and ff_hot in ``make corners`` on the same commit.
    * - R7
      - x1 under PWM at the ends of the trim span reaches 0.50 to 0.54 V differential, beyond the
        ss_cold swing.
@@ -76,8 +76,8 @@ First review
        +-0.45 V differential.
      - ``ota_gain`` at every corner and supply and temperature pair, now held at +-0.5 V as
        well. ``make corners`` has the duty-9/16 record at ss_cold (``mod_swing``), which printed
-       a peak of 421 mV at the end of phi1 and 540 mV for a few ns after the start of phi2 with
-       the drawn int1 at code 16; the records in CI print both peaks.
+       a peak of 420 mV at the end of phi1 and 531 mV for a few ns after the start of phi2 with
+       the drawn int1 at code 16 on commit 713bfad; the records in CI print both peaks.
    * - R8
      - 14 runs of 160 cycles at 15 minutes each do not fit the CI time, and 1,600 MIM units would
        add 13 to 19 minutes of extraction.
@@ -173,8 +173,9 @@ in the failing cases are from those runs, on the schematic.
        rsil, whose temperature coefficient holds the current flat. int2's bias devices are
        shorter and its cascodes wider, with replicas at the cascodes' density.
      - ``ota_gain`` at every corner and supply and temperature pair, both OTAs. The 53 dB
-       margin is met by int2 (54.45 dB at worst) and missed by int1 (52.94 dB at ff_hot, 85 C,
-       1.14 V, extracted), which stays in ``int1-margins``.
+       margin is met by int2 (54.45 dB at worst) and missed by int1 (51.65 dB at ff_hot, 85 C,
+       1.14 V, extracted, in the whole sign-off on commit 713bfad), once int1 runs 10 % more
+       current for its settling; it stays in ``int1-margins``.
    * - T2
      - ``int1_settle`` takes its final value 22.7 ns into the same phase, so it can never read
        more than 22.7 ns. At ss_cold the true 0.1 % settling takes 31 to 35 ns.
@@ -183,9 +184,11 @@ in the failing cases are from those runs, on the schematic.
        with its drift printed. The slow tail came from the disabled trim units parked at vcm
        through small switches, not from the cascode bias; they are now parked on vrefl. Wide
        single-finger PMOS switches, which the kit's model weakens, are split into fingers of
-       8 um or less, and the CMFB switches are four times wider.
+       8 um or less, and the CMFB switches are four times wider. int1's bias current is 10 %
+       higher (the ib1 mirror of the bias cell at 2.2 units).
      - ``int1_settle`` at every corner and pair on the extracted int1, in both configurations:
-       12.2 to 20.4 ns, open at ss_cold, 85 C, 1.14 V (20.41 ns).
+       10.58 to 18.61 ns in the whole sign-off on commit 713bfad; 8.68 to 14.11 ns on int1's
+       schematic (``signoff sim --schematic`` on the same commit).
    * - T3
      - ``loop_stability`` measures phi2 only. In phi1 int1 holds x1 with Ci alone under int2's
        Cs2 and has 40.6 to 44.3 degrees.
@@ -193,10 +196,11 @@ in the failing cases are from those runs, on the schematic.
      - A load capacitor of one Ci unit per side is switched onto int1's outputs in phi1 only.
        The bench measures both integrators in both phases with their real next stages. int1's
        PMOS cascodes M6 and M7 are 280u/0.5u, which moves the fold-node pole away from the
-       crossover in phi2.
-     - ``loop_stability`` at every corner and pair, every margin printed: 61.5 to 76.7 degrees
-       with the extracted int1 in the whole sign-off on commit 8a1a7ac. On int1's schematic the
-       phi1 margin is 56.8 degrees at ss_cold, -40 C, 1.14 V (open item ``int1-margins``).
+       crossover in phi2. The phi1 load switches are wide enough that CL, not the switch, sets
+       the phi1 crossover.
+     - ``loop_stability`` at every corner and pair, every margin printed: at least 65.66
+       degrees with the extracted int1 in the whole sign-off on commit 713bfad, and at least
+       64.34 degrees on int1's schematic (``signoff sim --schematic`` on the same commit).
    * - T4
      - The sign-off costs about 470 processor-minutes, about 4 hours on a 2-core CI machine,
        and any XSPICE device cuts trtol to 1 for the whole circuit.
@@ -206,13 +210,14 @@ in the failing cases are from those runs, on the schematic.
        and stability decks solve fewer operating points. The 150-minute budget is still missed
        (open item ``ci-time``).
      - ``.ci/run`` prints its wall and processor time: 70 minutes and 350 processor-minutes on
-       8 cores for commit 8a1a7ac.
+       8 cores for commit 8a1a7ac, and 84 minutes and 355 processor-minutes for commit 713bfad
+       while other runs shared the machine.
    * - T5
      - x1 reaches 0.459 V differential in the ss_cold record, beyond the +-0.45 V at which A0 was
        held.
      - moderate
      - ``ota_gain`` holds both OTAs at +-0.45 V and at +-0.5 V and judges the worse.
      - ``ota_gain``; the records print x1's peak at the end of phi1 and anywhere in the cycle.
-       In the whole sign-off on commit 8a1a7ac the largest was 292 mV at the end of phi1 and
-       430 mV anywhere, in the 12/16 record of the third mismatch sample at tt.
+       In the whole sign-off on commit 713bfad the largest was 295 mV at the end of phi1 and
+       426 mV anywhere, in the 12/16 record of the third mismatch sample at tt.
 

@@ -250,7 +250,25 @@ Settling at ss_cold, 85 C, 1.14 V, extracted
    gave 18.11 and 15.81 ns extracted at that point, but int1's A0 at +-0.5 V fell to 51.32 and
    49.68 dB at ff_hot, 85 C, 1.14 V, the phi2 margin to 60.48 degrees at ff_hot, -40 C, 1.26 V
    with 25 %, and with 12.5 % ``loop_stability`` lost int1's operating point at that pair. Not
-   kept, so the row stays open at 20.41 ns.
+   kept then, and the row stayed open at 20.41 ns until the entry below.
+
+Settling closed with more bias current, and the phi1 margin it cost
+   The settling at ss_cold, 85 C, 1.14 V scales with int1's current: the output crosses its final
+   value only about 10.5 ns into phi2, after the kick the wrong way and the slew back. Plain
+   ngspice on the bench deck of that point, with the ib1 mirror 5, 8 and 12.5 % wider, gave 19.39,
+   18.91 and 18.11 ns extracted. At 8 % ``loop_stability`` found no operating point at ff_hot, -40
+   C, 1.26 V: gmin stepping, source stepping and the transient operating point all failed. It now
+   starts Newton with int1's outputs at their common mode and its summing nodes at vcmx, as
+   ``ota_gain`` does. Both decks also fed two of the four int1 copies from int2's output of the
+   bias cell (and ``loop_stability`` two int2 copies from int1's), which was harmless only while
+   both outputs were equal; each copy now has a bias cell of its own and takes its own integrator's
+   output. With the mirror 10 % wider (2.2 units, 11 uA), all with int1 extracted, int1 settles in
+   18.61 ns there and A0 at +-0.5 V is 51.65 dB at ff_hot, 85 C, 1.14 V, but its phi1 margin fell
+   from 61.5 to 60.19 degrees at ss_cold, -40 C, 1.14 V. A larger phi1 load did not help (60.16 and
+   60.14 degrees with CL at 41.5 and 45 um): the load switch, not CL, set the phi1 crossover.
+   Switches twice and four times as wide gave 71.3 and 85.6 degrees on the extracted netlist with
+   the switch devices scaled. SL1 and SL2 are now twice as wide (16u NMOS, 32u PMOS in 8 um
+   fingers), redrawn, and give 70.74 degrees there, with DRC and LVS clean.
 
 
 int2
@@ -381,6 +399,9 @@ Every deck with the drawn int1 three times slower
    16.7 processor-minutes a record on a loaded machine, with main_typical at -0.391 % and
    0.888 mW. With the later int1 and int2 repairs, the whole ``.ci/run`` on commit 8a1a7ac took
    70 minutes and 350 processor-minutes on 8 cores, which still misses the budget of 150.
+   On commit 713bfad (int1's settling repair) it took 84 minutes and 355 processor-minutes,
+   with ``make corners``, ``make mismatch`` and the schematic runs on the same machine; at
+   ss_cold gear stopped in the charge balance too, which ran again with the trapezoidal method.
 
 Gain deck without an operating point at ss_cold, -40 C, 1.26 V
    In the first whole sign-off with the drawn int1, ``ota_gain`` at ss_cold, -40 C, 1.26 V printed

@@ -53,92 +53,92 @@ that netlist.
 The block rows hold at each process corner at 1.14 and 1.26 V and at -40 and 85 C. Each cell
 below is the worst of those four supply and temperature pairs. The runs are:
 
-- **D**: the whole sign-off, `.ci/run` on a clean clone of commit 8a1a7ac with an empty HOME.
+- **F**: the whole sign-off, `.ci/run` on a clean clone of commit 713bfad with an empty HOME.
   It simulates int1 from its drawn layout (capacitance extraction with parallel devices merged)
-  and every other cell from the schematic. Both configurations ended `SIGNOFF OPEN`. Later
-  commits change the documents, the open list's reasons and the order of the benches in the
-  configuration, not a circuit or a bench.
-- **E**: `signoff sim --schematic` of `int1_settle`, `ota_gain` and `loop_stability` at every
+  and every other cell from the schematic. Both configurations ended `SIGNOFF OPEN`, with only
+  rows of the open list failing.
+- **G**: `signoff sim --schematic` of `int1_settle`, `ota_gain` and `loop_stability` at every
   corner and pair, on the same commit, with int1's schematic in place of its layout.
 
 Where two values stand in one cell, the first is int1's and the second int2's.
 
 | Figure | Limit | Unit | View, run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| First integrator settling to 0.1 % | at most 20 | ns | extracted, D | 17.6 | 20.4 | 14.4 |
-| First integrator settling to 0.1 % | at most 20 | ns | schematic, E | 14.5 | 16.1 | 12.0 |
-| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | int1 extracted, D | 54.09 / 55.40 | 54.20 / 54.64 | 52.94 / 54.45 |
-| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | schematic, E | 54.23 / 55.40 | 54.27 / 54.64 | 53.17 / 54.45 |
-| Differential phase margin, both phases | at least 60 | deg | int1 extracted, D | 68.9 / 71.0 | 61.5 / 70.7 | 65.2 / 67.9 |
-| Differential phase margin, both phases | at least 60 | deg | schematic, E | 68.6 / 71.0 | 56.8 / 70.7 | 63.9 / 67.9 (three pairs) |
-| Common-mode phase margin, both phases | at least 45 | deg | int1 extracted, D | 107.2 | 102.0 | 113.4 |
-| Comparator resolves 1 mV | at most 3 | ns | schematic, D | 0.868 | 1.18 | 0.694 |
-| Bias start-up, slowest case | at most 5 | us | schematic, D | 0.332 | 0.313 | 0.258 |
-| Clock phase non-overlap | at least 1 | ns | schematic, D | 1.32 | 1.45 | 1.23 |
-| Test-mode input settling to 0.01 % | at most 20 | ns | schematic, D | 5.02 | 8.49 | 3.40 |
-| Trim-bit weight error, worst bit | at most 0.5 | steps | int1 extracted, D | 0.372 | | |
-| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | int1 extracted, D | -0.098 (code 17) | -0.195 (code 17) | -0.146 (code 17) |
-| The same on three mismatch samples (`main_trimmed_mismatch`) | -1 to 1 | % | int1 extracted, D | +0.342, -0.195, -0.488 (code 16) | | |
-| 12/16 - 4/16 difference at mid-code (`main_typical`) | -4 to 3.75 | % | int1 extracted, D | +0.098 | | |
-| Power, supply and references | at most 4.5 | mW | int1 extracted, D | 0.888 | | |
+| First integrator settling to 0.1 % | at most 20 | ns | extracted, F | 15.4 | 18.6 | 13.0 |
+| First integrator settling to 0.1 % | at most 20 | ns | schematic, G | 12.1 | 14.1 | 10.9 |
+| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | int1 extracted, F | 53.05 / 55.40 | 53.34 / 54.64 | 51.65 / 54.45 |
+| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | schematic, G | 53.21 / 55.40 | 53.43 / 54.64 | 51.90 / 54.45 |
+| Differential phase margin, both phases | at least 60 | deg | int1 extracted, F | 69.5 / 71.0 | 71.3 / 70.7 | 65.7 / 67.9 |
+| Differential phase margin, both phases | at least 60 | deg | schematic, G | 69.0 / 71.0 | 67.5 / 70.8 | 64.3 / 67.9 |
+| Common-mode phase margin, both phases | at least 45 | deg | int1 extracted, F | 107.2 | 102.0 | 113.4 |
+| Comparator resolves 1 mV | at most 3 | ns | schematic, F | 0.868 | 1.18 | 0.694 |
+| Bias start-up, slowest case | at most 5 | us | schematic, F | 0.330 | 0.314 | 0.259 |
+| Clock phase non-overlap | at least 1 | ns | schematic, F | 1.32 | 1.45 | 1.23 |
+| Test-mode input settling to 0.01 % | at most 20 | ns | schematic, F | 5.02 | 8.49 | 3.40 |
+| Trim-bit weight error, worst bit | at most 0.5 | steps | int1 extracted, F | 0.369 | | |
+| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | int1 extracted, F | -0.098 (code 17) | +0.635 (code 17) | -0.244 (code 17) |
+| The same on three mismatch samples (`main_trimmed_mismatch`) | -1 to 1 | % | int1 extracted, F | -0.098 (code 17), -0.146 (code 18), -0.293 (code 17) | | |
+| 12/16 - 4/16 difference at mid-code (`main_typical`) | -4 to 3.75 | % | int1 extracted, F | +0.098 (code 16) | | |
+| Power, supply and references | at most 4.5 | mW | int1 extracted, F | 0.961 | | |
 
 The modulator rows are on transistors over 160 cycles, with the PWM generator co-simulated.
 int1's drawn threshold shift was the same in the trim and judged decks of every mismatch sample
-(`trim_draw_match`, 0 uV).
+(`trim_draw_match`, 0 uV). Each record's difference moves in steps of 0.049 % with the
+decision pattern of its 128 kept cycles: at ss_cold the same code 17 read -0.195 % on commit
+8a1a7ac and +0.635 % here, while the charge balance that chose the code read +0.215 % and
++0.213 %.
 
-One row is missed. The extracted int1 settles in 12.2 to 20.4 ns and misses the limit at
-ss_cold, 85 C, 1.14 V (20.41 ns), where the schematic needs 15.8 ns. It stays on the open list
-in `signoff/pending`, with the attempts under Design failures. The margins set before drawing
-are met except int1's settling on the schematic (16.1 ns against 15), int1's A0 at +-0.5 V
-(52.94 dB extracted against 53) and, on int1's schematic alone, its phi1 margin at ss_cold,
--40 C, 1.14 V (56.8 degrees against 61.5 extracted). On the schematic `loop_stability` found no
-operating point at ff_hot, -40 C, 1.14 V and was stopped, so that pair has no figure in run E.
-These are on the open list as `int1-margins`.
+Every block row is met on the extracted int1. int1 settles within 20 ns at every corner and
+pair since its bias current is 10 % higher; the phi1 load switches are twice as wide, which
+holds int1's phi1 margin above 65 degrees with the faster loop. The margins set before drawing
+are met except int1's A0 at +-0.5 V: 51.65 dB extracted and 51.90 dB on the schematic at ff_hot,
+85 C, 1.14 V, against 53, because the output stack has about 0.32 V for its two devices there
+and carries 10 % more current. It is on the open list as `int1-margins`.
 
 The extracted int1 passes DRC with no violation and LVS with 147 devices and 27 ports matched
-(run D). The planted faults are caught in the same run: the layout fault, trim bit 1 wired to
+(run F). The planted faults are caught in the same run: the layout fault, trim bit 1 wired to
 bit 2's plate track, by LVS, and the bias start-up device that cannot pull by `bias_startup`
 (8 of the 12 combinations outside the limit).
 
 ### Corners, crossings and mismatch
 
-`make corners` and `make mismatch` ran outside CI on commit 8a1a7ac, with int1 extracted, and
-their tables are in `doc/corners.rst` and `doc/mismatch.rst`, failures included. The mismatch
-run was paused for about 20 minutes while run D used the machine, so its wall time includes the
-pause. `make corners` ran the block benches at the three corners and at the six crossings of
-process and passives at 1.2 V and 27 C, and the trim and record pair at ss, 1.14 V, 85 C and at
-ff, 1.26 V, -40 C. It did not run its own modulator job (`mod_typ` and `mod_trim` at the three
-corners); run D has `mod_trim` at those corners and `mod_typ` at tt. The duty-9/16 record at
-ss_cold ran as its own `make corners ONLY=swing` (commit 85bad1a), and `trim_bits` at ss_cold
-and ff_hot as `signoff sim corners/corners.toml trim_bits` (commit d06817f), both on the same
-circuits.
+`make corners` and `make mismatch` ran outside CI on commit 713bfad, with int1 extracted,
+while run F used the same machine, and their tables are in `doc/corners.rst` and
+`doc/mismatch.rst`, failures included. `make corners` ran the block benches at the three
+corners and at the six crossings of process and passives at 1.2 V and 27 C, `trim_bits` at the
+three corners, the trim and record pair at ss, 1.14 V, 85 C and at ff, 1.26 V, -40 C, and the
+duty-9/16 record at ss_cold. It did not run its own modulator job (`mod_typ` and `mod_trim` at
+the three corners); run F has `mod_trim` at those corners and `mod_typ` at tt. The trim and
+record pair ended with status 1 because `mod_trim` prints no model agreement yet, which is on
+the open list.
 
 | Case | Result |
 |---|---|
-| Block rows at the three corners, each at its own supply and temperature | met (int1 settles in 16.2, 18.9 and 14.4 ns) |
-| int1 settling at the crossings | 11.5 to 22.4 ns; misses at ff with wcs passives (22.36 ns) and at tt with wcs passives (20.27 ns), where the wcs rsil lowers the bias current while the wcs capacitors load int1 more |
-| Other block rows at the crossings | met: A0 at least 55.7 dB, phase margins at least 69.1 and 108.6 degrees, comparator 1.01 ns, start-up 0.29 us, non-overlap 1.14 ns, test-mode settling 6.07 ns |
-| `main_trimmed` at ss, 1.14 V, 85 C | -0.78 % (code 17) |
-| `main_trimmed` at ff, 1.26 V, -40 C | -0.15 % (code 17) |
-| Trim-bit weight error at ss_cold and ff_hot | 0.294 and 0.278 steps |
-| int1's peak swing, duty 9/16 at ss_cold, code 16 | 421 mV at the end of phi1, 540 mV anywhere |
+| Block rows at the three corners, each at its own supply and temperature | met (int1 settles in 12.8, 17.2 and 13.0 ns) |
+| int1 settling at the crossings | 9.9 to 19.7 ns, the slowest at ff with wcs passives (19.67 ns), where the wcs rsil lowers the bias current while the wcs capacitors load int1 more |
+| Other block rows at the crossings | met: A0 at least 54.9 dB, phase margins at least 69.6 and 108.6 degrees, comparator 1.01 ns, start-up 0.29 us, non-overlap 1.14 ns, test-mode settling 6.07 ns |
+| `main_trimmed` at ss, 1.14 V, 85 C | -0.39 % (code 17) |
+| `main_trimmed` at ff, 1.26 V, -40 C | -0.20 % (code 17) |
+| Trim-bit weight error at tt, ss_cold and ff_hot | 0.369, 0.314 and 0.355 steps |
+| int1's peak swing, duty 9/16 at ss_cold, code 16 | 420 mV at the end of phi1, 531 mV anywhere |
 | Comparator offset, 20 samples | -4.43 to 7.17 mV, sigma 3.04 mV |
-| int1 settling, 20 samples | 13.3 to 18.8 ns |
-| Phase margins, 20 samples | at least 68.6 and 113.9 degrees |
-| int1's charge balance, 10 samples | gain error -0.11 to +0.51 %, codes 16 to 18 |
-| 3 mV on one input gate of int1 | code 17 with and without it (run after the mismatch run, on commit 465dc2d, once the bench found int1's input pair in the extracted netlist) |
-
-The settling misses at the wcs-passive crossings are on the open list as `crossing-settle`.
+| int1's offset, 20 samples | -3.09 to 1.73 mV |
+| int1 settling, 20 samples | 12.2 to 16.1 ns |
+| Phase margins, 20 samples | at least 68.1 and 113.6 degrees |
+| int1's charge balance, 10 samples | gain error -0.07 to +0.48 %, codes 16 to 18 |
+| 3 mV on one input gate of int1 | code 17 with and without it |
 
 ### Run time
 
-Run D took 70 minutes of wall time and 350 processor-minutes on a machine with 8 cores, against a
-budget of 150 processor-minutes. `.ci/run` prints both when it ends. The block benches are
-estimated at about 45 processor-minutes in all from timed single runs, and the modulator benches
-take the rest. At ss_cold the gear method stopped at a p2 edge in both records, after 8 and 38
-minutes, so each ran again with the trapezoidal method. Both budgets are on
-the open list. The times below were taken from single runs on a machine without other load,
-except where a range includes run D, whose eight cores ran up to 20 simulations at once.
+Run F took 84 minutes of wall time and 355 processor-minutes on a machine with 8 cores, against a
+budget of 150 processor-minutes; `make corners`, `make mismatch` and run G shared the machine
+for most of it (run D, on commit 8a1a7ac alone, took 70 minutes and 350 processor-minutes).
+`.ci/run` prints both when it ends. The block benches are estimated at about 45
+processor-minutes in all from timed single runs, and the modulator benches take the rest. At
+ss_cold the gear method stopped at a p2 edge in the charge balance and in both records, so each
+ran again with the trapezoidal method. Both budgets are on the open list. The times below were
+taken from single runs on a machine without other load, except where a range includes run D,
+whose eight cores ran up to 20 simulations at once.
 
 | Bench | Runs in a whole sign-off | Processor time a run |
 |---|---|---|
