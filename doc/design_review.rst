@@ -210,8 +210,9 @@ in the failing cases are from those runs, on the schematic.
        and stability decks solve fewer operating points. The 150-minute budget is still missed
        (open item ``ci-time``).
      - ``.ci/run`` prints its wall and processor time: 70 minutes and 350 processor-minutes on
-       8 cores for commit 8a1a7ac, and 84 minutes and 355 processor-minutes for commit 713bfad
-       while other runs shared the machine.
+       8 cores for commit 8a1a7ac, 84 minutes and 355 processor-minutes for commit 713bfad
+       while other runs shared the machine, and 50 minutes and 310 processor-minutes for commit
+       ff462a3 alone.
    * - T5
      - x1 reaches 0.459 V differential in the ss_cold record, beyond the +-0.45 V at which A0 was
        held.

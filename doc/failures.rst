@@ -402,6 +402,7 @@ Every deck with the drawn int1 three times slower
    On commit 713bfad (int1's settling repair) it took 84 minutes and 355 processor-minutes,
    with ``make corners``, ``make mismatch`` and the schematic runs on the same machine; at
    ss_cold gear stopped in the charge balance too, which ran again with the trapezoidal method.
+   On commit ff462a3, with the machine to itself, it took 50 minutes and 310 processor-minutes.
 
 Gain deck without an operating point at ss_cold, -40 C, 1.26 V
    In the first whole sign-off with the drawn int1, ``ota_gain`` at ss_cold, -40 C, 1.26 V printed

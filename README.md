@@ -131,14 +131,16 @@ the open list.
 ### Run time
 
 Run F took 84 minutes of wall time and 355 processor-minutes on a machine with 8 cores, against a
-budget of 150 processor-minutes; `make corners`, `make mismatch` and run G shared the machine
-for most of it (run D, on commit 8a1a7ac alone, took 70 minutes and 350 processor-minutes).
-`.ci/run` prints both when it ends. The block benches are estimated at about 45
-processor-minutes in all from timed single runs, and the modulator benches take the rest. At
-ss_cold the gear method stopped at a p2 edge in the charge balance and in both records, so each
-ran again with the trapezoidal method. Both budgets are on the open list. The times below were
-taken from single runs on a machine without other load, except where a range includes run D,
-whose eight cores ran up to 20 simulations at once.
+budget of 150 processor-minutes; `make corners`, `make mismatch` and run G shared the machine for
+most of it. `.ci/run` on a clean clone of commit ff462a3, which adds only documents and open-list
+reasons to 713bfad, took 50 minutes and 310 processor-minutes with the machine to itself and gave
+the same figures (run D, on commit 8a1a7ac alone, took 70 minutes and 350 processor-minutes).
+`.ci/run` prints both when it ends. The block benches are estimated at about 45 processor-minutes
+in all from timed single runs, and the modulator benches take the rest. At ss_cold the gear method
+stopped at a p2 edge in the charge balance and in both records, so each ran again with the
+trapezoidal method. Both budgets are on the open list. The times below were taken from single runs
+on a machine without other load, except where a range includes run D, whose eight cores ran up to
+20 simulations at once.
 
 | Bench | Runs in a whole sign-off | Processor time a run |
 |---|---|---|
