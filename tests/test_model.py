@@ -61,9 +61,9 @@ def test_pole_and_branch_gain_at_50_db():
 @pytest.mark.parametrize("cdac2, expected", [(50e-15, -0.127), (75e-15, -0.191)])
 def test_loop_dc_gain_from_the_pole(cdac2, expected):
     # The long-record 12/16 - 4/16 difference is the loop's DC gain
-    # 1 / (1 + (1 - p1) b2 / (k1 a1 a2)), because int2 holds the mean of
-    # x1 at (b2 / a2) times the mean of d. The review's -0.127 % is the loop
-    # with b2 = 2 a1 a2; the damped loop (b2 = 3 a1 a2) reads -0.191 %.
+    # 1 / (1 + (1 - p1) b2 / (k1 a1 a2)), because int2 holds the mean of x1
+    # at b2 / a2 times the mean of d. At A = 316 and (Cs + Cdac) / Ci = 0.2
+    # that is -0.127 % with b2 = 2 a1 a2 and -0.191 % with the damped b2 = 3 a1 a2.
     modulator = model.Modulator(ideal(a0_1=316.0, cdac2=cdac2))
     error = measure.duty_difference_error(long_mean(modulator, 12), long_mean(modulator, 4))
     print(f"b2 = {cdac2 / 1e-12:.3f}: D - 1 = {error:+.4f} %")
@@ -294,3 +294,17 @@ def test_duty_outside_the_counter_fails():
 def test_non_finite_input_fails():
     with pytest.raises(ValueError):
         model.Modulator(ideal()).run([0.1, math.nan])
+
+
+def test_swing_peaks_under_pwm():
+    modulator = model.Modulator(ideal(gain=0.96))
+    modulator.run_pwm(9, 160)
+    print(f"x1 peak {1e3 * 0.5 * modulator.peak1:.1f} mV, x2 peak {1e3 * 0.5 * modulator.peak2:.1f} mV")
+    assert 0.40 < 0.5 * modulator.peak1 < 0.46
+    modulator.reset()
+    assert modulator.peak1 == 0.0 and modulator.peak2 == 0.0
+
+
+def test_forced_decisions_must_be_signs():
+    with pytest.raises(ValueError):
+        model.Modulator(ideal()).run([0.1, 0.2], forced=[1, 0])

@@ -11,7 +11,6 @@ from . import measure
 from .bench import DISCARD, DUTY_HIGH, DUTY_LOW, KEPT, RECORD
 
 BOLTZMANN = 1.380649e-23
-SAMPLE_RATE = 20e6
 OSR = 32
 PERIOD = 16
 RAMP_STEPS = 16
@@ -36,30 +35,43 @@ class ParameterError(ValueError):
 
 @dataclass(frozen=True)
 class Parameters:
-    """Block figures of one corner, SI units, x and u in units of vref."""
+    """Block figures of one corner in SI units."""
 
+    # References and int1
     vref: float
     cs1: float
     cdac1: float
     cdac1_step: float
     ci1: float
     cp1: float
+
+    # int2
     cs2: float
     cdac2: float
     ci2: float
     cp2: float
+
+    # OTAs
     a0_1: float
     a0_2: float
     settle1: float
     slew1: float
     phase: float
+
+    # Input-referred OTA noise in V rms per sample, estimated from .noise
     noise1: float
     noise2: float
     temp: float
+
+    # Comparator, referred to x2 in volts
     comp_offset: float
     comp_hysteresis: float
+
+    # Full-scale units lost at each PWM transition
     edge: float
     swing1: float
+
+    # Feedback from x2 into int1 as Cr / Ci1, absent from the circuit
     resonator: float = 0.0
 
     def __post_init__(self):
@@ -138,7 +150,10 @@ def settled(step, params):
 
 
 class Modulator:
-    """The loop at one trim code, stepped one clock cycle at a time."""
+    """The loop at one trim code, stepped one clock cycle at a time.
+
+    x1, x2 and their peaks since reset (peak1, peak2) are in units of vref.
+    """
 
     def __init__(self, params, code=measure.TRIM_MID, seed=None):
         if not isinstance(params, Parameters):
@@ -175,6 +190,8 @@ class Modulator:
         self.x2 = 0.0
         self.d = 1
         self.released = False
+        self.peak1 = 0.0
+        self.peak2 = 0.0
 
     def integrate(self, u, d):
         """One phi2 with decision d and no strobe; returns x1 and x2 after it."""
@@ -191,6 +208,10 @@ class Modulator:
         u = np.asarray(u, dtype=float)
         if u.ndim != 1 or u.size == 0 or not np.all(np.isfinite(u)):
             raise ValueError("u must be a non-empty, finite, one-dimensional record")
+        if forced is not None:
+            forced = np.asarray(forced)
+            if forced.shape != u.shape or not np.all(np.abs(forced) == 1):
+                raise ValueError("forced needs one decision of +1 or -1 for every input")
         if not self.released:
             self._loop(u[:1], forced=np.array([1]))
         return self._loop(u, forced)
@@ -216,11 +237,15 @@ class Modulator:
         params = self.params
         count = u.size
         bits = np.empty(count, dtype=int)
+
+        # Draw the noise of every cycle at once
         if self.rng is not None:
             noise = self.rng.standard_normal((count, 2)) * (self.sigma1, self.sigma2)
             noise1, noise2 = noise[:, 0].tolist(), noise[:, 1].tolist()
         else:
             noise1 = noise2 = [0.0] * count
+
+        # Take everything the loop reads into locals
         linear = params.settle1 == 0.0 and math.isinf(params.slew1)
         keep = 1.0 - params.settle1
         clip = params.swing1 / params.vref
@@ -230,11 +255,12 @@ class Modulator:
         p1, p2 = self.p1, self.p2
         b_in, b_dac, b_res, a2, b2 = self.b_in, self.b_dac, self.b_res, self.a2, self.b2
         x1, x2, d = self.x1, self.x2, self.d
+        peak1, peak2 = self.peak1, self.peak2
         inputs = u.tolist()
         decisions = None if forced is None else [int(value) for value in forced]
 
         for n in range(count):
-            # Strobe on x2 held from the last phi2
+            # Strobe on x2 held from the last phi2, with hysteresis about the last d
             if decisions is None:
                 d = 1 if x2 * vref + offset + d * half > TIE else -1
             else:
@@ -256,7 +282,14 @@ class Modulator:
             elif x1 < -clip:
                 x1 = -clip
 
+            # Track the swings
+            if abs(x1) > peak1:
+                peak1 = abs(x1)
+            if abs(x2) > peak2:
+                peak2 = abs(x2)
+
         self.x1, self.x2, self.d = x1, x2, d
+        self.peak1, self.peak2 = peak1, peak2
         self.released = True
         return bits
 
