@@ -98,7 +98,7 @@ class Parameters:
 
     @classmethod
     def ideal(cls, gain=1.0, a0=math.inf, **changes):
-        """Loop of the plan's capacitors, ideal OTAs and comparator, at 27 C."""
+        """Nominal capacitors with ideal OTAs, switches and comparator, at 27 C."""
         cs1 = 0.86e-12
         values = dict(
             vref=0.5, cs1=cs1, cdac1=cs1 / gain, cdac1_step=measure.TRIM_STEP * cs1,
