@@ -12,7 +12,8 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/pwm_gen_cosim.so
 CONFIG := signoff/northpulse.toml
 
-.PHONY: all netlist cosim typ test signoff check setup clean corners mismatch layout layout-picture
+.PHONY: all netlist cosim typ test signoff check setup clean corners mismatch layout layout-picture \
+	pwm-bench pwm-reset pwm-flow
 
 all: netlist cosim
 
@@ -42,6 +43,18 @@ $(COSIM): rtl/pwm_gen.sv rtl/pwm_gen_cosim.sv
 	@# vlnggen names its library after a .v file, so .sv sources leave it as '.so'
 	@test -s $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
+
+# Check pwm_gen against its reference model in Icarus
+pwm-bench:
+	verif/run.sh pwm_bench
+
+# Check that pwm_gen leaves no unknown output from reset on
+pwm-reset:
+	verif/run.sh pwm_reset
+
+# Synthesise, place and route pwm_gen, then time it at the slow and fast corners
+pwm-flow:
+	flow/pwm_flow.sh
 
 # Draw int1 from the kit's PCells and cells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz

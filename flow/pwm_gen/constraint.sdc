@@ -1,0 +1,18 @@
+# pwm_gen constraints
+
+# Sample clock, 20 MHz
+set period 50.0
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# Drive and load the ports
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# Budget a fifth of the period outside the block
+set inputs [delete_from_list [all_inputs] [get_ports clk]]
+set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
+set_input_delay -clock clk -min 0.0 $inputs
+set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
