@@ -128,6 +128,30 @@ the open list.
 | int1's charge balance, 10 samples | gain error -0.07 to +0.48 %, codes 16 to 18 |
 | 3 mV on one input gate of int1 | code 17 with and without it |
 
+### PWM generator
+
+`pwm_gen` is checked in Icarus against a reference model and taken through the kit's stock
+OpenROAD flow at 20 MHz. The figures below are from `signoff sim signoff/northpulse.toml BENCH
+--corner tt` of each of the three logic benches on commit 0c479cb. The two simulations run the
+RTL, and the timing and the counts are on the routed layout, with parasitics extracted by the
+flow's OpenRCX rules.
+
+| Figure | Limit | Unit | View | Value |
+|---|---|---|---|---|
+| Mismatching cycles against the reference model (`pwm_bench.failures`) | at most 0 | | RTL | 0 of 5528 |
+| Unknown outputs from reset on (`pwm_reset.unknown_outputs`) | at most 0 | | RTL | 0 of 1599 samples |
+| Worst setup slack at the slow and fast corners, 5 % derate | | ns | routed | 38.048 and 39.083 |
+| Worst hold slack at the slow and fast corners, 5 % derate | | ns | routed | 0.394 and 0.135 |
+| Worst of the four (`pwm_flow.slack_ns`) | at least 0 | ns | routed | 0.135 |
+| DRC violations, unrouted nets and antenna violations (`pwm_flow.violations`) | at most 0 | | routed | 0 |
+
+The routed block has 37 cells, 5 of them registers, in a 95 um square core. The core is far larger
+than its cells need because the kit's power grid stops with PDN-0185 on a 45 um core, which
+is too narrow for its TopMetal1 stripes. Both corners read the same nominal extraction, since
+the flow has one RC model for this kit. The planted logic fault, a counter left out of the
+reset branch, makes `pwm_reset` count 1391 unknown outputs and `pwm_bench` 5565 failures in a
+patched copy of the same commit.
+
 ### Run time
 
 Run F took 84 minutes of wall time and 355 processor-minutes on a machine with 8 cores, against a
@@ -150,10 +174,13 @@ on a machine without other load, except where a range includes run D, whose eigh
 | `int1_settle` | 12 in each of two configurations | about 1.5 min |
 | `ota_gain`, `loop_stability` | 12 each | about 0.25 and 0.5 to 0.75 min |
 | other block benches | 12 each, or 3 | 0.1 to 1 min |
+| `pwm_bench`, `pwm_reset` | 1 each | about 2 s |
+| `pwm_flow` | 1 | about 1.5 min wall time and 1.5 processor-minutes |
 
 ## Running it
 
-You need the tools of the `chip` machine: ngspice 45, xschem, Verilator, the IHP SG13G2 kit under
+You need the tools of the `chip` machine: ngspice 45, xschem, Verilator, Icarus Verilog, Yosys,
+OpenROAD with its flow scripts under `/opt/orfs/flow`, the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command, which judges every figure against
 the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has every failure on the open list in `signoff/pending`, which the run prints.
@@ -171,6 +198,14 @@ on every configuration in `signoff/`:
 While you design, run one bench at one corner:
 
     signoff sim signoff/northpulse.toml BENCH --corner tt
+
+Check the PWM generator against its reference model, run its reset test, and take it through
+the stock OpenROAD flow with timing at the slow and fast corners. Each prints its figures as the
+sign-off reads them, and the flow keeps its work in `build/pwm_flow`:
+
+    make pwm-bench
+    make pwm-reset
+    make pwm-flow
 
 Draw int1 and run its own sign-off (DRC, LVS, capacitance extraction and the settling bench on
 the extracted netlist at every corner), and redraw the picture of it:
@@ -226,6 +261,22 @@ plate in place of the charge that plate carries into phi2. The modulator benches
 reset, drive it without series resistance, and feed references and inputs through 20 ohm.
 ngspice's transient is silent, so no run here contains noise.
 
+The logic benches are commands. `verif/run.sh` compiles a testbench with `pwm_gen` in Icarus,
+and `flow/pwm_flow.sh` runs the kit's stock OpenROAD flow with the settings in `flow/pwm_gen/`
+and then times the result in OpenSTA.
+
+| Bench | What it runs |
+|---|---|
+| `pwm_bench` | `pwm_gen` against a reference model, compared on every cycle: each duty from reset for three periods, every duty in rising and falling order, 200 duty changes at random phases, reset asserted in mid-run and in short pulses, and the high count of every whole period |
+| `pwm_reset` | `pwm_gen` from unknown inputs, reset asserted with the clock stopped and then running, with duty unknown and then set, released, and asserted again. pwm is sampled 1 ns after and 1 ns before every clock edge |
+| `pwm_flow` | synthesis, placement and routing at a 50 ns clock, fill cells placed before detailed routing, then the worst setup and hold slack at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, DRC violations after detailed routing, unrouted nets and antenna violations |
+
+In the reference model, a period starts on the first clock edge after reset is released, and
+edge n sets pwm to (n mod 16) < duty with the duty held at that edge. A new duty therefore
+takes effect at the next edge, in the middle of a period. While reset is asserted, pwm is 0.
+`failures` counts the mismatching cycles, the whole periods whose high count differs from the
+duty, and any duty that the run did not cover.
+
 ## Files
 
 | Path | Contents |
@@ -233,6 +284,8 @@ ngspice's transient is silent, so no run here contains noise.
 | `sch/` | xschem leaf cells: `bias`, `int1`, `int2`, `comparator`, `pwm_switch`, `phases` |
 | `spice/northpulse.spice` | hand-written top level |
 | `rtl/` | `pwm_gen` and its d_cosim wrapper |
+| `verif/` | `pwm_gen`'s testbench and reset test, and `run.sh`, which runs either in Icarus |
+| `flow/` | `pwm_flow.sh` and, in `pwm_gen/`, the flow's configuration, constraints and timing scripts |
 | `benches/` | ngspice decks of the block benches |
 | `layout/` | `int1.py`, the KLayout script that draws int1 from the kit's PCells, and `snapshot.py`, which draws its picture |
 | `corners/` | configurations and runner of `make corners` and `make mismatch` |
