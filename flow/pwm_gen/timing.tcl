@@ -13,13 +13,21 @@ report_parasitic_annotation -report_unannotated
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Check that every path is constrained
+# Stop on any unclocked register or unconstrained port
 set sta_recovery_removal_checks_enabled 1
-check_setup -verbose
+if {![check_setup -verbose]} {
+  error "check_setup found paths without constraints"
+}
 
 # Report the worst paths
 report_checks -path_delay max -fields {slew cap} -digits 3
 report_checks -path_delay min -fields {slew cap} -digits 3
 
-puts "pwm_timing setup [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
-puts "pwm_timing hold [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
+# Print the worst slacks, which must come from constrained paths
+set setup [sta::time_sta_ui [sta::worst_slack_cmd max]]
+set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
+if {$setup > 1e6 || $hold > 1e6} {
+  error "no constrained path"
+}
+puts "pwm_timing setup [format %.4f $setup]"
+puts "pwm_timing hold [format %.4f $hold]"
