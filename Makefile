@@ -13,6 +13,7 @@ COSIM := $(BUILD)/cosim/pwm_gen_cosim.so
 CONFIG := signoff/northpulse.toml
 
 .PHONY: all netlist cosim typ test signoff check setup clean corners mismatch layout layout-picture \
+	trim sndr datasheet \
 	pwm-bench pwm-reset pwm-flow
 
 all: netlist cosim
@@ -81,6 +82,31 @@ signoff: $(BUILD)/layout/int1.gds $(BUILD)/layout/int1.pex.spice
 # Run the modulator at typical
 typ: setup netlist cosim $(BUILD)/layout/int1.pex.spice
 	signoff sim $(CONFIG) mod_typ --corner tt
+
+# Production trim on the model at typical, from block runs at 1.2 V and 27 C, then its fit
+trim: setup netlist cosim $(BUILD)/layout/int1.pex.spice
+	rm -rf $(BUILD)/trim
+	signoff sim $(CONFIG) model_trim --corner tt --at vdd=1.2 --at temp=27 --out $(BUILD)/trim
+	PYTHONPATH=python $(PYTHON) -m northpulse.fit $(BUILD)/trim/spec/model_trim/tt*/trim_ramp.txt
+
+# Peak SNDR of the model at one corner (CORNER = tt, ss or ff)
+CORNER ?= ss
+SNDR_CORNER := $(or $(filter tt,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
+sndr: setup netlist cosim $(BUILD)/layout/int1.pex.spice
+	rm -rf $(BUILD)/sndr
+	signoff sim $(CONFIG) model_sndr --corner $(SNDR_CORNER) --out $(BUILD)/sndr
+
+# Runs behind the datasheet's plots, outside CI, then the plots themselves
+DATASHEET := $(BUILD)/datasheet
+datasheet: setup netlist cosim $(BUILD)/layout/int1.pex.spice
+	rm -rf $(DATASHEET)
+	signoff sim $(CONFIG) model_trim --corner tt,ss_cold,ff_hot --samples 0 -j 4 --out $(DATASHEET)/trim
+	@# signoff sim exits 1 on the sndr row, which is on the open list; a run that printed no
+	@# figure leaves the plots without their data, and doc/plots.py then fails
+	-signoff sim $(CONFIG) model_sndr --corner tt --out $(DATASHEET)/extracted
+	-signoff sim $(CONFIG) model_sndr --corner tt --schematic --out $(DATASHEET)/schematic
+	-signoff sim $(CONFIG) model_sndr --corner ss_cold --out $(DATASHEET)/sndr
+	$(PYTHON) doc/plots.py $(DATASHEET)
 
 # Every bench at the three corners and the crossings, outside CI (REDUCED=1 for a short set)
 corners: setup netlist cosim $(BUILD)/layout/int1.pex.spice

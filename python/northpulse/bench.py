@@ -1,6 +1,7 @@
 """Modulator benches run by the sign-off tool as commands."""
 
 import argparse
+import io
 import os
 import re
 import subprocess
@@ -36,6 +37,7 @@ WEIGHT_CYCLES = 4
 DUTY_HIGH = 12
 DUTY_LOW = 4
 TRIM_BITS = 5
+MODEL_SEED = 1
 
 # Charge tolerance of the step control. At the default 1e-14 a record took over an
 # hour. 1e-12 moved x1 and x2 by under 0.05 mV in 12 cycles but stalled Newton on
@@ -435,21 +437,135 @@ def mod_typ(c):
     print(f"power_mw = {result['power_mw']:.4f}")
 
 
+def model_parameters(c, tag, probe=False, noise=True):
+    """A model parameter set from short runs of the blocks at this corner and sample."""
+    from . import model, params
+
+    fields, extra = params.block_parameters(c, tag, BALANCE_CYCLES if probe else None, noise)
+    log(f"{tag} parameters: {params.describe(fields)}")
+    return model.Parameters(**fields), extra
+
+
+def production(parameters, code, path, seed):
+    """The production ramp on the model, written to a bitstream file and fitted."""
+    from . import fit, model
+
+    steps = model.production_ramp(parameters, code, seed)
+    fit.write_bitstream(path, [np.asarray(bits) for bits in steps], model.RAMP_RESET,
+                        model.RAMP_DISCARD, model.RAMP_KEPT)
+    report = io.StringIO()
+    try:
+        result = fit.trim_file(path, report, code)
+    finally:
+        for line in report.getvalue().splitlines():
+            log(f"  {path.name}: {line}")
+    return result
+
+
 def mod_trim(c):
-    trimmed = balance(c, [measure.TRIM_MID])
-    gain_error = trimmed["errors"][measure.TRIM_MID]
-    balance_draw = trimmed["drawn"]
+    from . import model
+
+    # int1's charge balance within the probe run, the integrators held beside it
+    parameters, extra = model_parameters(c, "model", probe=True)
+    gain_error = extra["gain_error"]
     code = measure.trim_code(gain_error)
-    log(f"trim code {code}")
+    log(f"charge balance {100 * gain_error:+.4f} %, trim code {code}")
     result = duty_pair(c, code)
+
+    # The model's record pair at the same code, noiseless as the transistors are
+    high = model.record(parameters, DUTY_HIGH, code)
+    low = model.record(parameters, DUTY_LOW, code)
+    model_error = measure.duty_difference_error(measure.sinc2_mean(high, DISCARD, KEPT),
+                                                measure.sinc2_mean(low, DISCARD, KEPT),
+                                                DUTY_HIGH, DUTY_LOW)
+    log(f"model duty{DUTY_HIGH}_code{code}: first decisions {''.join(map(str, high[:12]))}")
+    log(f"model duty{DUTY_LOW}_code{code}: first decisions {''.join(map(str, low[:12]))}")
+    log(f"difference error {model_error:+.4f} % on the model, {result['diff_err_pct']:+.4f} % "
+        f"on transistors")
+
     print(f"gain_err_pct = {100 * gain_error:.4f}")
     print(f"trim_code = {code}")
     print(f"diff_err_pct = {result['diff_err_pct']:.4f}")
     print(f"corrected_err_pct = {result['corrected_err_pct']:.4f}")
-    judged_draw = max(result["drawn"], key=lambda value: abs(value - balance_draw))
-    log(f"int1 drawn threshold shift: {1e6 * balance_draw:.3f} uV trimmed, "
-        f"{1e6 * judged_draw:.3f} uV judged")
-    print(f"draw_diff_uv = {1e6 * abs(judged_draw - balance_draw):.6f}")
+    print(f"model_diff_err_pct = {model_error:.4f}")
+    # With an ideal difference of one full scale, the errors' difference is in % of full scale
+    print(f"agree_pct = {model_error - result['diff_err_pct']:.4f}")
+
+    # Every parameter deck and both records draw int1's mismatch alike
+    draws = dict(extra["draws"], **{f"duty{duty}": value
+                                    for duty, value in zip((DUTY_HIGH, DUTY_LOW), result["drawn"])})
+    reference = extra["draws"]["model_probe"]
+    for name, value in draws.items():
+        log(f"int1 drawn threshold shift in {name}: {1e6 * value:.3f} uV")
+    print(f"draw_diff_uv = {1e6 * max(abs(value - reference) for value in draws.values()):.6f}")
+
+
+def model_trim(c):
+    """The production trim on the model at 1.2 V and 27 C, the gain error at the held condition.
+
+    Both parameter sets come from the held integrators alone, which keeps the
+    twelve supply and temperature points of every corner short. The probe's
+    terms (settling, comparator offset, test-mode edge) and the OTA noise
+    moved the fitted gain error by 0.012 % at tt, against a 0.25 % trim step.
+    kT/C, which the capacitors give, stays in.
+    """
+    from . import params
+
+    trim_c = params.at_conditions(c, params.TRIM_VDD, params.TRIM_TEMP, "trim")
+    at_trim = (abs(c["vdd"] - params.TRIM_VDD) < 1e-9
+               and abs(params.header_temp(c) - params.TRIM_TEMP) < 1e-9)
+    if at_trim:
+        log("the held condition is the trim condition, so one parameter set serves both")
+        trim_set, _ = model_parameters(trim_c, "trim", noise=False)
+        held_set = trim_set
+    else:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            trim_run = pool.submit(model_parameters, trim_c, "trim", False, False)
+            held_run = pool.submit(model_parameters, c, "held", False, False)
+            trim_set, _ = trim_run.result()
+            held_set, _ = held_run.result()
+
+    trimmed = production(trim_set, measure.TRIM_MID, c["dir"] / "trim_ramp.txt", MODEL_SEED)
+    code = trimmed["code"]
+    log(f"production trim at {params.TRIM_VDD} V, {params.TRIM_TEMP:g} C: gain error "
+        f"{100 * trimmed['gain_error']:+.4f} %, offset {100 * trimmed['offset']:+.4f} %, code {code}")
+    held = production(held_set, code, c["dir"] / "held_ramp.txt", MODEL_SEED)
+    log(f"held condition at code {code}: gain error {100 * held['gain_error']:+.4f} %")
+    print(f"trim_gain_err_pct = {100 * trimmed['gain_error']:.4f}")
+    print(f"trim_code = {code}")
+    print(f"offset_pct = {100 * trimmed['offset']:.4f}")
+    print(f"gain_err_pct = {100 * held['gain_error']:.4f}")
+
+
+def model_sndr(c):
+    """Peak in-band SNDR of the model with this corner's parameters, trimmed as in production."""
+    from . import model
+
+    parameters, _ = model_parameters(c, "model", probe=True)
+    trimmed = production(parameters, measure.TRIM_MID, c["dir"] / "trim_ramp.txt", MODEL_SEED)
+    code = trimmed["code"]
+    log(f"production trim on the model: gain error {100 * trimmed['gain_error']:+.4f} %, code {code}")
+    amplitudes = 10 ** (np.arange(-12.0, 0.1, 0.5) / 20)
+    results = []
+    for amplitude in amplitudes:
+        value = model.sndr_db(parameters, amplitude, MODEL_SEED, code=code)
+        log(f"SNDR {value:.2f} dB at {20 * np.log10(amplitude):+.1f} dBFS")
+        results.append((value, float(amplitude)))
+    peak, amplitude = max(results)
+
+    # Keep the sweep and the spectrum at the peak for the datasheet
+    np.savetxt(c["dir"] / "sndr_sweep.txt", [(20 * np.log10(level), value) for value, level in results],
+               header="amplitude_dbfs sndr_db", fmt="%.4f")
+    spectrum, _ = model.output_spectrum(parameters, amplitude, MODEL_SEED, code=code)
+    scale = spectrum.max()
+    frequency = np.arange(spectrum.size) * 20e6 / (2 * (spectrum.size - 1))
+    np.savetxt(c["dir"] / "spectrum.txt", np.column_stack((frequency, 10 * np.log10(spectrum / scale + 1e-30))),
+               header="frequency_hz power_db_relative_to_tone", fmt="%.6g")
+    log("noise is an estimate: kT/C from the capacitors and OTA noise from .noise, drawn with seed "
+        f"{MODEL_SEED}")
+    print(f"sndr_db = {peak:.3f}")
+    print(f"peak_dbfs = {20 * np.log10(amplitude):.2f}")
+    print(f"trim_code = {code}")
 
 
 def trim_bits(c):
@@ -533,6 +649,7 @@ def mod_swing(c):
 
 
 BENCHES = {"mod_typ": mod_typ, "mod_trim": mod_trim, "trim_bits": trim_bits,
+           "model_trim": model_trim, "model_sndr": model_sndr,
            "int1_balance": int1_balance, "trim_offset": trim_offset, "mod_swing": mod_swing}
 
 
@@ -542,7 +659,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         BENCHES[args.bench](corner())
-    except (BenchError, measure.MeasurementError) as error:
+    except (BenchError, measure.MeasurementError, ValueError) as error:
         log(f"error: {error}")
         return 1
     return 0

@@ -14,6 +14,7 @@ BOLTZMANN = 1.380649e-23
 OSR = 32
 PERIOD = 16
 RAMP_STEPS = 16
+RAMP_RESET = 2
 RAMP_DISCARD = 64
 RAMP_KEPT = 960
 
@@ -328,8 +329,8 @@ def tone_bin(samples):
     return (samples // (2 * OSR) // 20) | 1
 
 
-def sndr_db(params, amplitude, seed, samples=2 ** 16, code=measure.TRIM_MID):
-    """In-band SNDR of a sine of the given amplitude (full-scale units), dB."""
+def output_spectrum(params, amplitude, seed, samples=2 ** 16, code=measure.TRIM_MID):
+    """Power spectrum of the Hann-windowed bitstream for a sine input, and the tone's bin."""
     if samples < 2 ** 10 or samples & (samples - 1):
         raise ValueError("samples must be a power of 2 of at least 1024")
     warmup = 512
@@ -337,10 +338,14 @@ def sndr_db(params, amplitude, seed, samples=2 ** 16, code=measure.TRIM_MID):
     n = np.arange(-warmup, samples)
     u = amplitude * np.sin(2 * np.pi * tone * n / samples)
     bits = Modulator(params, code, seed).run(u)[warmup:]
-
-    # Spectrum of the Hann-windowed bitstream
     levels = 2.0 * bits - 1.0
     spectrum = np.abs(np.fft.rfft(levels * signal.windows.hann(samples, sym=False))) ** 2
+    return spectrum, tone
+
+
+def sndr_db(params, amplitude, seed, samples=2 ** 16, code=measure.TRIM_MID):
+    """In-band SNDR of a sine of the given amplitude (full-scale units), dB."""
+    spectrum, tone = output_spectrum(params, amplitude, seed, samples, code)
     band = samples // (2 * OSR)
     in_band = spectrum[:band + 1]
 
