@@ -12,7 +12,8 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/pwm_gen_cosim.so
 CONFIG := signoff/northpulse.toml
 
-.PHONY: all netlist cosim typ test signoff check setup clean corners mismatch layout layout-picture
+.PHONY: all netlist cosim typ test signoff check setup clean corners mismatch layout layout-picture \
+	trim-transistors
 
 all: netlist cosim
 
@@ -76,6 +77,10 @@ corners: setup netlist cosim $(BUILD)/layout/int1.pex.spice
 # Block benches and int1's charge balance under mismatch, outside CI
 mismatch: setup netlist cosim $(BUILD)/layout/int1.pex.spice
 	$(PYTHON) corners/run.py mismatch $(if $(REDUCED),--reduced) $(if $(ONLY),--only $(ONLY))
+
+# Production trim procedure on transistors at tt, outside CI (RAMP_WORKERS, TRIM_CODE)
+trim-transistors: setup netlist cosim $(BUILD)/layout/int1.pex.spice
+	signoff sim corners/corners.toml trim_ramp --corner tt --out $(BUILD)/trim-transistors
 
 # Unit tests of the measurement code
 test: setup

@@ -1,5 +1,6 @@
 """Tests of the production trim fit and its bitstream files."""
 
+import contextlib
 import importlib.util
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from northpulse import fit, measure
+from northpulse import bench, fit, measure, ramp
 
 CASES = Path(__file__).resolve().parent / "cases"
 PYTHON = Path(__file__).resolve().parents[1] / "python"
@@ -28,6 +29,13 @@ def fitted(name, code=measure.TRIM_MID):
 
 def cubic(e0, e1, e2, e3):
     return e0 + (1 + e1) * X + e2 * X ** 2 + e3 * X ** 3
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("generate", CASES / "generate.py")
+    generate = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generate)
+    return generate
 
 
 def write(path, text):
@@ -111,9 +119,7 @@ def test_garbled_file_fails():
 
 
 def test_cases_match_their_generator(tmp_path, monkeypatch):
-    spec = importlib.util.spec_from_file_location("generate", CASES / "generate.py")
-    generate = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generate)
+    generate = load_generator()
     monkeypatch.setattr(generate, "HERE", tmp_path)
     generate.main()
     for path in sorted(CASES.glob("*.txt")):
@@ -237,3 +243,45 @@ def test_command_rejects_an_incomplete_trim(tmp_path):
     result = run_fitter(write(tmp_path / "trim.txt", small_file()))
     assert result.returncode != 0
     assert "2 of 16 steps" in result.stderr
+
+
+# Transistor ramp, records from the ideal loop in place of ngspice
+
+def ramp_with_ideal_records(tmp_path, monkeypatch, capsys, steps):
+    generate = load_generator()
+    codes = []
+
+    def record(c, duty, code):
+        codes.append(code)
+        return {"bits": np.array(generate.ideal_loop(0.97, duty, bench.RECORD))}
+
+    monkeypatch.setattr(bench, "modulator_run", record)
+    monkeypatch.setenv("RAMP_STEPS", str(steps))
+    monkeypatch.setenv("TRIM_CODE", "16")
+    expected = pytest.raises(measure.MeasurementError, match="incomplete")
+    with expected if steps < 16 else contextlib.nullcontext():
+        ramp.trim_ramp({"dir": tmp_path})
+    assert sorted(codes) == [16] * steps
+    return fit.read_bitstream(tmp_path / ramp.FILE_NAME), capsys.readouterr().out
+
+
+def test_ramp_writes_and_fits_its_file(tmp_path, monkeypatch, capsys):
+    bitstream, out = ramp_with_ideal_records(tmp_path, monkeypatch, capsys, 16)
+    print(out)
+    assert (bitstream.reset, bitstream.discard, bitstream.kept) == (10, 32, 128)
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert set(figures) == {"gain_err_pct", "offset_pct", "trim_code"}
+    result = fit.fit(fit.step_means(bitstream))
+    assert float(figures["gain_err_pct"]) == pytest.approx(100 * result["gain_error"], abs=1e-4)
+    assert float(figures["offset_pct"]) == pytest.approx(100 * result["offset"], abs=1e-4)
+    assert int(figures["trim_code"]) == result["code"]
+
+    # A 128-cycle sinc2 leaves the ideal loop's e1 within 0.7 % of g - 1 across
+    # the trim span (-0.44 % at g = 0.97), against 0.01 % at 960 cycles.
+    assert float(figures["gain_err_pct"]) == pytest.approx(-3.0, abs=0.7)
+
+
+def test_ramp_cut_short_is_rejected(tmp_path, monkeypatch, capsys):
+    bitstream, out = ramp_with_ideal_records(tmp_path, monkeypatch, capsys, 2)
+    assert len(bitstream.steps) == 2
+    assert "trim_code" not in out

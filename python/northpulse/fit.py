@@ -98,7 +98,6 @@ def read_bitstream(path):
 
     # Read comments and keys
     values = {}
-    number = 0
     for number, line in enumerate(lines, 1):
         if line.startswith("#"):
             continue
