@@ -26,15 +26,22 @@ First review
      - serious
      - Damped loop, b2 = 3 a1 a2 (Cdac2 = 75 fF against Ci2 = 1 pF). The benches also print the
        error with the finite-record term of int1 removed, as a diagnostic.
-     - ``mod_typ`` and ``mod_trim`` print ``diff_err_pct`` and ``corrected_err_pct``. The model
-       sweep over gain residue, offset and leak is not built yet (listed as ``model`` in the
-       open items).
+     - ``mod_typ`` and ``mod_trim`` print ``diff_err_pct`` and ``corrected_err_pct``. The
+       model's unit test ``test_trimmed_difference_within_the_damped_loop_band`` runs the
+       160-cycle pair on the damped loop with the gain residue and A0 of the review's case. A
+       sweep of the ideal set over gain residues within 0.125 %, comparator offsets within 5 mV
+       and A0 = 50 dB, run once while the model was written, gave -0.684 % at worst: inside the
+       1 % row, with less margin than the review's 0.54 %.
    * - R2
      - The model's integrator pole written as 1 - 1/(beta A) is six times too leaky, so the model
        and the circuit disagree by 0.63 % at A = 50 dB.
      - serious
-     - The model must use p = 1 - (Cs + Cdac + Cp)/(Ci A).
-     - Not covered yet, because the model is not built (``model`` in the open items).
+     - The model uses p = 1 - (Cs + Cdac + Cp)/(Ci A) and scales both branch gains by
+       1 - 1/(beta A), with the capacitors and A0 of the corner's own runs.
+     - Unit test ``test_loop_dc_gain_from_the_pole``: at A = 316 with (Cs + Cdac + Cp)/Ci = 0.2
+       the 12/16 - 4/16 difference is 0.127 % low for the review's undamped loop and 0.191 %
+       for the damped loop, each within 0.01 %. ``model_agreement`` at the three corners and
+       ``model_agreement_mismatch`` on three samples (@@AGREE@@).
    * - R3
      - A one-polarity charge-balance trim reads the OTA offset as gain (0.4 % a millivolt).
      - serious
@@ -49,14 +56,21 @@ First review
        offset into gain.
      - serious
      - Centred fit in x = 2k/16 - 1 on the steps' sinc2 means, gain error e1, offset e0.
-     - Not covered yet, because the fitter is not built (``fitter`` in the open items).
+     - ``python/northpulse/fit.py`` with ``tests/test_fit.py`` on bitstreams of the ideal loop
+       in ``tests/cases``: g = 1 gives code 16 with e0 within 3e-4, g = 0.97 gives e1 = -2.990 %
+       and code 4, and an input offset of 0.01 moves e0 by 0.010038 and e1, e2, e3 by 2e-4 at
+       most. On the model, the fit's residual is at most 1.6e-4 of full scale (``make trim``).
    * - R5
      - ``model_trim`` run under the held condition alone trims and judges with the same
        parameters, so the trimmed-gain row passes by construction.
      - serious
-     - ``model_trim`` must make two parameter sets, one at 1.2 V and 27 C and one at the held
-       condition.
-     - Not covered yet (``model`` in the open items).
+     - ``model_trim`` makes two parameter sets, one at 1.2 V and 27 C in decks of its own (the
+       corner's process and passives, its own ``.temp`` and supply) and one at the held
+       condition, and prints both.
+     - At ff_hot the trim set reads A0 = 60.57 dB at 27 C and the held set 57.87 dB at 85 C and
+       1.14 V (``model_trim`` log, ``make datasheet``). Unit test
+       ``test_gain_drift_from_trim_to_held_condition`` trims with A0 = 60 dB and judges with
+       50 dB, and the reverse, and returns the drift that the pole predicts within 0.02 %.
    * - R6
      - A 1.14 um trim unit is 1.2996 um^2, under the 1.30 um^2 of rule MIM.f, and a one-plate Cs
        against unit Cdac gives g = 0.919 from the perimeter alone.
@@ -90,22 +104,26 @@ First review
    * - R9
      - A trim code clipped at 0 or 31 passes silently with up to 0.34 % of gain error left.
      - moderate
-     - ``trim_code`` fails with "out of trim range" outside -0.5 to 31.5.
-     - Unit test ``test_trim_code_out_of_range_fails``.
+     - ``trim_code`` fails with "out of trim range" outside -0.5 to 31.5, and so does the
+       fitter, which exits with status 1.
+     - Unit test ``test_trim_code_out_of_range_fails``. ``tests/test_fit.py``: g = 1.045 fails
+       out of range (16 + e1/0.25 % = 34.03), g = 1.0375 gives code 31.
    * - R10
      - After reset the first strobe sees x2 = 0 exactly, so a matched StrongARM has nothing to
        decide on and the model and circuit part from the first cycle.
      - moderate
      - rst sets the comparator's SR latch, and rst is released with the clock at the start of
        phi2. The first DAC phase uses d = +1, so the first strobe sees x2 = -b2.
-     - ``mod_typ`` and ``mod_trim`` logs print the first decisions. The comparison with the
-       model's record waits for the model.
+     - ``mod_typ`` and ``mod_trim`` logs print the first decisions, and ``mod_trim`` prints the
+       model's beside them. At tt both read 001011111111 at duty 12/16 and 001011110000 at 4/16
+       (@@R10@@).
    * - R11
      - The loop's peak SQNR at OSR 32 is 56.4 to 57.5 dB, so the 60 dB row is at risk and 66 dB is
        out of reach.
      - serious
      - No limit changes. Three recorded attempts at the row.
-     - Not covered yet (``model`` in the open items).
+     - ``model_sndr`` at the three corners. The row stays unmet with @@SNDRBEST@@; the three
+       attempts are in the design failures (Model). The 66 dB stretch row is out of reach.
 
 Second review
 -------------
@@ -136,8 +154,11 @@ Second review
      - The charge-balance deck instantiates the same top level as the judged deck with only the
        phases cell's d input moved to a port, so every cell keeps its place in the order. All
        codes of one bench run in one ngspice session.
-     - ``mod_trim`` prints one drawn threshold shift of int1 from both decks. The parameter
-       decks wait for the model.
+     - ``mod_trim`` prints one drawn threshold shift of int1 from its probe, its held
+       integrators and both records, and ``trim_draw_match`` holds them equal on three samples.
+       The model's decks place the top first: the held integrators leave it unpowered and read
+       its capacitors, and the probe rewires only the comparator's inputs and the phases cell's
+       d input.
    * - S3
      - A 1 us supply ramp couples enough current through the mirror's gates to start a beta
        multiplier whose start-up is broken, while the product's supply rises over 10 ms.

@@ -529,6 +529,108 @@ Timestep too small at ss_cold with the drawn int1
    38 minutes of gear), and in ``make corners`` the 12/16 record at ff, 1.26 V, -40 C and the
    duty-9/16 record at ss_cold did too; every one of them ended with the fallback.
 
+Model
+-----
+
+The model's figures come from ``signoff sim`` runs of ``mod_trim``, ``model_trim`` and
+``model_sndr`` with int1 extracted, and from Python runs of the model with the parameter sets
+those runs wrote, as each entry says.
+
+The review's pole figure belongs to the undamped loop
+   The review gives the loop's gain as 0.127 % low at A = 316 with (Cs + Cdac + Cp)/Ci = 0.2.
+   That figure holds for b2 = 2 a1 a2. The damped loop of this design (b2 = 3 a1 a2) is 0.191 %
+   low at the same A and capacitors, because its int2 holds the mean of x1 at b2/a2 times the
+   mean of d. The unit test covers both loops.
+
+Fourth decision after reset on an exact tie
+   With A0 = 50 dB and nothing else, the model's fourth decision after reset was 1 where the
+   transistors at tt read 0. The ideal loop leaves x2 at exactly zero at the fourth strobe, and
+   finite gain leaves a residue of a fraction of a millivolt. A comparator input within 1 pV of
+   its threshold now counts as a tie and decides 0, as the transistors did. With the parameters
+   of the blocks at tt (``mod_trim`` on the merged model benches), the model's first twelve
+   decisions equal the transistors' in both records.
+
+Parameter deck with the whole top held too slow
+   Holding int1 and int2 inside the whole top for their gain and noise took 4.4 minutes at tt,
+   because every operating point of the top needed gmin and source stepping (13 to 34 s each,
+   ten of them). The deck now holds copies of both integrators, each with a bias cell of its
+   own, after the top, which stays unpowered and is there for its capacitors and its mismatch
+   draws. One int1 copy a held level: 0.85 minutes for the same figures (A0 within 0.01 dB).
+
+A printed capacitance split by ngspice's notes
+   ngspice writes its stepping notes to stderr, which was merged into the log, and one note
+   landed inside a printed capacitance line, so the value read as missing. stderr now goes to a
+   file of its own, which the run still checks for errors.
+
+Comparator decision read through a reset
+   The first decision of each probe segment read 1 whatever the input: reset rises 2 ns after
+   that strobe and sets the latch before dout is read at 40 ns. Decisions whose strobe or
+   read-out falls inside a reset window are no longer used.
+
+Stale cell netlists in the working copy
+   The model's first ``signoff sim`` runs in the working copy read cell netlists and an int1
+   extraction from before commit 713bfad (phi1 load switches of 8 um, the old bias mirror),
+   because make took them as current. A clean copy refused that extraction ("not an extraction
+   of this cell"). The netlists and the extraction were rebuilt, and every figure given here
+   comes from runs after the rebuild.
+
+The capacitors miss part of int1's gain
+   The model takes int1's gain from its capacitors as the run draws them, with the extracted
+   coupling between each plate and the summing node. At tt this gives g(16) - 1 = +0.152 %,
+   while the charge balance on transistors in the same run reads +0.237 %, so the production
+   trim picks code 16 on the model and 17 on transistors. The 0.085 % that the capacitors do not
+   hold is charge injection and coupling from the switches. It shows in ``model_agreement``:
+   -0.195 % of full scale at tt (model -0.293 %, transistors -0.098 %), inside the row's 0.5 %.
+
+Model and transistors apart at ss_cold
+   At ss_cold the transistors' 160-cycle difference reads +0.635 % at code 17 (the records of
+   run F, which the merged benches run unchanged), and the model with that corner's parameters
+   reads -0.342 %, so ``model_agreement`` is -0.98 % against 0.5 %. At tt and ff_hot the two
+   agree within 0.2 %, and on the three mismatch samples within 0.3 %. A 160-cycle record moves
+   in steps of 0.049 % with its decision pattern, and the damped loop's difference spreads over
+   about 0.4 % with the gain residue alone, so agreement needs the model to follow the circuit's
+   decisions for 160 cycles. Attempts, each on the model with the ss_cold parameter set of the
+   ``make datasheet`` run (Python runs of the model, no transistor run):
+
+   1. int1's gain from its capacitors with their extracted coupling, as the model takes it:
+      -0.342 %, agreement -0.977 %.
+   2. int1's gain from the transistors' charge balance of the same run (+0.213 % at code 16
+      against +0.142 % from the capacitors): -0.195 %, agreement -0.830 %.
+   3. Every parameter moved across its measurement uncertainty, 90 sets: comparator offset
+      from -2.25 to +0.75 mV (the staircase resolves 1.5 mV), int1's A0 times 0.7 to 1.4,
+      either gain, and the settling residue times 0 to 3. The model read -0.488 to -0.098 %, so
+      agreement is -0.733 % at best.
+
+   No parameter the blocks give moves the model near +0.635 %, which lies outside the spread
+   that the model shows for this corner. The row stays open at ss_cold with -0.73 % as its best
+   figure. The transistors' state-corrected error, which the bench prints as a diagnostic, is
+   the place to look next.
+
+Peak SNDR short of 60 dB
+   ``model_sndr`` reads 56.93 dB at ss_cold and 56.59 dB at tt, both at -1.5 dBFS, against the
+   specification's 60 dB (runs of ``make datasheet`` on the merged model benches). The loop's
+   own quantization noise sets this: the ideal loop gives 57 dB, kT/C lies near 78 dB and the
+   OTA near 75 dB. Three attempts were made on the model with the ss_cold parameter set of that
+   run, each with its fitted production gain error and the 160-cycle difference error at the
+   code it picks and one code either side:
+
+   1. Plain loop, b2 = 3 a1 a2: 56.92 dB. Fit e1 +0.048 %, e3 -0.005 %, code 16; 160-cycle
+      errors +0.391, +0.049 and -0.342 %.
+   2. An optimised NTF zero, a resonator from x2 into int1 of 0.0125 Ci1 (zero at the band edge
+      over the square root of 3): 58.03 dB at -3 dBFS. The zero adds a level-dependent gain
+      error: fit e1 -1.687 % and e3 +0.342 %, so the code moves to 9.
+   3. Coefficient and amplitude search: b2/(a1 a2) from 2.0 to 4.0, a1 from 0.08 to 0.125 and a2
+      from 0.20 to 0.35 on the ideal set changed the peak by less than 1 dB, because a
+      single-bit quantizer makes only b2/(a1 a2) matter. The best pairing, b2 = 2.25 a1 a2 with
+      a resonator of 0.008 Ci1, gives 59.92 dB at -3.5 dBFS with fit e1 -3.694 % and
+      e3 +4.174 % (code 1) and 160-cycle errors up to +2.34 %, which fails the trimmed-gain
+      and main rows.
+
+   None reaches 60 dB in a form the gain rows allow, so no circuit was changed and the row stays
+   open with 56.93 dB at ss_cold, the plain loop on the model. The 66 dB stretch row is out of
+   reach. The search in attempt 3 and the worst-case figures ran on the model's ideal set
+   (A0 = 50 dB, kT/C at 27 C, 60 uV of OTA noise) while the model was written.
+
 Measurement code
 ----------------
 

@@ -112,8 +112,12 @@ def trimmed_gain(trim_base, out):
 
 
 def fit_residuals(trim_base, out):
-    folder = run_dir(trim_base, "model_trim", "tt")
-    bitstream = fit.read_bitstream(folder / "trim_ramp.txt")
+    # Every tt run trims at 1.2 V and 27 C, so any one of them holds the trim ramp
+    folders = sorted(path for path in (trim_base / "spec" / "model_trim").glob("tt*")
+                     if "sample" not in path.name)
+    if not folders:
+        raise SystemExit(f"plots: no model_trim run at tt under {trim_base}")
+    bitstream = fit.read_bitstream(folders[0] / "trim_ramp.txt")
     means = np.array(fit.step_means(bitstream))
     result = fit.fit(means)
     duty = np.arange(1, len(means))
@@ -143,7 +147,7 @@ def sndr(folder, out, corner):
     right.axvline(312.5e3, color="grey", ls="--", lw=0.6)
     right.set_xlabel("frequency (Hz)")
     right.set_ylabel("power (dB below the tone)")
-    right.set_title("Spectrum at the peak, Hann window, 2^16 samples")
+    right.set_title("Spectrum at the peak, Hann, 2^16 samples")
     finish(figure, out / "sndr.png", "model with parameters from extracted int1 and schematic blocks; "
            "noise estimated from .noise")
 

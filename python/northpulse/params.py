@@ -89,28 +89,43 @@ def variant_top(name, rewire):
 
 
 def run_deck(c, name, deck):
-    """Run one deck on one thread; an ngspice error fails the bench."""
+    """Run one deck on one thread; an ngspice error fails the bench.
+
+    A transient deck that stops with "Timestep too small" under gear runs once
+    more with the modulator benches' trapezoidal fallback, as they do.
+    """
     top = bench.TOP.read_text() if f".include {bench.TOP}" in deck else ""
     deck = deck.replace(".control", bench.kit_cells(top + deck, c["netlist"]) + ".control", 1)
-    path = c["dir"] / f"{name}.sp"
-    path.write_text(deck)
-    log_path = c["dir"] / f"{name}.log"
-    log(f"simulating {name}")
-    started = time.monotonic()
-    # Keep ngspice's notes on stderr apart, so that they never split a printed line
-    error_path = c["dir"] / f"{name}.stderr"
-    with open(log_path, "w") as out, open(error_path, "w") as errors:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=c["dir"], stdout=out,
-                                stderr=errors, check=False)
-    log(f"{name}: {(time.monotonic() - started) / 60:.1f} min")
-    output = log_path.read_text(errors="replace")
-    notes = error_path.read_text(errors="replace")
-    problems = [line for line in (output + notes).splitlines()
-                if re.search(r"^(Error|.*fatal|.*Timestep too small|.*doAnalyses)", line, re.I)]
-    if result.returncode or problems:
-        raise BenchError(f"{name}: ngspice failed ({result.returncode}); see {log_path}: "
-                         + "; ".join(problems[:3]))
-    return output
+    attempts = [deck]
+    if deck.count(bench.OPTIONS) == 1 and deck.count(bench.TRUNCATION) == 1:
+        attempts.append(deck.replace(bench.OPTIONS, bench.FALLBACK)
+                        .replace(bench.TRUNCATION, bench.FALLBACK_TRUNCATION))
+    for attempt, text in enumerate(attempts):
+        path = c["dir"] / f"{name}.sp"
+        path.write_text(text)
+        log_path = c["dir"] / f"{name}.log"
+        log(f"simulating {name}" + (f" again with '{bench.FALLBACK}'" if attempt else ""))
+        started = time.monotonic()
+
+        # Keep ngspice's notes on stderr apart, so that they never split a printed line
+        error_path = c["dir"] / f"{name}.stderr"
+        with open(log_path, "w") as out, open(error_path, "w") as errors:
+            result = subprocess.run(["ngspice", "-b", str(path)], cwd=c["dir"], stdout=out,
+                                    stderr=errors, check=False)
+        log(f"{name}: {(time.monotonic() - started) / 60:.1f} min")
+        output = log_path.read_text(errors="replace")
+        notes = error_path.read_text(errors="replace")
+        problems = [line for line in (output + notes).splitlines()
+                    if re.search(r"^(Error|.*fatal|.*Timestep too small|.*doAnalyses)", line, re.I)]
+        if result.returncode == 0 and not problems:
+            return output
+        stalled = any("Timestep too small" in line for line in problems)
+        if not stalled or attempt == len(attempts) - 1:
+            break
+        (c["dir"] / f"{name}.gear.log").write_text(output + notes)
+        log(f"{name}: ngspice stopped with timestep too small under gear")
+    raise BenchError(f"{name}: ngspice failed ({result.returncode}); see {log_path}: "
+                     + "; ".join(problems[:3]))
 
 
 def printed(text, name):

@@ -249,9 +249,11 @@ through d_cosim and Verilator, and measure the bitstream.
 | `bias_startup` | 1 us and 10 ms supply ramps, and full supply from the zero-current state |
 | `phases`, `pwm_switch` | non-overlap of the clock phases, settling of a test-mode transition |
 | `mod_typ` | 160 cycles at duty 12/16 and 4/16, trim code 16 |
-| `mod_trim` | two-polarity charge balance of int1 to a trim code, then the same pair at that code |
+| `mod_trim` | two-polarity charge balance of int1 to a trim code, then the same pair at that code; the model's pair at the same code with this corner's and sample's parameters, and their difference |
+| `model_trim` | the production trim on the model with parameters from runs at 1.2 V and 27 C, then the gain error at the held supply and temperature with parameters from runs there |
+| `model_sndr` | the model's peak in-band SNDR over an amplitude sweep, with this corner's parameters and noise, trimmed as in production |
 | `trim_bits` | int1's charge balance at codes 0, 1, 2, 4, 8, 16 and 31, 4-cycle ramps, each bit's weight |
-| `comparator_offset`, `int1_balance`, `trim_offset`, `mod_swing` | outside CI: comparator offset by bisection, int1's gain error and offset, the code with 3 mV on one of int1's input gates, a duty-9/16 record with x1's peak |
+| `comparator_offset`, `int1_balance`, `trim_offset`, `mod_swing`, `trim_ramp` | outside CI: comparator offset by bisection, int1's gain error and offset, the code with 3 mV on one of int1's input gates, a duty-9/16 record with x1's peak, and the production ramp on transistors (16 records of 160 cycles, one a duty) fed to the fitter |
 
 The block benches load each block with its next stage and drive it through 20 to 100 ohm with
 100 ps edges. `ota_gain` and `loop_stability` hold their operating point with bench-only
@@ -277,6 +279,38 @@ takes effect at the next edge, in the middle of a period. While reset is asserte
 `failures` counts the mismatching cycles, the whole periods whose high count differs from the
 duty, and any duty that the run did not cover.
 
+## The model
+
+`python/northpulse/model.py` steps the loop one clock cycle at a time:
+
+    x1[n+1] = p1 x1[n] + k1 (Cs u[n] - Cdac d[n]) / Ci1        p = 1 - (Cs + Cdac + Cp) / (Ci A)
+    x2[n+1] = p2 x2[n] + k2 (Cs2 x1[n] - Cdac2 d[n]) / Ci2      k = 1 - 1 / (beta A)
+    d[n]    = sign(x2[n] vref + offset), with hysteresis
+
+int1's step settles with its measured residue and slope limit, x1 clips at int1's measured
+swing, kT/C noise follows the capacitors and the temperature, and the OTA noise is drawn from a
+seeded generator. In test mode the edge term is subtracted at each PWM transition. Reset
+clears both integrators and sets d to +1, and the first strobe sees x2 = -b2, as on
+transistors.
+
+Every parameter comes from short runs of the blocks at the corner and the sample being judged
+(`python/northpulse/params.py`):
+
+| Run | What it gives |
+|---|---|
+| Held integrators: the top unpowered first, then one copy of int1 at each of 0.2, 0.6, 0.8 and 0.9 V differential and one of int2 at 0.2 V, each with its own bias cell, as in `ota_gain` | every capacitor on each summing node as the run draws it (Cs, Cdac and the trim bits, Ci, the parasitics with the extracted coupling), the input pair's gate capacitance, A0 of both OTAs at 0.2 V, int1's clip where its gain has fallen to a tenth, and the OTA noise a sample |
+| Probe: the top with d forced and the comparator's inputs cut from int2 | int1's two-polarity charge balance, a full-scale step of int1 whose phi2 is held 150 ns, the comparator's threshold and hysteresis from a staircase up and down, and the test-mode edge term |
+
+The noise a sample is an estimate. ngspice has no periodic noise analysis, so each OTA's
+open-loop output noise from `.noise`, divided by its open-loop gain, is weighted with the
+closed-loop response of phi2 and integrated to 1 GHz. ngspice's transient is silent, so the
+transistor records hold no noise, and the model's 160-cycle records in `mod_trim` run without
+noise too. `model_trim` uses the held integrators alone at both conditions (the probe's terms
+and the OTA noise moved the fitted gain by 0.012 % at tt), and `model_sndr` uses both runs.
+Under mismatch both decks place the top first, so they draw int1's mismatch as the judged deck
+does, and `mod_trim` holds the drawn threshold shift of int1 equal across all four of its decks
+(`trim_draw_match`).
+
 ## Files
 
 | Path | Contents |
@@ -289,7 +323,7 @@ duty, and any duty that the run did not cover.
 | `benches/` | ngspice decks of the block benches |
 | `layout/` | `int1.py`, the KLayout script that draws int1 from the kit's PCells, and `snapshot.py`, which draws its picture |
 | `corners/` | configurations and runner of `make corners` and `make mismatch` |
-| `python/northpulse/` | modulator benches and the measurement code (sinc2 mean, duty difference, charge-balance trim) |
-| `tests/` | unit tests of the measurement code, and `faults/`, the planted faults |
+| `python/northpulse/` | modulator and model benches (`bench.py`), the measurement code (`measure.py`), the model (`model.py`), its parameter runs (`params.py`), the production fitter (`fit.py`) and the transistor ramp (`ramp.py`) |
+| `tests/` | unit tests of the measurement code, the model and the fitter, the fitter's inputs in `cases/` with their generator, and `faults/`, the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
-| `doc/` | review table, design failures, corner and mismatch tables, and the picture of int1 |
+| `doc/` | datasheet with its plots and their generator (`plots.py`), review table, design failures, corner and mismatch tables, and the picture of int1 |
