@@ -85,7 +85,7 @@ typ: setup netlist cosim $(BUILD)/layout/int1.pex.spice
 # Production trim on the model at typical, from block runs at 1.2 V and 27 C, then its fit
 trim: setup netlist cosim $(BUILD)/layout/int1.pex.spice
 	rm -rf $(BUILD)/trim
-	signoff sim $(CONFIG) model_trim --corner tt --at vdd=1.2 --at temp=27 --out $(BUILD)/trim
+	signoff sim $(CONFIG) model_trim --corner tt --at vdd=1.2 --at temp=27 --samples 0 --out $(BUILD)/trim
 	PYTHONPATH=python $(PYTHON) -m northpulse.fit $(BUILD)/trim/spec/model_trim/tt*/trim_ramp.txt
 
 # Peak SNDR of the model at one corner (CORNER = tt, ss or ff)

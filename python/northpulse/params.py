@@ -462,16 +462,6 @@ def probe_deck(c, plan, wave):
     return "\n".join(lines) + "\n"
 
 
-def read_columns(path, columns):
-    """Columns of an ngspice wrdata file, each vector's own x dropped but the first."""
-    if not Path(path).is_file():
-        raise BenchError(f"{path} was not written")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * columns or data.shape[0] < 3:
-        raise BenchError(f"{path} holds no usable data")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
-
-
 def capacitances(text, roles):
     """Sum each role's capacitors, then average the two halves."""
     totals = {}
@@ -498,11 +488,11 @@ def noise_per_sample(files):
     each copy, over its open-loop gain, is weighted by the closed-loop
     response of phi2 and integrated up to 1 GHz.
     """
-    frequency, (open1, open2) = read_columns(files["gain"], 2)
-    closed_frequency, (closed1, closed2) = read_columns(files["closed"], 2)
+    frequency, (open1, open2) = bench.read_wave(files["gain"], 2)
+    closed_frequency, (closed1, closed2) = bench.read_wave(files["closed"], 2)
     results = []
     for key, gain, closed in (("noise1", open1, closed1), ("noise2", open2, closed2)):
-        noise_frequency, (output,) = read_columns(files[key], 1)
+        noise_frequency, (output,) = bench.read_wave(files[key], 1)
         gain_at = np.exp(np.interp(np.log(noise_frequency), np.log(frequency), np.log(gain)))
         shape = np.interp(np.log(noise_frequency), np.log(closed_frequency), closed / closed[0])
         density = (output / gain_at) ** 2 * shape ** 2
@@ -510,6 +500,27 @@ def noise_per_sample(files):
             raise BenchError(f"{key}: the noise spectrum is not finite")
         results.append(math.sqrt(float(np.trapezoid(density, noise_frequency))))
     return results
+
+
+def clip_level(levels, gains, reference):
+    """The output level where the gain has fallen to CLIP_DROP of its value at levels[reference].
+
+    The gain is interpolated in log between the held levels; a gain that never
+    falls that far sets the clip at the highest level held.
+    """
+    if len(levels) != len(gains) or not 0 <= reference < len(levels) or gains[reference] <= 0:
+        raise BenchError("the clip needs a positive gain at its reference level")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise BenchError("the held levels must rise")
+    start = gains[reference]
+    for index in range(reference + 1, len(levels)):
+        if gains[index] < CLIP_DROP * start:
+            above = max(gains[index], 1e-9 * start)
+            low, high = math.log(gains[index - 1] / start), math.log(above / start)
+            share = (math.log(CLIP_DROP) - low) / (high - low)
+            return levels[index - 1] + share * (levels[index] - levels[index - 1])
+    log(f"the gain stays above {CLIP_DROP} of {start:.0f} up to {levels[-1]} V; the clip is set there")
+    return levels[-1]
 
 
 def amplifier_results(c, text, roles, gates, files, noise):
@@ -531,20 +542,7 @@ def amplifier_results(c, text, roles, gates, files, noise):
         raise BenchError("int2 missed its held level")
     a0_1, a0_2 = gains[level], printed(text, "gain_b0[0]")
 
-    # Clip: the level where int1's gain has fallen to CLIP_DROP of its value at the model's level
-    levels = [2 * hold for hold in HOLD_LEVELS]
-    swing1 = math.inf
-    for index in range(level + 1, len(levels)):
-        if gains[index] < CLIP_DROP * a0_1:
-            above = max(gains[index], 1e-9 * a0_1)
-            low, high = math.log(gains[index - 1] / a0_1), math.log(above / a0_1)
-            share = (math.log(CLIP_DROP) - low) / (high - low)
-            swing1 = levels[index - 1] + share * (levels[index] - levels[index - 1])
-            break
-    if math.isinf(swing1):
-        log(f"int1's gain stays above {CLIP_DROP} of {a0_1:.0f} up to {levels[-1]} V; "
-            "its clip is set there")
-        swing1 = levels[-1]
+    swing1 = clip_level([2 * hold for hold in HOLD_LEVELS], gains, level)
 
     # Gate capacitance of the input pair, half each side
     cgg1 = sum(printed(text, f"@n.xa{level}.{device}[cgg]") for device in gates["int1"]) / 2
@@ -590,7 +588,7 @@ def crossing(levels, bits, rising):
 
 
 def probe_results(c, plan, wave):
-    time_axis, (x1p, x1n, dout, sample_p, sample_n, p2, cmp_p, cmp_n) = read_columns(wave, 8)
+    time_axis, (x1p, x1n, dout, sample_p, sample_n, p2, cmp_p, cmp_n) = bench.read_wave(wave, 8)
     vref = c["vrefh"] - c["vrefl"]
     vdd = c["vdd"]
     x1 = x1p - x1n

@@ -220,6 +220,31 @@ many simulations run at once, `ONLY` names a subset of the jobs and `REDUCED=1` 
     make corners CORES=4
     make mismatch CORES=4
 
+Run the production trim on the model at tt. The parameters come from runs of the blocks at
+1.2 V and 27 C, the model writes the 16-step ramp to a bitstream file, and the fitter prints
+e0 to e3, the gain error, the offset and the trim code. It takes about two minutes:
+
+    make trim
+
+Fit any bitstream file in the format of `python/northpulse/fit.py` (the datasheet gives it):
+
+    PYTHONPATH=python python3 -m northpulse.fit FILE
+
+Find the model's peak in-band SNDR at one corner (`CORNER` is tt, ss or ff; ss runs ss_cold).
+It prints the production trim on the model, the SNDR at each amplitude and the peak. The run
+ends with status 1, because the peak misses the specification's 60 dB (on the open list):
+
+    make sndr CORNER=ss
+
+Run the production ramp on transistors at tt, 16 records of 160 cycles side by side, and fit
+it. `RAMP_WORKERS` sets how many records run at once. At 6 it takes about an hour:
+
+    RAMP_WORKERS=6 make trim-transistors
+
+Run the model benches behind the datasheet's plots and redraw the plots in `doc/`:
+
+    make datasheet
+
 ## Ports
 
 | Port | Direction | Function |
