@@ -127,7 +127,7 @@ def fit_residuals(trim_base, out):
     axis.plot(duty, 1e3 * (means[1:] - curve), marker="o", label="step mean less the fitted cubic")
     axis.plot(duty, 1e3 * (means[1:] - x), marker="x", ls=":", label="step mean less the ideal line")
     axis.set_xlabel("PWM duty k (of 16)")
-    axis.set_ylabel("residual (0.1 % of full scale)")
+    axis.set_ylabel("residual (1e-3 of full scale)")
     axis.set_title(f"Production fit at tt: gain error {100 * result['gain_error']:+.3f} %, "
                    f"code {result['code']}")
     axis.legend(fontsize=7)
