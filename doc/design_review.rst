@@ -41,7 +41,9 @@ First review
      - Unit test ``test_loop_dc_gain_from_the_pole``: at A = 316 with (Cs + Cdac + Cp)/Ci = 0.2
        the 12/16 - 4/16 difference is 0.127 % low for the review's undamped loop and 0.191 %
        for the damped loop, each within 0.01 %. ``model_agreement`` at the three corners and
-       ``model_agreement_mismatch`` on three samples (@@AGREE@@).
+       ``model_agreement_mismatch`` on three samples: -0.195, -0.977 and -0.049 % of full scale at
+       tt, ss_cold and ff_hot, and -0.293, -0.244 and -0.049 % on the samples (run J of the
+       README). ss_cold misses the 0.5 % row and stays open with its three attempts.
    * - R3
      - A one-polarity charge-balance trim reads the OTA offset as gain (0.4 % a millivolt).
      - serious
@@ -59,7 +61,8 @@ First review
      - ``python/northpulse/fit.py`` with ``tests/test_fit.py`` on bitstreams of the ideal loop
        in ``tests/cases``: g = 1 gives code 16 with e0 within 3e-4, g = 0.97 gives e1 = -2.990 %
        and code 4, and an input offset of 0.01 moves e0 by 0.010038 and e1, e2, e3 by 2e-4 at
-       most. On the model, the fit's residual is at most 1.6e-4 of full scale (``make trim``).
+       most. On the model the fit's residual was at most 1.6e-4 of full scale in the ``model_trim``
+       logs of run K, and ``make trim`` prints e0 to e3, the gain error and the code.
    * - R5
      - ``model_trim`` run under the held condition alone trims and judges with the same
        parameters, so the trimmed-gain row passes by construction.
@@ -98,9 +101,11 @@ First review
      - moderate
      - Each run must take 10 minutes or less on one thread. int1 stays under about 300 MIM
        devices.
-     - int1 is drawn with 192 MIM devices, and its capacitance extraction takes about 9 s. A record still takes 12.3 to 15.9 processor-minutes and the whole CI
-       run misses its 150 processor-minutes (``record-time`` and ``ci-time`` in the open items).
-       ``.ci/run`` prints its wall and processor time.
+     - int1 is drawn with 192 MIM devices, and its capacitance extraction takes about 9 s. A
+       record still takes 12.3 to 15.9 processor-minutes, and the whole CI run misses its 150
+       processor-minutes: 354.8 in run J of the README, with the model and logic benches
+       (``record-time`` and ``ci-time`` in the open items). ``.ci/run`` prints its wall and
+       processor time.
    * - R9
      - A trim code clipped at 0 or 31 passes silently with up to 0.34 % of gain error left.
      - moderate
@@ -115,14 +120,16 @@ First review
      - rst sets the comparator's SR latch, and rst is released with the clock at the start of
        phi2. The first DAC phase uses d = +1, so the first strobe sees x2 = -b2.
      - ``mod_typ`` and ``mod_trim`` logs print the first decisions, and ``mod_trim`` prints the
-       model's beside them. At tt both read 001011111111 at duty 12/16 and 001011110000 at 4/16
-       (@@R10@@).
+       model's beside them. In run J both read 001011111111 at duty 12/16 and 001011110000 at
+       4/16 at tt and on sample 3, and 001101111111 and 001101110000 on sample 1. At ss_cold, at
+       ff_hot and on sample 2 they part from the fourth or ninth decision.
    * - R11
      - The loop's peak SQNR at OSR 32 is 56.4 to 57.5 dB, so the 60 dB row is at risk and 66 dB is
        out of reach.
      - serious
      - No limit changes. Three recorded attempts at the row.
-     - ``model_sndr`` at the three corners. The row stays unmet with @@SNDRBEST@@; the three
+     - ``model_sndr`` at the three corners. In run J it reads 56.59, 56.93 and 56.87 dB at tt,
+       ss_cold and ff_hot. The row stays open with 56.93 dB at ss_cold; the three
        attempts are in the design failures (Model). The 66 dB stretch row is out of reach.
 
 Second review

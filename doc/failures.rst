@@ -527,7 +527,30 @@ Timestep too small at ss_cold with the drawn int1
    by 0.058 mV in the 12/16 record. The fallback stays, and its cost is in the run times. In
    the whole sign-off on the repaired circuits both ss_cold records stopped again (after 8 and
    38 minutes of gear), and in ``make corners`` the 12/16 record at ff, 1.26 V, -40 C and the
-   duty-9/16 record at ss_cold did too; every one of them ended with the fallback.
+   duty-9/16 record at ss_cold did too; every one of them ended with the fallback. The
+   transistor trim ramp at tt (``make trim-transistors``) stopped under gear in its 1/16 record
+   (at 2.152 us) and in its 7/16 record (at 7.40 us), and the model's probe run stops at ss_cold at 978 ns,
+   2.78 ns after a clock fall; all of them ended with the fallback too.
+
+pwm_gen
+-------
+
+The flow's figures come from ``signoff sim`` runs of ``pwm_flow`` at tt.
+
+Power grid stopped on a small core
+   The flow stopped at the power grid with PDN-0185 ("Insufficient width (44.64 um) to add
+   straps on layer TopMetal1"). The kit's stock grid places 2.2 um TopMetal1 and TopMetal2
+   stripes at a 13.6 um offset, which a 45 um core cannot hold. The core is now 95 um square in
+   a 130 um die, about 5 % full.
+
+Slack printed as zero
+   OpenSTA's worst slack comes back in seconds, so the script printed 0.0000 ns. It is converted
+   to the user's time unit before it is printed.
+
+An unconstrained design passed
+   With an empty constraint file OpenSTA reported a worst slack of 1e39 ns, which met the row.
+   The timing script now stops when the setup check fails or a slack lies above 1e6 ns, and
+   ``pwm_flow`` then exits with status 1.
 
 Model
 -----
@@ -605,6 +628,14 @@ Model and transistors apart at ss_cold
    that the model shows for this corner. The row stays open at ss_cold with -0.73 % as its best
    figure. The transistors' state-corrected error, which the bench prints as a diagnostic, is
    the place to look next.
+
+Trim ramp of 160-cycle records misplaces the code
+   The production procedure with 160-cycle records (32 discarded, 64 + 64 kept), as the transistor
+   ramp runs it, gave e1 = -3.444 % at g = 0.97 (code 2, not 4) and +4.384 % at g = 1.0375 (out
+   of range) on the ideal loop. Each step's mean over 128 cycles is off by up to 0.01 of full
+   scale, and the fit's e1 weights add up to 4.25 in magnitude. Nothing was changed in the
+   fitter. The transistor ramp's figures are compared with the model's ramp of the same length
+   in the datasheet, and the production procedure keeps its 960 decisions a step.
 
 Peak SNDR short of 60 dB
    ``model_sndr`` reads 56.93 dB at ss_cold and 56.59 dB at tt, both at -1.5 dBFS, against the

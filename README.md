@@ -53,40 +53,63 @@ that netlist.
 The block rows hold at each process corner at 1.14 and 1.26 V and at -40 and 85 C. Each cell
 below is the worst of those four supply and temperature pairs. The runs are:
 
-- **F**: the whole sign-off, `.ci/run` on a clean clone of commit 713bfad with an empty HOME.
+- **J**: the whole sign-off, `.ci/run` on a clean clone of commit 1e1f12a with an empty HOME.
   It simulates int1 from its drawn layout (capacitance extraction with parallel devices merged)
-  and every other cell from the schematic. Both configurations ended `SIGNOFF OPEN`, with only
-  rows of the open list failing.
+  and every other cell from the schematic, and the model with parameters from runs of the same
+  netlists. Both configurations ended `SIGNOFF OPEN`, with only rows of the open list failing
+  (`sndr` at every corner, `model_agreement` at ss_cold).
 - **G**: `signoff sim --schematic` of `int1_settle`, `ota_gain` and `loop_stability` at every
-  corner and pair, on the same commit, with int1's schematic in place of its layout.
-
-Where two values stand in one cell, the first is int1's and the second int2's.
+  corner and pair on commit 713bfad, with int1's schematic in place of its layout. Those cells
+  have not changed since.
+- **K**: the runs of `make datasheet` (the model benches behind the datasheet's plots).
+- **L**: `make trim-transistors` at tt on commit d427b89.
 
 | Figure | Limit | Unit | View, run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| First integrator settling to 0.1 % | at most 20 | ns | extracted, F | 15.4 | 18.6 | 13.0 |
+| First integrator settling to 0.1 % | at most 20 | ns | extracted, J | 15.4 | 18.6 | 13.0 |
 | First integrator settling to 0.1 % | at most 20 | ns | schematic, G | 12.1 | 14.1 | 10.9 |
-| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | int1 extracted, F | 53.05 / 55.40 | 53.34 / 54.64 | 51.65 / 54.45 |
+| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | int1 extracted, J | 53.05 / 55.40 | 53.34 / 54.64 | 51.65 / 54.45 |
 | OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | schematic, G | 53.21 / 55.40 | 53.43 / 54.64 | 51.90 / 54.45 |
-| Differential phase margin, both phases | at least 60 | deg | int1 extracted, F | 69.5 / 71.0 | 71.3 / 70.7 | 65.7 / 67.9 |
+| Differential phase margin, both phases | at least 60 | deg | int1 extracted, J | 69.5 / 71.0 | 71.3 / 70.7 | 65.7 / 67.9 |
 | Differential phase margin, both phases | at least 60 | deg | schematic, G | 69.0 / 71.0 | 67.5 / 70.8 | 64.3 / 67.9 |
-| Common-mode phase margin, both phases | at least 45 | deg | int1 extracted, F | 107.2 | 102.0 | 113.4 |
-| Comparator resolves 1 mV | at most 3 | ns | schematic, F | 0.868 | 1.18 | 0.694 |
-| Bias start-up, slowest case | at most 5 | us | schematic, F | 0.330 | 0.314 | 0.259 |
-| Clock phase non-overlap | at least 1 | ns | schematic, F | 1.32 | 1.45 | 1.23 |
-| Test-mode input settling to 0.01 % | at most 20 | ns | schematic, F | 5.02 | 8.49 | 3.40 |
-| Trim-bit weight error, worst bit | at most 0.5 | steps | int1 extracted, F | 0.369 | | |
-| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | int1 extracted, F | -0.098 (code 17) | +0.635 (code 17) | -0.244 (code 17) |
-| The same on three mismatch samples (`main_trimmed_mismatch`) | -1 to 1 | % | int1 extracted, F | -0.098 (code 17), -0.146 (code 18), -0.293 (code 17) | | |
-| 12/16 - 4/16 difference at mid-code (`main_typical`) | -4 to 3.75 | % | int1 extracted, F | +0.098 (code 16) | | |
-| Power, supply and references | at most 4.5 | mW | int1 extracted, F | 0.961 | | |
+| Common-mode phase margin, both phases | at least 45 | deg | int1 extracted, J | 107.2 | 102.0 | 113.4 |
+| Comparator resolves 1 mV | at most 3 | ns | schematic, J | 0.868 | 1.18 | 0.694 |
+| Bias start-up, slowest case | at most 5 | us | schematic, J | 0.330 | 0.314 | 0.259 |
+| Clock phase non-overlap | at least 1 | ns | schematic, J | 1.32 | 1.45 | 1.23 |
+| Test-mode input settling to 0.01 % | at most 20 | ns | schematic, J | 5.02 | 8.49 | 3.40 |
+| Trim-bit weight error, worst bit | at most 0.5 | steps | int1 extracted, J | 0.369 | | |
+| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | int1 extracted, J | -0.098 (code 17) | +0.635 (code 17) | -0.244 (code 17) |
+| The same on three mismatch samples (`main_trimmed_mismatch`) | -1 to 1 | % | int1 extracted, J | -0.098 (code 17), -0.146 (code 18), -0.293 (code 17) | | |
+| 12/16 - 4/16 difference at mid-code (`main_typical`) | -4 to 3.75 | % | int1 extracted, J | +0.098 (code 16) | | |
+| Power, supply and references | at most 4.5 | mW | int1 extracted, J | 0.961 | | |
+| Gain error after the production trim at 1.2 V and 27 C, held (`trimmed_gain`) | -0.3 to 0.3 | % | model, J | +0.100 | +0.069 | +0.093 |
+| The same on five mismatch samples (`trimmed_gain_mismatch`) | -0.3 to 0.3 | % | model, J | -0.116 to +0.072 | | |
+| Model minus transistors, 12/16 - 4/16 difference (`model_agreement`) | -0.5 to 0.5 | % of FS | model and extracted, J | -0.195 | -0.977 (open) | -0.049 |
+| The same on three mismatch samples (`model_agreement_mismatch`) | -0.5 to 0.5 | % of FS | model and extracted, J | -0.293, -0.244, -0.049 | | |
+| Peak in-band SNDR (`sndr`) | at least 60 | dB | model, J | 56.59 (open) | 56.93 (open) | 56.87 (open) |
+| Peak in-band SNDR, stretch (`sndr_stretch`) | at least 66 | dB | model, J | 56.59 | 56.93 | 56.87 |
+| pwm_gen against its reference model (`pwm_bench`) | at most 0 | failures | RTL, J | 0 | | |
+| pwm_gen from reset (`pwm_reset`) | at most 0 | unknown outputs | RTL, J | 0 | | |
+| pwm_gen's worst slack, slow and fast corners, 5 % derate (`pwm_slack`) | at least 0 | ns | routed, J | 0.135 | | |
+| pwm_gen's violations after routing (`pwm_route`) | at most 0 | | routed, J | 0 | | |
 
 The modulator rows are on transistors over 160 cycles, with the PWM generator co-simulated.
-int1's drawn threshold shift was the same in the trim and judged decks of every mismatch sample
-(`trim_draw_match`, 0 uV). Each record's difference moves in steps of 0.049 % with the
-decision pattern of its 128 kept cycles: at ss_cold the same code 17 read -0.195 % on commit
-8a1a7ac and +0.635 % here, while the charge balance that chose the code read +0.215 % and
-+0.213 %.
+int1's drawn threshold shift was the same in the four decks of every mismatch sample, the
+model's two parameter runs and both records (`trim_draw_match`, 0 uV). Each record's difference
+moves in steps of 0.049 % with the decision pattern of its 128 kept cycles: at ss_cold the same
+code 17 read -0.195 % on commit 8a1a7ac and +0.635 % since 713bfad, while the charge balance
+that chose the code read +0.215 % and +0.213 %. The model reads -0.342 % there, so
+`model_agreement` misses at ss_cold; at tt, ff_hot and on the three samples the model agrees
+within 0.3 %, and at tt and on two samples it makes the same first twelve decisions as the
+transistors.
+
+The model's SNDR misses 60 dB at every corner, because the plain second-order loop's
+quantization noise at OSR 32 sets the peak near 57 dB; three attempts are recorded in
+`doc/failures.rst`. The production trim on the model (`make trim`) gives +0.069 % and code 16
+at tt. The same procedure on transistors with 160-cycle records (run L) gives +0.329 % and
+code 17, the code that the charge balance picks in run J; the model's gain comes from int1's
+capacitors, which miss the 0.085 % of charge injection that the balance holds. The datasheet
+(`doc/datasheet.rst`) has the tables and plots.
 
 Every block row is met on the extracted int1. int1 settles within 20 ns at every corner and
 pair since its bias current is 10 % higher; the phi1 load switches are twice as wide, which
@@ -96,21 +119,24 @@ are met except int1's A0 at +-0.5 V: 51.65 dB extracted and 51.90 dB on the sche
 and carries 10 % more current. It is on the open list as `int1-margins`.
 
 The extracted int1 passes DRC with no violation and LVS with 147 devices and 27 ports matched
-(run F). The planted faults are caught in the same run: the layout fault, trim bit 1 wired to
-bit 2's plate track, by LVS, and the bias start-up device that cannot pull by `bias_startup`
-(8 of the 12 combinations outside the limit).
+(run J). The four planted faults are caught in the same run: the layout fault, trim bit 1 wired
+to bit 2's plate track, by LVS; the bias start-up device that cannot pull by `bias_startup` (8
+of the 12 combinations outside the limit); int1's bias mirror entered with m=20 in place of
+m=2, which moves the model's gain after trim to +1.42 and +2.17 % at ff_hot and 85 C, by
+`trimmed_gain`; and pwm_gen's counter left out of the reset branch by `pwm_reset` (1391 unknown
+outputs).
 
 ### Corners, crossings and mismatch
 
 `make corners` and `make mismatch` ran outside CI on commit 713bfad, with int1 extracted,
-while run F used the same machine, and their tables are in `doc/corners.rst` and
+while that commit's whole sign-off used the same machine, and their tables are in `doc/corners.rst` and
 `doc/mismatch.rst`, failures included. `make corners` ran the block benches at the three
 corners and at the six crossings of process and passives at 1.2 V and 27 C, `trim_bits` at the
 three corners, the trim and record pair at ss, 1.14 V, 85 C and at ff, 1.26 V, -40 C, and the
 duty-9/16 record at ss_cold. It did not run its own modulator job (`mod_typ` and `mod_trim` at
-the three corners); run F has `mod_trim` at those corners and `mod_typ` at tt. The trim and
-record pair ended with status 1 because `mod_trim` prints no model agreement yet, which is on
-the open list.
+the three corners); run J has `mod_trim` at those corners and `mod_typ` at tt. The trim and
+record pair ended with status 1 because `mod_trim` printed no model agreement on that commit.
+The blocks, the records and the charge balance have not changed since.
 
 | Case | Result |
 |---|---|
@@ -154,22 +180,21 @@ patched copy of the same commit.
 
 ### Run time
 
-Run F took 84 minutes of wall time and 355 processor-minutes on a machine with 8 cores, against a
-budget of 150 processor-minutes; `make corners`, `make mismatch` and run G shared the machine for
-most of it. `.ci/run` on a clean clone of commit ff462a3, which adds only documents and open-list
-reasons to 713bfad, took 50 minutes and 310 processor-minutes with the machine to itself and gave
-the same figures (run D, on commit 8a1a7ac alone, took 70 minutes and 350 processor-minutes).
-`.ci/run` prints both when it ends. The block benches are estimated at about 45 processor-minutes
-in all from timed single runs, and the modulator benches take the rest. At ss_cold the gear method
-stopped at a p2 edge in the charge balance and in both records, so each ran again with the
-trapezoidal method. Both budgets are on the open list. The times below were taken from single runs
-on a machine without other load, except where a range includes run D, whose eight cores ran up to
-20 simulations at once.
+Run J took 54 minutes 40 seconds of wall time and 354.8 processor-minutes on a machine with 8
+cores, against a budget of 150 processor-minutes; for its first 10 minutes one record of run L
+shared the machine. `.ci/run` prints both when it ends. The same sign-off without the model and
+logic benches took 50 minutes and 310 processor-minutes on commit ff462a3, so those benches and
+the two new planted faults add about 45 processor-minutes. The modulator records take most of
+the rest. At ss_cold the gear method stops at a p2 edge in the probe run and in the records, so
+each runs again with the trapezoidal method. Both budgets are on the open list. The times below
+were taken from single runs on a machine without other load, or from run J where it says so.
 
 | Bench | Runs in a whole sign-off | Processor time a run |
 |---|---|---|
 | `mod_typ` | 2 records side by side, tt | 15 to 17 min a record |
-| `mod_trim` | balance, then 2 records side by side, 3 corners and 3 mismatch samples | 2.5 to 3.5 min balance, 15 to 17 min a record, and at ss_cold a second run of each record with the trapezoidal method (20 to 23 min) |
+| `mod_trim` | probe run and held integrators side by side, then 2 records side by side, 3 corners and 3 mismatch samples | in run J 3.3 to 4.9 min probe (at ss_cold 3.3 min of gear and 5.9 with the trapezoidal method), 1.4 to 1.9 min held integrators, 15 to 17 min a record, and at ss_cold a second run of a stalled record with the trapezoidal method (22 to 29 min) |
+| `model_trim` | held integrators at 1.2 V and 27 C and at the held condition, side by side, 12 points and 5 mismatch samples | about 0.5 min each |
+| `model_sndr` | probe run and held integrators side by side, then 25 model runs of 2^16 samples, 3 corners | in run J 4 to 9 min (at ss_cold 2.9 min of gear and 5.8 with the trapezoidal method), about 1 min of it the model |
 | `trim_bits` | one 106-cycle balance, tt | 9.5 to 15 min |
 | `int1_settle` | 12 in each of two configurations | about 1.5 min |
 | `ota_gain`, `loop_stability` | 12 each | about 0.25 and 0.5 to 0.75 min |
