@@ -122,7 +122,7 @@ First review
      - ``mod_typ`` and ``mod_trim`` logs print the first decisions, and ``mod_trim`` prints the
        model's beside them. In run J both read 001011111111 at duty 12/16 and 001011110000 at
        4/16 at tt and on sample 3, and 001101111111 and 001101110000 on sample 1. At ss_cold, at
-       ff_hot and on sample 2 they part from the fourth or ninth decision.
+       ff_hot and on sample 2 they part from the fourth or eighth decision.
    * - R11
      - The loop's peak SQNR at OSR 32 is 56.4 to 57.5 dB, so the 60 dB row is at risk and 66 dB is
        out of reach.

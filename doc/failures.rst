@@ -625,9 +625,11 @@ Model and transistors apart at ss_cold
       agreement is -0.733 % at best.
 
    No parameter the blocks give moves the model near +0.635 %, which lies outside the spread
-   that the model shows for this corner. The row stays open at ss_cold with -0.73 % as its best
-   figure. The transistors' state-corrected error, which the bench prints as a diagnostic, is
-   the place to look next.
+   that the model shows for this corner. The transistors' state-corrected error, which the
+   bench prints as a diagnostic, reads -0.175 % at ss_cold in the whole sign-off on commit
+   1e1f12a, inside the model's spread, so the +0.635 % is the finite-record term of that
+   record's decision pattern, which the model does not follow past its seventh decision. The row
+   stays open at ss_cold with -0.73 % as its best figure.
 
 Trim ramp of 160-cycle records misplaces the code
    The production procedure with 160-cycle records (32 discarded, 64 + 64 kept), as the transistor
