@@ -99,7 +99,8 @@ model's two parameter runs and both records (`trim_draw_match`, 0 uV). Each reco
 moves in steps of 0.049 % with the decision pattern of its 128 kept cycles: at ss_cold the same
 code 17 read -0.195 % on commit 8a1a7ac and +0.635 % since 713bfad, while the charge balance
 that chose the code read +0.215 % and +0.213 %. The model reads -0.342 % there, so
-`model_agreement` misses at ss_cold; at tt, ff_hot and on the three samples the model agrees
+`model_agreement` misses at ss_cold. The transistors' state-corrected error at ss_cold is
+-0.175 %, inside the model's spread, so the gap is that record's decision pattern. At tt, ff_hot and on the three samples the model agrees
 within 0.3 %, and at tt and on two samples it makes the same first twelve decisions as the
 transistors.
 
