@@ -137,7 +137,9 @@ three corners, the trim and record pair at ss, 1.14 V, 85 C and at ff, 1.26 V, -
 duty-9/16 record at ss_cold. It did not run its own modulator job (`mod_typ` and `mod_trim` at
 the three corners); run J has `mod_trim` at those corners and `mod_typ` at tt. The trim and
 record pair ended with status 1 because `mod_trim` printed no model agreement on that commit.
-The blocks, the records and the charge balance have not changed since.
+The blocks, the records and the charge balance have not changed since. Run N is `signoff
+sim corners/corners.toml mod_typ --corner ss_cold,ff_hot` on commit 9e22195, the modulator job's
+missing half; both ss_cold records stopped under gear and ended with the trapezoidal method.
 
 | Case | Result |
 |---|---|
@@ -148,6 +150,7 @@ The blocks, the records and the charge balance have not changed since.
 | `main_trimmed` at ff, 1.26 V, -40 C | -0.20 % (code 17) |
 | Trim-bit weight error at tt, ss_cold and ff_hot | 0.369, 0.314 and 0.355 steps |
 | int1's peak swing, duty 9/16 at ss_cold, code 16 | 420 mV at the end of phi1, 531 mV anywhere |
+| `mod_typ` at ss_cold and ff_hot, code 16 (run N) | +0.244 % at both; power 0.709 and 1.326 mW |
 | Comparator offset, 20 samples | -4.43 to 7.17 mV, sigma 3.04 mV |
 | int1's offset, 20 samples | -3.09 to 1.73 mV |
 | int1 settling, 20 samples | 12.2 to 16.1 ns |
