@@ -103,7 +103,8 @@ First review
        devices.
      - int1 is drawn with 192 MIM devices, and its capacitance extraction takes about 9 s. A
        record still takes 12.3 to 15.9 processor-minutes, and the whole CI run misses its 150
-       processor-minutes: 354.8 in run J of the README, with the model and logic benches
+       processor-minutes: 313.5 on commit df74eab and 354.8 in run J of the README, with the model
+       and logic benches
        (``record-time`` and ``ci-time`` in the open items). ``.ci/run`` prints its wall and
        processor time.
    * - R9

@@ -506,7 +506,7 @@ def model_trim(c):
     Both parameter sets come from the held integrators alone, which keeps the
     twelve supply and temperature points of every corner short. The probe's
     terms (settling, comparator offset, test-mode edge) and the OTA noise
-    moved the fitted gain error by 0.012 % at tt, against a 0.25 % trim step.
+    moved the fitted gain error by at most 0.006 % at tt, against a 0.25 % trim step.
     kT/C, which the capacitors give, stays in.
     """
     from . import params

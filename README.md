@@ -186,7 +186,10 @@ patched copy of the same commit.
 
 Run J took 54 minutes 40 seconds of wall time and 354.8 processor-minutes on a machine with 8
 cores, against a budget of 150 processor-minutes; for its first 10 minutes one record of run L
-shared the machine. `.ci/run` prints both when it ends. The same sign-off without the model and
+shared the machine. The same `.ci/run` on a clean clone of commit df74eab, which adds only
+documents and open-list reasons, took 50 minutes 48 seconds and 313.5 processor-minutes, with
+the same figures, while `make sndr` shared its first 9 minutes. `.ci/run` prints both when it
+ends. The same sign-off without the model and
 logic benches took 50 minutes and 310 processor-minutes on commit ff462a3, so those benches and
 the two new planted faults add about 45 processor-minutes. The modulator records take most of
 the rest. At ss_cold the gear method stops at a p2 edge in the probe run and in the records, so
@@ -260,8 +263,9 @@ Fit any bitstream file in the format of `python/northpulse/fit.py` (the datashee
     PYTHONPATH=python python3 -m northpulse.fit FILE
 
 Find the model's peak in-band SNDR at one corner (`CORNER` is tt, ss or ff; ss runs ss_cold).
-It prints the production trim on the model, the SNDR at each amplitude and the peak. The run
-ends with status 1, because the peak misses the specification's 60 dB (on the open list):
+It prints the production trim on the model, the SNDR at each amplitude and the peak, 56.93 dB
+at ss_cold. `signoff sim` then exits with status 1, because the peak misses the specification's
+60 dB (on the open list), so make reports an error:
 
     make sndr CORNER=ss
 
@@ -359,8 +363,9 @@ The noise a sample is an estimate. ngspice has no periodic noise analysis, so ea
 open-loop output noise from `.noise`, divided by its open-loop gain, is weighted with the
 closed-loop response of phi2 and integrated to 1 GHz. ngspice's transient is silent, so the
 transistor records hold no noise, and the model's 160-cycle records in `mod_trim` run without
-noise too. `model_trim` uses the held integrators alone at both conditions (the probe's terms
-and the OTA noise moved the fitted gain by 0.012 % at tt), and `model_sndr` uses both runs.
+noise too. `model_trim` uses the held integrators alone at both conditions: with run K's parameters at
+tt, the probe's terms and the OTA noise moved the fitted gain by at most 0.006 %. `model_sndr`
+uses both runs.
 Under mismatch both decks place the top first, so they draw int1's mismatch as the judged deck
 does, and `mod_trim` holds the drawn threshold shift of int1 equal across all four of its decks
 (`trim_draw_match`).
