@@ -22,9 +22,10 @@ STEP_BOUND = 2e-4
 E0_BOUND = 3e-4
 
 
-def fitted(name, code=measure.TRIM_MID):
+# The ideal loop's cases are trimmed on an ideal binary array
+def fitted(name, code=measure.TRIM_MID, weights=measure.BINARY_WEIGHTS):
     bitstream = fit.read_bitstream(CASES / f"{name}.txt")
-    return fit.fit(fit.step_means(bitstream), code)
+    return fit.fit(fit.step_means(bitstream), code, weights)
 
 
 def cubic(e0, e1, e2, e3):
@@ -135,7 +136,7 @@ def test_cases_match_their_generator(tmp_path, monkeypatch):
 def test_fit_returns_known_terms(terms, code):
     means = cubic(*terms)
     means[0] = 5.0
-    result = fit.fit(means)
+    result = fit.fit(means, weights=measure.BINARY_WEIGHTS)
     for name, value in zip(("e0", "e1", "e2", "e3"), terms):
         assert result[name] == pytest.approx(value, abs=1e-12), name
     assert result["gain_error"] == pytest.approx(terms[1], abs=1e-12)
@@ -144,18 +145,59 @@ def test_fit_returns_known_terms(terms, code):
 
 
 def test_fit_code_follows_the_recorded_code():
-    assert fit.fit(cubic(0, 0.005, 0, 0), code=20)["code"] == 22
+    assert fit.fit(cubic(0, 0.005, 0, 0), code=20, weights=measure.BINARY_WEIGHTS)["code"] == 22
 
 
 @pytest.mark.parametrize("gain_error, code", [(0.03874, 31), (-0.04124, 0)])
 def test_fit_range_ends_pass(gain_error, code):
-    assert fit.fit(cubic(0, gain_error, 0, 0))["code"] == code
+    assert fit.fit(cubic(0, gain_error, 0, 0), weights=measure.BINARY_WEIGHTS)["code"] == code
 
 
 @pytest.mark.parametrize("gain_error", [0.03876, -0.04126])
 def test_fit_beyond_range_ends_fails(gain_error):
     with pytest.raises(fit.OutOfTrimRange, match="out of trim range"):
-        fit.fit(cubic(0, gain_error, 0, 0))
+        fit.fit(cubic(0, gain_error, 0, 0), weights=measure.BINARY_WEIGHTS)
+
+
+# Production choice across the trim span
+
+# The array before unit-element bits: trim_bits at tt on the extracted int1 (run J)
+DRAWN_BEFORE = (1.214, 2.330, 4.356, 8.362, 16.369)
+
+
+def sweep(truth, table):
+    """Gain errors left after the production choice, e1 across the trim span in 0.01 % steps.
+
+    truth is the part's own bit weights, table the one the code is chosen from;
+    the span is where both reach.
+    """
+    ends = [[measure.TRIM_STEP * (measure.code_weight(code, weights) - measure.code_weight(16, weights))
+             for code in (0, 31)] for weights in (truth, table)]
+    span = [max(ends[0][0], ends[1][0]), min(ends[0][1], ends[1][1])]
+    results = {}
+    for e1 in np.arange(np.ceil(span[0] * 1e4), np.floor(span[1] * 1e4) + 1) * 1e-4:
+        code = fit.fit(cubic(0, e1, 0, 0), weights=table)["code"]
+        results[round(1e4 * e1)] = (measure.trimmed_error(e1, code, weights=truth), code)
+    worst = max(results, key=lambda key: abs(results[key][0]))
+    print(f"{len(results)} gain errors from {100 * span[0]:+.2f} to {100 * span[1]:+.2f} %: worst "
+          f"{100 * results[worst][0]:+.3f} % left at e1 = {worst / 100:+.2f} %, code {results[worst][1]}")
+    return results, results[worst][0]
+
+
+@pytest.mark.parametrize("weights", [measure.DRAWN_WEIGHTS, DRAWN_BEFORE],
+                         ids=["drawn", "drawn_before"])
+def test_production_choice_holds_across_the_span(weights):
+    _, worst = sweep(weights, weights)
+    assert abs(worst) <= 0.002
+
+
+def test_linear_rule_misses_on_the_array_before():
+    # 0.25 % a code on the old array: e1 = -0.35 % takes code 15, 0.107 step below 16
+    results, worst = sweep(DRAWN_BEFORE, measure.BINARY_WEIGHTS)
+    left, code = results[-35]
+    print(f"e1 = -0.35 %: code {code}, {100 * left:+.3f} % left")
+    assert code == 15 and left == pytest.approx(-0.0032, abs=0.0001)
+    assert abs(worst) > 0.003
 
 
 def test_fit_needs_16_finite_means():
@@ -221,10 +263,12 @@ def run_fitter(path):
 
 
 def test_command_prints_the_trim():
+    # The command trims on the drawn array
     result = run_fitter(CASES / "gain_0p97.txt")
     print(result.stderr)
     assert result.returncode == 0
-    assert "trim_code = 4" in result.stdout
+    code = fitted("gain_0p97", weights=measure.DRAWN_WEIGHTS)["code"]
+    assert f"trim_code = {code}\n" in result.stdout
     assert "step0_mean = " in result.stdout and "step15_mean = " in result.stdout
 
 

@@ -68,18 +68,56 @@ def test_charge_balance_gain_error_known_answer():
 
 
 def test_trim_code_known_answers():
-    assert measure.trim_code(0.0) == 16
-    assert measure.trim_code(-0.03) == 4
-    assert measure.trim_code(0.0375) == 31
-    assert measure.trim_code(0.0050) == 18
-    assert measure.trim_code(-0.0050) == 14
+    binary = measure.BINARY_WEIGHTS
+    assert measure.trim_code(0.0, weights=binary) == 16
+    assert measure.trim_code(-0.03, weights=binary) == 4
+    assert measure.trim_code(0.0375, weights=binary) == 31
+    assert measure.trim_code(0.0050, weights=binary) == 18
+    assert measure.trim_code(-0.0050, weights=binary) == 14
 
 
 def test_trim_code_out_of_range_fails():
     with pytest.raises(measure.MeasurementError, match="out of trim range"):
-        measure.trim_code(0.045)
+        measure.trim_code(0.045, weights=measure.BINARY_WEIGHTS)
     with pytest.raises(measure.MeasurementError, match="out of trim range"):
-        measure.trim_code(-0.043)
+        measure.trim_code(-0.043, weights=measure.BINARY_WEIGHTS)
+
+
+def test_trim_code_from_a_heavy_unit_table():
+    # Every unit 1.25 steps: code 16 weighs 20 and each code 1.25 more
+    weights = (1.25, 2.5, 5.0, 10.0, 20.0)
+    assert measure.code_weight(15, weights) == pytest.approx(18.75)
+    assert measure.trim_code(0.0, weights=weights) == 16
+
+    # A gain 1 % high wants Cdac 4 steps up: code 19 (3.75), where 0.25 % a code gives 20 (5)
+    assert measure.trim_code(0.01, weights=weights) == 19
+    assert measure.trim_code(-0.01, weights=weights) == 13
+    assert measure.trimmed_error(0.01, 19, weights=weights) == pytest.approx(
+        1.01 / (1 + 0.0025 * 3.75) - 1, rel=1e-12)
+
+
+def test_trim_code_from_another_recorded_code():
+    # Measured at code 20 (4 steps up): 1 % high there is 2 % high at 16
+    weights = measure.BINARY_WEIGHTS
+    assert measure.trim_code(0.01, mid=20, weights=weights) == 24
+    assert measure.trim_code(-0.01, mid=20, weights=weights) == 16
+
+
+def test_adjacent_steps_known_and_swapped():
+    assert np.allclose(measure.code_steps(measure.BINARY_WEIGHTS), 1.0)
+    drawn_before = (1.214, 2.330, 4.356, 8.362, 16.369)
+    worst, below = measure.worst_step(drawn_before)
+    assert (round(worst, 3), below) == (0.893, 15)
+    worst, below = measure.worst_step((1.0, 2.0, 4.0, 8.0, 17.5))
+    assert (worst, below) == (pytest.approx(1.5), 15)
+    worst, below = measure.worst_step((2.0, 1.0, 4.0, 8.0, 16.0))
+    assert (worst, below) == (pytest.approx(2.0), 1)
+
+
+def test_code_weight_outside_the_array_fails():
+    for code in (-1, 32, 2.5):
+        with pytest.raises(measure.MeasurementError):
+            measure.code_weight(code)
 
 
 def test_missing_or_garbled_bitstreams_fail():

@@ -115,13 +115,22 @@ def test_no_noise_without_seed():
 
 
 def test_ktc_noise_of_int1():
-    # Cs and Cdac sampled on both halves: 2 sqrt(kT/Cs) at the input for Cdac = Cs
+    # Both phases on both halves: 4kT (Cs + Cdac) of differential charge, 2 sqrt(2 kT/Cs) at the
+    # input for Cdac = Cs
     temp = 300.15
     steps = step_noise(ideal(temp=temp))
     referred = np.std(steps[:, 0]) * 0.5 * 10
-    expected = 2 * math.sqrt(BOLTZMANN * temp / CS)
+    expected = 2 * math.sqrt(2 * BOLTZMANN * temp / CS)
     print(f"kT/C at the input: {1e6 * referred:.2f} uV rms, expected {1e6 * expected:.2f} uV")
     assert referred == pytest.approx(expected, rel=0.03)
+
+
+def test_ktc_noise_against_a_hand_value():
+    # sqrt(4 x 1.380649e-23 x 300.15 x 1.72e-12) / 8.6e-12 / 0.5 for int1 and
+    # sqrt(4 x 1.380649e-23 x 300.15 x 325e-15) / 1e-12 / 0.5 for int2
+    modulator = model.Modulator(ideal(temp=300.15))
+    assert modulator.sigma1 == pytest.approx(3.9268e-5, rel=1e-4)
+    assert modulator.sigma2 == pytest.approx(1.4680e-4, rel=1e-4)
 
 
 def test_ktc_noise_follows_temperature():
@@ -210,11 +219,22 @@ def test_higher_code_lowers_the_gain():
     assert model.Modulator(params, code=12).gain > 1
 
 
+def test_dac_sums_the_drawn_bits():
+    # Bits as drawn before unit elements: code 15 lies 0.107 step below code 16
+    step = 0.0025 * CS
+    params = ideal(cdac1_bits=(1.214 * step, 2.330 * step, 4.356 * step, 8.362 * step, 16.369 * step))
+    assert params.cdac1_at(16) == pytest.approx(CS)
+    assert params.cdac1_at(15) - params.cdac1_at(16) == pytest.approx(-0.107 * step, rel=1e-9)
+    assert params.cdac1_at(0) == pytest.approx(CS - 16.369 * step)
+    assert params.cdac1_at(31) - params.cdac1_at(0) == pytest.approx(32.631 * step)
+    assert model.Modulator(params, code=17).gain == pytest.approx(1 / (1 + 1.214 * 0.0025))
+
+
 @pytest.mark.parametrize("a0_db, band", [(50, 0.54), (70, 0.34)])
 @pytest.mark.parametrize("gain", [1.0, 0.97])
 def test_trimmed_difference_within_the_damped_loop_band(gain, a0_db, band):
     params = ideal(gain=gain, a0=10 ** (a0_db / 20))
-    code = measure.trim_code(gain - 1)
+    code = measure.trim_code(gain - 1, weights=measure.BINARY_WEIGHTS)
     error = model.difference_error_pct(params, code)
     print(f"g = {gain}, A = {a0_db} dB, code {code}: {error:+.3f} %")
     assert abs(error) <= band
@@ -258,7 +278,7 @@ def test_overload_lowers_sndr():
 
 def test_ideal_set_is_valid():
     fields = [field.name for field in dataclasses.fields(model.Parameters)]
-    assert fields[:22] == ["vref", "cs1", "cdac1", "cdac1_step", "ci1", "cp1", "cs2", "cdac2",
+    assert fields[:22] == ["vref", "cs1", "cdac1", "cdac1_bits", "ci1", "cp1", "cs2", "cdac2",
                            "ci2", "cp2", "a0_1", "a0_2", "settle1", "slew1", "phase", "noise1",
                            "noise2", "temp", "comp_offset", "comp_hysteresis", "edge", "swing1"]
 
@@ -266,7 +286,9 @@ def test_ideal_set_is_valid():
 @pytest.mark.parametrize("changes", [
     {"cs1": -0.86e-12}, {"ci2": 0.0}, {"cp1": -1e-15}, {"a0_1": math.nan},
     {"noise1": math.nan}, {"vref": math.inf}, {"settle1": 1.0}, {"temp": -1.0},
-    {"comp_offset": math.inf}, {"slew1": "fast"}, {"cdac1_step": 1e-13}, {"a0_2": 1.0},
+    {"comp_offset": math.inf}, {"slew1": "fast"}, {"cdac1_bits": (2e-15,) * 4}, {"a0_2": 1.0},
+    {"cdac1_bits": (2e-15, 4e-15, -8e-15, 16e-15, 32e-15)}, {"cdac1_bits": [2e-15] * 5},
+    {"cdac1_bits": (2e-15, 4e-15, 8e-15, 16e-15, 0.9e-12)},
 ])
 def test_garbled_parameter_fails(changes):
     with pytest.raises(model.ParameterError):

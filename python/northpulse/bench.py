@@ -571,9 +571,14 @@ def model_sndr(c):
 def trim_bits(c):
     codes = [0, 1, 2, 4, 8, 16, 31]
     errors = measure.trim_bit_weights(balance(c, codes, cycles=WEIGHT_CYCLES)["errors"])
+    steps = measure.code_steps(errors["weights"])
+    log("adjacent-code steps from code 0: " + " ".join(f"{value:.3f}" for value in steps))
+    log(f"worst step {steps[errors['step_below']]:.3f} steps, codes {errors['step_below']} to "
+        f"{errors['step_below'] + 1}")
     for bit, weight in enumerate(errors["weights"]):
         print(f"bit{bit}_steps = {weight:.3f}")
     print(f"weight_err_steps = {errors['worst']:.3f}")
+    print(f"step_err_steps = {errors['worst_step']:.3f}")
 
 
 def int1_balance(c):

@@ -23,7 +23,8 @@ The production trim records 16 steps at PWM duty k/16. The fit takes each
 step's sinc2 mean over its kept decisions and fits
 y = e0 + (1 + e1) x + e2 x^2 + e3 x^3 on x = 2k/16 - 1 for k = 1 to 15.
 Step 0 is reported but not fitted, because its input of -g full scale
-overloads the loop for g > 1.
+overloads the loop for g > 1. The trim code is the one whose drawn Cdac,
+from the table of drawn bit weights, lies nearest Cs.
 """
 
 import argparse
@@ -152,11 +153,12 @@ def step_means(bitstream):
             for bits in bitstream.steps]
 
 
-def fit(means, code=measure.TRIM_MID):
+def fit(means, code=measure.TRIM_MID, weights=measure.DRAWN_WEIGHTS):
     """e0..e3, gain error, offset and trim code from the 16 step means.
 
-    code is the trim code the steps were recorded at. Raises OutOfTrimRange,
-    which carries the fit, when no code cancels the gain error.
+    code is the trim code the steps were recorded at, and weights the trim
+    bits' table that the code is chosen from. Raises OutOfTrimRange, which
+    carries the fit, when no code cancels the gain error.
     """
     means = np.asarray(means, dtype=float)
     if means.shape != (TRIM_STEPS,):
@@ -179,7 +181,7 @@ def fit(means, code=measure.TRIM_MID):
 
     # Pick the code
     try:
-        result["code"] = measure.trim_code(result["gain_error"], mid=code)
+        result["code"] = measure.trim_code(result["gain_error"], mid=code, weights=weights)
     except measure.MeasurementError as error:
         raise OutOfTrimRange(str(error), result) from None
     return result

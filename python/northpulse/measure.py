@@ -5,6 +5,11 @@ import numpy as np
 TRIM_MID = 16
 TRIM_STEP = 0.0025
 TRIM_CODES = 32
+BINARY_WEIGHTS = (1.0, 2.0, 4.0, 8.0, 16.0)
+
+# Drawn trim-bit weights in steps of TRIM_STEP x Cdac(16), LSB first: trim_bits at tt on the
+# extracted int1 (run J, commit 1e1f12a). The production code is chosen from these.
+DRAWN_WEIGHTS = (1.214, 2.330, 4.356, 8.362, 16.369)
 
 
 class MeasurementError(ValueError):
@@ -89,13 +94,51 @@ def charge_balance_offset(ramp_plus, ramp_minus, a1):
     return (ramp_slope(ramp_plus) + ramp_slope(ramp_minus)) / (2.0 * a1)
 
 
-def trim_code(gain_error, mid=TRIM_MID, step=TRIM_STEP, codes=TRIM_CODES):
-    """Trim code that cancels a gain error measured at mid-code."""
-    position = mid + gain_error / step
-    if not -0.5 <= position <= codes - 0.5:
+def code_weight(code, weights=DRAWN_WEIGHTS):
+    """Capacitance that a trim code adds to Cdac(0), in steps."""
+    if not 0 <= code < 2 ** len(weights) or int(code) != code:
+        raise MeasurementError(f"trim code {code} outside 0..{2 ** len(weights) - 1}")
+    return float(sum(weight for bit, weight in enumerate(weights) if int(code) >> bit & 1))
+
+
+def code_steps(weights):
+    """The 2**bits - 1 steps between adjacent codes, in steps."""
+    table = [code_weight(code, weights) for code in range(2 ** len(weights))]
+    return np.diff(table)
+
+
+def worst_step(weights):
+    """Largest |step - 1| over the adjacent codes, and the code below it."""
+    errors = np.abs(code_steps(weights) - 1.0)
+    below = int(np.argmax(errors))
+    return float(errors[below]), below
+
+
+def trimmed_error(gain_error, code, mid=TRIM_MID, weights=DRAWN_WEIGHTS, step=TRIM_STEP):
+    """Gain error left at a code, for a gain error measured at code mid."""
+    origin = code_weight(TRIM_MID, weights)
+    cdac_mid = 1.0 + step * (code_weight(mid, weights) - origin)
+    cdac = 1.0 + step * (code_weight(code, weights) - origin)
+    return (1.0 + gain_error) * cdac_mid / cdac - 1.0
+
+
+def trim_code(gain_error, mid=TRIM_MID, weights=DRAWN_WEIGHTS, step=TRIM_STEP):
+    """Trim code that cancels a gain error measured at code mid, from a table of bit weights.
+
+    g = Cs / Cdac, so the code wanted is the one whose Cdac lies nearest
+    Cs = (1 + gain_error) Cdac(mid). Beyond the end codes by more than half
+    their own step the gain error is out of trim range.
+    """
+    table = np.array([code_weight(code, weights) for code in range(2 ** len(weights))])
+    origin = table[TRIM_MID]
+    wanted = origin + ((1.0 + gain_error) * (1.0 + step * (table[mid] - origin)) - 1.0) / step
+    low = table[0] - (table[1] - table[0]) / 2
+    high = table[-1] + (table[-1] - table[-2]) / 2
+    if not low <= wanted <= high:
         raise MeasurementError(
-            f"out of trim range: gain error {100 * gain_error:+.3f} % needs code {position:.2f}")
-    return int(np.clip(np.floor(position + 0.5), 0, codes - 1))
+            f"out of trim range: gain error {100 * gain_error:+.3f} % needs "
+            f"{wanted - table[0]:.2f} steps above code 0, the array spans {table[-1] - table[0]:.2f}")
+    return int(np.argmin(np.abs(table - wanted)))
 
 
 def state_corrected_mean(bits, x1, discard, kept, a1):
@@ -130,4 +173,5 @@ def trim_bit_weights(balance_errors, step=TRIM_STEP, bits=5):
         raise MeasurementError(f"no balance error at codes {missing}")
     weights = [(balance_errors[0] - balance_errors[2 ** bit]) / step for bit in range(bits)]
     worst = max(abs(weight - 2 ** bit) for bit, weight in enumerate(weights))
-    return {"weights": weights, "worst": worst}
+    step_error, below = worst_step(weights)
+    return {"weights": weights, "worst": worst, "worst_step": step_error, "step_below": below}

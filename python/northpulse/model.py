@@ -27,7 +27,7 @@ TIE = 1e-12
 UNBOUNDED = {"a0_1", "a0_2", "slew1", "swing1"}
 POSITIVE = {"vref", "cs1", "cdac1", "ci1", "cs2", "cdac2", "ci2", "a0_1", "a0_2", "slew1",
             "phase", "temp", "swing1"}
-NON_NEGATIVE = {"cdac1_step", "cp1", "cp2", "noise1", "noise2", "comp_hysteresis", "resonator"}
+NON_NEGATIVE = {"cp1", "cp2", "noise1", "noise2", "comp_hysteresis", "resonator"}
 
 
 class ParameterError(ValueError):
@@ -38,11 +38,11 @@ class ParameterError(ValueError):
 class Parameters:
     """Block figures of one corner in SI units."""
 
-    # References and int1
+    # References and int1, Cdac at mid-code and each trim bit's capacitance, LSB first
     vref: float
     cs1: float
     cdac1: float
-    cdac1_step: float
+    cdac1_bits: tuple
     ci1: float
     cp1: float
 
@@ -76,7 +76,17 @@ class Parameters:
     resonator: float = 0.0
 
     def __post_init__(self):
+        bits = self.cdac1_bits
+        if not isinstance(bits, tuple) or len(bits) != len(measure.BINARY_WEIGHTS):
+            raise ParameterError(f"cdac1_bits must be a tuple of {len(measure.BINARY_WEIGHTS)} "
+                                 f"capacitances, got {bits!r}")
+        for bit, value in enumerate(bits):
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise ParameterError(f"trim bit {bit} capacitance {value!r} must be a positive number")
         for field in dataclasses.fields(self):
+            if field.name == "cdac1_bits":
+                continue
             value = getattr(self, field.name)
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
                 raise ParameterError(f"{field.name} is {value!r}, not a number")
@@ -93,7 +103,7 @@ class Parameters:
             raise ParameterError(f"settle1 = {self.settle1} must lie in [0, 1)")
         if self.a0_1 <= 1 or self.a0_2 <= 1:
             raise ParameterError("an OTA gain of 1 or less leaves no integrator")
-        low = self.cdac1 - measure.TRIM_MID * self.cdac1_step
+        low = self.cdac1_at(0)
         if low <= 0:
             raise ParameterError(f"Cdac at code 0 would be {low:.3e} F")
 
@@ -102,7 +112,8 @@ class Parameters:
         """Nominal capacitors with ideal OTAs, switches and comparator, at 27 C."""
         cs1 = 0.86e-12
         values = dict(
-            vref=0.5, cs1=cs1, cdac1=cs1 / gain, cdac1_step=measure.TRIM_STEP * cs1,
+            vref=0.5, cs1=cs1, cdac1=cs1 / gain,
+            cdac1_bits=tuple(measure.TRIM_STEP * cs1 * weight for weight in measure.BINARY_WEIGHTS),
             ci1=10 * cs1, cp1=0.0, cs2=250e-15, cdac2=75e-15, ci2=1e-12, cp2=0.0,
             a0_1=a0, a0_2=a0, settle1=0.0, slew1=math.inf, phase=23e-9,
             noise1=0.0, noise2=0.0, temp=300.15, comp_offset=0.0, comp_hysteresis=0.0,
@@ -111,10 +122,11 @@ class Parameters:
         return cls(**values)
 
     def cdac1_at(self, code):
-        """int1's DAC capacitance at a trim code."""
+        """int1's DAC capacitance at a trim code: the bits that the code sets, as drawn."""
         if not 0 <= code < measure.TRIM_CODES or int(code) != code:
             raise ParameterError(f"trim code {code} outside 0..{measure.TRIM_CODES - 1}")
-        return self.cdac1 + (code - measure.TRIM_MID) * self.cdac1_step
+        return self.cdac1 + sum(value * (((int(code) >> bit) & 1) - ((measure.TRIM_MID >> bit) & 1))
+                                for bit, value in enumerate(self.cdac1_bits))
 
 
 def pole(sampled, ci, a0):
@@ -174,10 +186,10 @@ class Modulator:
         self.b2 = k2 * params.cdac2 / params.ci2
         self.gain = params.cs1 / cdac1
 
-        # Noise per cycle, units of vref
+        # Noise per cycle, units of vref: kT/C of both phases on both halves
         kt = BOLTZMANN * params.temp
-        ktc1 = math.sqrt(2 * kt * (params.cs1 + cdac1)) / params.ci1
-        ktc2 = math.sqrt(2 * kt * (params.cs2 + params.cdac2)) / params.ci2
+        ktc1 = math.sqrt(4 * kt * (params.cs1 + cdac1)) / params.ci1
+        ktc2 = math.sqrt(4 * kt * (params.cs2 + params.cdac2)) / params.ci2
         ota1 = params.noise1 * (params.cs1 + cdac1 + params.cp1 + cr) / params.ci1
         ota2 = params.noise2 * (params.cs2 + params.cdac2 + params.cp2) / params.ci2
         self.sigma1 = math.hypot(ktc1, ota1) / params.vref

@@ -553,7 +553,7 @@ def amplifier_results(c, text, roles, gates, files, noise):
         raise BenchError("a trim bit of int1 has no capacitor on the summing node")
     fields = {
         "vref": c["vrefh"] - c["vrefl"],
-        "cs1": int1["cs"], "cdac1": int1["cdac"] + bits[4], "cdac1_step": sum(bits) / 31,
+        "cs1": int1["cs"], "cdac1": int1["cdac"] + bits[4], "cdac1_bits": tuple(bits),
         "ci1": int1["ci"], "cp1": int1.get("cp", 0.0) + cgg1,
         "cs2": int2["cs"], "cdac2": int2["cdac"], "ci2": int2["ci"], "cp2": int2.get("cp", 0.0) + cgg2,
         "a0_1": a0_1, "a0_2": a0_2, "swing1": swing1,
@@ -562,7 +562,8 @@ def amplifier_results(c, text, roles, gates, files, noise):
     if noise:
         fields["noise1"], fields["noise2"] = noise_per_sample(files)
     log(f"int1: Cs {1e15 * fields['cs1']:.2f} fF, Cdac(16) {1e15 * fields['cdac1']:.2f} fF, "
-        f"step {1e15 * fields['cdac1_step']:.3f} fF, Ci {1e15 * fields['ci1']:.1f} fF, "
+        "bits " + " ".join(f"{1e15 * value:.3f}" for value in bits) + " fF, "
+        f"Ci {1e15 * fields['ci1']:.1f} fF, "
         f"Cp {1e15 * fields['cp1']:.1f} fF (gate {1e15 * cgg1:.1f} fF), "
         f"A0 {20 * math.log10(a0_1):.2f} dB, clip {1e3 * swing1:.0f} mV")
     log(f"int2: Cs {1e15 * fields['cs2']:.2f} fF, Cdac {1e15 * fields['cdac2']:.2f} fF, "
