@@ -63,14 +63,14 @@ CT0P   cmim tp     up0    -       1.145 1.145   1   1
 CT0N   cmim tn     un0    -       1.145 1.145   1   1
 CT1P   cmim tp     up1    -       1.145 1.145   1   2
 CT1N   cmim tn     un1    -       1.145 1.145   1   2
-CT2P   cmim tp     up2    -       1.645 1.645   1   2
-CT2N   cmim tn     un2    -       1.645 1.645   1   2
-CT3P   cmim tp     up3    -       2.345 2.345   1   2
-CT3N   cmim tn     un3    -       2.345 2.345   1   2
-CT4P   cmim tp     up4    -       3.335 3.335   1   2
-CT4N   cmim tn     un4    -       3.335 3.335   1   2
-CK1    cmim tp     vss    -       1.145 1.145   1   2
-CK2    cmim tn     vss    -       1.145 1.145   1   2
+CT2P   cmim tp     up2    -       1.145 1.145   1   4
+CT2N   cmim tn     un2    -       1.145 1.145   1   4
+CT3P   cmim tp     up3    -       1.145 1.145   1   8
+CT3N   cmim tn     un3    -       1.145 1.145   1   8
+CT4P   cmim tp     up4    -       1.145 1.145   1  16
+CT4N   cmim tn     un4    -       1.145 1.145   1  16
+CK1    cmim tp     vss    -       1.145 1.145   1   1
+CK2    cmim tn     vss    -       1.145 1.145   1   1
 CI1    cmim xp     outp   -        37.8  37.8   1   4
 CI2    cmim xn     outn   -        37.8  37.8   1   4
 S1N    nmos bp     p1d    inp        16  0.13   2   1
@@ -112,30 +112,30 @@ SU0P   nmos up0    trimb0 vrefl     0.5  0.13   1   1
 ST0NN  nmos un0    trim0  dn        0.5  0.13   1   1
 ST0NP  pmos un0    trimb0 dn          1  0.13   1   1
 SU0N   nmos un0    trimb0 vrefl     0.5  0.13   1   1
-ST1PN  nmos up1    trim1  dp        0.5  0.13   1   1
-ST1PP  pmos up1    trimb1 dp          1  0.13   1   1
-SU1P   nmos up1    trimb1 vrefl     0.5  0.13   1   1
-ST1NN  nmos un1    trim1  dn        0.5  0.13   1   1
-ST1NP  pmos un1    trimb1 dn          1  0.13   1   1
-SU1N   nmos un1    trimb1 vrefl     0.5  0.13   1   1
-ST2PN  nmos up2    trim2  dp        0.5  0.13   1   1
-ST2PP  pmos up2    trimb2 dp          1  0.13   1   1
-SU2P   nmos up2    trimb2 vrefl     0.5  0.13   1   1
-ST2NN  nmos un2    trim2  dn        0.5  0.13   1   1
-ST2NP  pmos un2    trimb2 dn          1  0.13   1   1
-SU2N   nmos un2    trimb2 vrefl     0.5  0.13   1   1
-ST3PN  nmos up3    trim3  dp        0.5  0.13   1   1
-ST3PP  pmos up3    trimb3 dp          1  0.13   1   1
-SU3P   nmos up3    trimb3 vrefl     0.5  0.13   1   1
-ST3NN  nmos un3    trim3  dn        0.5  0.13   1   1
-ST3NP  pmos un3    trimb3 dn          1  0.13   1   1
-SU3N   nmos un3    trimb3 vrefl     0.5  0.13   1   1
-ST4PN  nmos up4    trim4  dp        0.5  0.13   1   1
-ST4PP  pmos up4    trimb4 dp          1  0.13   1   1
-SU4P   nmos up4    trimb4 vrefl     0.5  0.13   1   1
-ST4NN  nmos un4    trim4  dn        0.5  0.13   1   1
-ST4NP  pmos un4    trimb4 dn          1  0.13   1   1
-SU4N   nmos un4    trimb4 vrefl     0.5  0.13   1   1
+ST1PN  nmos up1    trim1  dp        0.5  0.13   1   2
+ST1PP  pmos up1    trimb1 dp          1  0.13   1   2
+SU1P   nmos up1    trimb1 vrefl     0.5  0.13   1   2
+ST1NN  nmos un1    trim1  dn        0.5  0.13   1   2
+ST1NP  pmos un1    trimb1 dn          1  0.13   1   2
+SU1N   nmos un1    trimb1 vrefl     0.5  0.13   1   2
+ST2PN  nmos up2    trim2  dp        0.5  0.13   1   4
+ST2PP  pmos up2    trimb2 dp          1  0.13   1   4
+SU2P   nmos up2    trimb2 vrefl     0.5  0.13   1   4
+ST2NN  nmos un2    trim2  dn        0.5  0.13   1   4
+ST2NP  pmos un2    trimb2 dn          1  0.13   1   4
+SU2N   nmos un2    trimb2 vrefl     0.5  0.13   1   4
+ST3PN  nmos up3    trim3  dp        0.5  0.13   1   8
+ST3PP  pmos up3    trimb3 dp          1  0.13   1   8
+SU3P   nmos up3    trimb3 vrefl     0.5  0.13   1   8
+ST3NN  nmos un3    trim3  dn        0.5  0.13   1   8
+ST3NP  pmos un3    trimb3 dn          1  0.13   1   8
+SU3N   nmos un3    trimb3 vrefl     0.5  0.13   1   8
+ST4PN  nmos up4    trim4  dp        0.5  0.13   1  16
+ST4PP  pmos up4    trimb4 dp          1  0.13   1  16
+SU4P   nmos up4    trimb4 vrefl     0.5  0.13   1  16
+ST4NN  nmos un4    trim4  dn        0.5  0.13   1  16
+ST4NP  pmos un4    trimb4 dn          1  0.13   1  16
+SU4N   nmos un4    trimb4 vrefl     0.5  0.13   1  16
 I5     inv  rstb   rst    -           -     -   1   1
 SR1N   nmos xp     rst    vcmx        8  0.13   1   1
 SR1P   pmos xp     rstb   vcmx       16  0.13   2   1
@@ -167,10 +167,20 @@ SEGMENTS = {"R1": 2, "R2": 1, "R3": 3}
 FINGER_MAX = {"nmos": 20.0, "pmos": 20.0}
 UNIT_FINGERS = 2
 
-# Unit-capacitor array per side: active rows and columns, with a dummy ring outside
-ARRAY_ROWS = 6
-ARRAY_COLUMNS = 10
+# Unit-capacitor array per side: rows and columns of Cs and fixed Cdac units between two rows of
+# trim units, with a dummy ring outside
+ARRAY_ROWS = 7
+ARRAY_COLUMNS = 7
 ARRAY_PITCH = 7.0
+ARRAY_UNIT = 4.74
+CENTRE_GAP = 3.0
+
+# Trim rows: every trim bit and the parked fill are minimum units at one pitch, spanning the array's
+# columns, with dummies at the outer end
+TRIM_UNIT = 1.145
+TRIM_SLOTS = 16
+TRIM_DUMMIES = 2
+TRIM_PITCH = 3.04
 
 # Nets whose trunks run on the right; the rest run on the left
 RIGHT = set("""ln inn xn outn fn sn tn bn dn un0 un1 un2 un3 un4 cnt cnb vss p1b p1db p2b p2db dacn dacnb
@@ -549,97 +559,124 @@ def caps_row(name, names):
     return row
 
 
+def paired(members):
+    """Pairs of units for point-symmetric slots: each device's pairs spread evenly, the pairs of odd
+    units in the middle; returns the pairs and a unit left over for the centre slot."""
+    counts = {device.name: device.m // 2 for device in members if device.m >= 2}
+    odd = [device for device in sorted(members, key=lambda device: -device.m) if device.m % 2]
+    spread = sorted(((index + 0.5) / count, name) for name, count in counts.items() for index in range(count))
+    sequence = [(devices[name], devices[name]) for _, name in spread]
+    middle = len(sequence) // 2
+    sequence[middle:middle] = list(zip(odd[0::2], odd[1::2]))
+    return sequence, odd[-1] if len(odd) % 2 else None
+
+
 def array_plan(top_net):
-    """Slot contents of one side's array: (device, bottom net, size) by row and column, centre column last."""
+    """Slot contents of one side's array. Cs and Cdac units by row and column, in snake order with each
+    pair's second unit point-symmetric about the side's centre; trim units by trim row (0 below, 1 above)
+    and position from the centre line outwards, each pair's second unit in the other trim row."""
     members = [device for device in devices.values()
                if device.kind == "cmim" and device.pins[0] == top_net and device.w < 10]
-    pairs = []
-    odd = []
-    for device in sorted(members, key=lambda device: -device.m):
-        for _ in range(device.m // 2):
-            pairs.append(device)
-        if device.m % 2:
-            odd.append(device)
-        placed.add(device.name)
-    if len(odd) % 2:
-        odd.append(None)
-    counts = {}
-    for device in pairs:
-        counts[device.name] = counts.get(device.name, 0) + 1
-    spread = []
-    for device_name, count in counts.items():
-        spread += [((index + 0.5) / count, device_name) for index in range(count)]
-    spread.sort()
-    sequence = [(devices[device_name], devices[device_name]) for _, device_name in spread]
-    middle = len(sequence) // 2
-    sequence[middle:middle] = [(odd[index], odd[index + 1]) for index in range(0, len(odd), 2)]
-    half = ARRAY_ROWS // 2
-    if len(sequence) > half * ARRAY_COLUMNS:
-        sys.exit(f"{top_net}: {2 * len(sequence)} units do not fit the array")
+    placed.update(device.name for device in members)
+    large = [device for device in members if device.w == ARRAY_UNIT]
+    small = [device for device in members if device.w == TRIM_UNIT]
+    if len(large) + len(small) != len(members):
+        sys.exit(f"{top_net}: array units of another size")
+
+    # Cs and fixed Cdac
+    sequence, centre = paired(large)
     plan = [[None] * ARRAY_COLUMNS for _ in range(ARRAY_ROWS)]
+    if 2 * len(sequence) + (centre is not None) != ARRAY_ROWS * ARRAY_COLUMNS:
+        sys.exit(f"{top_net}: {sum(device.m for device in large)} units do not fill the array")
     for index, (first, second) in enumerate(sequence):
         line, column = index // ARRAY_COLUMNS, index % ARRAY_COLUMNS
         if line % 2:
             column = ARRAY_COLUMNS - 1 - column
         plan[line][column] = first
         plan[ARRAY_ROWS - 1 - line][ARRAY_COLUMNS - 1 - column] = second
-    return plan
+    if centre is not None:
+        plan[ARRAY_ROWS // 2][ARRAY_COLUMNS // 2] = centre
+
+    # Trim bits and the parked fill
+    sequence, left_over = paired(small)
+    if left_over is not None or len(sequence) != TRIM_SLOTS:
+        sys.exit(f"{top_net}: {sum(device.m for device in small)} trim units do not fill two trim rows")
+    trim = [[None] * TRIM_SLOTS for _ in range(2)]
+    for position, (first, second) in enumerate(sequence):
+        trim[0][position] = first
+        trim[1][TRIM_SLOTS - 1 - position] = second
+    return {"main": plan, "trim": trim}
 
 
-def array_row(name, plans, line):
-    """One row of the unit array: both sides, dummies outside; line -1 and ARRAY_ROWS are dummy rows.
+def array_row(name, plans, kind, line=0):
+    """One row of the capacitor array, both sides: a dummy row, a row of Cs and Cdac units, or a trim row.
 
     Dummy units are shorted: their bottom plates join the Metal5 island under the row's own top plate.
-    Only the dummy rows and the first active row take their top plate down to the tracks; a TopMetal1
-    spine joins the active rows, so that no top-plate track runs beside the bottom plates' tracks."""
+    Only the dummy rows and the first row of Cs and Cdac take their top plate down to the tracks; a
+    TopMetal1 spine joins the active rows, so that no top-plate track runs beside the bottom plates'
+    tracks."""
     row = Row(name)
     row.cell = layout.create_cell(f"row_{name}")
     cell = row.cell
     pitch = nm(ARRAY_PITCH)
-    unit = nm(4.74)
-    centre_gap = 3000
-    dummy_row = line < 0 or line >= ARRAY_ROWS
+    unit = nm(ARRAY_UNIT)
+    small = nm(TRIM_UNIT)
+    gap = nm(CENTRE_GAP)
+    edge = ARRAY_COLUMNS * pitch + unit + gap // 2
+    height = small if kind == "trim" else unit
+    middle_y = snap(height / 2)
     for side, (top_net, plan) in enumerate(plans):
+        sign = -1 if side == 0 else 1
+
+        # Slots from the centre line outwards, the dummies last
         slots = []
-        for column in range(-1, ARRAY_COLUMNS):
-            device = None if dummy_row or column < 0 else plan[line][column]
-            net, size = (device.pins[1], device.w) if device else (None, 4.74)
-            # Column -1 is outermost; the sides meet at the centre with a wider gap
-            offset = (ARRAY_COLUMNS - 1 - column) * pitch + unit // 2 + centre_gap // 2
-            middle = -offset if side == 0 else offset
-            slots.append((middle, nm(size), net))
-        low = min(middle for middle, _, _ in slots) - unit // 2
-        high = max(middle for middle, _, _ in slots) + unit // 2
-        for middle, size, net in slots:
+        if kind == "trim":
+            for position in range(TRIM_SLOTS + TRIM_DUMMIES):
+                device = plan["trim"][line][position] if position < TRIM_SLOTS else None
+                offset = gap // 2 + position * nm(TRIM_PITCH) + small // 2
+                slots.append((offset, small, device.pins[1] if device else None))
+        else:
+            for column in range(ARRAY_COLUMNS - 1, -2, -1):
+                device = plan["main"][line][column] if kind == "main" and column >= 0 else None
+                offset = (ARRAY_COLUMNS - 1 - column) * pitch + unit // 2 + gap // 2
+                slots.append((offset, unit, device.pins[1] if device else None))
+
+        # Units, each with its plate contact at the outer lower corner
+        for offset, size, net in slots:
             instance = pcell("cmim", w=f"{size / 1000:g}u", l=f"{size / 1000:g}u")
-            corner = (snap(middle - size / 2), snap((unit - size) / 2))
+            corner = (snap(sign * offset - size / 2), snap(middle_y - size / 2))
             cell.insert(pya.CellInstArray(instance.cell_index(), pya.Trans(*corner)))
             if net:
-                plate_contact(cell, row, net, corner[0] - 300, corner[1] - 300)
+                contact_x = corner[0] - 300 if side == 0 else corner[0] + size + 300
+                plate_contact(cell, row, net, contact_x, corner[1] - 300)
+        inner = sign * (slots[0][0] - slots[0][1] // 2)
+        dummies_inner = sign * (slots[-TRIM_DUMMIES][0] - slots[-TRIM_DUMMIES][1] // 2)
+        outer = sign * (slots[-1][0] + slots[-1][1] // 2)
+        island = sign * (edge + 2300)
+
         # Top plates joined by a TopMetal1 strip of the least width through the units' centres, clear of
-        # most of their plate rims, since what the strip overlaps of a rim adds to the unit
-        strip_net = "vss" if dummy_row else top_net
-        middle_y = unit // 2
-        if side == 0:
-            island = low - 2300
-            box(cell, "tm1", island - 630, middle_y - 820, high - 600, middle_y + 820)
-        else:
-            island = high + 2300
-            box(cell, "tm1", low + 600, middle_y - 820, island + 630, middle_y + 820)
+        # most of their plate rims, since what the strip overlaps of a rim adds to the unit. On a trim
+        # row the strip runs over the innermost unit's rim too, as over every other trim unit's.
+        strip_net = "vss" if kind == "dummy" else top_net
+        strip_end = inner - sign * 600 if kind == "trim" else inner + sign * 600
+        box(cell, "tm1", island + sign * 630, middle_y - 820, strip_end, middle_y + 820)
+
         # Dummy plates joined to the island
-        if dummy_row:
-            box(cell, "m5", low - 600, middle_y - 600, high + 600, middle_y + 600)
-        box(cell, "m5", island, middle_y - 600, low if side == 0 else high, middle_y + 600)
-        if dummy_row or line == 0:
+        if kind == "dummy":
+            box(cell, "m5", inner - sign * 600, middle_y - 600, outer + sign * 600, middle_y + 600)
+        joined = dummies_inner if kind == "trim" else outer
+        box(cell, "m5", island, middle_y - 600, joined, middle_y + 600)
+        if kind == "dummy" or (kind == "main" and line == 0):
             top_contact(cell, row, strip_net, island, middle_y)
         else:
             box(cell, "m5", island - 310, middle_y - 310, island + 310, middle_y + 310)
             square(cell, "topvia1", island, middle_y, 210)
-        if not dummy_row:
+        if kind != "dummy":
             row.spines.append((island - 630, island + 1010) if side == 0 else (island - 1010, island + 630))
-    row.left = -(ARRAY_COLUMNS * pitch + centre_gap // 2 + 3500)
+    row.strip_top = middle_y + 820
+    row.left = -(edge + 3500)
     row.right = -row.left
-    row.bottom, row.top = -600, unit + 600
+    row.bottom, row.top = -600, height + 600
     return row
 
 
@@ -654,23 +691,33 @@ def mirrored(order):
     return [(name, width, group, index >= len(order) / 2) for index, (name, width, group, _) in enumerate(order)]
 
 
-# Tail and sinks over two rows, the tail device in the middle
-tail, left, right = units("M3"), units("M12") + units("M10"), units("M13") + units("M11")
-rows.append(mos_row("sinks_0", "nmos", mirrored(left[:len(left) // 2] + tail[:len(tail) // 2]
-                                                 + right[:len(right) // 2][::-1])))
-rows.append(mos_row("sinks_1", "nmos", mirrored(left[len(left) // 2:] + tail[len(tail) // 2:]
-                                                 + right[len(right) // 2:][::-1])))
+# Tail and sinks over two rows, the matched sinks side by side in the middle and the tail split
+# around them. M10 and M11 have seven units each, so the second row places their last three about
+# a common centroid with M12 and M13 between them.
+tail = units("M3")
+sinks = {name: units(name) for name in ("M10", "M11", "M12", "M13")}
+middles = [["M10", "M11", "M11", "M10", "M10", "M11", "M11", "M10"],
+           ["M10", "M11", "M11", "M12", "M10", "M13", "M10", "M11"]]
+for line, middle in enumerate(middles):
+    half = tail[line * len(tail) // 2:(line + 1) * len(tail) // 2]
+    order = half[:len(half) // 2] + [sinks[name].pop() for name in middle] + half[len(half) // 2:]
+    rows.append(mos_row(f"sinks_{line}", "nmos", mirrored(order)))
+if any(sinks.values()):
+    sys.exit("sink units left over")
 
-# The matched pairs, the larger ones over two rows
+# The matched pairs over two rows each, dummy fingers at the ends
+left_dummy, right_dummy = dummies("M8")
 for line, order in enumerate(interdigitated("M8", "M9", lines=2)):
-    rows.append(mos_row(f"cascodes_n_{line}", "nmos", order))
+    rows.append(mos_row(f"cascodes_n_{line}", "nmos", left_dummy + order + right_dummy))
+left_dummy, right_dummy = dummies("M6")
 for line, order in enumerate(interdigitated("M6", "M7", middle=("SR5",), lines=2)):
-    rows.append(mos_row(f"cascodes_p_{line}", "pmos", order))
+    rows.append(mos_row(f"cascodes_p_{line}", "pmos", left_dummy + order + right_dummy))
 left_dummy, right_dummy = dummies("M4")
 for line, order in enumerate(interdigitated("M4", "M5", middle=("MPD",), lines=2)):
     rows.append(mos_row(f"sources_{line}", "pmos", left_dummy + order + right_dummy))
 left_dummy, right_dummy = dummies("M1")
-rows.append(mos_row("pair", "nmos", left_dummy + interdigitated("M1", "M2")[0] + right_dummy))
+for line, order in enumerate(interdigitated("M1", "M2", lines=2)):
+    rows.append(mos_row(f"pair_{line}", "nmos", left_dummy + order + right_dummy))
 rows.append(caps_row("integrating", ["CI1", "CI2"]))
 
 # The other capacitors in one row, twins at mirrored places
@@ -726,8 +773,9 @@ for kind in ("nmos", "pmos"):
         rows.append(mos_row(f"switches_{kind}_{number}", kind, left + centre + right))
 
 plans = [("tp", array_plan("tp")), ("tn", array_plan("tn"))]
-for line in range(-1, ARRAY_ROWS + 1):
-    rows.append(array_row(f"array_{line + 1}", plans, line))
+stack = [("dummy", 0), ("trim", 0)] + [("main", line) for line in range(ARRAY_ROWS)] + [("trim", 1), ("dummy", 0)]
+for number, (kind, line) in enumerate(stack):
+    rows.append(array_row(f"array_{number}", plans, kind, line))
 
 missing = [name for name in devices if name not in placed]
 if missing:
@@ -828,7 +876,7 @@ for row in rows:
 for side in range(2):
     spined = [row for row in rows if row.spines]
     low, high = spined[0].spines[side]
-    box(top, "tm1", low + spined[0].shift, spined[0].base, high + spined[0].shift, spined[-1].base + nm(4.74))
+    box(top, "tm1", low + spined[0].shift, spined[0].base, high + spined[0].shift, spined[-1].base + spined[-1].strip_top)
 
 # Trunks, with the ports labelled at their upper ends
 for net, levels in track_y.items():
