@@ -30,6 +30,9 @@ KEPT = RECORD - DISCARD
 A1 = 0.1
 BALANCE_CYCLES = 8
 BALANCE_RESET = 2
+# The power-up reset of a charge balance lasts this many cycles more than a record's. With the
+# first segment at the records' release, it read 0.104 % high at ff_hot whatever its code.
+BALANCE_WARMUP = 10
 # trim_bits takes each bit's weight from a difference of two balances, so
 # 4-cycle ramps serve: on an 8-cycle run at tt, cutting each ramp to its first
 # 4 cycles moved the worst weight from 0.073 to 0.082 steps.
@@ -219,7 +222,12 @@ def pwl(levels, first, length, vdd):
 
 def segment_start(index, cycles=BALANCE_CYCLES):
     """First cycle of a balance segment: two reset cycles, the ramp, one cycle to read it."""
-    return RESET_CYCLES - BALANCE_RESET + index * (BALANCE_RESET + cycles + 1)
+    return RESET_CYCLES + BALANCE_WARMUP - BALANCE_RESET + index * (BALANCE_RESET + cycles + 1)
+
+
+def balance_release_ns():
+    """End of the power-up reset of a balance run, at the start of phi2 in its first segment."""
+    return (segment_start(0) + BALANCE_RESET - 1) * PERIOD_NS + 25.0
 
 
 def balance_deck(c, runs, wave, cycles=BALANCE_CYCLES):
@@ -235,7 +243,8 @@ def balance_deck(c, runs, wave, cycles=BALANCE_CYCLES):
     polarity = [1 if sign > 0 else 0 for _, sign in runs]
     trims = [pwl([trim_levels(code)[bit] for code, _ in runs], first, length, vdd)
              for bit in range(TRIM_BITS)]
-    reset_points = [f"0 {vdd}", f"{RESET_RELEASE_NS}n {vdd}", f"{RESET_RELEASE_NS + 0.1}n 0"]
+    release = balance_release_ns()
+    reset_points = [f"0 {vdd}", f"{release}n {vdd}", f"{release + 0.1}n 0"]
     for index in range(1, len(runs)):
         rise = segment_start(index, cycles) * PERIOD_NS + 2.0
         fall = (segment_start(index, cycles) + BALANCE_RESET - 1) * PERIOD_NS + 25.0

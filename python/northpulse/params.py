@@ -358,7 +358,7 @@ class ProbePlan:
 
     def reset_windows(self):
         """(rise, fall) of reset in ns: from power-up, then two cycles a segment."""
-        windows = [(0.0, bench.RESET_RELEASE_NS)]
+        windows = [(0.0, bench.balance_release_ns())]
         for start in self.starts[1:]:
             windows.append((start * PERIOD_NS + 2.0,
                             (start + bench.BALANCE_RESET - 1) * PERIOD_NS + 25.0))
