@@ -7,9 +7,10 @@ TRIM_STEP = 0.0025
 TRIM_CODES = 32
 BINARY_WEIGHTS = (1.0, 2.0, 4.0, 8.0, 16.0)
 
-# Drawn trim-bit weights in steps of TRIM_STEP x Cdac(16), LSB first: trim_bits at tt on the
-# extracted int1 (run J, commit 1e1f12a). The production code is chosen from these.
-DRAWN_WEIGHTS = (1.214, 2.330, 4.356, 8.362, 16.369)
+# Drawn trim-bit weights in steps of TRIM_STEP x Cdac(16), LSB first, as printed by
+# `signoff sim signoff/northpulse.toml trim_bits --corner tt` on the extracted int1 of commit
+# e32dc58. The production code is chosen from these.
+DRAWN_WEIGHTS = (1.204, 2.270, 4.460, 8.831, 17.723)
 
 
 class MeasurementError(ValueError):
