@@ -78,7 +78,7 @@ Ports
        to +1. Release it with the falling clock edge.
    * - trim0 to trim4
      - in
-     - feedback DAC trim, code 16 at mid-scale, 0.25 % a step
+     - feedback DAC trim, code 16 at mid-scale, about 0.28 % a step (the drawn code table)
    * - dout
      - out
      - bitstream, high for +1, valid 2 ns after the rising clock edge
@@ -114,9 +114,36 @@ PWM test stimulus for high-resolution Sigma-Delta ADCs", section 3.1, centred at
 
    It fits y = e0 + (1 + e1) x + e2 x^2 + e3 x^3 on x = 2k/16 - 1 for k = 1 to 15 (k = 0 is
    overloaded for g above 1 and is printed, not fitted), and prints e0 to e3, the gain error
-   e1, the offset e0 and the code 16 + round(e1 / 0.25 %).
-4. Program that code. The offset is reported and never trimmed. A code outside 0 to 31 is an
-   error ("out of trim range"), and the fitter exits with status 1.
+   e1, the offset e0 and the trim code.
+4. Program that code. The offset is reported and never trimmed. A gain error that lies more
+   than half an end step beyond code 0 or code 31 is an error ("out of trim range"), and the
+   fitter exits with status 1.
+
+The code is chosen from the drawn code table, not from 0.25 % a code. g is Cs / Cdac, so the
+fitter picks the code whose Cdac lies nearest Cs = (1 + e1) Cdac(16). Cdac at a code is
+Cdac(16) plus 0.25 % of Cdac(16) for every step that the code's bits weigh above code 16's:
+
+.. list-table:: Drawn code table (trim_bits at tt, extracted int1)
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Bit
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+   * - Weight, steps of 0.25 % of Cdac(16)
+     - 1.204
+     - 2.270
+     - 4.460
+     - 8.831
+     - 17.723
+
+Every minimum MIM unit of the trim array weighs about 1.11 steps with its rim, so bit 4 weighs
+17.7 steps rather than 16, and the 31 codes span -4.58 to +4.34 % around code 16 in steps of
+0.90 to 1.20 of 0.25 %. Across that span the choice leaves at most 0.157 % of gain error on a
+part whose bits weigh what the table says (``test_production_choice_holds_across_the_span``).
 
 The stimulus takes 16 x (2 + 64 + 960) = 16416 clock cycles, 0.82 ms at 20 MHz.
 
@@ -415,6 +442,6 @@ Plots
 
 .. figure:: int1_layout.png
 
-   int1 as drawn, 253 by 495 um with 192 MIM devices.
+   int1 as drawn, 253 by 579 um with 232 MIM devices.
 
 The plots are drawn by ``doc/plots.py`` from the runs of ``make datasheet`` (run K).

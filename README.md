@@ -32,13 +32,20 @@ the edge term. Duties 12/16 and 4/16 give an ideal difference of 1.0 full scale.
 
 ## Layout of int1
 
-int1 is drawn by `layout/int1.py` from the kit's PCells, 253 by 495 um with 192 MIM devices.
-The input pair, the fold-node sources and both cascode pairs are common-centroid over two rows
-with dummy fingers at the ends. Cs, the fixed part of Cdac and the trim units share one array of
-6 by 10 units a side inside a ring of dummies. Each trim bit is two units sized to its weight
-(bit 0 is one unit), placed point-symmetric about the array's centre, so the fixed rim
-capacitance of a unit stays a small part of each bit. The two halves of the differential
-circuit are mirror images.
+int1 is drawn by `layout/int1.py` from the kit's PCells, 253 by 579 um with 232 MIM devices.
+Cs and the fixed part of Cdac fill an array of 7 by 7 units of 4.74 um a side, between two rows
+of minimum 1.145 um MIM units, inside a ring of dummies. Trim bit k is 2^k of those minimum
+units, placed point-symmetric about the array's centre, each unit with its own plate contact and
+its own unit switch, so the rim, track and switch capacitance grow with the bit. Off units are
+parked on vrefl. The input pair is common-centroid over two rows, the fold-node sources and both
+cascode pairs are common-centroid with dummy fingers at the ends of their rows, and the CMFB
+sinks M10 to M13 lie side by side between the two halves of the tail M3. The two halves of the
+differential circuit are mirror images.
+
+Each minimum unit weighs about 1.11 steps of 0.25 % with its rim, so the drawn array spans
+-4.6 to +4.3 % around code 16 in steps of about 0.28 %, and the production code is chosen from
+the drawn code table (the bit weights that `trim_bits` measures at tt, in
+`python/northpulse/measure.py`), not from 0.25 % a code.
 
 Magic extracts every finger and every MIM unit of the drawing as its own device, which made each
 deck that holds int1 two to three times slower. `make build/layout/int1.pex.spice` extracts int1
@@ -289,7 +296,7 @@ Run the model benches behind the datasheet's plots and redraw the plots in `doc/
 | pwm | in | PWM test stimulus from `pwm_gen` |
 | test_en | in | high: the input switch takes vrefh and vrefl, crossed by pwm |
 | rst | in | high: both integrators cleared, the comparator held in precharge and d set to +1; release it with the falling clock edge |
-| trim0 to trim4 | in | DAC trim, code 16 at mid-scale, 0.25 % a step |
+| trim0 to trim4 | in | DAC trim, code 16 at mid-scale, about 0.28 % a step (the drawn code table) |
 | dout | out | bitstream, high for +1, valid 2 ns after the rising clock edge |
 
 ## Benches
