@@ -384,6 +384,48 @@ Trim step heavier than drawn
    steps on the schematic (worst 0.025), from ``trim_bits`` at tt. int1 now holds 192 MIM
    devices.
 
+Code 15 below code 16 (review finding U1)
+   With the bits sized to their weight, ``trim_bits`` read 1.214, 2.330, 4.356, 8.362 and
+   16.369 steps at tt in run J, so code 15 lay only 0.107 step below code 16 (0.152 at ss_cold,
+   0.310 at ff_hot), and a part at e1 = -0.35 % trimmed by 0.25 % a code took code 15 and kept
+   -0.32 %. Each bit's units carried one rim of their own whatever their size, so the small bits
+   were heavy and bit 4 was not. Trim bit k is now 2^k identical minimum units, each with its own
+   plate contact, Metal2 drop, TopMetal1 overlap and unit switch (0.5 um NMOS and 1 um PMOS
+   to dp, 0.5 um NMOS to vrefl), in two rows of 16 a side above and below the Cs and Cdac units,
+   each unit's partner point-symmetric about the array's centre. ``trim_bits`` on commit
+   e32dc58 reads 1.204 to 17.723 steps at tt, 1.221 to 17.456 at ss_cold and 1.233 to 18.061 at
+   ff_hot, and the 31 adjacent-code steps lie within 0.81 to 1.23 steps at every corner
+   (``trim_steps`` 0.204, 0.221 and 0.233). int1 holds 232 MIM devices and settles in at most
+   17.16 ns (ss_cold, 85 C, 1.14 V).
+
+Trim bits against 2^k steps
+   ``trim_weights`` holds each bit within 0.5 step of 2^k steps of 0.25 %. Three drawings were
+   tried, each from ``trim_bits`` on the extracted int1:
+
+   1. Every bit from one unit size, 1.145 um (the first drawing): 1.24, 2.35, 4.69, 9.37 and
+      18.28 steps at tt, worst 2.28.
+   2. Bits sized to their weight, two units a bit (run J): 1.214 to 16.369 steps, worst 0.369 at
+      tt, 0.314 at ss_cold and 0.355 at ff_hot, met, but code 15 lay 0.107 step below code 16
+      (the entry above).
+   3. Identical minimum units, 2^k a bit (commit e32dc58): worst 1.723 at tt, 1.456 at ss_cold
+      and 2.061 at ff_hot, with every adjacent step within 1 +- 0.233.
+
+   A minimum unit (MIM.a, 1.14 um) weighs 2.15 fF in the kit's model and about 1.11 steps with
+   its rim, and a lone minimum unit extracts 0.139 fF of fringe, so no drawing of identical units
+   brings bit 4 within 0.5 of 16 steps. The row stays open with the third drawing's figures,
+   because the production code now comes from the drawn code table and the adjacent steps are
+   what the trim needs.
+
+Dummy-row top plates left floating
+   After the redraw LVS found 30 MIM classes against 26, with four dummy units whose top plates
+   lay on nets of their own, and DRC flagged TV1.d and TM1.a at the island. The TopMetal1 strip
+   started on the inner side of the island and missed its TopVia1. It now runs 0.63 um past the
+   island on the outer side.
+
+Trim rows off the 5 nm grid
+   A row 1.145 um tall put its centre line on 572.5 nm, and 80 Metal5, TopVia1 and TopMetal1
+   shapes came out off grid. The row's centre line is snapped to the grid.
+
 Every deck with the drawn int1 three times slower
    The first CI run on the drawn int1 did not finish within its 120 minutes. Its int1
    configuration ended, but the modulator benches were still running. In the whole sign-off
@@ -664,6 +706,12 @@ Peak SNDR short of 60 dB
    reach. The search in attempt 3 and the worst-case figures ran on the model's ideal set
    (A0 = 50 dB, kT/C at 27 C, 60 uV of OTA noise) while the model was written.
 
+kT/C noise 3 dB low (review finding U5)
+   The model drew int1's kT/C as 2kT (Cs + Cdac) of charge a cycle. Each half samples its
+   capacitors in both phases, and the two halves add in the differential charge, so it is
+   4kT (Cs + Cdac), and likewise for int2. A unit test holds the noise a cycle to the hand value
+   (3.927e-5 of vref for int1 and 1.468e-4 for int2 at 27 C).
+
 Measurement code
 ----------------
 
@@ -673,3 +721,15 @@ Trim bits 4 to 8 % light
    ramp reads (Cs - Cdac(code)) / Cdac(16), which equals g - 1 only at code 16, and the weights
    had been computed as if it were g - 1 at every code. The weights are now the differences from
    code 0, which give 0.99, 1.99, 3.98, 7.96 and 15.93 steps from the same run.
+
+
+First balance segment high at ff_hot
+   With the unit-element array ``trim_bits`` at ff_hot read every bit about 0.4 step heavy
+   (1.631 to 18.455 steps), which made the step from code 15 to code 16 -0.21. The first
+   segment of the balance run read 0.104 % high with its offset 0.46 mV above every other
+   segment's, whatever its code: run with code 1 first, code 0 read in line and code 1 took the
+   error. Every weight is taken against code 0, so all five moved together. The first segment
+   started with the records' reset release, 475 ns after the supply ramp. The power-up reset of
+   the balance and probe runs is now ten cycles longer, and ``trim_bits`` at ff_hot on commit
+   e32dc58 reads 1.233 to 18.061 steps with every adjacent step within 0.90 to 1.23. The slow
+   node behind it was not traced.
