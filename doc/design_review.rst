@@ -101,7 +101,8 @@ First review
      - moderate
      - Each run must take 10 minutes or less on one thread. int1 stays under about 300 MIM
        devices.
-     - int1 is drawn with 192 MIM devices, and its capacitance extraction takes about 9 s. A
+     - int1 is drawn with 232 MIM devices since its trim array became unit elements (192
+       before), and its capacitance extraction took about 9 s with 192. A
        record still takes 12.3 to 15.9 processor-minutes, and the whole CI run misses its 150
        processor-minutes: 313.5 on commit df74eab and 354.8 in run J of the README, with the model
        and logic benches
@@ -110,10 +111,12 @@ First review
    * - R9
      - A trim code clipped at 0 or 31 passes silently with up to 0.34 % of gain error left.
      - moderate
-     - ``trim_code`` fails with "out of trim range" outside -0.5 to 31.5, and so does the
-       fitter, which exits with status 1.
-     - Unit test ``test_trim_code_out_of_range_fails``. ``tests/test_fit.py``: g = 1.045 fails
-       out of range (16 + e1/0.25 % = 34.03), g = 1.0375 gives code 31.
+     - ``trim_code`` fails with "out of trim range" more than half an end step beyond code 0
+       or code 31 of its code table, and so does the fitter, which exits with status 1.
+     - Unit test ``test_trim_code_out_of_range_fails``. ``tests/test_fit.py`` on an ideal
+       binary array: g = 1.045 fails out of range (16 + e1/0.25 % = 34.03), g = 1.0375 gives
+       code 31; the fitter's command fails g = 1.045 on the drawn table too, whose span ends at
+       +4.34 %.
    * - R10
      - After reset the first strobe sees x2 = 0 exactly, so a matched StrongARM has nothing to
        decide on and the model and circuit part from the first cycle.
