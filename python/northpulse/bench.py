@@ -1,7 +1,9 @@
 """Modulator benches run by the sign-off tool as commands."""
 
 import argparse
+import dataclasses
 import io
+import json
 import os
 import re
 import subprocess
@@ -61,6 +63,10 @@ STEP = "1n"
 # x2 = -b2, never an exact zero.
 RESET_RELEASE_NS = (RESET_CYCLES - 1) * PERIOD_NS + 25.0
 
+
+# Nodes a record keeps: dout, int1's and int2's outputs, the comparator's strobe and latch
+RECORD_NODES = ("v(dout)", "v(xnp.x1p)", "v(xnp.x1n)", "v(xnp.x2p)", "v(xnp.x2n)", "v(xnp.strobe)",
+                "v(xnp.d)")
 
 # int1's summing nodes, the gates of its input pair
 SUMMING_NODES = {"xp", "xn"}
@@ -194,13 +200,13 @@ def modulator_deck(c, duty, trim_code, wave):
         "xpwm pwm pwm_logic vdd vss sg13g2_buf_1",
         "",
         ".control",
-        "save v(dout) v(xnp.x1p) v(xnp.x1n) i(vsupply) i(vrefh_source) i(vrefl_source)",
+        f"save {' '.join(RECORD_NODES)} i(vsupply) i(vrefh_source) i(vrefl_source)",
         TRUNCATION,
         f"tran {STEP} {stop_ns}n uic",
         f"meas tran isupply avg i(vsupply) from={start_ns}n to={end_ns}n",
         f"meas tran irefh avg i(vrefh_source) from={start_ns}n to={end_ns}n",
         f"meas tran irefl avg i(vrefl_source) from={start_ns}n to={end_ns}n",
-        f"wrdata {wave} v(dout) v(xnp.x1p) v(xnp.x1n)",
+        f"wrdata {wave} {' '.join(RECORD_NODES)}",
         f"print {drawn_probe(c['netlist'])}",
         ".endc",
         ".end",
@@ -338,6 +344,11 @@ def run_ngspice(c, name, deck):
         if not stalled or attempt:
             break
         (c["dir"] / f"{name}.gear.log").write_text(output)
+
+        # Keep what the stalled run wrote for comparison with the rerun
+        for wave in re.findall(r"^wrdata (\S+)", text, re.M):
+            if Path(wave).is_file():
+                Path(wave).rename(Path(wave).with_suffix(".gear.txt"))
         log(f"{name}: ngspice stopped with timestep too small under gear")
     raise BenchError(f"{name}: ngspice failed ({result.returncode}); see {log_path}: "
                      + "; ".join(problems[:3]))
@@ -369,7 +380,7 @@ def modulator_run(c, duty, trim_code):
     tag = f"duty{duty}_code{trim_code}"
     wave = c["dir"] / f"{tag}.txt"
     text = run_ngspice(c, tag, modulator_deck(c, duty, trim_code, wave))
-    time, (dout, x1p, x1n) = read_wave(wave, 3)
+    time, (dout, x1p, x1n, x2p, x2n, *_) = read_wave(wave, len(RECORD_NODES))
     decision_times = (RESET_CYCLES + np.arange(RECORD)) * PERIOD_NS * 1e-9 + 40e-9
     levels = np.interp(decision_times, time, dout)
     if np.any(np.abs(levels - c["vdd"] / 2) < 0.2 * c["vdd"]):
@@ -377,6 +388,7 @@ def modulator_run(c, duty, trim_code):
     bits = (levels > c["vdd"] / 2).astype(int)
     x1_times = phi1_sample_times(RESET_CYCLES, RECORD + 1)
     x1 = (np.interp(x1_times, time, x1p) - np.interp(x1_times, time, x1n)) / (c["vrefh"] - c["vrefl"])
+    x2 = (np.interp(x1_times, time, x2p) - np.interp(x1_times, time, x2n)) / (c["vrefh"] - c["vrefl"])
     power = (-measured(text, "isupply") * c["vdd"]
              - measured(text, "irefh") * c["vrefh"] - measured(text, "irefl") * c["vrefl"])
     running = time > RESET_RELEASE_NS * 1e-9
@@ -384,7 +396,7 @@ def modulator_run(c, duty, trim_code):
     sampled_peak = float(np.max(np.abs(x1))) * (c["vrefh"] - c["vrefl"])
     log(f"{tag}: first decisions {''.join(map(str, bits[:12]))}, power {1e3 * power:.3f} mW, "
         f"x1 peak {1e3 * sampled_peak:.1f} mV at phi1, {1e3 * wave_peak:.1f} mV anywhere")
-    return {"bits": bits, "x1": x1, "power": power, "drawn": drawn_value(text),
+    return {"bits": bits, "x1": x1, "x2": x2, "power": power, "drawn": drawn_value(text),
             "x1_peak": sampled_peak, "x1_wave_peak": wave_peak}
 
 
@@ -468,6 +480,10 @@ def mod_trim(c):
     # int1's charge balance within the probe run, the integrators held beside it
     parameters, extra = model_parameters(c, "model", probe=True)
     gain_error = extra["gain_error"]
+
+    # Keep the exact parameter set for comparisons with the records
+    (c["dir"] / "model_parameters.json").write_text(
+        json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
     code = measure.trim_code(gain_error)
     log(f"charge balance {100 * gain_error:+.4f} %, trim code {code}")
     result = duty_pair(c, code)
