@@ -50,6 +50,21 @@ def test_first_strobe_sees_minus_b2():
     assert x2 == pytest.approx(-0.075)
 
 
+def test_trace_follows_the_ideal_loop_from_reset():
+    bits, x1, x2 = model.Modulator(ideal()).trace_pwm(12, 4)
+    print("x1", x1, "x2", x2)
+    assert x1[:3] == pytest.approx([-0.2, 0.0, 0.2], abs=1e-12)
+    assert x2[:3] == pytest.approx([-0.075, -0.05, 0.025], abs=1e-12)
+    assert bits.tolist() == [0, 0, 1, 0]
+
+
+def test_trace_gives_the_record_bits():
+    params = ideal(a0_1=316.0, a0_2=316.0, comp_offset=-0.75e-3)
+    bits, x1, x2 = model.Modulator(params, 17).trace_pwm(4, 160)
+    assert np.array_equal(bits, model.record(params, 4, 17))
+    assert x1.shape == x2.shape == (161,)
+
+
 # Charge-conserving pole
 
 def test_pole_and_branch_gain_at_50_db():

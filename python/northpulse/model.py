@@ -217,22 +217,39 @@ class Modulator:
             self._loop(u[:1], forced=np.array([1]))
         return self._loop(u, forced)
 
-    def run_pwm(self, duty, cycles):
-        """Test mode from reset: pwm_gen at duty/16 on the sampling input, bits out."""
+    def pwm_inputs(self, duty, cycles):
+        """Sampled input of test mode at duty/16, the release cycle first, in full-scale units."""
         if not 0 <= duty < PERIOD or int(duty) != duty:
             raise ValueError(f"duty {duty} outside 0..{PERIOD - 1}")
-        self.reset()
-
-        # Level of pwm in each cycle, the release cycle first
         count = np.arange(cycles) % PERIOD
         pwm = np.concatenate(([0], (count < duty).astype(int)))
         edges = np.diff(pwm) != 0
         u = 2.0 * pwm - 1.0
         u[1:] -= self.params.edge * edges
+        return u
+
+    def run_pwm(self, duty, cycles):
+        """Test mode from reset: pwm_gen at duty/16 on the sampling input, bits out."""
+        u = self.pwm_inputs(duty, cycles)
+        self.reset()
 
         # Integrate the release cycle on pwm's reset level
         self._loop(u[:1], forced=np.array([1]))
         return self._loop(u[1:])
+
+    def trace_pwm(self, duty, cycles):
+        """run_pwm with x1 and x2 before each decision and after the last, in units of vref."""
+        u = self.pwm_inputs(duty, cycles)
+        self.reset()
+        self._loop(u[:1], forced=np.array([1]))
+        bits = np.empty(cycles, dtype=int)
+        x1 = np.empty(cycles + 1)
+        x2 = np.empty(cycles + 1)
+        for n in range(cycles):
+            x1[n], x2[n] = self.x1, self.x2
+            bits[n] = self._loop(u[n + 1:n + 2])[0]
+        x1[cycles], x2[cycles] = self.x1, self.x2
+        return bits, x1, x2
 
     def _loop(self, u, forced=None):
         params = self.params
