@@ -2,7 +2,7 @@
 
 import pytest
 
-from northpulse import bench
+from northpulse import bench, model
 
 INT1 = """.subckt int1 vdd vss inp inn vrefh vrefl outp outn
 XM1 fp xp tail vss sg13_lv_nmos w=64u l=0.7u ng=16 m=1
@@ -41,3 +41,30 @@ def test_input_pair_ignores_other_pairs_on_an_inner_node():
                 "XT4 up4 trim4 dp vss sg13_lv_nmos w=0.5u l=0.13u\n.ends")
     device = bench.input_pair(INT1.replace(".ends", switches))
     assert device[0] == "XM1"
+
+
+# mod_trim's figures, an ideal model set and fixed transistor figures in place of ngspice
+
+def mod_trim_figures(tmp_path, monkeypatch, capsys, gain):
+    parameters = model.Parameters.ideal(gain=gain)
+    extra = {"gain_error": 0.0, "draws": {"model_probe": 0.0}}
+    monkeypatch.setattr(bench, "model_parameters", lambda c, tag, probe=False: (parameters, extra))
+    monkeypatch.setattr(bench, "duty_pair", lambda c, code: {
+        "diff_err_pct": 0.3, "corrected_err_pct": 0.2, "power_mw": 1.0, "drawn": (0.0, 0.0)})
+    bench.mod_trim({"dir": tmp_path})
+    out = capsys.readouterr().out
+    print(out)
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.strip().splitlines())}
+
+
+def test_mod_trim_state_corrects_the_model_records(tmp_path, monkeypatch, capsys):
+    figures = mod_trim_figures(tmp_path, monkeypatch, capsys, 1.01)
+    assert figures["trim_code"] == 16
+    assert figures["model_corrected_err_pct"] == pytest.approx(1.0, abs=0.03)
+    assert figures["corrected_agree_pct"] == pytest.approx(figures["model_corrected_err_pct"] - 0.2, abs=1e-4)
+    assert figures["agree_pct"] == pytest.approx(figures["model_diff_err_pct"] - 0.3, abs=1e-4)
+
+
+def test_mod_trim_ideal_model_has_no_corrected_error(tmp_path, monkeypatch, capsys):
+    figures = mod_trim_figures(tmp_path, monkeypatch, capsys, 1.0)
+    assert figures["model_corrected_err_pct"] == pytest.approx(0.0, abs=1e-6)

@@ -36,6 +36,9 @@ BALANCE_RESET = 2
 # 4-cycle ramps serve: on an 8-cycle run at tt, cutting each ramp to its first
 # 4 cycles moved the worst weight from 0.073 to 0.082 steps.
 WEIGHT_CYCLES = 4
+# A record's figure can hinge on one decision taken within a millivolt of the
+# comparator's threshold, so each record logs its closest ones.
+TIES_LOGGED = 4
 DUTY_HIGH = 12
 DUTY_LOW = 4
 TRIM_BITS = 5
@@ -388,7 +391,11 @@ def modulator_run(c, duty, trim_code):
     bits = (levels > c["vdd"] / 2).astype(int)
     x1_times = phi1_sample_times(RESET_CYCLES, RECORD + 1)
     x1 = (np.interp(x1_times, time, x1p) - np.interp(x1_times, time, x1n)) / (c["vrefh"] - c["vrefl"])
-    x2 = (np.interp(x1_times, time, x2p) - np.interp(x1_times, time, x2n)) / (c["vrefh"] - c["vrefl"])
+
+    # x2 1 ns before each strobe, the comparator's input as it decides
+    strobe_times = (RESET_CYCLES + np.arange(RECORD)) * PERIOD_NS * 1e-9 - 1e-9
+    x2 = (np.interp(strobe_times, time, x2p) - np.interp(strobe_times, time, x2n)) / (c["vrefh"] - c["vrefl"])
+    closest = np.argsort(np.abs(x2))[:TIES_LOGGED]
     power = (-measured(text, "isupply") * c["vdd"]
              - measured(text, "irefh") * c["vrefh"] - measured(text, "irefl") * c["vrefl"])
     running = time > RESET_RELEASE_NS * 1e-9
@@ -396,6 +403,9 @@ def modulator_run(c, duty, trim_code):
     sampled_peak = float(np.max(np.abs(x1))) * (c["vrefh"] - c["vrefl"])
     log(f"{tag}: first decisions {''.join(map(str, bits[:12]))}, power {1e3 * power:.3f} mW, "
         f"x1 peak {1e3 * sampled_peak:.1f} mV at phi1, {1e3 * wave_peak:.1f} mV anywhere")
+    log(f"{tag}: decisions closest to the threshold: "
+        + ", ".join(f"{index} at {1e3 * x2[index] * (c['vrefh'] - c['vrefl']):+.2f} mV"
+                    for index in sorted(closest)))
     return {"bits": bits, "x1": x1, "x2": x2, "power": power, "drawn": drawn_value(text),
             "x1_peak": sampled_peak, "x1_wave_peak": wave_peak}
 
@@ -489,15 +499,23 @@ def mod_trim(c):
     result = duty_pair(c, code)
 
     # The model's record pair at the same code, noiseless as the transistors are
-    high = model.record(parameters, DUTY_HIGH, code)
-    low = model.record(parameters, DUTY_LOW, code)
+    traces = {duty: model.Modulator(parameters, code).trace_pwm(duty, RECORD)
+              for duty in (DUTY_HIGH, DUTY_LOW)}
+    high, low = traces[DUTY_HIGH][0], traces[DUTY_LOW][0]
     model_error = measure.duty_difference_error(measure.sinc2_mean(high, DISCARD, KEPT),
                                                 measure.sinc2_mean(low, DISCARD, KEPT),
                                                 DUTY_HIGH, DUTY_LOW)
-    log(f"model duty{DUTY_HIGH}_code{code}: first decisions {''.join(map(str, high[:12]))}")
-    log(f"model duty{DUTY_LOW}_code{code}: first decisions {''.join(map(str, low[:12]))}")
+    model_corrected = measure.duty_difference_error(
+        *(measure.state_corrected_mean(traces[duty][0], traces[duty][1], DISCARD, KEPT, A1)
+          for duty in (DUTY_HIGH, DUTY_LOW)), DUTY_HIGH, DUTY_LOW)
+    for duty, (bits, _, x2) in traces.items():
+        closest = np.argsort(np.abs(x2[:RECORD]))[:TIES_LOGGED]
+        log(f"model duty{duty}_code{code}: first decisions {''.join(map(str, bits[:12]))}, closest to "
+            "the threshold: " + ", ".join(f"{index} at {1e3 * x2[index] * parameters.vref:+.2f} mV"
+                                          for index in sorted(closest)))
     log(f"difference error {model_error:+.4f} % on the model, {result['diff_err_pct']:+.4f} % "
-        f"on transistors")
+        f"on transistors; state-corrected {model_corrected:+.4f} % and "
+        f"{result['corrected_err_pct']:+.4f} %")
 
     print(f"gain_err_pct = {100 * gain_error:.4f}")
     print(f"trim_code = {code}")
@@ -506,6 +524,8 @@ def mod_trim(c):
     print(f"model_diff_err_pct = {model_error:.4f}")
     # With an ideal difference of one full scale, the errors' difference is in % of full scale
     print(f"agree_pct = {model_error - result['diff_err_pct']:.4f}")
+    print(f"model_corrected_err_pct = {model_corrected:.4f}")
+    print(f"corrected_agree_pct = {model_corrected - result['corrected_err_pct']:.4f}")
 
     # Every parameter deck and both records draw int1's mismatch alike
     draws = dict(extra["draws"], **{f"duty{duty}": value
