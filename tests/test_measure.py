@@ -152,3 +152,47 @@ def test_charge_balance_offset_cancels_the_gain_term():
 def test_charge_balance_offset_needs_a_positive_a1():
     with pytest.raises(measure.MeasurementError):
         measure.charge_balance_offset(np.zeros(9), np.zeros(9), 0.0)
+
+
+def int2_record(a2, b2, memory, offset, pole=1.0, cycles=40, seed=3):
+    """x1, x2 and decisions of an int2 driven by a random walk of x1 and random decisions."""
+    rng = np.random.default_rng(seed)
+    bits = rng.integers(0, 2, cycles)
+    levels = 2 * bits - 1
+    x1 = np.cumsum(rng.uniform(-0.2, 0.2, cycles + 1))
+    x2 = np.zeros(cycles + 1)
+    previous = 1
+    for n in range(cycles):
+        x2[n + 1] = pole * x2[n] + a2 * x1[n] - b2 * levels[n] + memory * previous + offset
+        previous = levels[n]
+    return x1, x2, bits
+
+
+def test_int2_transfer_recovers_each_term():
+    x1, x2, bits = int2_record(0.222, 0.072, 0.012, -0.0007)
+    result = measure.int2_transfer(x1, x2, bits)
+    print(result)
+    assert result["a2"] == pytest.approx(0.222, abs=1e-9)
+    assert result["b2"] == pytest.approx(0.072, abs=1e-9)
+    assert result["memory"] == pytest.approx(0.012, abs=1e-9)
+    assert result["offset"] == pytest.approx(-0.0007, abs=1e-9)
+
+
+def test_int2_transfer_without_memory():
+    x1, x2, bits = int2_record(0.25, 0.075, 0.0, 0.0)
+    result = measure.int2_transfer(x1, x2, bits)
+    assert result["memory"] == pytest.approx(0.0, abs=1e-9)
+    assert result["b2"] == pytest.approx(0.075, abs=1e-9)
+
+
+def test_int2_transfer_needs_changing_decisions():
+    x1, x2, _ = int2_record(0.25, 0.075, 0.0, 0.0)
+    with pytest.raises(measure.MeasurementError, match="separate"):
+        measure.int2_transfer(x1, x2, np.ones(40, dtype=int))
+
+
+def test_int2_transfer_takes_the_leak_out():
+    x1, x2, bits = int2_record(0.222, 0.072, 0.012, 0.0, pole=0.99)
+    result = measure.int2_transfer(x1, x2, bits, pole=0.99)
+    assert result["a2"] == pytest.approx(0.222, abs=1e-9)
+    assert result["memory"] == pytest.approx(0.012, abs=1e-9)

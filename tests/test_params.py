@@ -161,3 +161,43 @@ def test_trim_conditions_need_the_header_lines(tmp_path):
     header.write_text("* no temperature\n.param vdd=1.26\n")
     with pytest.raises(BenchError):
         params.at_conditions({"header": str(header), "dir": tmp_path, "vdd": 1.26}, 1.2, 27.0, "trim")
+
+
+# int2's transfer and the residues from a loop run, a model trace written as the run's waveform
+
+def loop_wave(path, truth, pattern, vref=0.5, common=0.6):
+    from northpulse import bench, model
+
+    modulator = model.Modulator(truth)
+    u = modulator.pwm_inputs(params.LOOP_DUTY, len(pattern))
+    modulator.reset()
+    modulator.integrate(u[0], 1)
+    rows = []
+    for cycle in range(len(pattern) + 1):
+        strobe = (bench.RESET_CYCLES + cycle) * bench.PERIOD_NS * 1e-9
+        for moment in (strobe - 1.5e-9, strobe + 20.5e-9):
+            x1, x2 = modulator.x1 * vref / 2, modulator.x2 * vref / 2
+            rows.append([moment, common + x1, moment, common - x1, moment, common + x2, moment, common - x2])
+        if cycle < len(pattern):
+            modulator.integrate(u[cycle + 1], 1 if pattern[cycle] else -1)
+    np.savetxt(path, rows)
+
+
+def test_loop_results_read_back_int2_and_the_residues(tmp_path):
+    from northpulse import model
+
+    base = model.Parameters.ideal(a0=1000.0, offset1=-0.001)
+    known = {"settle2": 0.1, "dac2_loss": 0.03, "dac2_memory": 0.15, "drift2": -0.4e-3,
+             "reset1": -0.0128, "reset2": -0.0068}
+    pattern = params.loop_pattern()
+    loop_wave(tmp_path / "loop.txt", model.Parameters(**dict(vars(base), **known)), pattern)
+    terms = params.loop_results({"vrefh": 0.85, "vrefl": 0.35}, pattern, tmp_path / "loop.txt", vars(base))
+    print(terms)
+    for name, value in known.items():
+        assert terms[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+def test_loop_pattern_changes_often():
+    pattern = params.loop_pattern()
+    assert len(pattern) == params.LOOP_CYCLES
+    assert 4 <= np.count_nonzero(np.diff(pattern)) <= params.LOOP_CYCLES - 4
