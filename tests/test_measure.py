@@ -154,27 +154,29 @@ def test_charge_balance_offset_needs_a_positive_a1():
         measure.charge_balance_offset(np.zeros(9), np.zeros(9), 0.0)
 
 
-def int2_record(a2, b2, memory, offset, pole=1.0, cycles=40, seed=3):
+def int2_record(a2, b2, memory, offset, pole=1.0, input_memory=0.0, cycles=40, seed=3):
     """x1, x2 and decisions of an int2 driven by a random walk of x1 and random decisions."""
     rng = np.random.default_rng(seed)
     bits = rng.integers(0, 2, cycles)
     levels = 2 * bits - 1
     x1 = np.cumsum(rng.uniform(-0.2, 0.2, cycles + 1))
     x2 = np.zeros(cycles + 1)
-    previous = 1
+    previous, last = 1, x1[0]
     for n in range(cycles):
-        x2[n + 1] = pole * x2[n] + a2 * x1[n] - b2 * levels[n] + memory * previous + offset
-        previous = levels[n]
+        x2[n + 1] = (pole * x2[n] + a2 * x1[n] + input_memory * last - b2 * levels[n]
+                     + memory * previous + offset)
+        previous, last = levels[n], x1[n]
     return x1, x2, bits
 
 
 def test_int2_transfer_recovers_each_term():
-    x1, x2, bits = int2_record(0.222, 0.072, 0.012, -0.0007)
+    x1, x2, bits = int2_record(0.211, 0.0735, 0.0097, -0.0007, input_memory=0.016)
     result = measure.int2_transfer(x1, x2, bits)
     print(result)
-    assert result["a2"] == pytest.approx(0.222, abs=1e-9)
-    assert result["b2"] == pytest.approx(0.072, abs=1e-9)
-    assert result["memory"] == pytest.approx(0.012, abs=1e-9)
+    assert result["a2"] == pytest.approx(0.211, abs=1e-9)
+    assert result["input_memory"] == pytest.approx(0.016, abs=1e-9)
+    assert result["b2"] == pytest.approx(0.0735, abs=1e-9)
+    assert result["memory"] == pytest.approx(0.0097, abs=1e-9)
     assert result["offset"] == pytest.approx(-0.0007, abs=1e-9)
 
 
@@ -182,6 +184,7 @@ def test_int2_transfer_without_memory():
     x1, x2, bits = int2_record(0.25, 0.075, 0.0, 0.0)
     result = measure.int2_transfer(x1, x2, bits)
     assert result["memory"] == pytest.approx(0.0, abs=1e-9)
+    assert result["input_memory"] == pytest.approx(0.0, abs=1e-9)
     assert result["b2"] == pytest.approx(0.075, abs=1e-9)
 
 

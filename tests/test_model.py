@@ -75,11 +75,12 @@ def test_release_starts_from_the_reset_residues():
 
 
 def test_int2_terms_read_back_from_a_record():
-    params = ideal(settle2=0.1, dac2_loss=0.05, dac2_memory=0.15)
+    params = ideal(settle2=0.1, sample2_memory=0.06, dac2_loss=0.05, dac2_memory=0.15)
     bits, x1, x2 = model.Modulator(params, 17).trace_pwm(12, 160)
     result = measure.int2_transfer(x1, x2, bits)
     print(result)
     assert result["a2"] == pytest.approx(0.25 * 0.9, abs=1e-9)
+    assert result["input_memory"] == pytest.approx(0.25 * 0.06, abs=1e-9)
     assert result["b2"] == pytest.approx(0.075 * 0.95, abs=1e-9)
     assert result["memory"] == pytest.approx(0.075 * 0.15, abs=1e-9)
 
@@ -364,8 +365,14 @@ def test_int1_offset_adds_to_the_input():
     assert x1 == pytest.approx(0.1 * 0.002)
 
 
-def test_int2_drift_in_volts_a_cycle():
-    modulator = model.Modulator(ideal(drift2=0.001))
+def test_int2_sample_keeps_part_of_the_last_x1():
+    modulator = model.Modulator(ideal(sample2_memory=0.1))
     modulator.reset()
-    _, x2 = modulator.integrate(0.0, 1)
-    assert x2 == pytest.approx(-0.075 + 0.002)
+    modulator.integrate(1.0, -1)
+    _, first = modulator.integrate(1.0, 1)
+    _, second = modulator.integrate(1.0, 1)
+
+    # x1 is 0.2 after the first cycle and stays there; int2 takes 0.25 x1 and
+    # 0.025 of the x1 it sampled the cycle before
+    assert first == pytest.approx(0.075 + 0.25 * 0.2 - 0.075)
+    assert second == pytest.approx(first + 0.25 * 0.2 + 0.025 * 0.2 - 0.075)

@@ -187,8 +187,8 @@ def test_loop_results_read_back_int2_and_the_residues(tmp_path):
     from northpulse import model
 
     base = model.Parameters.ideal(a0=1000.0, offset1=-0.001)
-    known = {"settle2": 0.1, "dac2_loss": 0.03, "dac2_memory": 0.15, "drift2": -0.4e-3,
-             "reset1": -0.0128, "reset2": -0.0068}
+    known = {"settle2": 0.15, "sample2_memory": 0.065, "dac2_loss": 0.02, "dac2_memory": 0.13,
+             "reset1": -0.0127, "reset2": -0.0055}
     pattern = params.loop_pattern()
     loop_wave(tmp_path / "loop.txt", model.Parameters(**dict(vars(base), **known)), pattern)
     terms = params.loop_results({"vrefh": 0.85, "vrefl": 0.35}, pattern, tmp_path / "loop.txt", vars(base))

@@ -542,19 +542,19 @@ def loop_results(c, pattern, wave, fields):
     fit = measure.int2_transfer(x1, x2, pattern, plain.p2)
 
     # Fractions of int2's capacitor terms
-    terms = {"settle2": 1.0 - fit["a2"] / plain.a2, "dac2_loss": 1.0 - fit["b2"] / plain.b2,
-             "dac2_memory": fit["memory"] / plain.b2, "drift2": fit["offset"] * vref}
+    terms = {"settle2": 1.0 - fit["a2"] / plain.a2, "sample2_memory": fit["input_memory"] / plain.a2,
+             "dac2_loss": 1.0 - fit["b2"] / plain.b2, "dac2_memory": fit["memory"] / plain.b2}
 
-    # Residues from the model's release cycle with int2's terms
+    # Residues from the model's release cycle with int2's terms, which is linear in them
     released = model.Modulator(model.Parameters(**dict(fields, **terms)), measure.TRIM_MID)
     released.reset()
     x1_model, x2_model = released.integrate(-1.0, 1)
     reset1 = (x1[0] - x1_model) / released.p1
-    reset2 = (x2[0] - x2_model - released.a2 * reset1) / released.p2
+    reset2 = (x2[0] - x2_model - (released.a2 + released.sample_memory2) * reset1) / released.p2
     terms.update(reset1=reset1 * vref, reset2=reset2 * vref)
-    log(f"loop run: int2 a2 {fit['a2']:.4f} (capacitors {plain.a2:.4f}), b2 {fit['b2']:.4f} "
-        f"({plain.b2:.4f}), {fit['memory']:+.4f} from the last decision, drift "
-        f"{1e3 * fit['offset'] * vref:+.3f} mV a cycle; x1 and x2 at the first strobe "
+    log(f"loop run: int2 a2 {fit['a2']:.4f} (capacitors {plain.a2:.4f}) and {fit['input_memory']:+.4f} "
+        f"of the last x1, b2 {fit['b2']:.4f} ({plain.b2:.4f}) and {fit['memory']:+.4f} of the last "
+        f"decision, drift {1e3 * fit['offset'] * vref:+.3f} mV a cycle; x1 and x2 at the first strobe "
         f"{1e3 * x1[0] * vref:+.2f} and {1e3 * x2[0] * vref:+.2f} mV, residues "
         f"{1e3 * terms['reset1']:+.2f} and {1e3 * terms['reset2']:+.2f} mV")
     return terms
@@ -817,7 +817,7 @@ def describe(fields):
             f"settling residue {fields['settle1']:.2e}, slope {fields['slew1'] / 1e6:.0f} V/us, "
             f"noise {1e6 * fields['noise1']:.1f} / {1e6 * fields['noise2']:.1f} uV, "
             f"comparator offset {1e3 * fields['comp_offset']:+.2f} mV, edge {fields['edge']:+.2e}, "
-            f"int2 sample, DAC and memory {fields.get('settle2', 0.0):+.3f} / "
-            f"{fields.get('dac2_loss', 0.0):+.3f} / {fields.get('dac2_memory', 0.0):+.3f}, residues "
+            f"int2 sample {fields.get('settle2', 0.0):+.3f} / {fields.get('sample2_memory', 0.0):+.3f}, "
+            f"DAC {fields.get('dac2_loss', 0.0):+.3f} / {fields.get('dac2_memory', 0.0):+.3f}, residues "
             f"{1e3 * fields.get('reset1', 0.0):+.2f} / {1e3 * fields.get('reset2', 0.0):+.2f} mV, "
             f"{fields['temp'] - 273.15:.0f} C")
