@@ -48,7 +48,7 @@ def test_input_pair_ignores_other_pairs_on_an_inner_node():
 def mod_trim_figures(tmp_path, monkeypatch, capsys, gain):
     parameters = model.Parameters.ideal(gain=gain)
     extra = {"gain_error": 0.0, "draws": {"model_probe": 0.0}}
-    monkeypatch.setattr(bench, "model_parameters", lambda c, tag, probe=False, loop=False: (parameters, extra))
+    monkeypatch.setattr(bench, "model_parameters", lambda c, tag, probe=False: (parameters, extra))
     monkeypatch.setattr(bench, "duty_pair", lambda c, code: {
         "diff_err_pct": 0.3, "corrected_err_pct": 0.2, "power_mw": 1.0, "drawn": (0.0, 0.0)})
     bench.mod_trim({"dir": tmp_path})

@@ -65,39 +65,6 @@ def test_trace_gives_the_record_bits():
     assert x1.shape == x2.shape == (161,)
 
 
-def test_release_starts_from_the_reset_residues():
-    modulator = model.Modulator(ideal(reset1=-0.0138, reset2=-0.005))
-    modulator.reset()
-    assert (modulator.x1, modulator.x2) == pytest.approx((-0.0276, -0.01))
-    x1, x2 = modulator.integrate(-1.0, 1)
-    assert x1 == pytest.approx(-0.2276)
-    assert x2 == pytest.approx(-0.01 - 0.25 * 0.0276 - 0.075)
-
-
-def test_int2_terms_read_back_from_a_record():
-    params = ideal(settle2=0.1, sample2_memory=0.06, dac2_loss=0.05, dac2_memory=0.15)
-    bits, x1, x2 = model.Modulator(params, 17).trace_pwm(12, 160)
-    result = measure.int2_transfer(x1, x2, bits)
-    print(result)
-    assert result["a2"] == pytest.approx(0.25 * 0.9, abs=1e-9)
-    assert result["input_memory"] == pytest.approx(0.25 * 0.06, abs=1e-9)
-    assert result["b2"] == pytest.approx(0.075 * 0.95, abs=1e-9)
-    assert result["memory"] == pytest.approx(0.075 * 0.15, abs=1e-9)
-
-
-def test_int2_memory_follows_the_last_decision():
-    modulator = model.Modulator(ideal(dac2_memory=0.2))
-    modulator.reset()
-
-    # The latch is set through reset, so the first step carries +0.015
-    x1, x2 = modulator.integrate(0.0, -1)
-    assert x2 == pytest.approx(0.075 + 0.015)
-
-    # After d = -1 the carried part turns negative
-    x1, x2 = modulator.integrate(0.0, -1)
-    assert x2 == pytest.approx(0.09 + 0.25 * 0.1 + 0.075 - 0.015)
-
-
 # Charge-conserving pole
 
 def test_pole_and_branch_gain_at_50_db():
@@ -356,23 +323,3 @@ def test_swing_peaks_under_pwm():
 def test_forced_decisions_must_be_signs():
     with pytest.raises(ValueError):
         model.Modulator(ideal()).run([0.1, 0.2], forced=[1, 0])
-
-
-def test_int1_offset_adds_to_the_input():
-    modulator = model.Modulator(ideal(offset1=0.002))
-    modulator.reset()
-    x1, _ = modulator.integrate(1.0, 1)
-    assert x1 == pytest.approx(0.1 * 0.002)
-
-
-def test_int2_sample_keeps_part_of_the_last_x1():
-    modulator = model.Modulator(ideal(sample2_memory=0.1))
-    modulator.reset()
-    modulator.integrate(1.0, -1)
-    _, first = modulator.integrate(1.0, 1)
-    _, second = modulator.integrate(1.0, 1)
-
-    # x1 is 0.2 after the first cycle and stays there; int2 takes 0.25 x1 and
-    # 0.025 of the x1 it sampled the cycle before
-    assert first == pytest.approx(0.075 + 0.25 * 0.2 - 0.075)
-    assert second == pytest.approx(first + 0.25 * 0.2 + 0.025 * 0.2 - 0.075)

@@ -172,6 +172,7 @@ def modulator_deck(c, duty, trim_code, wave):
     stop_ns = (RESET_CYCLES + RECORD + 1) * PERIOD_NS
     start_ns = (RESET_CYCLES + DISCARD) * PERIOD_NS
     end_ns = (RESET_CYCLES + RECORD) * PERIOD_NS
+    duty_bits = [(duty >> bit) & 1 for bit in (3, 2, 1, 0)]
     lines = [
         f"* north-pulse modulator, duty {duty}/16, trim code {trim_code}",
         f".include {c['header']}",
@@ -187,7 +188,19 @@ def modulator_deck(c, duty, trim_code, wave):
         "* Output load",
         "xload dout_load dout vdd vss sg13g2_inv_1",
         "",
-        *pwm_generator(vdd, duty),
+        "* PWM generator, co-simulated, with its output cell",
+    ]
+    for bit, level in zip((3, 2, 1, 0), duty_bits):
+        lines.append(f"vduty{bit} duty{bit} 0 {vdd * level}")
+    lines += [
+        "abridge [clk rst duty3 duty2 duty1 duty0] [dclk drst dduty3 dduty2 dduty1 dduty0] logic_in",
+        f".model logic_in adc_bridge in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} "
+        "rise_delay=10p fall_delay=10p",
+        "agenerator [dclk drst dduty3 dduty2 dduty1 dduty0] [dpwm] pwm_generator",
+        f".model pwm_generator d_cosim simulation=\"{COSIM}\"",
+        "adriver [dpwm] [pwm_logic] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+        "xpwm pwm pwm_logic vdd vss sg13g2_buf_1",
         "",
         ".control",
         f"save {' '.join(RECORD_NODES)} i(vsupply) i(vrefh_source) i(vrefl_source)",
@@ -202,24 +215,6 @@ def modulator_deck(c, duty, trim_code, wave):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def pwm_generator(vdd, duty):
-    """pwm_gen co-simulated at duty/16, with its output cell driving pwm."""
-    duty_bits = [(duty >> bit) & 1 for bit in (3, 2, 1, 0)]
-    lines = ["* PWM generator, co-simulated, with its output cell"]
-    for bit, level in zip((3, 2, 1, 0), duty_bits):
-        lines.append(f"vduty{bit} duty{bit} 0 {vdd * level}")
-    return lines + [
-        "abridge [clk rst duty3 duty2 duty1 duty0] [dclk drst dduty3 dduty2 dduty1 dduty0] logic_in",
-        f".model logic_in adc_bridge in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} "
-        "rise_delay=10p fall_delay=10p",
-        "agenerator [dclk drst dduty3 dduty2 dduty1 dduty0] [dpwm] pwm_generator",
-        f".model pwm_generator d_cosim simulation=\"{COSIM}\"",
-        "adriver [dpwm] [pwm_logic] logic_out",
-        f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-        "xpwm pwm pwm_logic vdd vss sg13g2_buf_1",
-    ]
 
 
 def pwl(levels, first, length, vdd):
@@ -464,11 +459,11 @@ def mod_typ(c):
     print(f"power_mw = {result['power_mw']:.4f}")
 
 
-def model_parameters(c, tag, probe=False, noise=True, loop=False):
+def model_parameters(c, tag, probe=False, noise=True):
     """A model parameter set from short runs of the blocks at this corner and sample."""
     from . import model, params
 
-    fields, extra = params.block_parameters(c, tag, BALANCE_CYCLES if probe else None, noise, loop)
+    fields, extra = params.block_parameters(c, tag, BALANCE_CYCLES if probe else None, noise)
     log(f"{tag} parameters: {params.describe(fields)}")
     return model.Parameters(**fields), extra
 
@@ -493,7 +488,7 @@ def mod_trim(c):
     from . import model
 
     # int1's charge balance within the probe run, the integrators held beside it
-    parameters, extra = model_parameters(c, "model", probe=True, loop=True)
+    parameters, extra = model_parameters(c, "model", probe=True)
     gain_error = extra["gain_error"]
 
     # Keep the exact parameter set for comparisons with the records

@@ -131,30 +131,3 @@ def trim_bit_weights(balance_errors, step=TRIM_STEP, bits=5):
     weights = [(balance_errors[0] - balance_errors[2 ** bit]) / step for bit in range(bits)]
     worst = max(abs(weight - 2 ** bit) for bit, weight in enumerate(weights))
     return {"weights": weights, "worst": worst}
-
-
-def int2_transfer(x1, x2, bits, pole=1.0):
-    """int2's charge transfer from a record of its input, output and decisions.
-
-    x1 and x2 are in units of the reference difference, one sample before each
-    decision and one after the last; bits are the decisions (0/1). A least-squares
-    fit of x2[n+1] - pole x2[n] = a2 x1[n] + input_memory x1[n-1] - b2 d[n]
-    + memory d[n-1] + offset over the cycles after the first gives the five terms.
-    """
-    levels = bits_to_levels(bits)
-    x1 = np.asarray(x1, dtype=float)
-    x2 = np.asarray(x2, dtype=float)
-    if x1.shape != (levels.size + 1,) or x2.shape != x1.shape:
-        raise MeasurementError("x1 and x2 need one sample a decision and one more")
-    if not (np.all(np.isfinite(x1)) and np.all(np.isfinite(x2))):
-        raise MeasurementError("x1 and x2 must be finite")
-    if levels.size < 10:
-        raise MeasurementError(f"{levels.size} decisions are too few to fit int2")
-    cycles = np.arange(1, levels.size)
-    terms = np.column_stack((x1[cycles], x1[cycles - 1], -levels[cycles], levels[cycles - 1],
-                             np.ones(cycles.size)))
-    if np.linalg.matrix_rank(terms) < terms.shape[1]:
-        raise MeasurementError("the decisions and x1 do not separate int2's terms")
-    coefficients, *_ = np.linalg.lstsq(terms, x2[cycles + 1] - pole * x2[cycles], rcond=None)
-    a2, input_memory, b2, memory, offset = (float(value) for value in coefficients)
-    return {"a2": a2, "input_memory": input_memory, "b2": b2, "memory": memory, "offset": offset}

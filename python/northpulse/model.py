@@ -75,22 +75,6 @@ class Parameters:
     # Feedback from x2 into int1 as Cr / Ci1, absent from the circuit
     resonator: float = 0.0
 
-    # int2 as it transfers charge, each a fraction: the part of x1 its sample
-    # misses, the part of the last cycle's x1 that its sample keeps, the part of
-    # its DAC step it misses, and the part of the last decision's DAC step that
-    # the next cycle carries
-    settle2: float = 0.0
-    sample2_memory: float = 0.0
-    dac2_loss: float = 0.0
-    dac2_memory: float = 0.0
-
-    # x1 and x2 in volts as reset is released
-    reset1: float = 0.0
-    reset2: float = 0.0
-
-    # int1's input-referred offset in full-scale units
-    offset1: float = 0.0
-
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
@@ -107,9 +91,6 @@ class Parameters:
                 raise ParameterError(f"{field.name} = {value} must not be negative")
         if not 0 <= self.settle1 < 1:
             raise ParameterError(f"settle1 = {self.settle1} must lie in [0, 1)")
-        for name in ("settle2", "sample2_memory", "dac2_loss", "dac2_memory"):
-            if not -1 < getattr(self, name) < 1:
-                raise ParameterError(f"{name} = {getattr(self, name)} must lie within (-1, 1)")
         if self.a0_1 <= 1 or self.a0_2 <= 1:
             raise ParameterError("an OTA gain of 1 or less leaves no integrator")
         low = self.cdac1 - measure.TRIM_MID * self.cdac1_step
@@ -189,10 +170,8 @@ class Modulator:
         self.b_in = k1 * params.cs1 / params.ci1
         self.b_dac = k1 * cdac1 / params.ci1
         self.b_res = k1 * params.resonator
-        self.a2 = k2 * params.cs2 / params.ci2 * (1.0 - params.settle2)
-        self.sample_memory2 = k2 * params.cs2 / params.ci2 * params.sample2_memory
-        self.b2 = k2 * params.cdac2 / params.ci2 * (1.0 - params.dac2_loss)
-        self.memory2 = k2 * params.cdac2 / params.ci2 * params.dac2_memory
+        self.a2 = k2 * params.cs2 / params.ci2
+        self.b2 = k2 * params.cdac2 / params.ci2
         self.gain = params.cs1 / cdac1
 
         # Noise per cycle, units of vref
@@ -207,10 +186,9 @@ class Modulator:
         self.reset()
 
     def reset(self):
-        """Reset both integrators to their residues and pwm_gen, with the latch set (d = +1)."""
-        self.x1 = self.params.reset1 / self.params.vref
-        self.x2 = self.params.reset2 / self.params.vref
-        self.sampled = self.x1
+        """Clear both integrators and pwm_gen, with the latch set (d = +1)."""
+        self.x1 = 0.0
+        self.x2 = 0.0
         self.d = 1
         self.released = False
         self.peak1 = 0.0
@@ -294,16 +272,12 @@ class Modulator:
         vref = params.vref
         p1, p2 = self.p1, self.p2
         b_in, b_dac, b_res, a2, b2 = self.b_in, self.b_dac, self.b_res, self.a2, self.b2
-        memory2, sample_memory2 = self.memory2, self.sample_memory2
-        offset1 = params.offset1
-        x1, x2, d, sampled = self.x1, self.x2, self.d, self.sampled
+        x1, x2, d = self.x1, self.x2, self.d
         peak1, peak2 = self.peak1, self.peak2
         inputs = u.tolist()
         decisions = None if forced is None else [int(value) for value in forced]
 
         for n in range(count):
-            previous = d
-
             # Strobe on x2 held from the last phi2, with hysteresis about the last d
             if decisions is None:
                 d = 1 if x2 * vref + offset + d * half > TIE else -1
@@ -312,15 +286,14 @@ class Modulator:
             bits[n] = d > 0
 
             # Integrate with d in phi2
-            step = b_in * (inputs[n] + offset1) - b_dac * d - b_res * x2
+            step = b_in * inputs[n] - b_dac * d - b_res * x2
             if linear:
                 moved = step
             elif math.isinf(params.slew1):
                 moved = step * keep
             else:
                 moved = settled(step, params)
-            x2 = p2 * x2 + a2 * x1 + sample_memory2 * sampled - b2 * d + memory2 * previous + noise2[n]
-            sampled = x1
+            x2 = p2 * x2 + a2 * x1 - b2 * d + noise2[n]
             x1 = p1 * x1 + moved + noise1[n]
             if x1 > clip:
                 x1 = clip
@@ -333,7 +306,7 @@ class Modulator:
             if abs(x2) > peak2:
                 peak2 = abs(x2)
 
-        self.x1, self.x2, self.d, self.sampled = x1, x2, d, sampled
+        self.x1, self.x2, self.d = x1, x2, d
         self.peak1, self.peak2 = peak1, peak2
         self.released = True
         return bits

@@ -32,13 +32,6 @@ RAMP_SPAN = 0.012
 # The step of the probe run: int1's phi2 held this long, so the step reaches its settled value
 STEP_HOLD_NS = 150.0
 
-# The loop run forces the ideal loop's first decisions at 12/16, which keep x1 and x2
-# within their swings in the judged records and change often enough to separate int2's terms.
-LOOP_DUTY = 12
-LOOP_CYCLES = 24
-# The latch output follows the strobe by about a nanosecond
-LOOP_DECISION_NS = 1.0
-
 PHI2_CONTROLS = {"p1": 0, "p1b": 1, "p1d": 0, "p1db": 1, "p2": 1, "p2b": 0, "p2d": 1, "p2db": 0,
                  "dacp": 1, "dacpb": 0, "dacn": 0, "dacnb": 1, "rst": 0}
 
@@ -469,97 +462,6 @@ def probe_deck(c, plan, wave):
     return "\n".join(lines) + "\n"
 
 
-def loop_pattern():
-    """Decisions forced in the loop run, 0/1."""
-    from . import model
-
-    return model.record(model.Parameters.ideal(), LOOP_DUTY, cycles=LOOP_CYCLES)
-
-
-def loop_deck(c, pattern, wave):
-    """The judged record's start with d forced: power-up, reset, then the decisions given.
-
-    pwm_gen runs at 12/16 as in the judged deck, and the comparator stays on x2,
-    so int2 carries its own load. Only the phases cell's d input is cut.
-    """
-    vdd = c["vdd"]
-    points = [f"0 {vdd}"]
-    for cycle, bit in enumerate(pattern):
-        edge = (bench.RESET_CYCLES + cycle) * PERIOD_NS + LOOP_DECISION_NS
-        before = 1 if cycle == 0 else pattern[cycle - 1]
-        points += [f"{edge:.3f}n {vdd * before}", f"{edge + 0.1:.3f}n {vdd * bit}"]
-    stop_ns = (bench.RESET_CYCLES + len(pattern) + 1) * PERIOD_NS
-    trims = [vdd * level for level in bench.trim_levels(measure.TRIM_MID)]
-    nodes = "v(xnp.x1p) v(xnp.x1n) v(xnp.x2p) v(xnp.x2n)"
-    lines = [
-        "* north-pulse loop run: the judged record's reset, then forced decisions",
-        f".include {c['header']}",
-        f".include {c['netlist']}",
-        bench.OPTIONS,
-        "",
-        bench.balance_top(),
-        "",
-        *bench.common_sources(c, bench.release_reset(vdd), trims),
-        f"vd d_source 0 pwl({' '.join(points)})",
-        "rd d_source dforce 50",
-        "",
-        "* Modulator first in the deck, as in the judged one",
-        "xnp vdd vss vinp vinn vrefh vrefl clk pwm test_en rst trim0 trim1 trim2 trim3 trim4 dout dforce"
-        " northpulse_balance",
-        "xload dout_load dout vdd vss sg13g2_inv_1",
-        "",
-        *bench.pwm_generator(vdd, LOOP_DUTY),
-        "",
-        ".control",
-        f"save {nodes}",
-        bench.TRUNCATION,
-        f"tran {bench.STEP} {stop_ns}n uic",
-        f"wrdata {wave} {nodes}",
-        f"print {bench.drawn_probe(c['netlist'])}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def loop_results(c, pattern, wave, fields):
-    """int2's transfer and both integrators' residues at reset release, from the loop run.
-
-    int2's terms are fractions of what its capacitors give. The residues are the
-    states before the release that bring the model's release cycle to the x1 and
-    x2 of the run's first strobe.
-    """
-    from . import model
-
-    time_axis, (x1p, x1n, x2p, x2n) = bench.read_wave(wave, 4)
-    vref = c["vrefh"] - c["vrefl"]
-    count = len(pattern)
-    x1_times = bench.phi1_sample_times(bench.RESET_CYCLES, count + 1)
-    strobes = (bench.RESET_CYCLES + np.arange(count + 1)) * PERIOD_NS * 1e-9 - 1e-9
-    x1 = np.interp(x1_times, time_axis, x1p - x1n) / vref
-    x2 = np.interp(strobes, time_axis, x2p - x2n) / vref
-    plain = model.Modulator(model.Parameters(**fields), measure.TRIM_MID)
-    fit = measure.int2_transfer(x1, x2, pattern, plain.p2)
-
-    # Fractions of int2's capacitor terms
-    terms = {"settle2": 1.0 - fit["a2"] / plain.a2, "sample2_memory": fit["input_memory"] / plain.a2,
-             "dac2_loss": 1.0 - fit["b2"] / plain.b2, "dac2_memory": fit["memory"] / plain.b2}
-
-    # Residues from the model's release cycle with int2's terms, which is linear in them
-    released = model.Modulator(model.Parameters(**dict(fields, **terms)), measure.TRIM_MID)
-    released.reset()
-    x1_model, x2_model = released.integrate(-1.0, 1)
-    reset1 = (x1[0] - x1_model) / released.p1
-    reset2 = (x2[0] - x2_model - (released.a2 + released.sample_memory2) * reset1) / released.p2
-    terms.update(reset1=reset1 * vref, reset2=reset2 * vref)
-    log(f"loop run: int2 a2 {fit['a2']:.4f} (capacitors {plain.a2:.4f}) and {fit['input_memory']:+.4f} "
-        f"of the last x1, b2 {fit['b2']:.4f} ({plain.b2:.4f}) and {fit['memory']:+.4f} of the last "
-        f"decision, drift {1e3 * fit['offset'] * vref:+.3f} mV a cycle; x1 and x2 at the first strobe "
-        f"{1e3 * x1[0] * vref:+.2f} and {1e3 * x2[0] * vref:+.2f} mV, residues "
-        f"{1e3 * terms['reset1']:+.2f} and {1e3 * terms['reset2']:+.2f} mV")
-    return terms
-
-
 def capacitances(text, roles):
     """Sum each role's capacitors, then average the two halves."""
     totals = {}
@@ -758,16 +660,16 @@ def probe_results(c, plan, wave):
         f"residue {residue:.2e} after {1e9 * phase:.2f} ns, slope {slew / 1e6:.1f} V/us")
     return {"gain_error": gain_error, "offset": offset,
             "fields": {"settle1": residue, "slew1": slew, "phase": phase, "comp_offset": comp_offset,
-                       "comp_hysteresis": comp_hysteresis, "edge": edge, "offset1": offset}}
+                       "comp_hysteresis": comp_hysteresis, "edge": edge}}
 
 
 # Terms that only the probe run gives, taken as absent without it
 WITHOUT_PROBE = {"settle1": 0.0, "slew1": math.inf, "phase": 23e-9, "comp_offset": 0.0,
-                 "comp_hysteresis": 0.0, "edge": 0.0, "offset1": 0.0}
+                 "comp_hysteresis": 0.0, "edge": 0.0}
 
 
-def block_parameters(c, tag, probe_cycles=None, noise=True, loop=False):
-    """Model parameters from the held integrators and, if asked, the probe and loop runs.
+def block_parameters(c, tag, probe_cycles=None, noise=True):
+    """Model parameters from the held integrators and, if asked, the probe run.
 
     Returns the fields of model.Parameters and what else the runs read: int1's
     charge-balance gain error and offset from the probe, and the drawn
@@ -783,16 +685,11 @@ def block_parameters(c, tag, probe_cycles=None, noise=True, loop=False):
     plan = ProbePlan(probe_cycles) if probe_cycles else None
     wave = c["dir"] / f"{tag}_probe.txt"
 
-    pattern = loop_pattern() if loop else None
-    loop_wave = c["dir"] / f"{tag}_loop.txt"
-
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         held = pool.submit(run_deck, c, f"{tag}_amplifiers", deck)
         probed = pool.submit(run_deck, c, f"{tag}_probe", probe_deck(c, plan, wave)) if plan else None
-        looped = pool.submit(run_deck, c, f"{tag}_loop", loop_deck(c, pattern, loop_wave)) if loop else None
         held_text = held.result()
         probe_text = probed.result() if probed else None
-        loop_text = looped.result() if looped else None
 
     fields = dict(WITHOUT_PROBE, noise1=0.0, noise2=0.0)
     fields.update(amplifier_results(c, held_text, roles, gates, files, noise))
@@ -803,9 +700,6 @@ def block_parameters(c, tag, probe_cycles=None, noise=True, loop=False):
         fields.update(probe["fields"])
         extra.update(gain_error=probe["gain_error"], offset=probe["offset"])
         draws[f"{tag}_probe"] = bench.drawn_value(probe_text)
-    if loop:
-        fields.update(loop_results(c, pattern, loop_wave, fields))
-        draws[f"{tag}_loop"] = bench.drawn_value(loop_text)
     return fields, extra
 
 
@@ -817,7 +711,4 @@ def describe(fields):
             f"settling residue {fields['settle1']:.2e}, slope {fields['slew1'] / 1e6:.0f} V/us, "
             f"noise {1e6 * fields['noise1']:.1f} / {1e6 * fields['noise2']:.1f} uV, "
             f"comparator offset {1e3 * fields['comp_offset']:+.2f} mV, edge {fields['edge']:+.2e}, "
-            f"int2 sample {fields.get('settle2', 0.0):+.3f} / {fields.get('sample2_memory', 0.0):+.3f}, "
-            f"DAC {fields.get('dac2_loss', 0.0):+.3f} / {fields.get('dac2_memory', 0.0):+.3f}, residues "
-            f"{1e3 * fields.get('reset1', 0.0):+.2f} / {1e3 * fields.get('reset2', 0.0):+.2f} mV, "
             f"{fields['temp'] - 273.15:.0f} C")
