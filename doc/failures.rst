@@ -666,12 +666,54 @@ Model and transistors apart at ss_cold
       either gain, and the settling residue times 0 to 3. The model read -0.488 to -0.098 %, so
       agreement is -0.733 % at best.
 
-   No parameter the blocks give moves the model near +0.635 %, which lies outside the spread
-   that the model shows for this corner. The transistors' state-corrected error, which the
-   bench prints as a diagnostic, reads -0.175 % at ss_cold in the whole sign-off on commit
-   1e1f12a, inside the model's spread, so the +0.635 % is the finite-record term of that
-   record's decision pattern, which the model does not follow past its seventh decision. The row
-   stays open at ss_cold with -0.73 % as its best figure.
+   No parameter the blocks give moved the model near +0.635 %. The review then showed that the
+   model's own record term at this corner is -0.09 +- 0.07 % from a zero reset state (finding
+   U2), so the records of both ss_cold runs were compared with the model cycle by cycle
+   (``signoff sim signoff/northpulse.toml mod_trim --corner ss_cold --samples 0`` on commit
+   da62841, which keeps x2, the strobe and the latch in each record, then Python runs of the
+   model with the parameter set that the run wrote). That run repeated the landed figures:
+   transistors +0.6348 %, state-corrected -0.1752 %, model -0.3418 %, code 17.
+
+   - The decisions agree up to decision 20 of the 12/16 record and 7 of the 4/16 record.
+   - int1 leaves its power-up reset at about -13 mV differential (-0.46 mV at tt), and its
+     steps a cycle match its capacitors (0.1012 and 0.1010 against 0.1014 and 0.1015).
+   - int2 transfers less than its capacitors give. A fit to each record gives a2 = 0.222 against
+     0.250, and its sample keeps 0.0165 of the last x1 and its DAC 0.0096 of the last decision.
+     The 12/16 and 4/16 records give the same fit. At tt int2 matches its capacitors (0.2497).
+   - Neither integrator clips (x1 282 mV at phi1, x2 300 mV), x2 has settled by the end of
+     phi2, the CMFB of int1 is steady after 16 cycles, and in the loop the comparator's
+     threshold lies within 0.04 mV of zero, so the probe's 1.5 mV hysteresis does not show.
+   - Decision 86 of the 12/16 record is taken with x2 0.25 mV below the threshold. The 0 it
+     gives sends x1 to 282 mV and is followed by 13 ones, and those decisions lie across the
+     peak of the sinc2 window, which adds +0.0088 to the 12/16 mean. A copy of the top with
+     0.5 mV in series with the comparator's positive input changed the 12/16 decisions only
+     from 86 on (and the 4/16 ones from a tie of +0.03 mV at 55): the pair then read -0.244 %
+     and its state-corrected figure -0.165 %. A gain effect would have moved the raw figure by
+     about one 0.049 % step.
+   - From the transistors' reset residues (x1 -15 to 0 mV, x2 +-10 mV) and comparator offsets
+     within 0.75 mV of the probe's, the model's own 160-cycle figure spans -0.88 to +0.88 % over
+     1000 sets, 5.8 % of them at +0.4 % or more. The review's spread holds for a zero reset
+     state only.
+
+   Three more attempts were made:
+
+   4. Gear with a tighter charge tolerance (1e-13) and trtol 7, which ran without a stall:
+      the 12/16 record repeated every decision, the 4/16 record flipped at the 0.03 mV tie at
+      decision 55, and the pair read +0.733 % (agreement -1.074 %). The trapezoidal rerun is
+      not the cause.
+   5. The model with int2's transfer and memory, int1's offset (-0.522 mV from the probe) and
+      the reset residues (x1 -12.56 mV, x2 -5.51 mV), taken from a block run of the top at the
+      same corner with the ideal loop's first 24 decisions forced: agreement -0.098 % at
+      ss_cold, where the model followed the decisions to 131 and 37, but -0.635 % at tt
+      (-0.195 % before), and a comparator offset moved by 0.075 mV flipped the ss_cold figure
+      to -0.44 %. These terms were taken out again.
+   6. Both sides state-corrected, as a diagnostic beside the row: agreement -0.037 % at
+      ss_cold and -0.051 % at tt. The bench prints it as ``corrected_agree_pct``. The row
+      itself stays on the raw difference.
+
+   The raw 160-cycle figure at ss_cold turns on single decisions taken within a millivolt of
+   the threshold, which the transistors' reset residue and int2's short transfer at that corner
+   place differently from the model. The row stays open at ss_cold.
 
 Trim ramp of 160-cycle records misplaces the code
    The production procedure with 160-cycle records (32 discarded, 64 + 64 kept), as the transistor
