@@ -254,3 +254,61 @@ in the failing cases are from those runs, on the schematic.
        In the whole sign-off on commit 713bfad the largest was 295 mV at the end of phi1 and
        426 mV anywhere, in the 12/16 record of the third mismatch sample at tt.
 
+
+Review of the finished specification
+------------------------------------
+
+The finished specification was read again with its netlists, benches, layout script and model,
+and the model was run over 20,000 perturbed 160-cycle records. The findings below that this
+revision takes up are listed with the run or test that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The drawn trim bits weigh 1.214, 2.330, 4.356, 8.362 and 16.369 steps at tt, so code 15
+       lies 0.107 step below code 16 (0.152 at ss_cold, 0.310 at ff_hot). A part at
+       e1 = -0.35 % takes code 15 by the rule of 0.25 % a code and keeps -0.32 %. The model's
+       DAC is linear in code, and ``trim_weights`` compares each bit with 2^k, so neither sees
+       it.
+     - serious
+     - Trim bit k is 2^k identical minimum units, each with its own plate wiring and unit
+       switch. The model takes each bit's capacitance as the parameter run draws it, and the
+       production code comes from the drawn code table (the bit weights of ``trim_bits`` at
+       tt), not from 0.25 % a code.
+     - ``trim_steps``, the largest departure of an adjacent-code step from one step, at every
+       corner from ``trim_bits`` on the extracted int1: 0.204, 0.221 and 0.233 steps at tt,
+       ss_cold and ff_hot on commit e32dc58. The fitter test
+       ``test_production_choice_holds_across_the_span`` sweeps e1 in 0.01 % steps: at most
+       0.157 % is left with the drawn table, and ``test_linear_rule_misses_on_the_array_before``
+       finds the -0.32 % case with 0.25 % a code. ``trimmed_gain`` and
+       ``trimmed_gain_mismatch`` run the model with its bits as drawn.
+   * - U2
+     - ``model_agreement`` at ss_cold was put down to the record's decision pattern, but the
+       model's own record term there is -0.09 +- 0.07 % over 10,000 records from a zero reset
+       state, while the transistors' is +0.81 %.
+     - serious
+     - The ss_cold records were compared with the model cycle by cycle. One decision taken
+       0.25 mV below the comparator's threshold sets the figure, and the transistors' reset
+       residue (-13 mV on x1) and int2's short transfer at that corner (a2 = 0.222 against
+       0.250) place it differently from the model. With those residues the model's own figure
+       spans -0.88 to +0.88 %.
+     - ``mod_trim`` logs the decisions nearest the threshold in both the records and the
+       model, and prints the state-corrected agreement beside the row. The cause and six
+       attempts are in the design failures (Model, Model and transistors apart at ss_cold).
+   * - U5
+     - The model's kT/C is 2kT (Cs + Cdac), where two sides and two phases give 4kT. The
+       README described end dummies on the cascode rows and a two-row input pair, which the
+       script did not draw, and the current sinks lay 26 units apart.
+     - low
+     - 4kT in the model. The cascode and source rows have dummy fingers at their ends, the
+       input pair is common-centroid over two rows, and the CMFB sinks lie side by side
+       between the halves of the tail.
+     - ``test_ktc_noise_against_a_hand_value``; DRC and LVS of the redrawn int1 in
+       ``signoff run signoff/int1.toml``.
