@@ -316,25 +316,25 @@ C {lab_pin.sym} 1220 1850 2 0 {name=l178 lab=bn}
 C {lab_pin.sym} 1180 1820 0 0 {name=l179 lab=p1db}
 C {lab_pin.sym} 1220 1820 2 0 {name=l180 lab=vdd}
 T {as S1P} 1260 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1820 0 0 {name=S3N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1820 0 0 {name=S3N l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1790 2 0 {name=l181 lab=tp}
 C {lab_pin.sym} 1620 1850 2 0 {name=l182 lab=vcm}
 C {lab_pin.sym} 1580 1820 0 0 {name=l183 lab=p1}
 C {lab_pin.sym} 1620 1820 2 0 {name=l184 lab=vss}
-T {top plate, opens first} 1660 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1820 0 0 {name=S3P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {top plate, opens first. 8u: at 2u the plate was still 10 mV off vcm when phi1 ended at ss_cold} 1660 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1820 0 0 {name=S3P l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1790 2 0 {name=l185 lab=vcm}
 C {lab_pin.sym} 2020 1850 2 0 {name=l186 lab=tp}
 C {lab_pin.sym} 1980 1820 0 0 {name=l187 lab=p1b}
 C {lab_pin.sym} 2020 1820 2 0 {name=l188 lab=vdd}
-T {TG: NMOS alone fails at vcm at ss_cold} 2060 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1820 0 0 {name=S4N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {TG: NMOS alone fails at vcm at ss_cold. 16u, twice the NMOS, since both halves are near threshold there} 2060 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1820 0 0 {name=S4N l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1790 2 0 {name=l189 lab=tn}
 C {lab_pin.sym} 2420 1850 2 0 {name=l190 lab=vcm}
 C {lab_pin.sym} 2380 1820 0 0 {name=l191 lab=p1}
 C {lab_pin.sym} 2420 1820 2 0 {name=l192 lab=vss}
 T {as S3N} 2460 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1820 0 0 {name=S4P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1820 0 0 {name=S4P l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1790 2 0 {name=l193 lab=vcm}
 C {lab_pin.sym} 2820 1850 2 0 {name=l194 lab=tn}
 C {lab_pin.sym} 2780 1820 0 0 {name=l195 lab=p1b}
@@ -401,25 +401,25 @@ C {lab_pin.sym} 1220 2370 2 0 {name=l234 lab=dn}
 C {lab_pin.sym} 1180 2340 0 0 {name=l235 lab=dacnb}
 C {lab_pin.sym} 1220 2340 2 0 {name=l236 lab=vdd}
 T {as S8} 1260 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2340 0 0 {name=S12N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2340 0 0 {name=S12N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2310 2 0 {name=l237 lab=dp}
 C {lab_pin.sym} 1620 2370 2 0 {name=l238 lab=vcm}
 C {lab_pin.sym} 1580 2340 0 0 {name=l239 lab=p1d}
 C {lab_pin.sym} 1620 2340 2 0 {name=l240 lab=vss}
-T {DAC plates at vcm in phi1} 1660 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2340 0 0 {name=S12P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {DAC plates at vcm in phi1. 2u: at 0.5u a plate coming up from vrefl kept 25 mV at ss_cold, a memory of the last decision} 1660 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2340 0 0 {name=S12P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2310 2 0 {name=l241 lab=vcm}
 C {lab_pin.sym} 2020 2370 2 0 {name=l242 lab=dp}
 C {lab_pin.sym} 1980 2340 0 0 {name=l243 lab=p1db}
 C {lab_pin.sym} 2020 2340 2 0 {name=l244 lab=vdd}
 T {twice the NMOS width} 2060 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2340 0 0 {name=S13N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2340 0 0 {name=S13N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2310 2 0 {name=l245 lab=dn}
 C {lab_pin.sym} 2420 2370 2 0 {name=l246 lab=vcm}
 C {lab_pin.sym} 2380 2340 0 0 {name=l247 lab=p1d}
 C {lab_pin.sym} 2420 2340 2 0 {name=l248 lab=vss}
 T {as S12N} 2460 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2340 0 0 {name=S13P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2340 0 0 {name=S13P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 2310 2 0 {name=l249 lab=vcm}
 C {lab_pin.sym} 2820 2370 2 0 {name=l250 lab=dn}
 C {lab_pin.sym} 2780 2340 0 0 {name=l251 lab=p1db}
