@@ -332,6 +332,18 @@ A0 of 51.1 dB at ff_hot, 85 C, 1.14 V, mended
    feet were swept from 1.8u/3.8u to 5.5u/9u (47.4 to 54.45 dB). int2's margins stay at least
    67.9 degrees differential and 102.0 degrees common mode.
 
+Transfer 11 % short at ss_cold
+   The 160-cycle records of ``mod_trim`` at ss_cold fitted a2 = 0.222 against 0.250 from the
+   capacitors, with part of the last decision carried into the next step, while tt matched. A
+   20-cycle deck cut from the modulator with d forced showed int1's output and the Cs2 bottom
+   plates settled when phi1 ended, but the Cs2 top plates 10 mV and the Cdac2 plates up to 30 mV
+   off vcm. S3/S4 (2u/4u) and S12/S13 (0.5u/1u) are transmission gates at vcm, where both halves
+   are near threshold at ss, 1.14 V and -40 C, and the plates settled there with a time constant
+   of about 10 ns. The charge that they left explains the short (4.71 mV rms a cycle, 0.53 mV rms
+   once it is taken out), and it is largest after a phi2 with d low, which is the memory of the
+   last decision. At 8u/16u and 2u/4u the same deck gives a2 = 0.249 with every plate within
+   0.2 mV of vcm 18 ns into phi1.
+
 int1 layout
 -----------
 
