@@ -342,7 +342,9 @@ Transfer 11 % short at ss_cold
    of about 10 ns. The charge that they left explains the short (4.71 mV rms a cycle, 0.53 mV rms
    once it is taken out), and it is largest after a phi2 with d low, which is the memory of the
    last decision. At 8u/16u and 2u/4u the same deck gives a2 = 0.249 with every plate within
-   0.2 mV of vcm 18 ns into phi1.
+   0.2 mV of vcm 18 ns into phi1. ``mod_trim`` at ss_cold (trim code 15 in both runs) now fits
+   a2 = 0.247 to its records and reads a difference error of -0.147 % against +0.879 % before,
+   which brings the model's agreement from -1.074 % to -0.049 %.
 
 int1 layout
 -----------
