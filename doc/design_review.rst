@@ -295,13 +295,15 @@ revision takes up are listed with the run or test that covers them.
        state, while the transistors' is +0.81 %.
      - serious
      - The ss_cold records were compared with the model cycle by cycle. One decision taken
-       0.25 mV below the comparator's threshold sets the figure, and the transistors' reset
-       residue (-13 mV on x1) and int2's short transfer at that corner (a2 = 0.222 against
-       0.250) place it differently from the model. With those residues the model's own figure
-       spans -0.88 to +0.88 %.
-     - ``mod_trim`` logs the decisions nearest the threshold in both the records and the
-       model, and prints the state-corrected agreement beside the row. The cause and six
-       attempts are in the design failures (Model, Model and transistors apart at ss_cold).
+       0.25 mV below the comparator's threshold set the figure, and int2's short transfer at
+       that corner (a2 = 0.222 against 0.250, with a memory of the last decision) placed it
+       differently from the model. int2's top-plate and DAC-plate switches to vcm, near
+       threshold at ss, 1.14 V and -40 C, are now four times wider.
+     - ``model_agreement`` at every corner and sample. ``mod_trim`` logs the decisions nearest
+       the threshold in both the records and the model, and prints the state-corrected
+       agreement beside the row. The cause and seven attempts are in the design failures
+       (Model, Model and transistors apart at ss_cold; int2, Transfer 11 % short at
+       ss_cold).
    * - U5
      - The model's kT/C is 2kT (Cs + Cdac), where two sides and two phases give 4kT. The
        README described end dummies on the cascode rows and a two-row input pair, which the

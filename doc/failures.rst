@@ -725,9 +725,15 @@ Model and transistors apart at ss_cold
       ss_cold and -0.051 % at tt. The bench prints it as ``corrected_agree_pct``. The row
       itself stays on the raw difference.
 
+   7. int2 mended (int2, Transfer 11 % short at ss_cold): with its top-plate and DAC-plate
+      switches to vcm four times wider, the ss_cold records fit a2 = 0.247 with no memory, and
+      ``mod_trim`` at ss_cold reads -0.1465 % on transistors against -0.1953 % on the model,
+      agreement -0.049 % (``signoff sim`` on commit fe9f3d2, code 15 as before).
+
    The raw 160-cycle figure at ss_cold turns on single decisions taken within a millivolt of
-   the threshold, which the transistors' reset residue and int2's short transfer at that corner
-   place differently from the model. The row stays open at ss_cold.
+   the threshold. int2's short transfer placed them differently from the model, and with int2
+   mended the two agree. int1's power-up reset residue at ss_cold (about -13 mV) is still
+   there, and it is on the open list as ``int1-reset``.
 
 Trim ramp of 160-cycle records misplaces the code
    The production procedure with 160-cycle records (32 discarded, 64 + 64 kept), as the transistor
