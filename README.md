@@ -60,85 +60,94 @@ that netlist.
 The block rows hold at each process corner at 1.14 and 1.26 V and at -40 and 85 C. Each cell
 below is the worst of those four supply and temperature pairs. The runs are:
 
-- **J**: the whole sign-off, `.ci/run` on a clean clone of commit 1e1f12a with an empty HOME.
+- **R**: the whole sign-off, `.ci/run` on a clean clone of commit f9e6343 with an empty HOME.
   It simulates int1 from its drawn layout (capacitance extraction with parallel devices merged)
   and every other cell from the schematic, and the model with parameters from runs of the same
   netlists. Both configurations ended `SIGNOFF OPEN`, with only rows of the open list failing
-  (`sndr` at every corner, `model_agreement` at ss_cold).
+  (`sndr` at every corner, `trim_weights` at every corner, and `int1_settle` in int1's own
+  configuration).
+- **Q**: the same on commit 38ed9f8, with the unit-element trim array but before int2's
+  switches to vcm were widened.
+- **J**: the same on commit 1e1f12a, with the trim bits sized to their weight.
 - **G**: `signoff sim --schematic` of `int1_settle`, `ota_gain` and `loop_stability` at every
-  corner and pair on commit 713bfad, with int1's schematic in place of its layout. Those cells
-  have not changed since.
-- **K**: the runs of `make datasheet` (the model benches behind the datasheet's plots).
-- **L**: `make trim-transistors` at tt on commit d427b89.
+  corner and pair on commit 713bfad, with int1's schematic in place of its layout, before its
+  trim array became unit elements. It has not been run since.
+- **L**: `make trim-transistors` at tt on commit d427b89, with the trim bits sized to their
+  weight. It has not been run since.
 
 | Figure | Limit | Unit | View, run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| First integrator settling to 0.1 % | at most 20 | ns | extracted, J | 15.4 | 18.6 | 13.0 |
+| First integrator settling to 0.1 % | at most 20 | ns | extracted, R | 14.14 | 17.15 | 12.91 |
 | First integrator settling to 0.1 % | at most 20 | ns | schematic, G | 12.1 | 14.1 | 10.9 |
-| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | int1 extracted, J | 53.05 / 55.40 | 53.34 / 54.64 | 51.65 / 54.45 |
-| OTA gain in loop, output at +-0.45 and +-0.5 V | at least 50 | dB | schematic, G | 53.21 / 55.40 | 53.43 / 54.64 | 51.90 / 54.45 |
-| Differential phase margin, both phases | at least 60 | deg | int1 extracted, J | 69.5 / 71.0 | 71.3 / 70.7 | 65.7 / 67.9 |
-| Differential phase margin, both phases | at least 60 | deg | schematic, G | 69.0 / 71.0 | 67.5 / 70.8 | 64.3 / 67.9 |
-| Common-mode phase margin, both phases | at least 45 | deg | int1 extracted, J | 107.2 | 102.0 | 113.4 |
-| Comparator resolves 1 mV | at most 3 | ns | schematic, J | 0.868 | 1.18 | 0.694 |
-| Bias start-up, slowest case | at most 5 | us | schematic, J | 0.330 | 0.314 | 0.259 |
-| Clock phase non-overlap | at least 1 | ns | schematic, J | 1.32 | 1.45 | 1.23 |
-| Test-mode input settling to 0.01 % | at most 20 | ns | schematic, J | 5.02 | 8.49 | 3.40 |
-| Trim-bit weight error, worst bit | at most 0.5 | steps | int1 extracted, J | 0.369 | | |
-| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | int1 extracted, J | -0.098 (code 17) | +0.635 (code 17) | -0.244 (code 17) |
-| The same on three mismatch samples (`main_trimmed_mismatch`) | -1 to 1 | % | int1 extracted, J | -0.098 (code 17), -0.146 (code 18), -0.293 (code 17) | | |
-| 12/16 - 4/16 difference at mid-code (`main_typical`) | -4 to 3.75 | % | int1 extracted, J | +0.098 (code 16) | | |
-| Power, supply and references | at most 4.5 | mW | int1 extracted, J | 0.961 | | |
-| Gain error after the production trim at 1.2 V and 27 C, held (`trimmed_gain`) | -0.3 to 0.3 | % | model, J | +0.100 | +0.069 | +0.093 |
-| The same on five mismatch samples (`trimmed_gain_mismatch`) | -0.3 to 0.3 | % | model, J | -0.116 to +0.072 | | |
-| Model minus transistors, 12/16 - 4/16 difference (`model_agreement`) | -0.5 to 0.5 | % of FS | model and extracted, J | -0.195 | -0.977 (open) | -0.049 |
-| The same on three mismatch samples (`model_agreement_mismatch`) | -0.5 to 0.5 | % of FS | model and extracted, J | -0.293, -0.244, -0.049 | | |
-| Peak in-band SNDR (`sndr`) | at least 60 | dB | model, J | 56.59 (open) | 56.93 (open) | 56.87 (open) |
-| Peak in-band SNDR, stretch (`sndr_stretch`) | at least 66 | dB | model, J | 56.59 | 56.93 | 56.87 |
-| pwm_gen against its reference model (`pwm_bench`) | at most 0 | failures | RTL, J | 0 | | |
-| pwm_gen from reset (`pwm_reset`) | at most 0 | unknown outputs | RTL, J | 0 | | |
-| pwm_gen's worst slack, slow and fast corners, 5 % derate (`pwm_slack`) | at least 0 | ns | routed, J | 0.135 | | |
-| pwm_gen's violations after routing (`pwm_route`) | at most 0 | | routed, J | 0 | | |
+| OTA gain in loop, output at +-0.45 and +-0.5 V, int1 / int2 | at least 50 | dB | int1 extracted, R | 53.05 / 55.40 | 53.34 / 54.64 | 51.65 / 54.45 |
+| OTA gain in loop, output at +-0.45 and +-0.5 V, int1 / int2 | at least 50 | dB | schematic, G | 53.21 / 55.40 | 53.43 / 54.64 | 51.90 / 54.45 |
+| Differential phase margin, both phases, int1 / int2 | at least 60 | deg | int1 extracted, R | 69.6 / 71.0 | 71.5 / 70.7 | 65.8 / 67.9 |
+| Differential phase margin, both phases, int1 / int2 | at least 60 | deg | schematic, G | 69.0 / 71.0 | 67.5 / 70.8 | 64.3 / 67.9 |
+| Common-mode phase margin, both phases | at least 45 | deg | int1 extracted, R | 107.0 | 101.8 | 113.0 |
+| Comparator resolves 1 mV | at most 3 | ns | schematic, R | 0.868 | 1.18 | 0.694 |
+| Bias start-up, slowest case | at most 5 | us | schematic, R | 0.330 | 0.314 | 0.259 |
+| Clock phase non-overlap | at least 1 | ns | schematic, R | 1.32 | 1.45 | 1.23 |
+| Test-mode input settling to 0.01 % | at most 20 | ns | schematic, R | 5.02 | 8.49 | 3.40 |
+| Largest departure of an adjacent-code trim step from one step (`trim_steps`) | at most 0.5 | steps | int1 extracted, R | 0.206 | 0.206 | 0.234 |
+| Trim-bit weight error against 2^k steps, worst bit (`trim_weights`) | at most 0.5 | steps | int1 extracted, R | 1.725 (open) | 1.460 (open) | 2.062 (open) |
+| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | int1 extracted, R | -0.293 (code 15) | -0.147 (code 15) | -0.293 (code 15) |
+| The same on three mismatch samples (`main_trimmed_mismatch`) | -1 to 1 | % | int1 extracted, R | -0.195 (code 14), -0.195 (code 14), -0.195 (code 16) | | |
+| 12/16 - 4/16 difference at mid-code (`main_typical`) | -4 to 3.75 | % | int1 extracted, R | -0.537 (code 16) | | |
+| Power, supply and references | at most 4.5 | mW | int1 extracted, R | 0.965 | | |
+| Gain error after the production trim at 1.2 V and 27 C, held (`trimmed_gain`) | -0.3 to 0.3 | % | model, R | +0.078 (code 14) | +0.128 (code 14) | +0.283 (code 13) |
+| The same on five mismatch samples (`trimmed_gain_mismatch`) | -0.3 to 0.3 | % | model, R | -0.069 to +0.243 | | |
+| Model minus transistors, 12/16 - 4/16 difference (`model_agreement`) | -0.5 to 0.5 | % of FS | model and extracted, R | -0.049 | -0.049 | -0.195 |
+| The same on three mismatch samples (`model_agreement_mismatch`) | -0.5 to 0.5 | % of FS | model and extracted, R | 0.000, -0.195, -0.195 | | |
+| Peak in-band SNDR (`sndr`) | at least 60 | dB | model, R | 57.09 (open) | 56.88 (open) | 56.77 (open) |
+| Peak in-band SNDR, stretch (`sndr_stretch`) | at least 66 | dB | model, R | 57.09 | 56.88 | 56.77 |
+| pwm_gen against its reference model (`pwm_bench`) | at most 0 | failures | RTL, R | 0 | | |
+| pwm_gen from reset (`pwm_reset`) | at most 0 | unknown outputs | RTL, R | 0 | | |
+| pwm_gen's worst slack, slow and fast corners, 5 % derate (`pwm_slack`) | at least 0 | ns | routed, R | 0.135 | | |
+| pwm_gen's violations after routing (`pwm_route`) | at most 0 | | routed, R | 0 | | |
 
 The modulator rows are on transistors over 160 cycles, with the PWM generator co-simulated.
 int1's drawn threshold shift was the same in the four decks of every mismatch sample, the
 model's two parameter runs and both records (`trim_draw_match`, 0 uV). Each record's difference
-moves in steps of 0.049 % with the decision pattern of its 128 kept cycles: at ss_cold the same
-code 17 read -0.195 % on commit 8a1a7ac and +0.635 % since 713bfad, while the charge balance
-that chose the code read +0.215 % and +0.213 %. The model reads -0.342 % there, so
-`model_agreement` misses at ss_cold. The transistors' state-corrected error at ss_cold is
--0.175 %, inside the model's spread, so the gap is that record's decision pattern. At tt, ff_hot and on the three samples the model agrees
-within 0.3 %, and at tt and on two samples it makes the same first twelve decisions as the
-transistors.
+moves in steps of 0.049 % with the decision pattern of its 128 kept cycles, and a single
+decision taken within a millivolt of the comparator's threshold can move it by 1 %. At ss_cold
+the transistors read +0.879 % in run Q, where int2's top-plate and DAC-plate switches to vcm
+were near threshold and int2 transferred 11 % less than its capacitors, and -0.147 % in run R
+with those switches four times wider, against -0.195 % on the model (design failures, Model).
+The model now agrees within 0.2 % at every corner and sample.
+
+The production trim on the model picks its code from the drawn code table. int1's gain at
+mid-code is about 0.5 % low with the unit-element array (-0.60 % on the model at tt, 1.2 V and
+27 C, and -0.30 % from the charge balance on transistors), so a typical part trims to code 14
+or 15. The worst trimmed gain, +0.283 % at ff_hot, -40 C, 1.26 V, is close to the 0.3 % limit:
+the drawn step is 0.28 % rather than 0.25 %, and the model's own bit weights, which come from
+the capacitors, differ from the table's by up to 0.46 step between codes 13 and 16. The model's
+gain comes from int1's capacitors, which miss the charge injection and coupling that the
+charge balance holds: 0.22 % at tt with the unit switches (0.085 % with the sized bits).
 
 The model's SNDR misses 60 dB at every corner, because the plain second-order loop's
 quantization noise at OSR 32 sets the peak near 57 dB; three attempts are recorded in
-`doc/failures.rst`. The production trim on the model (`make trim`) gives +0.069 % and code 16
-at tt. The same procedure on transistors with 160-cycle records (run L) gives +0.329 % and
-code 17, the code that the charge balance picks in run J; the model's gain comes from int1's
-capacitors, which miss the 0.085 % of charge injection that the balance holds. The datasheet
-(`doc/datasheet.rst`) has the tables and plots.
+`doc/failures.rst`. The datasheet (`doc/datasheet.rst`) has the tables and plots.
 
-Every block row is met on the extracted int1. int1 settles within 20 ns at every corner and
-pair since its bias current is 10 % higher; the phi1 load switches are twice as wide, which
-holds int1's phi1 margin above 65 degrees with the faster loop. The margins set before drawing
-are met except int1's A0 at +-0.5 V: 51.65 dB extracted and 51.90 dB on the schematic at ff_hot,
-85 C, 1.14 V, against 53, because the output stack has about 0.32 V for its two devices there
-and carries 10 % more current. It is on the open list as `int1-margins`.
+Every block row is met on the extracted int1. The margins set before drawing are met except
+int1's A0 at +-0.5 V: 51.65 dB extracted at ff_hot, 85 C, 1.14 V, against 53, because the
+output stack has about 0.32 V for its two devices there and carries 10 % more current. It is on
+the open list as `int1-margins`.
 
-The extracted int1 passes DRC with no violation and LVS with 147 devices and 27 ports matched
-(run J). The four planted faults are caught in the same run: the layout fault, trim bit 1 wired
-to bit 2's plate track, by LVS; the bias start-up device that cannot pull by `bias_startup` (8
-of the 12 combinations outside the limit); int1's bias mirror entered with m=20 in place of
-m=2, which moves the model's gain after trim to +1.42 and +2.17 % at ff_hot and 85 C, by
-`trimmed_gain`; and pwm_gen's counter left out of the reset branch by `pwm_reset` (1391 unknown
-outputs).
+The extracted int1 passes DRC with no violation and LVS with 174 devices and 70 nets matched
+(run R). The four planted faults are caught in the same run: the layout fault, trim bit 1
+wired to bit 2's plate track, by LVS; the bias start-up device that cannot pull by
+`bias_startup` (8 of the 12 combinations outside the limit); int1's bias mirror entered with
+m=20 in place of m=2, which moves the model's gain after trim to -1.61 to +3.37 % (5 of 12
+points outside), by `trimmed_gain`; and pwm_gen's counter left out of the reset branch by
+`pwm_reset` (1391 unknown outputs).
 
 ### Corners, crossings and mismatch
 
 `make corners` and `make mismatch` ran outside CI on commit 713bfad, with int1 extracted,
 while that commit's whole sign-off used the same machine, and their tables are in `doc/corners.rst` and
-`doc/mismatch.rst`, failures included. `make corners` ran the block benches at the three
+`doc/mismatch.rst`, failures included. That was before the trim array became unit elements
+and int2's switches to vcm were widened. Neither has been run since, so their trim, record and
+mismatch figures describe the earlier drawing. `make corners` ran the block benches at the three
 corners and at the six crossings of process and passives at 1.2 V and 27 C, `trim_bits` at the
 three corners, the trim and record pair at ss, 1.14 V, 85 C and at ff, 1.26 V, -40 C, and the
 duty-9/16 record at ss_cold. It did not run its own modulator job (`mod_typ` and `mod_trim` at
@@ -191,17 +200,16 @@ patched copy of the same commit.
 
 ### Run time
 
-Run J took 54 minutes 40 seconds of wall time and 354.8 processor-minutes on a machine with 8
-cores, against a budget of 150 processor-minutes; for its first 10 minutes one record of run L
-shared the machine. The same `.ci/run` on a clean clone of commit df74eab, which adds only
-documents and open-list reasons, took 50 minutes 48 seconds and 313.5 processor-minutes, with
-the same figures, while `make sndr` shared its first 9 minutes. `.ci/run` prints both when it
-ends. The same sign-off without the model and
-logic benches took 50 minutes and 310 processor-minutes on commit ff462a3, so those benches and
-the two new planted faults add about 45 processor-minutes. The modulator records take most of
-the rest. At ss_cold the gear method stops at a p2 edge in the probe run and in the records, so
-each runs again with the trapezoidal method. Both budgets are on the open list. The times below
-were taken from single runs on a machine without other load, or from run J where it says so.
+Run R took 29 minutes 56 seconds of wall time and 215.4 processor-minutes on a machine with 8
+cores, against a budget of 150 processor-minutes, and run Q 37 minutes 9 seconds and 200.7
+processor-minutes while other simulations shared the machine. `.ci/run` prints both when it
+ends. Run J, with the trim bits sized to their weight, took 54 minutes 40 seconds and 354.8
+processor-minutes, and the same sign-off on commit df74eab 313.5 processor-minutes. The
+modulator records take most of the time. The gear method stops at a p2 edge in some records
+and balance runs, and each then runs again with the trapezoidal method: in run R, records at
+every corner and one `trim_bits` balance at tt did. Both budgets are on the open list. The
+times below are wall time from single runs on a machine without other load, or from run J
+where it says so, and have not been measured bench by bench since.
 
 | Bench | Runs in a whole sign-off | Processor time a run |
 |---|---|---|
@@ -209,7 +217,7 @@ were taken from single runs on a machine without other load, or from run J where
 | `mod_trim` | probe run and held integrators side by side, then 2 records side by side, 3 corners and 3 mismatch samples | in run J 3.3 to 4.9 min probe (at ss_cold 3.3 min of gear and 5.9 with the trapezoidal method), 1.4 to 1.9 min held integrators, 15 to 17 min a record, and at ss_cold a second run of a stalled record with the trapezoidal method (22 to 29 min) |
 | `model_trim` | held integrators at 1.2 V and 27 C and at the held condition, side by side, 12 points and 5 mismatch samples | about 0.5 min each |
 | `model_sndr` | probe run and held integrators side by side, then 25 model runs of 2^16 samples, 3 corners | in run J 4 to 9 min (at ss_cold 2.9 min of gear and 5.8 with the trapezoidal method), about 1 min of it the model |
-| `trim_bits` | one 106-cycle balance, tt | 9.5 to 15 min |
+| `trim_bits` | one 116-cycle balance, 3 corners | 4.3 to 5.4 min in run R |
 | `int1_settle` | 12 in each of two configurations | about 1.5 min |
 | `ota_gain`, `loop_stability` | 12 each | about 0.25 and 0.5 to 0.75 min |
 | other block benches | 12 each, or 3 | 0.1 to 1 min |
@@ -317,7 +325,7 @@ through d_cosim and Verilator, and measure the bitstream.
 | `mod_trim` | two-polarity charge balance of int1 to a trim code, then the same pair at that code; the model's pair at the same code with this corner's and sample's parameters, and their difference |
 | `model_trim` | the production trim on the model with parameters from runs at 1.2 V and 27 C, then the gain error at the held supply and temperature with parameters from runs there |
 | `model_sndr` | the model's peak in-band SNDR over an amplitude sweep, with this corner's parameters and noise, trimmed as in production |
-| `trim_bits` | int1's charge balance at codes 0, 1, 2, 4, 8, 16 and 31, 4-cycle ramps, each bit's weight |
+| `trim_bits` | int1's charge balance at codes 0, 1, 2, 4, 8, 16 and 31, 4-cycle ramps after a power-up reset ten cycles longer than a record's, each bit's weight and the largest departure of an adjacent-code step from one step |
 | `comparator_offset`, `int1_balance`, `trim_offset`, `mod_swing`, `trim_ramp` | outside CI: comparator offset by bisection, int1's gain error and offset, the code with 3 mV on one of int1's input gates, a duty-9/16 record with x1's peak, and the production ramp on transistors (16 records of 160 cycles, one a duty) fed to the fitter |
 
 The block benches load each block with its next stage and drive it through 20 to 100 ohm with
@@ -352,9 +360,12 @@ duty, and any duty that the run did not cover.
     x2[n+1] = p2 x2[n] + k2 (Cs2 x1[n] - Cdac2 d[n]) / Ci2      k = 1 - 1 / (beta A)
     d[n]    = sign(x2[n] vref + offset), with hysteresis
 
-int1's step settles with its measured residue and slope limit, x1 clips at int1's measured
-swing, kT/C noise follows the capacitors and the temperature, and the OTA noise is drawn from a
-seeded generator. In test mode the edge term is subtracted at each PWM transition. Reset
+Cdac at a trim code is Cdac at code 16 plus the capacitance of each bit that the code sets and
+code 16 does not, less that of each bit that code 16 sets and the code does not, with every
+bit as the parameter run draws it. int1's step settles with its measured residue and slope
+limit, x1 clips at int1's measured swing, kT/C noise is 4kT (Cs + Cdac) of differential charge
+a cycle (both phases on both halves) at the run's temperature, and the OTA noise is drawn from
+a seeded generator. In test mode the edge term is subtracted at each PWM transition. Reset
 clears both integrators and sets d to +1, and the first strobe sees x2 = -b2, as on
 transistors.
 
