@@ -42,7 +42,7 @@ Operating conditions
      -
    * - Power, supply and references
      - 0.96 mW
-     - tt, transistors (run J)
+     - tt, transistors (run R)
 
 Ports
 -----
@@ -173,23 +173,23 @@ text fails the read.
 Results
 -------
 
-The figures below come from three runs. Transistor figures simulate int1 from its drawn layout
+The figures below come from these runs. Transistor figures simulate int1 from its drawn layout
 (capacitance extraction, parallel devices merged) and every other cell from its schematic.
 Model figures use parameters from runs of the same netlists at the same corner and sample.
 
-- **J**: the whole sign-off, ``.ci/run`` on a clean clone of commit 1e1f12a with an empty HOME.
-- **K**: the runs of ``make datasheet``: ``model_trim`` at every corner and supply and
-  temperature pair, and ``model_sndr`` at tt (int1 extracted and on its schematic) and at
-  ss_cold, on the code of commits a835201 and 2e4a83f (ss_cold, after the probe run gained its
-  trapezoidal fallback).
-- **L**: ``make trim-transistors`` at tt on commit d427b89: the production ramp on transistors,
-  16 records of 160 cycles.
+- **R**: the whole sign-off, ``.ci/run`` on a clean clone of commit f9e6343 with an empty HOME.
+- **S**: the runs of ``make datasheet`` on the code of commit f9e6343: ``model_trim`` at every
+  corner and supply and temperature pair, and ``model_sndr`` at tt (int1 extracted and on its
+  schematic) and at ss_cold.
+- **L**: ``make trim-transistors`` at tt on commit d427b89, with the trim bits sized to their
+  weight before the array became unit elements: the production ramp on transistors, 16 records
+  of 160 cycles. It has not been run since.
 
 Block rows hold at each process corner at 1.14 and 1.26 V and at -40 and 85 C. Each cell is the
 worst of those four pairs. Where two values stand in one cell, the first is int1's and the
 second int2's.
 
-.. list-table:: Blocks, transistors (run J)
+.. list-table:: Blocks, transistors (run R)
    :header-rows: 1
    :widths: 40 14 10 12 12 12
 
@@ -202,9 +202,9 @@ second int2's.
    * - First integrator settling to 0.1 %, extracted
      - at most 20
      - ns
-     - 15.4
-     - 18.6
-     - 13.0
+     - 14.1
+     - 17.2
+     - 12.9
    * - OTA gain in loop, output at +-0.45 and +-0.5 V
      - at least 50
      - dB
@@ -214,15 +214,15 @@ second int2's.
    * - Differential phase margin, both phases
      - at least 60
      - deg
-     - 69.5 / 71.0
-     - 71.3 / 70.7
-     - 65.7 / 67.9
+     - 69.6 / 71.0
+     - 71.5 / 70.7
+     - 65.8 / 67.9
    * - Common-mode phase margin, both phases
      - at least 45
      - deg
-     - 107.2
-     - 102.0
-     - 113.4
+     - 107.0
+     - 101.8
+     - 113.0
    * - Comparator resolves 1 mV
      - at most 3
      - ns
@@ -247,14 +247,20 @@ second int2's.
      - 5.02
      - 8.49
      - 3.40
-   * - Trim-bit weight error, worst bit
+   * - Largest departure of an adjacent-code trim step from one step
      - at most 0.5
      - steps
-     - 0.369
-     -
-     -
+     - 0.206
+     - 0.206
+     - 0.234
+   * - Trim-bit weight error against 2^k steps, worst bit
+     - at most 0.5
+     - steps
+     - 1.725 (open)
+     - 1.460 (open)
+     - 2.062 (open)
 
-.. list-table:: Modulator on transistors, 160 cycles (run J)
+.. list-table:: Modulator on transistors, 160 cycles (run R)
    :header-rows: 1
    :widths: 40 14 10 12 12 12
 
@@ -267,29 +273,29 @@ second int2's.
    * - 12/16 - 4/16 difference after trim, error
      - -1 to 1
      - %
-     - -0.098 (code 17)
-     - +0.635 (code 17)
-     - -0.244 (code 17)
+     - -0.293 (code 15)
+     - -0.147 (code 15)
+     - -0.293 (code 15)
    * - The same on three mismatch samples
      - -1 to 1
      - %
-     - -0.098, -0.146, -0.293 (codes 17, 18, 17)
+     - -0.195, -0.195, -0.195 (codes 14, 14, 16)
      -
      -
    * - 12/16 - 4/16 difference at mid-code
      - -4 to 3.75
      - %
-     - +0.098 (code 16)
+     - -0.537 (code 16)
      -
      -
    * - Power, supply and references
      - at most 4.5
      - mW
-     - 0.961
+     - 0.965
      -
      -
 
-.. list-table:: Model (runs J and K)
+.. list-table:: Model (runs R and S)
    :header-rows: 1
    :widths: 40 14 10 12 12 12
 
@@ -299,43 +305,43 @@ second int2's.
      - tt
      - ss_cold
      - ff_hot
-   * - Gain error after trim, worst of the four pairs (J; K gave the same)
+   * - Gain error after trim, worst of the four pairs (R; S gave the same)
      - -0.3 to 0.3
      - %
-     - +0.100
-     - +0.069
-     - +0.093
-   * - The same on five mismatch samples at 1.2 V and 27 C (J)
+     - +0.078
+     - +0.128
+     - +0.283
+   * - The same on five mismatch samples at 1.2 V and 27 C (R)
      - -0.3 to 0.3
      - %
-     - -0.116 to +0.072
+     - -0.069 to +0.243
      -
      -
-   * - Model minus transistors, 12/16 - 4/16 difference (J)
+   * - Model minus transistors, 12/16 - 4/16 difference (R)
      - -0.5 to 0.5
      - % of FS
-     - -0.195
-     - -0.977 (open)
      - -0.049
-   * - The same on three mismatch samples (J)
+     - -0.049
+     - -0.195
+   * - The same on three mismatch samples (R)
      - -0.5 to 0.5
      - % of FS
-     - -0.293, -0.244, -0.049
+     - 0.000, -0.195, -0.195
      -
      -
-   * - Peak in-band SNDR, at -1.5 dBFS (J)
+   * - Peak in-band SNDR, at -2.0, -2.0 and -1.5 dBFS (R)
      - at least 60
      - dB
-     - 56.59 (open)
-     - 56.93 (open)
-     - 56.87 (open)
-   * - Peak in-band SNDR, stretch (J)
+     - 57.09 (open)
+     - 56.88 (open)
+     - 56.77 (open)
+   * - Peak in-band SNDR, stretch (R)
      - at least 66
      - dB
-     - 56.59
-     - 56.93
-     - 56.87
-   * - Peak in-band SNDR, int1 on its schematic (K)
+     - 57.09
+     - 56.88
+     - 56.77
+   * - Peak in-band SNDR, int1 on its schematic (S)
      -
      - dB
      - 56.87
@@ -352,31 +358,29 @@ Production trim at tt, side by side:
      - Gain error
      - Offset
      - Code
-   * - Model, 16 steps of 960 kept decisions at 1.2 V and 27 C (``make trim``)
-     - +0.069 %
-     - -0.001 %
-     - 16
-   * - Model, 16 records of 160 cycles, 128 kept, noiseless
-     - -0.078 %
-     - +0.081 %
-     - 16
-   * - Transistors, 16 records of 160 cycles, 128 kept (run L)
+   * - Model, 16 steps of 960 kept decisions at 1.2 V and 27 C (``model_trim`` at tt, run R)
+     - -0.605 %
+     - +0.002 %
+     - 14
+   * - Transistors, int1's two-polarity charge balance (``mod_trim`` at tt, run R)
+     - -0.296 %
+     -
+     - 15
+   * - Transistors, 16 records of 160 cycles, 128 kept, bits sized to their weight (run L)
      - +0.329 %
      - -0.235 %
      - 17
-   * - Transistors, int1's two-polarity charge balance (run J)
-     - +0.237 %
-     -
-     - 17
 
-Records of 160 cycles place the code less well than the production steps: on the ideal loop
-their fit misplaces the gain error by -0.44 to +0.65 % across the trim span, against 0.01 % with
-960 kept decisions. The model trims to code 16 at tt and the transistors to 17, because the
-model takes int1's gain from its capacitors, which miss the 0.085 % of charge injection and
-coupling that the charge balance holds. The transistor ramp took 275 processor-minutes (two of
+The gain errors are at code 16, and each code comes from the drawn code table. The model trims
+to code 14 at tt and the transistors' charge balance to code 15, because the model takes
+int1's gain from its capacitors, which miss the charge injection and coupling that the charge
+balance holds: 0.22 % at tt with a unit switch for every trim unit (0.085 % with the sized
+bits of run L). Records of 160 cycles place the code less well than the production steps: on
+the ideal loop their fit misplaces the gain error by -0.44 to +0.65 % across the trim span,
+against 0.01 % with 960 kept decisions. The transistor ramp took 275 processor-minutes (two of
 its records ran again with the trapezoidal method), so it is run outside CI.
 
-.. list-table:: PWM generator (run J)
+.. list-table:: PWM generator (run R)
    :header-rows: 1
    :widths: 50 16 16 18
 
@@ -403,9 +407,13 @@ its records ran again with the trapezoidal method), so it is run outside CI.
 
 The 60 dB SNDR row is open: the plain loop's quantization noise at OSR 32 sets the peak near
 57 dB, and three recorded attempts (an optimised NTF zero, a coefficient search) reached at most
-59.92 dB with a gain error that the trimmed-gain row does not allow. Model agreement is open at
-ss_cold, where the transistors' record reads +0.635 % and the model -0.342 %. Both stand on the
-open list with their attempts in the design failures.
+59.92 dB with a gain error that the trimmed-gain row does not allow. The trim-bit weights miss
+their 2^k steps of 0.25 % by up to 2.06 steps, because every minimum trim unit weighs about
+1.11 steps with its rim. The production code comes from the drawn code table, so what the trim
+needs is the adjacent-code step, which holds within 1 +- 0.234 step. Both rows stand on the
+open list with their attempts in the design failures. The trimmed gain at ff_hot, +0.283 %, is
+close to its limit, because the drawn step is 0.28 % and the model's own bit weights differ from
+the table's.
 
 
 Plots
