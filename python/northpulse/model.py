@@ -125,8 +125,8 @@ class Parameters:
         """int1's DAC capacitance at a trim code: the bits that the code sets, as drawn."""
         if not 0 <= code < measure.TRIM_CODES or int(code) != code:
             raise ParameterError(f"trim code {code} outside 0..{measure.TRIM_CODES - 1}")
-        return self.cdac1 + sum(value * (((int(code) >> bit) & 1) - ((measure.TRIM_MID >> bit) & 1))
-                                for bit, value in enumerate(self.cdac1_bits))
+        return (self.cdac1 + measure.code_weight(code, self.cdac1_bits)
+                - measure.code_weight(measure.TRIM_MID, self.cdac1_bits))
 
 
 def pole(sampled, ci, a0):
