@@ -344,7 +344,7 @@ second int2's.
    * - Peak in-band SNDR, int1 on its schematic (S)
      -
      - dB
-     - 56.87
+     - 56.72
      -
      -
 
@@ -423,20 +423,20 @@ Plots
 
    int1's full-scale step (+FS sampled, d = -1) in the modulator, with its phi2 held 150 ns,
    against its settled value: drawn int1 (extracted) and schematic. Transistors, the probe runs
-   of ``model_sndr`` at tt (run K). The residue at the end of a normal phi2 is 1.2e-4 of the
+   of ``model_sndr`` at tt (run S). The residue at the end of a normal phi2 is 7.5e-5 of the
    step on the extracted int1.
 
 .. figure:: ota_gain.png
 
    Open-loop gain and phase of both OTAs held in phi2, output at 0.2 V differential, as the
    model's parameter run holds them (output over input, so the phase starts at -180 degrees).
-   int1 extracted, int2 schematic, tt (run K).
+   int1 extracted, int2 schematic, tt (run S).
 
 .. figure:: trimmed_gain.png
 
    Gain error after the production trim at 1.2 V and 27 C, held at each supply and temperature,
    for each process corner. Model with parameters from extracted int1 and the other cells'
-   schematics (run K).
+   schematics (run S).
 
 .. figure:: trim_fit.png
 
@@ -445,11 +445,11 @@ Plots
 
 .. figure:: sndr.png
 
-   SNDR against input amplitude and the spectrum at the peak, model at ss_cold (run K). The
+   SNDR against input amplitude and the spectrum at the peak, model at ss_cold (run S). The
    noise is an estimate: kT/C from the capacitors and the OTAs' noise from ``.noise``.
 
 .. figure:: int1_layout.png
 
    int1 as drawn, 253 by 579 um with 232 MIM devices.
 
-The plots are drawn by ``doc/plots.py`` from the runs of ``make datasheet`` (run K).
+The plots are drawn by ``doc/plots.py`` from the runs of ``make datasheet`` (run S).
