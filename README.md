@@ -381,8 +381,8 @@ The noise a sample is an estimate. ngspice has no periodic noise analysis, so ea
 open-loop output noise from `.noise`, divided by its open-loop gain, is weighted with the
 closed-loop response of phi2 and integrated to 1 GHz. ngspice's transient is silent, so the
 transistor records hold no noise, and the model's 160-cycle records in `mod_trim` run without
-noise too. `model_trim` uses the held integrators alone at both conditions: with run K's parameters at
-tt, the probe's terms and the OTA noise moved the fitted gain by at most 0.006 %. `model_sndr`
+noise too. `model_trim` uses the held integrators alone at both conditions: with the parameters of
+`make datasheet` at tt on the code of commit a835201 (trim bits sized to their weight), the probe's terms and the OTA noise moved the fitted gain by at most 0.006 %. `model_sndr`
 uses both runs.
 Under mismatch both decks place the top first, so they draw int1's mismatch as the judged deck
 does, and `mod_trim` holds the drawn threshold shift of int1 equal across all four of its decks
