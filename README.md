@@ -202,7 +202,9 @@ patched copy of the same commit.
 
 Run R took 29 minutes 56 seconds of wall time and 215.4 processor-minutes on a machine with 8
 cores, against a budget of 150 processor-minutes, and run Q 37 minutes 9 seconds and 200.7
-processor-minutes while other simulations shared the machine. `.ci/run` prints both when it
+processor-minutes while other simulations shared the machine. Run T, the same on commit
+165e05c, whose model sums its DAC bits with the production table's helper, gave every figure
+of run R in 30 minutes 25 seconds and 219.0 processor-minutes. `.ci/run` prints both when it
 ends. Run J, with the trim bits sized to their weight, took 54 minutes 40 seconds and 354.8
 processor-minutes, and the same sign-off on commit df74eab 313.5 processor-minutes. The
 modulator records take most of the time. The gear method stops at a p2 edge in some records
