@@ -219,7 +219,7 @@ where it says so, and have not been measured bench by bench since.
 | `mod_trim` | probe run and held integrators side by side, then 2 records side by side, 3 corners and 3 mismatch samples | in run J 3.3 to 4.9 min probe (at ss_cold 3.3 min of gear and 5.9 with the trapezoidal method), 1.4 to 1.9 min held integrators, 15 to 17 min a record, and at ss_cold a second run of a stalled record with the trapezoidal method (22 to 29 min) |
 | `model_trim` | held integrators at 1.2 V and 27 C and at the held condition, side by side, 12 points and 5 mismatch samples | about 0.5 min each |
 | `model_sndr` | probe run and held integrators side by side, then 25 model runs of 2^16 samples, 3 corners | in run J 4 to 9 min (at ss_cold 2.9 min of gear and 5.8 with the trapezoidal method), about 1 min of it the model |
-| `trim_bits` | one 116-cycle balance, 3 corners | 4.3 to 5.4 min in run R |
+| `trim_bits` | one 116-cycle balance, 3 corners | 4.3 to 5.4 min of wall time in run R |
 | `int1_settle` | 12 in each of two configurations | about 1.5 min |
 | `ota_gain`, `loop_stability` | 12 each | about 0.25 and 0.5 to 0.75 min |
 | other block benches | 12 each, or 3 | 0.1 to 1 min |
