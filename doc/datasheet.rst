@@ -123,7 +123,7 @@ The code is chosen from the drawn code table, not from 0.25 % a code. g is Cs / 
 fitter picks the code whose Cdac lies nearest Cs = (1 + e1) Cdac(16). Cdac at a code is
 Cdac(16) plus 0.25 % of Cdac(16) for every step that the code's bits weigh above code 16's:
 
-.. list-table:: Drawn code table (trim_bits at tt, extracted int1)
+.. list-table:: Drawn code table (trim_bits at tt, extracted int1, commit e32dc58)
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
@@ -377,7 +377,7 @@ int1's gain from its capacitors, which miss the charge injection and coupling th
 balance holds: 0.22 % at tt with a unit switch for every trim unit (0.085 % with the sized
 bits of run L). Records of 160 cycles place the code less well than the production steps: on
 the ideal loop their fit misplaces the gain error by -0.44 to +0.65 % across the trim span,
-against 0.01 % with 960 kept decisions. The transistor ramp took 275 processor-minutes (two of
+against 0.01 % with 960 kept decisions. The transistor ramp's records logged 275 minutes of wall time between them (two of
 its records ran again with the trapezoidal method), so it is run outside CI.
 
 .. list-table:: PWM generator (run R)

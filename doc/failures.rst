@@ -792,6 +792,6 @@ First balance segment high at ff_hot
    segment's, whatever its code: run with code 1 first, code 0 read in line and code 1 took the
    error. Every weight is taken against code 0, so all five moved together. The first segment
    started with the records' reset release, 475 ns after the supply ramp. The power-up reset of
-   the balance and probe runs is now ten cycles longer, and ``trim_bits`` at ff_hot on commit
-   e32dc58 reads 1.233 to 18.061 steps with every adjacent step within 0.90 to 1.23. The slow
+   the balance and probe runs is now ten cycles longer, and ``trim_bits`` at ff_hot on the
+   extracted int1 of commit e32dc58 reads 1.233 to 18.061 steps with every adjacent step within 0.90 to 1.23. The slow
    node behind it was not traced.

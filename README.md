@@ -42,7 +42,8 @@ cascode pairs are common-centroid with dummy fingers at the ends of their rows, 
 sinks M10 to M13 lie side by side between the two halves of the tail M3. The two halves of the
 differential circuit are mirror images.
 
-Each minimum unit weighs about 1.11 steps of 0.25 % with its rim, so the drawn array spans
+Each minimum unit weighs about 1.11 steps of 0.25 % with its rim (`trim_bits` on the extracted
+int1, run R below), so the drawn array spans
 -4.6 to +4.3 % around code 16 in steps of about 0.28 %, and the production code is chosen from
 the drawn code table (the bit weights that `trim_bits` measures at tt, in
 `python/northpulse/measure.py`), not from 0.25 % a code.
@@ -116,11 +117,12 @@ with those switches four times wider, against -0.195 % on the model (design fail
 The model now agrees within 0.2 % at every corner and sample.
 
 The production trim on the model picks its code from the drawn code table. int1's gain at
-mid-code is about 0.5 % low with the unit-element array (-0.60 % on the model at tt, 1.2 V and
-27 C, and -0.30 % from the charge balance on transistors), so a typical part trims to code 14
+mid-code is about 0.5 % low with the unit-element array (in run R, -0.60 % on the model at tt,
+1.2 V and 27 C, and -0.30 % from the charge balance on transistors with int1 extracted), so a typical part trims to code 14
 or 15. The worst trimmed gain, +0.283 % at ff_hot, -40 C, 1.26 V, is close to the 0.3 % limit:
 the drawn step is 0.28 % rather than 0.25 %, and the model's own bit weights, which come from
-the capacitors, differ from the table's by up to 0.46 step between codes 13 and 16. The model's
+the capacitors, differ from the table's by up to 0.46 step between codes 13 and 16 (the parameter set that `model_trim` at
+tt logs in run R). The model's
 gain comes from int1's capacitors, which miss the charge injection and coupling that the
 charge balance holds: 0.22 % at tt with the unit switches (0.085 % with the sized bits).
 
@@ -213,7 +215,7 @@ every corner and one `trim_bits` balance at tt did. Both budgets are on the open
 times below are wall time from single runs on a machine without other load, or from run J
 where it says so, and have not been measured bench by bench since.
 
-| Bench | Runs in a whole sign-off | Processor time a run |
+| Bench | Runs in a whole sign-off | Wall time a run, from the bench's clock |
 |---|---|---|
 | `mod_typ` | 2 records side by side, tt | 15 to 17 min a record |
 | `mod_trim` | probe run and held integrators side by side, then 2 records side by side, 3 corners and 3 mismatch samples | in run J 3.3 to 4.9 min probe (at ss_cold 3.3 min of gear and 5.9 with the trapezoidal method), 1.4 to 1.9 min held integrators, 15 to 17 min a record, and at ss_cold a second run of a stalled record with the trapezoidal method (22 to 29 min) |
