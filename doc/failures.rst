@@ -768,6 +768,11 @@ Peak SNDR short of 60 dB
    reach. The search in attempt 3 and the worst-case figures ran on the model's ideal set
    (A0 = 50 dB, kT/C at 27 C, 60 uV of OTA noise) while the model was written.
 
+   The resonator of attempts 2 and 3, a feedback from x2 into int1 that the circuit lacks, was
+   a parameter of the model up to commit cb33396, held at zero in every bench. It has since been
+   taken out of the product model (review finding U7), so attempts 2 and 3 cannot be rerun on
+   the current model. Their figures above stand as they were measured.
+
 kT/C noise 3 dB low (review finding U5)
    The model drew int1's kT/C as 2kT (Cs + Cdac) of charge a cycle. Each half samples its
    capacitors in both phases, and the two halves add in the differential charge, so it is

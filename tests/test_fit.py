@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from northpulse import bench, fit, measure, ramp
+from northpulse import fit, measure, ramp, record as record_definition, sim
 
 CASES = Path(__file__).resolve().parent / "cases"
 PYTHON = Path(__file__).resolve().parents[1] / "python"
@@ -297,9 +297,9 @@ def ramp_with_ideal_records(tmp_path, monkeypatch, capsys, steps):
 
     def record(c, duty, code):
         codes.append(code)
-        return {"bits": np.array(generate.ideal_loop(0.97, duty, bench.RECORD))}
+        return {"bits": np.array(generate.ideal_loop(0.97, duty, record_definition.RECORD))}
 
-    monkeypatch.setattr(bench, "modulator_run", record)
+    monkeypatch.setattr(sim, "modulator_run", record)
     monkeypatch.setenv("RAMP_STEPS", str(steps))
     monkeypatch.setenv("TRIM_CODE", "16")
     expected = pytest.raises(measure.MeasurementError, match="incomplete")

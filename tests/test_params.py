@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from northpulse import params
-from northpulse.bench import BenchError
+from northpulse.sim import BenchError
 
 BODY = """.subckt int1 vdd vss inp inn outp outn
 XCS1 tp bp cap_cmim w=4.74u l=4.74u m=25
@@ -62,7 +62,7 @@ def test_input_pair_by_its_gates():
 # Variant tops
 
 def test_variant_top_keeps_the_instance_order():
-    plain = params.bench.TOP.read_text().replace("\n+", " ")
+    plain = params.sim.TOP.read_text().replace("\n+", " ")
     text, ports = params.variant_top("probe_top", {"xcomparator": {"x2p": "cmp_p", "x2n": "cmp_n"}})
     order = [line.split()[0] for line in plain.splitlines() if line.startswith("x")]
     assert [line.split()[0] for line in text.splitlines() if line.startswith("x")] == order

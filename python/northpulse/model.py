@@ -8,7 +8,7 @@ import numpy as np
 from scipy import signal
 
 from . import measure
-from .bench import DISCARD, DUTY_HIGH, DUTY_LOW, KEPT, RECORD
+from .record import DISCARD, DUTY_HIGH, DUTY_LOW, KEPT, RECORD
 
 BOLTZMANN = 1.380649e-23
 OSR = 32
@@ -27,7 +27,7 @@ TIE = 1e-12
 UNBOUNDED = {"a0_1", "a0_2", "slew1", "swing1"}
 POSITIVE = {"vref", "cs1", "cdac1", "ci1", "cs2", "cdac2", "ci2", "a0_1", "a0_2", "slew1",
             "phase", "temp", "swing1"}
-NON_NEGATIVE = {"cp1", "cp2", "noise1", "noise2", "comp_hysteresis", "resonator"}
+NON_NEGATIVE = {"cp1", "cp2", "noise1", "noise2", "comp_hysteresis"}
 
 
 class ParameterError(ValueError):
@@ -71,9 +71,6 @@ class Parameters:
     # Full-scale units lost at each PWM transition
     edge: float
     swing1: float
-
-    # Feedback from x2 into int1 as Cr / Ci1, absent from the circuit
-    resonator: float = 0.0
 
     def __post_init__(self):
         bits = self.cdac1_bits
@@ -174,14 +171,12 @@ class Modulator:
         self.params = params
         self.code = code
         cdac1 = params.cdac1_at(code)
-        cr = params.resonator * params.ci1
 
         # Pole and branch coefficients
-        self.p1, k1 = pole(params.cs1 + cdac1 + params.cp1 + cr, params.ci1, params.a0_1)
+        self.p1, k1 = pole(params.cs1 + cdac1 + params.cp1, params.ci1, params.a0_1)
         self.p2, k2 = pole(params.cs2 + params.cdac2 + params.cp2, params.ci2, params.a0_2)
         self.b_in = k1 * params.cs1 / params.ci1
         self.b_dac = k1 * cdac1 / params.ci1
-        self.b_res = k1 * params.resonator
         self.a2 = k2 * params.cs2 / params.ci2
         self.b2 = k2 * params.cdac2 / params.ci2
         self.gain = params.cs1 / cdac1
@@ -190,7 +185,7 @@ class Modulator:
         kt = BOLTZMANN * params.temp
         ktc1 = math.sqrt(4 * kt * (params.cs1 + cdac1)) / params.ci1
         ktc2 = math.sqrt(4 * kt * (params.cs2 + params.cdac2)) / params.ci2
-        ota1 = params.noise1 * (params.cs1 + cdac1 + params.cp1 + cr) / params.ci1
+        ota1 = params.noise1 * (params.cs1 + cdac1 + params.cp1) / params.ci1
         ota2 = params.noise2 * (params.cs2 + params.cdac2 + params.cp2) / params.ci2
         self.sigma1 = math.hypot(ktc1, ota1) / params.vref
         self.sigma2 = math.hypot(ktc2, ota2) / params.vref
@@ -283,7 +278,7 @@ class Modulator:
         offset = params.comp_offset
         vref = params.vref
         p1, p2 = self.p1, self.p2
-        b_in, b_dac, b_res, a2, b2 = self.b_in, self.b_dac, self.b_res, self.a2, self.b2
+        b_in, b_dac, a2, b2 = self.b_in, self.b_dac, self.a2, self.b2
         x1, x2, d = self.x1, self.x2, self.d
         peak1, peak2 = self.peak1, self.peak2
         inputs = u.tolist()
@@ -298,7 +293,7 @@ class Modulator:
             bits[n] = d > 0
 
             # Integrate with d in phi2
-            step = b_in * inputs[n] - b_dac * d - b_res * x2
+            step = b_in * inputs[n] - b_dac * d
             if linear:
                 moved = step
             elif math.isinf(params.slew1):

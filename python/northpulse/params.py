@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, measure
-from .bench import BenchError, PERIOD_NS, log
+from . import measure, sim
+from .record import HIGH_NS, PERIOD_NS
+from .sim import BenchError, log
 
 BOLTZMANN = 1.380649e-23
 
@@ -61,7 +62,7 @@ def variant_top(name, rewire):
     Only connections change, so every instance keeps its place and draws the
     same mismatch as in the judged deck.
     """
-    text = bench.TOP.read_text()
+    text = sim.TOP.read_text()
     text = re.sub(r"\n\+", " ", text)
     lines = text.splitlines()
     added = []
@@ -89,22 +90,22 @@ def variant_top(name, rewire):
 
 
 def run_deck(c, name, deck):
-    """Run one deck on one thread; an ngspice error fails the bench.
+    """Run one deck on one thread; an ngspice error fails the sim.
 
     A transient deck that stops with "Timestep too small" under gear runs once
     more with the modulator benches' trapezoidal fallback, as they do.
     """
-    top = bench.TOP.read_text() if f".include {bench.TOP}" in deck else ""
-    deck = deck.replace(".control", bench.kit_cells(top + deck, c["netlist"]) + ".control", 1)
+    top = sim.TOP.read_text() if f".include {sim.TOP}" in deck else ""
+    deck = deck.replace(".control", sim.kit_cells(top + deck, c["netlist"]) + ".control", 1)
     attempts = [deck]
-    if deck.count(bench.OPTIONS) == 1 and deck.count(bench.TRUNCATION) == 1:
-        attempts.append(deck.replace(bench.OPTIONS, bench.FALLBACK)
-                        .replace(bench.TRUNCATION, bench.FALLBACK_TRUNCATION))
+    if deck.count(sim.OPTIONS) == 1 and deck.count(sim.TRUNCATION) == 1:
+        attempts.append(deck.replace(sim.OPTIONS, sim.FALLBACK)
+                        .replace(sim.TRUNCATION, sim.FALLBACK_TRUNCATION))
     for attempt, text in enumerate(attempts):
         path = c["dir"] / f"{name}.sp"
         path.write_text(text)
         log_path = c["dir"] / f"{name}.log"
-        log(f"simulating {name}" + (f" again with '{bench.FALLBACK}'" if attempt else ""))
+        log(f"simulating {name}" + (f" again with '{sim.FALLBACK}'" if attempt else ""))
         started = time.monotonic()
 
         # Keep ngspice's notes on stderr apart, so that they never split a printed line
@@ -202,7 +203,7 @@ def amplifier_deck(c, roles, gates, files, noise=True):
     """Copies of both integrators held in phi2 with d = +1 at code 16, one a level.
 
     DC fixtures hold each output at its level and the CMFB node at its charge
-    balance, as in the gain bench. The top comes first, unpowered, so that the
+    balance, as in the gain sim. The top comes first, unpowered, so that the
     capacitors read from it carry the judged deck's mismatch draws.
     """
     vdd = c["vdd"]
@@ -210,7 +211,7 @@ def amplifier_deck(c, roles, gates, files, noise=True):
         "* north-pulse integrators held in phi2: gain, clip, noise and capacitors",
         f".include {c['header']}",
         f".include {c['netlist']}",
-        f".include {bench.TOP}",
+        f".include {sim.TOP}",
         "",
         "* The top, unpowered, for its capacitors and its mismatch draws",
         "xnp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 idle_dout northpulse",
@@ -288,7 +289,7 @@ def amplifier_deck(c, roles, gates, files, noise=True):
         f"print {values}",
         "print " + " ".join(f"@n.xa{level}.{device}[cgg]" for device in gates["int1"]),
         "print " + " ".join(f"@n.xb0.{device}[cgg]" for device in gates["int2"]),
-        f"print {bench.drawn_probe(c['netlist'])}",
+        f"print {sim.drawn_probe(c['netlist'])}",
         "",
         "* Held levels, from the operating point that the AC analysis kept",
         "set prev = none",
@@ -350,18 +351,18 @@ class ProbePlan:
 
     def __init__(self, cycles):
         self.cycles = cycles
-        self.length = bench.BALANCE_RESET + cycles + 1
-        self.starts = [bench.segment_start(index, cycles) for index in range(3)]
-        self.step_cycle = self.starts[2] + bench.BALANCE_RESET - 1
-        self.step_fall_ns = self.step_cycle * PERIOD_NS + bench.HIGH_NS + 0.1
+        self.length = sim.BALANCE_RESET + cycles + 1
+        self.starts = [sim.segment_start(index, cycles) for index in range(3)]
+        self.step_cycle = self.starts[2] + sim.BALANCE_RESET - 1
+        self.step_fall_ns = self.step_cycle * PERIOD_NS + HIGH_NS + 0.1
         self.stop_ns = self.step_fall_ns + STEP_HOLD_NS + 10.0
 
     def reset_windows(self):
         """(rise, fall) of reset in ns: from power-up, then two cycles a segment."""
-        windows = [(0.0, bench.balance_release_ns())]
+        windows = [(0.0, sim.balance_release_ns())]
         for start in self.starts[1:]:
             windows.append((start * PERIOD_NS + 2.0,
-                            (start + bench.BALANCE_RESET - 1) * PERIOD_NS + 25.0))
+                            (start + sim.BALANCE_RESET - 1) * PERIOD_NS + 25.0))
         return windows
 
     def decision_cycles(self):
@@ -403,7 +404,7 @@ def probe_deck(c, plan, wave):
     first = plan.starts[0]
     pwm_levels = [1, 0, 1]
     d_levels = [1, 0, 0]
-    trims = [vdd * level for level in bench.trim_levels(measure.TRIM_MID)]
+    trims = [vdd * level for level in sim.trim_levels(measure.TRIM_MID)]
     reset_points = []
     for rise, fall in plan.reset_windows():
         reset_points += ([f"0 {vdd}"] if rise == 0 else [f"{rise:.3f}n 0", f"{rise + 0.1:.3f}n {vdd}"])
@@ -412,7 +413,7 @@ def probe_deck(c, plan, wave):
     # Clock: 50 ns periods up to the step's phi2, which lasts STEP_HOLD_NS
     clock = ["0 0", f"0.1n {vdd}"]
     for cycle in range(plan.step_cycle + 1):
-        fall = cycle * PERIOD_NS + bench.HIGH_NS
+        fall = cycle * PERIOD_NS + HIGH_NS
         clock += [f"{fall + 0.1:.3f}n {vdd}", f"{fall + 0.2:.3f}n 0"]
         if cycle < plan.step_cycle:
             rise = (cycle + 1) * PERIOD_NS
@@ -429,11 +430,11 @@ def probe_deck(c, plan, wave):
         "* north-pulse probe: int1 balance and step, comparator threshold, test-mode edge",
         f".include {c['header']}",
         f".include {c['netlist']}",
-        bench.OPTIONS,
+        sim.OPTIONS,
         "",
         top,
         "",
-        *[line for line in bench.common_sources(c, f"pwl({' '.join(reset_points)})", trims)
+        *[line for line in sim.common_sources(c, f"pwl({' '.join(reset_points)})", trims)
           if not line.startswith("vclock")],
         f"vclock clock_source 0 pwl({' '.join(clock)})",
         f"vpwm pwm_source 0 {edges_pwl(pwm_levels, first, plan.length, vdd, 0.3)}",
@@ -451,11 +452,11 @@ def probe_deck(c, plan, wave):
         "",
         ".control",
         "save v(xnp.x1p) v(xnp.x1n) v(dout) v(xnp.sample_p) v(xnp.sample_n) v(xnp.p2) v(cmp_p) v(cmp_n)",
-        bench.TRUNCATION,
-        f"tran {bench.STEP} {plan.stop_ns}n uic",
+        sim.TRUNCATION,
+        f"tran {sim.STEP} {plan.stop_ns}n uic",
         f"wrdata {wave} v(xnp.x1p) v(xnp.x1n) v(dout) v(xnp.sample_p) v(xnp.sample_n) v(xnp.p2) "
         "v(cmp_p) v(cmp_n)",
-        f"print {bench.drawn_probe(c['netlist'])}",
+        f"print {sim.drawn_probe(c['netlist'])}",
         ".endc",
         ".end",
     ]
@@ -488,11 +489,11 @@ def noise_per_sample(files):
     each copy, over its open-loop gain, is weighted by the closed-loop
     response of phi2 and integrated up to 1 GHz.
     """
-    frequency, (open1, open2) = bench.read_wave(files["gain"], 2)
-    closed_frequency, (closed1, closed2) = bench.read_wave(files["closed"], 2)
+    frequency, (open1, open2) = sim.read_wave(files["gain"], 2)
+    closed_frequency, (closed1, closed2) = sim.read_wave(files["closed"], 2)
     results = []
     for key, gain, closed in (("noise1", open1, closed1), ("noise2", open2, closed2)):
-        noise_frequency, (output,) = bench.read_wave(files[key], 1)
+        noise_frequency, (output,) = sim.read_wave(files[key], 1)
         gain_at = np.exp(np.interp(np.log(noise_frequency), np.log(frequency), np.log(gain)))
         shape = np.interp(np.log(noise_frequency), np.log(closed_frequency), closed / closed[0])
         density = (output / gain_at) ** 2 * shape ** 2
@@ -548,7 +549,7 @@ def amplifier_results(c, text, roles, gates, files, noise):
     cgg1 = sum(printed(text, f"@n.xa{level}.{device}[cgg]") for device in gates["int1"]) / 2
     cgg2 = sum(printed(text, f"@n.xb0.{device}[cgg]") for device in gates["int2"]) / 2
     int1, int2 = caps["xint1"], caps["xint2"]
-    bits = [int1.get(f"bit{bit}", 0.0) for bit in range(bench.TRIM_BITS)]
+    bits = [int1.get(f"bit{bit}", 0.0) for bit in range(sim.TRIM_BITS)]
     if min(bits) <= 0:
         raise BenchError("a trim bit of int1 has no capacitor on the summing node")
     fields = {
@@ -589,7 +590,7 @@ def crossing(levels, bits, rising):
 
 
 def probe_results(c, plan, wave):
-    time_axis, (x1p, x1n, dout, sample_p, sample_n, p2, cmp_p, cmp_n) = bench.read_wave(wave, 8)
+    time_axis, (x1p, x1n, dout, sample_p, sample_n, p2, cmp_p, cmp_n) = sim.read_wave(wave, 8)
     vref = c["vrefh"] - c["vrefl"]
     vdd = c["vdd"]
     x1 = x1p - x1n
@@ -597,10 +598,10 @@ def probe_results(c, plan, wave):
     # Charge balance of the two segments
     ramps = []
     for index in range(2):
-        times = bench.phi1_sample_times(plan.starts[index] + bench.BALANCE_RESET, plan.cycles + 1)
+        times = sim.phi1_sample_times(plan.starts[index] + sim.BALANCE_RESET, plan.cycles + 1)
         ramps.append(np.interp(times, time_axis, x1) / vref)
-    gain_error = measure.charge_balance_gain_error(ramps[0], ramps[1], bench.A1)
-    offset = measure.charge_balance_offset(ramps[0], ramps[1], bench.A1)
+    gain_error = measure.charge_balance_gain_error(ramps[0], ramps[1], sim.A1)
+    offset = measure.charge_balance_offset(ramps[0], ramps[1], sim.A1)
 
     # Comparator threshold on each ramp
     up, down, levels, resolution = plan.ramp()
@@ -694,13 +695,13 @@ def block_parameters(c, tag, probe_cycles=None, noise=True):
 
     fields = dict(WITHOUT_PROBE, noise1=0.0, noise2=0.0)
     fields.update(amplifier_results(c, held_text, roles, gates, files, noise))
-    draws = {f"{tag}_amplifiers": bench.drawn_value(held_text)}
+    draws = {f"{tag}_amplifiers": sim.drawn_value(held_text)}
     extra = {"draws": draws}
     if plan:
         probe = probe_results(c, plan, wave)
         fields.update(probe["fields"])
         extra.update(gain_error=probe["gain_error"], offset=probe["offset"])
-        draws[f"{tag}_probe"] = bench.drawn_value(probe_text)
+        draws[f"{tag}_probe"] = sim.drawn_value(probe_text)
     return fields, extra
 
 

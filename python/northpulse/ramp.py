@@ -4,7 +4,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import bench, fit, measure
+from . import fit, measure, record, sim
 
 FILE_NAME = "trim_ramp.txt"
 
@@ -15,9 +15,9 @@ def setting(name, default, low, high):
     try:
         value = int(text)
     except ValueError:
-        raise bench.BenchError(f"{name}={text} is not an integer") from None
+        raise sim.BenchError(f"{name}={text} is not an integer") from None
     if not low <= value <= high:
-        raise bench.BenchError(f"{name}={value} is outside {low}..{high}")
+        raise sim.BenchError(f"{name}={value} is outside {low}..{high}")
     return value
 
 
@@ -27,19 +27,19 @@ def trim_ramp(c):
     # RAMP_STEPS cuts the run for a quick check of the bench; the fitter then
     # rejects the file as incomplete, so a cut run never yields a code.
     steps = setting("RAMP_STEPS", fit.TRIM_STEPS, 1, fit.TRIM_STEPS)
-    bench.log(f"{steps} records of {bench.RECORD} cycles at code {code}, {workers} side by side")
+    sim.log(f"{steps} records of {record.RECORD} cycles at code {code}, {workers} side by side")
 
     # Record every duty
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        records = list(pool.map(lambda duty: bench.modulator_run(c, duty, code), range(steps)))
+        records = list(pool.map(lambda duty: sim.modulator_run(c, duty, code), range(steps)))
 
     # Write the bitstream
     path = c["dir"] / FILE_NAME
-    fit.write_bitstream(path, [record["bits"] for record in records], bench.RESET_CYCLES,
-                        bench.DISCARD, bench.KEPT,
+    fit.write_bitstream(path, [record["bits"] for record in records], record.RESET_CYCLES,
+                        record.DISCARD, record.KEPT,
                         comments=(fit.TITLE, f"transistor records at trim code {code}, "
                                   f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"))
-    bench.log(f"wrote {path}")
+    sim.log(f"wrote {path}")
 
     # Fit it as production would
     # On the ideal loop a 128-cycle sinc2 leaves e1 up to 0.65 % from g - 1
@@ -58,9 +58,9 @@ def trim_ramp(c):
 
 def main():
     try:
-        trim_ramp(bench.corner())
-    except (bench.BenchError, measure.MeasurementError) as error:
-        bench.log(f"error: {error}")
+        trim_ramp(sim.corner())
+    except (sim.BenchError, measure.MeasurementError) as error:
+        sim.log(f"error: {error}")
         return 1
     return 0
 

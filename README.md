@@ -314,8 +314,11 @@ Run the model benches behind the datasheet's plots and redraw the plots in `doc/
 ## Benches
 
 The block benches are ngspice decks in `benches/`. The modulator benches are commands of
-`python/northpulse/bench.py`, which write their decks around the top level, co-simulate `pwm_gen`
-through d_cosim and Verilator, and measure the bitstream.
+`python/northpulse/bench.py`. Their decks are written around the top level by
+`python/northpulse/sim.py`, which co-simulates `pwm_gen` through d_cosim and Verilator, and the
+bitstream is measured in Python. The record itself (160 cycles after a 10-cycle reset, the first 32
+discarded, duties 12/16 and 4/16) is defined once, in `python/northpulse/record.py`, which the
+benches, the model and its parameter runs import.
 
 | Bench | What it runs |
 |---|---|
@@ -404,7 +407,7 @@ does, and `mod_trim` holds the drawn threshold shift of int1 equal across all fo
 | `benches/` | ngspice decks of the block benches |
 | `layout/` | `int1.py`, the KLayout script that draws int1 from the kit's PCells, and `snapshot.py`, which draws its picture |
 | `corners/` | configurations and runner of `make corners` and `make mismatch` |
-| `python/northpulse/` | modulator and model benches (`bench.py`), the measurement code (`measure.py`), the model (`model.py`), its parameter runs (`params.py`), the production fitter (`fit.py`) and the transistor ramp (`ramp.py`) |
+| `python/northpulse/` | the record's definition (`record.py`), the modulator's decks and ngspice runs (`sim.py`), modulator and model benches (`bench.py`), the measurement code (`measure.py`), the model (`model.py`), its parameter runs (`params.py`), the production fitter (`fit.py`) and the transistor ramp (`ramp.py`) |
 | `tests/` | unit tests of the measurement code, the model and the fitter, the fitter's inputs in `cases/` with their generator, and `faults/`, the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
 | `doc/` | datasheet with its plots and their generator (`plots.py`), review table, design failures, corner and mismatch tables, and the picture of int1 |
