@@ -314,3 +314,18 @@ revision takes up are listed with the run or test that covers them.
        between the halves of the tail.
      - ``test_ktc_noise_against_a_hand_value``; DRC and LVS of the redrawn int1 in
        ``signoff run signoff/int1.toml``.
+   * - U7
+     - ``bench.py``, ``model.py`` and ``params.py`` imported each other in a circle, the model
+       taking the record's length and duties from the bench, and the product model carried a
+       resonator from x2 into int1 that the circuit lacks.
+     - low
+     - The record (reset cycles, length, discard, kept, duties, clock) is defined in
+       ``record.py``, and the decks and ngspice runs moved from the benches to ``sim.py``. The
+       model imports only the record and the measurement code, the parameter runs import the
+       record and the simulation layer, and the benches import all of them. The resonator left
+       the model, and the attempts that used it keep their figures in the design failures
+       (Model, Peak SNDR short of 60 dB).
+     - ``test_package_has_no_import_circle`` and
+       ``test_model_takes_the_record_from_its_own_module``, which read the imports of every module
+       of the package; ``model_trim`` at tt gives the same 0.0778 % as before the move
+       (``signoff sim`` on the schematic on commit ffcf135).
