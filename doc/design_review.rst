@@ -328,4 +328,4 @@ revision takes up are listed with the run or test that covers them.
      - ``test_package_has_no_import_circle`` and
        ``test_model_takes_the_record_from_its_own_module``, which read the imports of every module
        of the package; ``model_trim`` at tt gives the same 0.0778 % as before the move
-       (``signoff sim`` on the schematic on commit ffcf135).
+       (``signoff sim`` at tt with int1 extracted, on the code of commit ffcf135).
