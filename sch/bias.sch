@@ -4,126 +4,187 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-T {bias: constant-gm beta multiplier, wide-swing cascode outputs, start-up} 0 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=np}
-C {lab_pin.sym} 20 -30 2 0 {name=l2 lab=vdd}
-C {lab_pin.sym} 20 30 2 0 {name=l3 lab=nb}
-C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vdd}
-T {5 uA, L 4u for low CLM} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 0 0 0 {name=l5 lab=np}
-C {lab_pin.sym} 280 -30 2 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 280 30 2 0 {name=l7 lab=np}
-C {lab_pin.sym} 280 0 2 0 {name=l8 lab=vdd}
-T {diode, 5 uA} 320 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP3 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 0 0 0 {name=l9 lab=np}
-C {lab_pin.sym} 540 -30 2 0 {name=l10 lab=vdd}
-C {lab_pin.sym} 540 30 2 0 {name=l11 lab=nbc}
-C {lab_pin.sym} 540 0 2 0 {name=l12 lab=vdd}
-T {5 uA into MN3} 580 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MP4 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 0 0 0 {name=l13 lab=np}
-C {lab_pin.sym} 800 -30 2 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 800 30 2 0 {name=l15 lab=nbo}
-C {lab_pin.sym} 800 0 2 0 {name=l16 lab=vdd}
-T {5 uA into reference} 840 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l17 lab=nb}
-C {lab_pin.sym} 20 170 2 0 {name=l18 lab=nb}
-C {lab_pin.sym} 20 230 2 0 {name=l19 lab=vss}
-C {lab_pin.sym} 20 200 2 0 {name=l20 lab=vss}
-T {W/L 4, weak inversion at 5 uA} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MN2C l=1u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 200 0 0 {name=l21 lab=nbc}
-C {lab_pin.sym} 280 170 2 0 {name=l22 lab=np}
-C {lab_pin.sym} 280 230 2 0 {name=l23 lab=ny}
-C {lab_pin.sym} 280 200 2 0 {name=l24 lab=vss}
-T {fixes MN2 Vds, 0.7 %/100 mV supply} 320 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 360 0 0 {name=MN2 l=2u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 360 0 0 {name=l25 lab=nb}
-C {lab_pin.sym} 280 330 2 0 {name=l26 lab=ny}
-C {lab_pin.sym} 280 390 2 0 {name=l27 lab=nr}
-C {lab_pin.sym} 280 360 2 0 {name=l28 lab=vss}
-T {K = 4, units of MN1} 320 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 280 520 0 0 {name=R1 w=0.5e-6 l=745e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 280 490 2 0 {name=l29 lab=nr}
-C {lab_pin.sym} 280 550 2 0 {name=l30 lab=vss}
-T {10.4 k of rsil: its +3100 ppm/K holds I = n UT ln4 / R flat in temperature. Sized for the current int1 needs to settle within 20 ns at ss and 1.26 V, cold and hot} 340 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MN3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 200 0 0 {name=l31 lab=nbc}
-C {lab_pin.sym} 540 170 2 0 {name=l32 lab=nbc}
-C {lab_pin.sym} 540 230 2 0 {name=l33 lab=vss}
-C {lab_pin.sym} 540 200 2 0 {name=l34 lab=vss}
-T {W/L 1/2, nbc about 0.48 V} 580 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MN5 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 200 0 0 {name=l35 lab=nbc}
-C {lab_pin.sym} 800 170 2 0 {name=l36 lab=nbo}
-C {lab_pin.sym} 800 230 2 0 {name=l37 lab=nx}
-C {lab_pin.sym} 800 200 2 0 {name=l38 lab=vss}
-T {same unit as output cascodes} 840 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 360 0 0 {name=MN4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 360 0 0 {name=l39 lab=nbo}
-C {lab_pin.sym} 800 330 2 0 {name=l40 lab=nx}
-C {lab_pin.sym} 800 390 2 0 {name=l41 lab=vss}
-C {lab_pin.sym} 800 360 2 0 {name=l42 lab=vss}
-T {diode via cascode, Vds matched} 840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MN7 l=2u w=8.8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 200 0 0 {name=l43 lab=nbc}
-C {lab_pin.sym} 1060 170 2 0 {name=l44 lab=ib1}
-C {lab_pin.sym} 1060 230 2 0 {name=l45 lab=x1}
-C {lab_pin.sym} 1060 200 2 0 {name=l46 lab=vss}
-T {L 2u, 6 MOhm out} 1100 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=MN6 l=4u w=4.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 360 0 0 {name=l47 lab=nbo}
-C {lab_pin.sym} 1060 330 2 0 {name=l48 lab=x1}
-C {lab_pin.sym} 1060 390 2 0 {name=l49 lab=vss}
-C {lab_pin.sym} 1060 360 2 0 {name=l50 lab=vss}
-T {2.2 units, 11 uA: the extracted int1 settles within 20 ns at ss, 1.14 V, 85 C} 1100 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MN9 l=2u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 200 0 0 {name=l51 lab=nbc}
-C {lab_pin.sym} 1320 170 2 0 {name=l52 lab=ib2}
-C {lab_pin.sym} 1320 230 2 0 {name=l53 lab=x2}
-C {lab_pin.sym} 1320 200 2 0 {name=l54 lab=vss}
-T {L 2u, 6 MOhm out} 1360 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MN8 l=4u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 360 0 0 {name=l55 lab=nbo}
-C {lab_pin.sym} 1320 330 2 0 {name=l56 lab=x2}
-C {lab_pin.sym} 1320 390 2 0 {name=l57 lab=vss}
-C {lab_pin.sym} 1320 360 2 0 {name=l58 lab=vss}
-T {2 units, 10 uA} 1360 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MS1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1540 0 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1580 -30 2 0 {name=l60 lab=vdd}
-C {lab_pin.sym} 1580 30 2 0 {name=l61 lab=nst}
-C {lab_pin.sym} 1580 0 2 0 {name=l62 lab=vdd}
-T {0.3 uA pull-up, always on} 1620 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=MS2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1540 200 0 0 {name=l63 lab=nbc}
-C {lab_pin.sym} 1580 170 2 0 {name=l64 lab=nst}
-C {lab_pin.sym} 1580 230 2 0 {name=l65 lab=vss}
-C {lab_pin.sym} 1580 200 2 0 {name=l66 lab=vss}
-T {releases start-up once nbc rises} 1620 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 200 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1800 200 0 0 {name=l67 lab=nst}
-C {lab_pin.sym} 1840 170 2 0 {name=l68 lab=np}
-C {lab_pin.sym} 1840 230 2 0 {name=l69 lab=vss}
-C {lab_pin.sym} 1840 200 2 0 {name=l70 lab=vss}
-T {pulls np low from zero state} 1880 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 670 2 0 {name=l71 lab=nb}
-C {lab_pin.sym} 0 730 2 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 380 700 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 380 670 2 0 {name=l73 lab=np}
-C {lab_pin.sym} 380 730 2 0 {name=l74 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 520 700 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 670 2 0 {name=l75 lab=nbc}
-C {lab_pin.sym} 520 730 2 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 700 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 670 2 0 {name=l77 lab=nbo}
-C {lab_pin.sym} 780 730 2 0 {name=l78 lab=vss}
-C {iopin.sym} 0 -200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 0 -160 0 0 {name=p2 lab=vss}
-C {opin.sym} 200 -200 0 0 {name=p3 lab=ib1}
-C {opin.sym} 200 -160 0 0 {name=p4 lab=ib2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP3 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP4 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=MN1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN2C l=1u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 0 {name=MN2 l=2u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 220 480 0 0 {name=R1 w=0.5e-6 l=745e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 340 0 0 {name=MN3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MN5 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=MN4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MN7 l=2u w=8.8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 340 0 0 {name=MN6 l=4u w=4.4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MN9 l=2u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 340 0 0 {name=MN8 l=4u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 0 0 0 {name=MS1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 200 0 0 {name=MS2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 340 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -100 480 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 60 2 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 480 480 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 480 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {iopin.sym} -700 -120 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -700 620 0 0 {name=p2 lab=vss}
+C {opin.sym} 1500 100 0 0 {name=p3 lab=ib1}
+C {opin.sym} 1500 140 0 0 {name=p4 lab=ib2}
+N -700 -120 1300 -120 {}
+N -700 620 1300 620 {}
+N -480 -30 -480 -120 {}
+N -480 230 -480 620 {}
+N -280 370 -280 620 {}
+N -480 30 -480 170 {}
+N -520 0 -560 0 {}
+N -480 100 -360 100 {}
+N -360 100 -360 340 {}
+N -360 340 -320 340 {}
+N 20 -30 20 -120 {}
+N 220 -30 220 -120 {}
+N 420 -30 420 -120 {}
+N 620 -30 620 -120 {}
+N -20 0 -40 0 {}
+N -40 0 -40 -50 {}
+N -40 -50 580 -50 {}
+N 580 -50 580 0 {}
+N 180 0 180 -50 {}
+N 380 0 380 -50 {}
+N 220 30 220 60 {}
+N 220 60 160 60 {}
+N 160 60 160 -50 {}
+N 20 30 20 310 {}
+N -20 340 -40 340 {}
+N -40 340 -40 290 {}
+N -40 290 20 290 {}
+N 20 370 20 620 {}
+N 220 30 220 170 {}
+N 220 230 220 310 {}
+N 220 370 220 450 {}
+N 220 510 220 620 {}
+N -40 340 -40 400 {}
+N -40 400 160 400 {}
+N 160 400 160 340 {}
+N 160 340 180 340 {}
+N -280 310 -280 130 {}
+N -280 130 220 130 {}
+N 420 30 420 310 {}
+N 380 340 360 340 {}
+N 360 340 360 290 {}
+N 360 290 420 290 {}
+N 420 370 420 620 {}
+N 360 290 360 250 {}
+N 360 250 -540 250 {}
+N -540 250 -540 200 {}
+N -540 200 -520 200 {}
+N 180 200 160 200 {}
+N 160 200 160 250 {}
+N 620 30 620 170 {}
+N 620 230 620 310 {}
+N 620 370 620 620 {}
+N 580 200 560 200 {}
+N 560 200 560 250 {}
+N 560 250 360 250 {}
+N 580 340 560 340 {}
+N 560 340 560 290 {}
+N 560 290 540 290 {}
+N 540 290 540 100 {}
+N 540 100 620 100 {}
+N 920 230 920 310 {}
+N 920 370 920 620 {}
+N 920 170 920 100 {}
+N 920 100 1500 100 {}
+N 1220 230 1220 310 {}
+N 1220 370 1220 620 {}
+N 1220 170 1220 140 {}
+N 1220 140 1500 140 {}
+N 560 250 860 250 {}
+N 860 250 860 200 {}
+N 860 200 880 200 {}
+N 860 250 1160 250 {}
+N 1160 250 1160 200 {}
+N 1160 200 1180 200 {}
+N 540 290 840 290 {}
+N 840 290 840 340 {}
+N 840 340 880 340 {}
+N 840 290 1140 290 {}
+N 1140 290 1140 340 {}
+N 1140 340 1180 340 {}
+N -100 450 -100 160 {}
+N -100 160 20 160 {}
+N -100 510 -100 620 {}
+N 320 30 320 -120 {}
+N 320 90 320 110 {}
+N 320 110 220 110 {}
+N 480 450 480 160 {}
+N 480 160 420 160 {}
+N 480 510 480 620 {}
+N 700 450 700 60 {}
+N 700 60 620 60 {}
+N 700 510 700 620 {}
+C {lab_pin.sym} -560 0 0 0 {name=l1 lab=vss}
+C {lab_pin.sym} -360 100 3 0 {name=l2 lab=nst}
+C {lab_pin.sym} 20 160 0 0 {name=l3 lab=nb}
+C {lab_pin.sym} 220 130 2 0 {name=l4 lab=np}
+C {lab_pin.sym} 220 270 2 0 {name=l5 lab=ny}
+C {lab_pin.sym} 220 430 2 0 {name=l6 lab=nr}
+C {lab_pin.sym} 420 160 2 0 {name=l7 lab=nbc}
+C {lab_pin.sym} 620 270 2 0 {name=l8 lab=nx}
+C {lab_pin.sym} 620 60 2 0 {name=l9 lab=nbo}
+C {lab_pin.sym} 920 270 2 0 {name=l10 lab=x1}
+C {lab_pin.sym} 1220 270 2 0 {name=l11 lab=x2}
+C {lab_pin.sym} 20 0 2 0 {name=l12 lab=vdd}
+C {lab_pin.sym} 220 0 2 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 420 0 2 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 620 0 2 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 20 340 2 0 {name=l16 lab=vss}
+C {lab_pin.sym} 220 200 2 0 {name=l17 lab=vss}
+C {lab_pin.sym} 220 340 2 0 {name=l18 lab=vss}
+C {lab_pin.sym} 420 340 2 0 {name=l19 lab=vss}
+C {lab_pin.sym} 620 200 2 0 {name=l20 lab=vss}
+C {lab_pin.sym} 620 340 2 0 {name=l21 lab=vss}
+C {lab_pin.sym} 920 200 2 0 {name=l22 lab=vss}
+C {lab_pin.sym} 920 340 2 0 {name=l23 lab=vss}
+C {lab_pin.sym} 1220 200 2 0 {name=l24 lab=vss}
+C {lab_pin.sym} 1220 340 2 0 {name=l25 lab=vss}
+C {lab_pin.sym} -480 0 2 0 {name=l26 lab=vdd}
+C {lab_pin.sym} -480 200 2 0 {name=l27 lab=vss}
+C {lab_pin.sym} -280 340 2 0 {name=l28 lab=vss}
+T {0.3 uA pull-up, always on} -520 -60 0 0 0.2 0.2 {}
+T {releases start-up
+once nbc rises} -644.0 172 0 0 0.2 0.2 {}
+T {pulls np low from zero
+state} -320 380 0 0 0.2 0.2 {}
+T {5 uA, L 4u for low CLM} -20 -60 0 0 0.2 0.2 {}
+T {diode, 5 uA} 180 -60 0 0 0.2 0.2 {}
+T {5 uA into MN3} 380 -60 0 0 0.2 0.2 {}
+T {5 uA into reference} 580 -60 0 0 0.2 0.2 {}
+T {W/L 4, weak
+inversion at 5 uA} -20 380 0 0 0.2 0.2 {}
+T {fixes MN2 Vds, 0.7
+%/100 mV supply} 290 172 0 0 0.2 0.2 {}
+T {K = 4, units of
+MN1} 290 312 0 0 0.2 0.2 {}
+T {10.4 k of rsil: its +3100 ppm/K
+holds I = n UT ln4 / R flat in
+temperature. Sized for the current
+int1 needs to settle within 20 ns
+at ss and 1.26 V, cold and hot} 250 520 0 0 0.2 0.2 {}
+T {W/L 1/2, nbc about
+0.48 V} 380 380 0 0 0.2 0.2 {}
+T {same unit as
+output cascodes} 690 172 0 0 0.2 0.2 {}
+T {diode via
+cascode, Vds
+matched} 690 312 0 0 0.2 0.2 {}
+T {L 2u, 6 MOhm
+out} 990 172 0 0 0.2 0.2 {}
+T {2.2 units, 11 uA: the
+extracted int1 settles
+within 20 ns at ss, 1.14
+V, 85 C} 880 380 0 0 0.2 0.2 {}
+T {L 2u, 6 MOhm
+out} 1290 172 0 0 0.2 0.2 {}
+T {2 units, 10
+uA} 1180 380 0 0 0.2 0.2 {}
+T {bias: constant-gm beta multiplier, wide-swing cascode outputs, start-up} -700 -250 0 0 0.4 0.4 {}
