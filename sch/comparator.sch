@@ -198,4 +198,4 @@ T {wire to the
 output pin} 2060 300 0 0 0.2 0.2 {}
 T {wire to the
 output pin} 2060 580 0 0 0.2 0.2 {}
-T {comparator: StrongARM latch, SR output latch} -200 -200 0 0 0.4 0.4 {}
+T {comparator: StrongARM latch, SR output latch} -200 -120 0 0 0.4 0.4 {}

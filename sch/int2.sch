@@ -37,7 +37,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 6180 -1100 0 0 {name=MPBC l=0.5u w=32u ng=2 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 6180 -1250 0 0 {name=MPBT l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 6550 -1300 0 0 {name=RCM1 w=0.5e-6 l=11e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 6550 -600 0 0 {name=RCM2 w=0.5e-6 l=11e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 6400 -920 0 1 {name=CCM model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7150 -920 0 1 {name=CCM model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5720 -530 0 0 {name=CBN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 600 0 0 {name=M1 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5900 600 0 1 {name=M2 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -411,7 +411,7 @@ N 6140 -650 6140 -560 {}
 N 6550 -1330 6550 -1400 {}
 N 6550 -570 6550 -500 {}
 N 6550 -1270 6550 -630 {}
-N 6550 -950 6400 -950 {}
+N 6550 -950 7150 -950 {}
 C {lab_pin.sym} 520 230 2 0 {name=l1 lab=bn}
 C {lab_pin.sym} 250 60 2 0 {name=l2 lab=bp}
 C {lab_pin.sym} 1570 170 2 0 {name=l3 lab=vcm}
@@ -461,7 +461,7 @@ C {lab_pin.sym} 5900 -900 2 0 {name=l46 lab=vbnc}
 C {lab_pin.sym} 5900 -725 2 0 {name=l47 lab=nrn}
 C {lab_pin.sym} 6200 -990 2 0 {name=l48 lab=vbpc}
 C {lab_pin.sym} 6200 -1175 2 0 {name=l49 lab=nrp}
-C {lab_pin.sym} 6550 -950 2 0 {name=l50 lab=vcm}
+C {lab_pin.sym} 6610 -950 2 0 {name=l50 lab=vcm}
 C {lab_pin.sym} 5300 -1250 2 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 5600 -1250 2 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 5600 -650 2 0 {name=l53 lab=vss}
@@ -471,7 +471,7 @@ C {lab_pin.sym} 5900 -650 2 0 {name=l56 lab=vss}
 C {lab_pin.sym} 6200 -650 2 0 {name=l57 lab=vss}
 C {lab_pin.sym} 6200 -1100 2 0 {name=l58 lab=vdd}
 C {lab_pin.sym} 6200 -1250 2 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 6400 -890 2 0 {name=l60 lab=vss}
+C {lab_pin.sym} 7150 -890 2 0 {name=l60 lab=vss}
 C {lab_pin.sym} 5620 600 2 0 {name=l61 lab=vss}
 C {lab_pin.sym} 5880 600 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 5710 760 0 0 {name=l63 lab=vbn}
@@ -618,7 +618,7 @@ wide like S5
 twice the NMOS width} 410 255 0 0 0.2 0.2 {}
 T {bottom plates float in
 phi2, DC level in reset} 730 175 0 0 0.2 0.2 {}
-T {Cs2, 10 units} 1180 75 0 0 0.2 0.2 {}
+T {Cs2, 10 units} 960 -45 0 0 0.2 0.2 {}
 T {top plate, opens first. 8u: at 2u
 the plate was still 10 mV off vcm
 when phi1 ended at ss_cold
@@ -626,7 +626,7 @@ TG: NMOS alone fails at vcm at
 ss_cold. 16u, twice the NMOS,
 since both halves are near
 threshold there} 1460 195 0 0 0.2 0.2 {}
-T {Cdac2, 3 units} 2080 75 0 0 0.2 0.2 {}
+T {Cdac2, 3 units} 1810 -45 0 0 0.2 0.2 {}
 T {vrefh 0.85 V, PMOS alone} 2130 175 0 0 0.2 0.2 {}
 T {vrefl 0.35 V, NMOS alone} 2330 175 0 0 0.2 0.2 {}
 T {DAC plates at vcm in phi1. 2u: at
@@ -644,8 +644,7 @@ T {shorts Ci2
 static, slow is fine} 3730 455 0 0 0.2 0.2 {}
 T {Ci2, 40 units, bottom plate on
 the output} 4210 200 0 0 0.2 0.2 {}
-T {phi1 load switch
-phi1 load switch} 4510 495 0 0 0.2 0.2 {}
+T {phi1 load switch} 4510 495 0 0 0.2 0.2 {}
 T {phi1 load, 0.3 pF: phase
 margin while Ci2 alone feeds
 back and the comparator loads
@@ -653,10 +652,10 @@ the output} 4970 380 0 0 0.2 0.2 {}
 T {as S1N
 as S1P} 80 1155 0 0 0.2 0.2 {}
 T {as SR6} 400 1075 0 0 0.2 0.2 {}
-T {Cs2, 10 units} 850 975 0 0 0.2 0.2 {}
+T {Cs2, 10 units} 630 855 0 0 0.2 0.2 {}
 T {as S3N
 as S3P} 1130 1095 0 0 0.2 0.2 {}
-T {Cdac2, 3 units} 1750 975 0 0 0.2 0.2 {}
+T {Cdac2, 3 units} 1480 855 0 0 0.2 0.2 {}
 T {as S9} 1800 1075 0 0 0.2 0.2 {}
 T {as S8} 2000 1075 0 0 0.2 0.2 {}
 T {as S12N
@@ -669,8 +668,7 @@ T {as SR1N
 as SR1P} 3400 1355 0 0 0.2 0.2 {}
 T {Ci2, 40 units, bottom plate on
 the output} 3880 1100 0 0 0.2 0.2 {}
-T {phi1 load switch
-phi1 load switch} 4180 1395 0 0 0.2 0.2 {}
+T {phi1 load switch} 4180 1395 0 0 0.2 0.2 {}
 T {phi1 load, 0.3 pF: phase
 margin while Ci2 alone feeds
 back and the comparator loads
@@ -718,8 +716,7 @@ half of CC as before} 5760 1400 0 0 0.2 0.2 {}
 T {low side, NMOS alone} 5970 1475 0 0 0.2 0.2 {}
 T {vcmfb near 0.2 V, NMOS
 alone, 25 fF load} 6220 1475 0 0 0.2 0.2 {}
-T {as MC1
-as MC1P} 6630 1495 0 0 0.2 0.2 {}
+T {as MC1P} 6630 1495 0 0 0.2 0.2 {}
 T {as MC5N
 as MC5P} 6950 1495 0 0 0.2 0.2 {}
 T {75 fF refresh cap,
@@ -760,5 +757,14 @@ kOhm source} 6640 -1340 0 0 0.2 0.2 {}
 T {matched half} 6640 -640 0 0 0.2 0.2 {}
 T {0.6 pF, steadies
 vcm against plate
-kicks} 6270 -875 0 0 0.2 0.2 {}
+kicks} 7170 -875 0 0 0.2 0.2 {}
+T {bias and references} 5000 -1550 0 0 0.3 0.3 {}
+T {folded-cascode OTA, NMOS input} 5400 -400 0 0 0.3 0.3 {}
+T {switched-capacitor CMFB, refreshed in phi1} 5200 1150 0 0 0.3 0.3 {}
+T {bottom-plate sampling and transfer switches} 100 -250 0 0 0.3 0.3 {}
+T {Cs2 250 fF, Cdac2 75 fF, Ci2 1 pF, all from one 25 fF unit} 100 -200 0 0 0.2 0.2 {}
+T {DAC switches} 2100 -10 0 0 0.3 0.3 {}
+T {reset} -440 -1180 0 0 0.3 0.3 {}
+T {estimated wire loads} 1270 -40 0 0 0.2 0.2 {}
+T {phi1 loads} 4530 230 0 0 0.3 0.3 {}
 T {int2: second integrator} -700 -1700 0 0 0.4 0.4 {}
