@@ -123,7 +123,7 @@ N 700 450 700 60 {}
 N 700 60 620 60 {}
 N 700 510 700 620 {}
 C {lab_pin.sym} -560 0 0 0 {name=l1 lab=vss}
-C {lab_pin.sym} -360 100 3 0 {name=l2 lab=nst}
+C {lab_pin.sym} -420 100 2 0 {name=l2 lab=nst}
 C {lab_pin.sym} 20 160 0 0 {name=l3 lab=nb}
 C {lab_pin.sym} 220 130 2 0 {name=l4 lab=np}
 C {lab_pin.sym} 220 270 2 0 {name=l5 lab=ny}

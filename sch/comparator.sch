@@ -121,8 +121,8 @@ N 1820 180 1840 180 {}
 N 2080 230 2080 200 {}
 N 2080 510 2080 480 {}
 C {lab_pin.sym} 300 560 2 0 {name=l1 lab=clock}
-C {lab_pin.sym} 420 150 0 0 {name=l2 lab=xa}
-C {lab_pin.sym} 680 150 2 0 {name=l3 lab=xb}
+C {lab_pin.sym} 420 178 0 0 {name=l2 lab=xa}
+C {lab_pin.sym} 680 178 2 0 {name=l3 lab=xb}
 C {lab_pin.sym} 420 320 0 0 {name=l4 lab=dp}
 C {lab_pin.sym} 680 320 2 0 {name=l5 lab=dn}
 C {lab_pin.sym} 550 500 2 0 {name=l6 lab=tail}
@@ -173,9 +173,9 @@ T {precharge in
 under 1 ns} 1000 55 0 0 0.2 0.2 {}
 T {regeneration} 500 40 0 0 0.2 0.2 {}
 T {0.26u long:
-adds under 1 mV sigma to the offset} 860 235 0 0 0.2 0.2 {}
+adds under 1 mV sigma to the offset} 760 245 0 0 0.2 0.2 {}
 T {offset sigma 2.8 mV from the pair,
-L 0.5u keeps Vt low at 0.5 V CM} 790 545 0 0 0.2 0.2 {}
+L 0.5u keeps Vt low at 0.5 V CM} 780 590 0 0 0.2 0.2 {}
 T {8u: 1 ns at ss_cold
 with 0.5 V CM} 610 545 0 0 0.2 0.2 {}
 T {short wire} 260 450 0 0 0.2 0.2 {}

@@ -57,7 +57,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 8230 760 0 0 {name=M11 l=2u w=10u ng=2 m=7 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 7480 760 0 0 {name=M12 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8030 760 0 0 {name=M13 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3600 3480 0 0 {name=CC1 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3850 3480 0 0 {name=CC2 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4000 3480 0 0 {name=CC2 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1400 3180 0 0 {name=CR1 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2850 3180 0 0 {name=CR2 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 3230 0 0 {name=MC1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -560,9 +560,9 @@ N 2970 3240 2970 3210 {}
 N 3220 3240 3220 3210 {}
 N 3220 3300 3220 3510 {}
 N 2850 3210 3220 3210 {}
-N 1770 3510 4000 3510 {}
+N 1770 3510 4200 3510 {}
 N 3600 3450 3600 3420 {}
-N 3850 3450 3850 3420 {}
+N 4000 3450 4000 3420 {}
 N 2370 3540 2370 3510 {}
 N 6700 1700 8700 1700 {}
 N 6700 2600 8700 2600 {}
@@ -678,9 +678,9 @@ C {lab_pin.sym} 2240 3320 2 0 {name=l63 lab=vcm}
 C {lab_pin.sym} 2560 3320 2 0 {name=l64 lab=outn}
 C {lab_pin.sym} 2850 3150 3 0 {name=l65 lab=cnt}
 C {lab_pin.sym} 3220 3210 2 0 {name=l66 lab=cnb}
-C {lab_pin.sym} 3600 3420 3 0 {name=l67 lab=outp}
-C {lab_pin.sym} 3850 3420 3 0 {name=l68 lab=outn}
-C {lab_pin.sym} 4000 3510 2 0 {name=l69 lab=vcmfb}
+C {lab_pin.sym} 3600 3420 2 0 {name=l67 lab=outp}
+C {lab_pin.sym} 4000 3420 2 0 {name=l68 lab=outn}
+C {lab_pin.sym} 4200 3510 2 0 {name=l69 lab=vcmfb}
 C {lab_pin.sym} 6700 1700 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 6700 2600 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 7300 2340 2 0 {name=l72 lab=vbn}
@@ -1050,7 +1050,7 @@ charge settles in a
 few cycles} 2710 3250 0 0 0.2 0.2 {}
 T {small, 60 fF load} 2920 3325 0 0 0.2 0.2 {}
 T {4x minimum, as MC6N} 3170 3325 0 0 0.2 0.2 {}
-T {120 fF} 3500 3350 0 0 0.2 0.2 {}
+T {120 fF} 3200 3310 0 0 0.2 0.2 {}
 T {sets the CMFB charge in
 reset} 2320 3625 0 0 0.2 0.2 {}
 T {PMOS unit 10/1 in 5 um

@@ -52,22 +52,22 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 6280 760 0 0 {name=M10 l=2u w=16u ng=1 m=2 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 6480 760 0 0 {name=M12 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6830 760 0 0 {name=M11 l=2u w=16u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7030 760 0 0 {name=M13 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 8100 1630 0 0 {name=CC1 model=cap_cmim w=4.03u l=4.03u m=6 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 8350 1630 0 0 {name=CC2 model=cap_cmim w=4.03u l=4.03u m=6 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5900 1330 0 0 {name=CR1 model=cap_cmim w=4.03u l=4.03u m=3 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 7350 1330 0 0 {name=CR2 model=cap_cmim w=4.03u l=4.03u m=3 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 1380 0 0 {name=MC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5380 1380 2 0 {name=MC1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1420 0 0 {name=MC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6650 1380 0 0 {name=MC3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6830 1380 2 0 {name=MC3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7450 1420 0 0 {name=MC4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5520 1380 0 0 {name=MC5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5700 1380 2 0 {name=MC5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6970 1380 0 0 {name=MC6N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7150 1380 2 0 {name=MC6P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6250 1420 0 0 {name=MC7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7700 1420 0 0 {name=MC8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 8300 2030 0 0 {name=CC1 model=cap_cmim w=4.03u l=4.03u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 8700 2030 0 0 {name=CC2 model=cap_cmim w=4.03u l=4.03u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6100 1730 0 0 {name=CR1 model=cap_cmim w=4.03u l=4.03u m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7550 1730 0 0 {name=CR2 model=cap_cmim w=4.03u l=4.03u m=3 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1780 0 0 {name=MC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5580 1780 2 0 {name=MC1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 1820 0 0 {name=MC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6850 1780 0 0 {name=MC3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7030 1780 2 0 {name=MC3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7650 1820 0 0 {name=MC4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5720 1780 0 0 {name=MC5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5900 1780 2 0 {name=MC5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7170 1780 0 0 {name=MC6N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7350 1780 2 0 {name=MC6P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6450 1820 0 0 {name=MC7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7900 1820 0 0 {name=MC8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1160 30 0 0 {name=CS1 model=cap_cmim w=4.03u l=4.03u m=10 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 830 930 0 0 {name=CS2 model=cap_cmim w=4.03u l=4.03u m=10 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2060 30 0 0 {name=CD1 model=cap_cmim w=4.03u l=4.03u m=3 spiceprefix=X}
@@ -105,7 +105,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3420 340 0 0 {name=SR3N l=0.13u w=2u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 340 2 0 {name=SR3P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3090 1240 0 0 {name=SR4N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3270 1240 2 0 {name=SR4P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6850 1720 0 0 {name=SR5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7050 2120 0 0 {name=SR5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 120 0 0 {name=SR6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 430 1020 0 0 {name=SR7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 3270 290 0 0 {name=CWxp model=cparasitic C=10f spiceprefix=X}
@@ -116,7 +116,7 @@ C {sg13g2_pr/cap_cpara.sym} 5330 490 0 0 {name=CWoutp model=cparasitic C=10f spi
 C {sg13g2_pr/cap_cpara.sym} 5000 1390 0 0 {name=CWoutn model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 6420 -30 0 0 {name=CWfp model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 6970 -10 0 0 {name=CWfn model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 6700 1690 0 0 {name=CWvcmfb model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 6900 2090 0 0 {name=CWvcmfb model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4950 330 0 0 {name=CL1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4620 1230 0 0 {name=CL2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4530 380 0 0 {name=SL1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -320,52 +320,52 @@ N 6850 790 6850 1000 {}
 N 7050 790 7050 1000 {}
 N 6300 -60 6420 -60 {}
 N 6850 -40 6970 -40 {}
-N 5220 1350 5220 1330 {}
-N 5220 1330 5360 1330 {}
-N 5360 1330 5360 1350 {}
-N 5220 1410 5220 1430 {}
-N 5220 1430 5360 1430 {}
-N 5360 1430 5360 1410 {}
-N 5290 1330 5290 1300 {}
-N 5290 1430 5290 1470 {}
-N 5540 1350 5540 1330 {}
-N 5540 1330 5680 1330 {}
-N 5680 1330 5680 1350 {}
-N 5540 1410 5540 1430 {}
-N 5540 1430 5680 1430 {}
-N 5680 1430 5680 1410 {}
-N 5610 1330 5610 1300 {}
-N 5610 1430 5610 1470 {}
-N 5290 1300 5900 1300 {}
-N 6020 1390 6020 1360 {}
-N 6270 1390 6270 1360 {}
-N 6270 1450 6270 1660 {}
-N 5900 1360 6270 1360 {}
-N 6670 1350 6670 1330 {}
-N 6670 1330 6810 1330 {}
-N 6810 1330 6810 1350 {}
-N 6670 1410 6670 1430 {}
-N 6670 1430 6810 1430 {}
-N 6810 1430 6810 1410 {}
-N 6740 1330 6740 1300 {}
-N 6740 1430 6740 1470 {}
-N 6990 1350 6990 1330 {}
-N 6990 1330 7130 1330 {}
-N 7130 1330 7130 1350 {}
-N 6990 1410 6990 1430 {}
-N 6990 1430 7130 1430 {}
-N 7130 1430 7130 1410 {}
-N 7060 1330 7060 1300 {}
-N 7060 1430 7060 1470 {}
-N 6740 1300 7350 1300 {}
-N 7470 1390 7470 1360 {}
-N 7720 1390 7720 1360 {}
-N 7720 1450 7720 1660 {}
-N 7350 1360 7720 1360 {}
-N 6270 1660 8500 1660 {}
-N 8100 1600 8100 1570 {}
-N 8350 1600 8350 1570 {}
-N 6870 1690 6870 1660 {}
+N 5420 1750 5420 1730 {}
+N 5420 1730 5560 1730 {}
+N 5560 1730 5560 1750 {}
+N 5420 1810 5420 1830 {}
+N 5420 1830 5560 1830 {}
+N 5560 1830 5560 1810 {}
+N 5490 1730 5490 1700 {}
+N 5490 1830 5490 1870 {}
+N 5740 1750 5740 1730 {}
+N 5740 1730 5880 1730 {}
+N 5880 1730 5880 1750 {}
+N 5740 1810 5740 1830 {}
+N 5740 1830 5880 1830 {}
+N 5880 1830 5880 1810 {}
+N 5810 1730 5810 1700 {}
+N 5810 1830 5810 1870 {}
+N 5490 1700 6100 1700 {}
+N 6220 1790 6220 1760 {}
+N 6470 1790 6470 1760 {}
+N 6470 1850 6470 2060 {}
+N 6100 1760 6470 1760 {}
+N 6870 1750 6870 1730 {}
+N 6870 1730 7010 1730 {}
+N 7010 1730 7010 1750 {}
+N 6870 1810 6870 1830 {}
+N 6870 1830 7010 1830 {}
+N 7010 1830 7010 1810 {}
+N 6940 1730 6940 1700 {}
+N 6940 1830 6940 1870 {}
+N 7190 1750 7190 1730 {}
+N 7190 1730 7330 1730 {}
+N 7330 1730 7330 1750 {}
+N 7190 1810 7190 1830 {}
+N 7190 1830 7330 1830 {}
+N 7330 1830 7330 1810 {}
+N 7260 1730 7260 1700 {}
+N 7260 1830 7260 1870 {}
+N 6940 1700 7550 1700 {}
+N 7670 1790 7670 1760 {}
+N 7920 1790 7920 1760 {}
+N 7920 1850 7920 2060 {}
+N 7550 1760 7920 1760 {}
+N 6470 2060 8900 2060 {}
+N 8300 2000 8300 1970 {}
+N 8700 2000 8700 1970 {}
+N 7070 2090 7070 2060 {}
 N 5000 -1400 7000 -1400 {}
 N 5000 -500 7000 -500 {}
 N 5300 -1280 5300 -1400 {}
@@ -443,17 +443,17 @@ C {lab_pin.sym} 6460 460 2 0 {name=l28 lab=outp}
 C {lab_pin.sym} 7010 460 2 0 {name=l29 lab=outn}
 C {lab_pin.sym} 6300 650 2 0 {name=l30 lab=sp}
 C {lab_pin.sym} 6850 650 2 0 {name=l31 lab=sn}
-C {lab_pin.sym} 5290 1470 2 0 {name=l32 lab=vcm}
-C {lab_pin.sym} 5610 1470 2 0 {name=l33 lab=outp}
-C {lab_pin.sym} 5900 1300 3 0 {name=l34 lab=cpt}
-C {lab_pin.sym} 6270 1360 2 0 {name=l35 lab=cpb}
-C {lab_pin.sym} 6740 1470 2 0 {name=l36 lab=vcm}
-C {lab_pin.sym} 7060 1470 2 0 {name=l37 lab=outn}
-C {lab_pin.sym} 7350 1300 3 0 {name=l38 lab=cnt}
-C {lab_pin.sym} 7720 1360 2 0 {name=l39 lab=cnb}
-C {lab_pin.sym} 8100 1570 3 0 {name=l40 lab=outp}
-C {lab_pin.sym} 8350 1570 3 0 {name=l41 lab=outn}
-C {lab_pin.sym} 8500 1660 2 0 {name=l42 lab=vcmfb}
+C {lab_pin.sym} 5490 1870 2 0 {name=l32 lab=vcm}
+C {lab_pin.sym} 5810 1870 2 0 {name=l33 lab=outp}
+C {lab_pin.sym} 6100 1700 3 0 {name=l34 lab=cpt}
+C {lab_pin.sym} 6470 1760 2 0 {name=l35 lab=cpb}
+C {lab_pin.sym} 6940 1870 2 0 {name=l36 lab=vcm}
+C {lab_pin.sym} 7260 1870 2 0 {name=l37 lab=outn}
+C {lab_pin.sym} 7550 1700 3 0 {name=l38 lab=cnt}
+C {lab_pin.sym} 7920 1760 2 0 {name=l39 lab=cnb}
+C {lab_pin.sym} 8300 1970 2 0 {name=l40 lab=outp}
+C {lab_pin.sym} 8700 1970 2 0 {name=l41 lab=outn}
+C {lab_pin.sym} 8900 2060 2 0 {name=l42 lab=vcmfb}
 C {lab_pin.sym} 5000 -1400 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 5000 -500 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 5600 -760 2 0 {name=l45 lab=vbn}
@@ -490,32 +490,32 @@ C {lab_pin.sym} 6810 760 0 0 {name=l75 lab=vbn}
 C {lab_pin.sym} 6850 760 2 0 {name=l76 lab=vss}
 C {lab_pin.sym} 7010 760 0 0 {name=l77 lab=vcmfb}
 C {lab_pin.sym} 7050 760 2 0 {name=l78 lab=vss}
-C {lab_pin.sym} 5180 1380 0 0 {name=l79 lab=p1}
-C {lab_pin.sym} 5220 1380 2 0 {name=l80 lab=vss}
-C {lab_pin.sym} 5400 1380 2 0 {name=l81 lab=p1b}
-C {lab_pin.sym} 5360 1380 0 0 {name=l82 lab=vdd}
-C {lab_pin.sym} 5980 1420 0 0 {name=l83 lab=p1}
-C {lab_pin.sym} 6020 1450 2 0 {name=l84 lab=vbn}
-C {lab_pin.sym} 6020 1420 2 0 {name=l85 lab=vss}
-C {lab_pin.sym} 6630 1380 0 0 {name=l86 lab=p1}
-C {lab_pin.sym} 6670 1380 2 0 {name=l87 lab=vss}
-C {lab_pin.sym} 6850 1380 2 0 {name=l88 lab=p1b}
-C {lab_pin.sym} 6810 1380 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 7430 1420 0 0 {name=l90 lab=p1}
-C {lab_pin.sym} 7470 1450 2 0 {name=l91 lab=vbn}
-C {lab_pin.sym} 7470 1420 2 0 {name=l92 lab=vss}
-C {lab_pin.sym} 5500 1380 0 0 {name=l93 lab=p2}
-C {lab_pin.sym} 5540 1380 2 0 {name=l94 lab=vss}
-C {lab_pin.sym} 5720 1380 2 0 {name=l95 lab=p2b}
-C {lab_pin.sym} 5680 1380 0 0 {name=l96 lab=vdd}
-C {lab_pin.sym} 6950 1380 0 0 {name=l97 lab=p2}
-C {lab_pin.sym} 6990 1380 2 0 {name=l98 lab=vss}
-C {lab_pin.sym} 7170 1380 2 0 {name=l99 lab=p2b}
-C {lab_pin.sym} 7130 1380 0 0 {name=l100 lab=vdd}
-C {lab_pin.sym} 6230 1420 0 0 {name=l101 lab=p2}
-C {lab_pin.sym} 6270 1420 2 0 {name=l102 lab=vss}
-C {lab_pin.sym} 7680 1420 0 0 {name=l103 lab=p2}
-C {lab_pin.sym} 7720 1420 2 0 {name=l104 lab=vss}
+C {lab_pin.sym} 5380 1780 0 0 {name=l79 lab=p1}
+C {lab_pin.sym} 5420 1780 2 0 {name=l80 lab=vss}
+C {lab_pin.sym} 5600 1780 2 0 {name=l81 lab=p1b}
+C {lab_pin.sym} 5560 1780 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 6180 1820 0 0 {name=l83 lab=p1}
+C {lab_pin.sym} 6220 1850 2 0 {name=l84 lab=vbn}
+C {lab_pin.sym} 6220 1820 2 0 {name=l85 lab=vss}
+C {lab_pin.sym} 6830 1780 0 0 {name=l86 lab=p1}
+C {lab_pin.sym} 6870 1780 2 0 {name=l87 lab=vss}
+C {lab_pin.sym} 7050 1780 2 0 {name=l88 lab=p1b}
+C {lab_pin.sym} 7010 1780 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 7630 1820 0 0 {name=l90 lab=p1}
+C {lab_pin.sym} 7670 1850 2 0 {name=l91 lab=vbn}
+C {lab_pin.sym} 7670 1820 2 0 {name=l92 lab=vss}
+C {lab_pin.sym} 5700 1780 0 0 {name=l93 lab=p2}
+C {lab_pin.sym} 5740 1780 2 0 {name=l94 lab=vss}
+C {lab_pin.sym} 5920 1780 2 0 {name=l95 lab=p2b}
+C {lab_pin.sym} 5880 1780 0 0 {name=l96 lab=vdd}
+C {lab_pin.sym} 7150 1780 0 0 {name=l97 lab=p2}
+C {lab_pin.sym} 7190 1780 2 0 {name=l98 lab=vss}
+C {lab_pin.sym} 7370 1780 2 0 {name=l99 lab=p2b}
+C {lab_pin.sym} 7330 1780 0 0 {name=l100 lab=vdd}
+C {lab_pin.sym} 6430 1820 0 0 {name=l101 lab=p2}
+C {lab_pin.sym} 6470 1820 2 0 {name=l102 lab=vss}
+C {lab_pin.sym} 7880 1820 0 0 {name=l103 lab=p2}
+C {lab_pin.sym} 7920 1820 2 0 {name=l104 lab=vss}
 C {lab_pin.sym} 80 140 0 0 {name=l105 lab=p1d}
 C {lab_pin.sym} 120 140 2 0 {name=l106 lab=vss}
 C {lab_pin.sym} 300 140 2 0 {name=l107 lab=p1db}
@@ -582,9 +582,9 @@ C {lab_pin.sym} 3070 1240 0 0 {name=l167 lab=rst}
 C {lab_pin.sym} 3110 1240 2 0 {name=l168 lab=vss}
 C {lab_pin.sym} 3290 1240 2 0 {name=l169 lab=rstb}
 C {lab_pin.sym} 3250 1240 0 0 {name=l170 lab=vdd}
-C {lab_pin.sym} 6830 1720 0 0 {name=l171 lab=rst}
-C {lab_pin.sym} 6870 1750 2 0 {name=l172 lab=vbn}
-C {lab_pin.sym} 6870 1720 2 0 {name=l173 lab=vss}
+C {lab_pin.sym} 7030 2120 0 0 {name=l171 lab=rst}
+C {lab_pin.sym} 7070 2150 2 0 {name=l172 lab=vbn}
+C {lab_pin.sym} 7070 2120 2 0 {name=l173 lab=vss}
 C {lab_pin.sym} 740 120 0 0 {name=l174 lab=rst}
 C {lab_pin.sym} 780 150 2 0 {name=l175 lab=vcm}
 C {lab_pin.sym} 780 120 2 0 {name=l176 lab=vss}
@@ -599,7 +599,7 @@ C {lab_pin.sym} 5330 520 2 0 {name=l184 lab=vss}
 C {lab_pin.sym} 5000 1420 2 0 {name=l185 lab=vss}
 C {lab_pin.sym} 6420 0 2 0 {name=l186 lab=vss}
 C {lab_pin.sym} 6970 20 2 0 {name=l187 lab=vss}
-C {lab_pin.sym} 6700 1720 2 0 {name=l188 lab=vss}
+C {lab_pin.sym} 6900 2120 2 0 {name=l188 lab=vss}
 C {lab_pin.sym} 4950 360 2 0 {name=l189 lab=vss}
 C {lab_pin.sym} 4620 1260 2 0 {name=l190 lab=vss}
 C {lab_pin.sym} 4510 380 0 0 {name=l191 lab=p1}
@@ -708,27 +708,27 @@ T {2.5 uA at vcmfb = vbn,
 one unit} 7110 830 0 0 0.2 0.2 {}
 T {TG: NMOS alone is off at vcm at
 ss_cold
-1u, twice the NMOS for mid-rail} 5180 1495 0 0 0.2 0.2 {}
+1u, twice the NMOS for mid-rail} 5380 1895 0 0 0.2 0.2 {}
 T {output swings, TG
-1u, twice the NMOS} 5500 1495 0 0 0.2 0.2 {}
+1u, twice the NMOS} 5700 1895 0 0 0.2 0.2 {}
 T {75 fF refresh cap,
-half of CC as before} 5760 1400 0 0 0.2 0.2 {}
-T {low side, NMOS alone} 5970 1475 0 0 0.2 0.2 {}
+half of CC as before} 5960 1800 0 0 0.2 0.2 {}
+T {low side, NMOS alone} 6170 1875 0 0 0.2 0.2 {}
 T {vcmfb near 0.2 V, NMOS
-alone, 25 fF load} 6220 1475 0 0 0.2 0.2 {}
-T {as MC1P} 6630 1495 0 0 0.2 0.2 {}
+alone, 25 fF load} 6420 1875 0 0 0.2 0.2 {}
+T {as MC1P} 6830 1895 0 0 0.2 0.2 {}
 T {as MC5N
-as MC5P} 6950 1495 0 0 0.2 0.2 {}
+as MC5P} 7150 1895 0 0 0.2 0.2 {}
 T {75 fF refresh cap,
-half of CC as before} 7210 1400 0 0 0.2 0.2 {}
-T {as MC2} 7420 1475 0 0 0.2 0.2 {}
-T {as MC7} 7670 1475 0 0 0.2 0.2 {}
+half of CC as before} 7410 1800 0 0 0.2 0.2 {}
+T {as MC2} 7620 1875 0 0 0.2 0.2 {}
+T {as MC7} 7870 1875 0 0 0.2 0.2 {}
 T {150 fF sense cap: against the 0.7 pF
 of the M12/M13 gates it keeps the
 common-mode loop gain above 2 in
-phi1} 8000 1500 0 0 0.2 0.2 {}
+phi1} 7900 1860 0 0 0.2 0.2 {}
 T {defines vcmfb at DC and in
-reset} 6820 1775 0 0 0.2 0.2 {}
+reset} 7020 2175 0 0 0.2 0.2 {}
 T {diode for ib2, 10 uA,
 unit 2.5 uA} 5260 -1380 0 0 0.2 0.2 {}
 T {5 uA into MNB} 5620 -1380 0 0 0.2 0.2 {}
@@ -760,7 +760,7 @@ vcm against plate
 kicks} 7170 -875 0 0 0.2 0.2 {}
 T {bias and references} 5000 -1550 0 0 0.3 0.3 {}
 T {folded-cascode OTA, NMOS input} 5400 -400 0 0 0.3 0.3 {}
-T {switched-capacitor CMFB, refreshed in phi1} 5200 1150 0 0 0.3 0.3 {}
+T {switched-capacitor CMFB, refreshed in phi1} 5400 1550 0 0 0.3 0.3 {}
 T {bottom-plate sampling and transfer switches} 100 -250 0 0 0.3 0.3 {}
 T {Cs2 250 fF, Cdac2 75 fF, Ci2 1 pF, all from one 25 fF unit} 100 -200 0 0 0.2 0.2 {}
 T {DAC switches} 2100 -10 0 0 0.3 0.3 {}
