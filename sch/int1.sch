@@ -164,8 +164,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 8450 -60 0 0 {name=SR5 l=0.13u w=4u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 2350 3570 0 0 {name=SR6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7580 2450 0 0 {name=MNBT l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7880 1850 0 0 {name=MPBT l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4000 330 0 0 {name=CL1 w=37.8u l=37.8u m=1 model=cap_cmim spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4000 2030 0 0 {name=CL2 w=37.8u l=37.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4000 330 0 1 {name=CL1 w=37.8u l=37.8u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4000 2030 0 1 {name=CL2 w=37.8u l=37.8u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3580 380 0 0 {name=SL1N l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3760 380 0 1 {name=SL1P l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3580 2080 0 0 {name=SL2N l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -117,8 +117,8 @@ C {sg13g2_pr/cap_cpara.sym} 5000 1390 0 0 {name=CWoutn model=cparasitic C=10f sp
 C {sg13g2_pr/cap_cpara.sym} 6420 -30 0 0 {name=CWfp model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 6970 -10 0 0 {name=CWfn model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 6900 2090 0 0 {name=CWvcmfb model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4950 330 0 0 {name=CL1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4620 1230 0 0 {name=CL2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4950 330 0 1 {name=CL1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4620 1230 0 1 {name=CL2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4530 380 0 0 {name=SL1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4710 380 0 1 {name=SL1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1280 0 0 {name=SL2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -160,6 +160,6 @@ T {strobe from the clock edge: the comparator decides while every switch is open
 T {x8: drives the TG gates of both integrators} 560 340 0 0 0.2 0.2 {}
 T {bottom-plate switches open 0.1 to 0.3 ns after the top plates} 900 540 0 0 0.2 0.2 {}
 T {four sd3 gates: 1 ns non-overlap at ff_hot} 1380 740 0 0 0.2 0.2 {}
-T {wire loads: phase lines run along both integrators, about 300 um} 1900 20 0 0 0.2 0.2 {}
+T {wire loads: phase lines run along both integrators, about 300 um} 1880 230 0 0 0.2 0.2 {}
 T {DAC select follows p2d, decided one phase earlier} 500 1400 0 0 0.2 0.2 {}
 T {Two-phase non-overlapping clock, delayed phases, strobe and DAC select} 0 -300 0 0 0.4 0.4 {}

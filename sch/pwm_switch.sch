@@ -150,7 +150,7 @@ C {lab_pin.sym} 1930 200 0 0 {name=l29 lab=l}
 C {lab_pin.sym} 1970 200 2 0 {name=l30 lab=vss}
 C {lab_pin.sym} 2170 200 2 0 {name=l31 lab=lb}
 C {lab_pin.sym} 2130 200 0 0 {name=l32 lab=vdd}
-T {TGs: 150 ohm with the 20 ohm source into 0.86 pF settles 0.01 % in under 3 ns} 250 110 0 0 0.2 0.2 {}
+T {TGs: 150 ohm with the 20 ohm source into 0.86 pF settles 0.01 % in under 3 ns} 400 385 0 0 0.2 0.2 {}
 T {normal: vinp} 250 280 0 0 0.2 0.2 {}
 T {test, pwm high: vrefh} 590 280 0 0 0.2 0.2 {}
 T {test, pwm low: vrefl} 930 280 0 0 0.2 0.2 {}
