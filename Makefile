@@ -13,7 +13,7 @@ COSIM := $(BUILD)/cosim/pwm_gen_cosim.so
 CONFIG := signoff/northpulse.toml
 
 .PHONY: all netlist cosim typ test signoff check setup clean corners mismatch layout layout-picture \
-	trim sndr datasheet trim-transistors pwm-bench pwm-reset pwm-flow
+	trim sndr datasheet trim-transistors pwm-bench pwm-reset pwm-flow schematic-pictures
 
 all: netlist cosim
 
@@ -32,6 +32,22 @@ $(BUILD)/netlist/%.spice: sch/%.sch
 	    --rcfile $(XSCHEMRC) -o $(abspath $(BUILD)/netlist) $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*"; exit 1; }
+
+# Pictures of int1 and the comparator for the datasheet, outside CI
+# xschem draws even its PNG export in a window, so it runs under xvfb-run. An error dialog
+# would wait for a click forever, hence the time-out.
+PICTURES := int1:6000:2900 comparator:2400:1150
+schematic-pictures:
+	@mkdir -p $(BUILD)/pictures "$${HOME:-/tmp}/.xschem"
+	@for picture in $(PICTURES); do \
+	    cell=$${picture%%:*}; size=$${picture#*:}; png=$(abspath doc)/$${cell}_schematic.png; \
+	    echo "drawing $$png from sch/$$cell.sch"; rm -f $$png; \
+	    printf 'xschem zoom_full\nxschem print png %s %s %s\nexit 0\n' $$png $${size%%:*} $${size#*:} \
+	        > $(BUILD)/pictures/$$cell.tcl; \
+	    (cd sch && timeout 300 xvfb-run -a xschem --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	        --script $(abspath $(BUILD))/pictures/$$cell.tcl $$cell.sch < /dev/null) || exit 1; \
+	    test -s $$png || { echo "xschem wrote no picture of $$cell"; exit 1; }; \
+	done
 
 # Build the PWM generator for d_cosim
 cosim: $(COSIM)

@@ -452,4 +452,16 @@ Plots
 
    int1 as drawn, 253 by 579 um with 232 MIM devices.
 
+.. figure:: int1_schematic.png
+
+   int1's schematic: each half of the sampling network with its DAC and trim switches on the
+   left, the folded-cascode OTA and its bias on the right, and the CMFB and the trim and reset
+   complements below. Printed by xschem with
+   ``make schematic-pictures`` from the schematics of commit d5dfa62.
+
+.. figure:: comparator_schematic.png
+
+   The comparator's schematic: the StrongARM core with its precharge devices, the output
+   inverters, and the SR latch with its reset gates. Printed the same way from the same commit.
+
 The plots are drawn by ``doc/plots.py`` from the runs of ``make datasheet`` (run S).

@@ -241,8 +241,9 @@ netlists the cells and builds the co-simulated PWM generator first):
 
     make typ
 
-Run the tests, which are the unit tests of the measurement code and then the whole sign-off
-on every configuration in `signoff/`:
+Run the tests, which are the unit tests of the measurement code, the comparison of each
+schematic's netlist with its reference, and then the whole sign-off on every configuration in
+`signoff/`:
 
     make check
 
@@ -263,6 +264,12 @@ the extracted netlist at every corner), and redraw the picture of it:
 
     make layout
     make layout-picture
+
+Redraw the pictures of int1's and the comparator's schematics in `doc/` from xschem's own PNG
+export. xschem needs a display to print, so this runs it under `xvfb-run` (Debian's `xvfb`
+package):
+
+    make schematic-pictures
 
 Run the benches outside CI, at the crossings of process, passives, supply and temperature, and
 under mismatch. Each writes a table to `doc/corners.rst` or `doc/mismatch.rst`. `CORES` sets how
@@ -396,7 +403,7 @@ does, and `mod_trim` holds the drawn threshold shift of int1 equal across all fo
 
 | Path | Contents |
 |---|---|
-| `sch/` | xschem leaf cells: `bias`, `int1`, `int2`, `comparator`, `pwm_switch`, `phases` |
+| `sch/` | xschem leaf cells, drawn with wires: `bias`, `int1`, `int2`, `comparator`, `pwm_switch`, `phases` |
 | `spice/northpulse.spice` | hand-written top level |
 | `rtl/` | `pwm_gen` and its d_cosim wrapper |
 | `verif/` | `pwm_gen`'s testbench and reset test, and `run.sh`, which runs either in Icarus |
@@ -406,5 +413,6 @@ does, and `mod_trim` holds the drawn threshold shift of int1 equal across all fo
 | `corners/` | configurations and runner of `make corners` and `make mismatch` |
 | `python/northpulse/` | modulator and model benches (`bench.py`), the measurement code (`measure.py`), the model (`model.py`), its parameter runs (`params.py`), the production fitter (`fit.py`) and the transistor ramp (`ramp.py`) |
 | `tests/` | unit tests of the measurement code, the model and the fitter, the fitter's inputs in `cases/` with their generator, and `faults/`, the planted faults |
+| `tests/cases/netlists/` | reference netlists of the six cells from `make netlist`, which `tests/test_schematics.py` compares each schematic's netlist with (its README names the commit) |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
-| `doc/` | datasheet with its plots and their generator (`plots.py`), review table, design failures, corner and mismatch tables, and the picture of int1 |
+| `doc/` | datasheet with its plots and their generator (`plots.py`), review table, design failures, corner and mismatch tables, the picture of int1's layout, and the schematics of int1 and the comparator from `make schematic-pictures` |
