@@ -456,8 +456,8 @@ Plots
 
    int1's schematic: each half of the sampling network with its DAC and trim switches on the
    left, the folded-cascode OTA and its bias on the right, and the CMFB and the trim and reset
-   complements below. Printed by xschem with
-   ``make schematic-pictures`` from the schematics of commit d5dfa62.
+   complements below. Printed by xschem with ``make schematic-pictures`` from the schematics
+   of commit d5dfa62.
 
 .. figure:: comparator_schematic.png
 
