@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, measure, model, params
+from . import fit, measure, model, params, sim
 from .record import DISCARD, DUTY_HIGH, DUTY_LOW, KEPT, RECORD
 from .sim import (A1, BALANCE_CYCLES, BALANCE_RESET, TIES_LOGGED, BenchError,
                   balance_deck, corner, drawn_value, log, modulator_run, phi1_sample_times,
@@ -315,6 +315,8 @@ def main(argv=None):
     except (BenchError, measure.MeasurementError, ValueError) as error:
         log(f"error: {error}")
         return 1
+    finally:
+        log(sim.USAGE.summary())
     return 0
 
 

@@ -2,8 +2,6 @@
 
 import math
 import re
-import subprocess
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -106,26 +104,23 @@ def run_deck(c, name, deck):
         path.write_text(text)
         log_path = c["dir"] / f"{name}.log"
         log(f"simulating {name}" + (f" again with '{sim.FALLBACK}'" if attempt else ""))
-        started = time.monotonic()
 
         # Keep ngspice's notes on stderr apart, so that they never split a printed line
         error_path = c["dir"] / f"{name}.stderr"
-        with open(log_path, "w") as out, open(error_path, "w") as errors:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=c["dir"], stdout=out,
-                                    stderr=errors, check=False)
-        log(f"{name}: {(time.monotonic() - started) / 60:.1f} min")
+        with open(error_path, "w") as errors:
+            returncode = sim.ngspice(name, path, log_path, errors)
         output = log_path.read_text(errors="replace")
         notes = error_path.read_text(errors="replace")
         problems = [line for line in (output + notes).splitlines()
                     if re.search(r"^(Error|.*fatal|.*Timestep too small|.*doAnalyses)", line, re.I)]
-        if result.returncode == 0 and not problems:
+        if returncode == 0 and not problems:
             return output
         stalled = any("Timestep too small" in line for line in problems)
         if not stalled or attempt == len(attempts) - 1:
             break
         (c["dir"] / f"{name}.gear.log").write_text(output + notes)
         log(f"{name}: ngspice stopped with timestep too small under gear")
-    raise BenchError(f"{name}: ngspice failed ({result.returncode}); see {log_path}: "
+    raise BenchError(f"{name}: ngspice failed ({returncode}); see {log_path}: "
                      + "; ".join(problems[:3]))
 
 

@@ -2,8 +2,10 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -63,6 +65,46 @@ class BenchError(RuntimeError):
 
 def log(message):
     print(f"[{os.environ.get('SIGNOFF_CORNER', 'local')}] {message}", file=sys.stderr, flush=True)
+
+
+class Usage:
+    """Processor time of the ngspice runs of one bench, from each child's rusage."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.seconds = 0.0
+        self.runs = 0
+
+    def add(self, seconds):
+        with self.lock:
+            self.seconds += seconds
+            self.runs += 1
+
+    def summary(self):
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        return (f"processor time: {self.seconds / 60:.2f} min in {self.runs} ngspice runs, "
+                f"{(own.ru_utime + own.ru_stime) / 60:.2f} min in the bench itself")
+
+
+USAGE = Usage()
+
+
+def ngspice(name, path, log_path, errors=None):
+    """One batch run of ngspice; its exit code, with its processor time logged.
+
+    The time is the user and system time of the child from os.wait4, since a
+    clock shows wall time, which load on the machine stretches.
+    """
+    started = time.monotonic()
+    with open(log_path, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=Path(path).parent, stdout=out,
+                                   stderr=errors if errors else subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    USAGE.add(seconds)
+    log(f"{name}: {seconds / 60:.2f} processor-min, {(time.monotonic() - started) / 60:.2f} min wall")
+    return process.returncode
 
 
 def corner():
@@ -321,15 +363,11 @@ def run_ngspice(c, name, deck):
         log_path = c["dir"] / f"{name}.log"
         log(f"simulating {name}" + (f" again with '{FALLBACK}' and '{FALLBACK_TRUNCATION}'"
                                     if attempt else ""))
-        started = time.monotonic()
-        with open(log_path, "w") as out:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=c["dir"], stdout=out,
-                                    stderr=subprocess.STDOUT, check=False)
-        log(f"{name}: {(time.monotonic() - started) / 60:.1f} min")
+        returncode = ngspice(name, path, log_path)
         output = log_path.read_text(errors="replace")
         problems = [line for line in output.splitlines()
                     if re.search(r"^(Error|.*fatal|.*Timestep too small|.*doAnalyses)", line, re.I)]
-        if result.returncode == 0 and not problems:
+        if returncode == 0 and not problems:
             return output
         stalled = any("Timestep too small" in line for line in problems)
         if not stalled or attempt:
@@ -341,7 +379,7 @@ def run_ngspice(c, name, deck):
             if Path(wave).is_file():
                 Path(wave).rename(Path(wave).with_suffix(".gear.txt"))
         log(f"{name}: ngspice stopped with timestep too small under gear")
-    raise BenchError(f"{name}: ngspice failed ({result.returncode}); see {log_path}: "
+    raise BenchError(f"{name}: ngspice failed ({returncode}); see {log_path}: "
                      + "; ".join(problems[:3]))
 
 
