@@ -105,6 +105,9 @@ end
 print t_ramp1us_us t_ramp10ms_us t_zero_us
 print t_us
 print ib1_ua idd_ua
+
+* Report the run's processor time
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

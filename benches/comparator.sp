@@ -105,6 +105,9 @@ echo "t_ns = $&t_ns"
 meas tran i_avg avg i(Vdut) from=50n to=450n
 let i_ua = -i_avg * 1e6
 echo "i_ua = $&i_ua"
+
+* Report the run's processor time
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

@@ -62,6 +62,9 @@ end
 let window_mv = (high - low) * 1e3
 echo "offset_mv = $&offset_mv"
 echo "window_mv = $&window_mv"
+
+* Report the run's processor time
+shell sh $ROOT/benches/cputime.sh
 .endc
 
 .end

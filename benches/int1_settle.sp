@@ -159,5 +159,8 @@ end
 let int1_idd_ua = -iavg * 1e6
 print int1_idd_ua
 print settle_ns
+
+* Report the run's processor time
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -503,5 +503,8 @@ let pm_deg = vecmin(pm_all)
 let cm_pm_deg = vecmin(cm_all)
 print pm_deg
 print cm_pm_deg
+
+* Report the run's processor time
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -269,5 +269,8 @@ end
 let i2_a_db = db(i2_gain)
 print i2_a_db
 print a0_db
+
+* Report the run's processor time
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end
