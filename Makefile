@@ -7,6 +7,10 @@ export PDK_ROOT PDK
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
+# Append a recipe's processor time (its shell and every child) for doc/run_time.py.
+# times must run in the recipe's own shell: a subshell starts its count at zero.
+TIMES_FILE := $(abspath $(BUILD))/logs/processor-time.txt
+TIMED = ; status=$$?; mkdir -p $(dir $(TIMES_FILE)); { echo "$@"; times; } >> $(TIMES_FILE); exit $$status
 CELLS := $(basename $(notdir $(wildcard sch/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/pwm_gen_cosim.so
@@ -29,7 +33,7 @@ netlist: $(NETLISTS)
 $(BUILD)/netlist/%.spice: sch/%.sch
 	@mkdir -p $(BUILD)/netlist "$${HOME:-/tmp}/.xschem"
 	cd sch && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    --rcfile $(XSCHEMRC) -o $(abspath $(BUILD)/netlist) $*.sch
+	    --rcfile $(XSCHEMRC) -o $(abspath $(BUILD)/netlist) $*.sch $(TIMED)
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*"; exit 1; }
 
@@ -39,7 +43,7 @@ $(COSIM): rtl/pwm_gen.sv rtl/pwm_gen_cosim.sv
 	@mkdir -p $(BUILD)/cosim
 	rm -rf $(BUILD)/cosim/_obj_dir $(BUILD)/cosim/.so
 	cd $(BUILD)/cosim && POSIXLY_CORRECT=1 ngspice vlnggen --top-module pwm_gen_cosim \
-	    $(abspath rtl/pwm_gen_cosim.sv) $(abspath rtl/pwm_gen.sv) > vlnggen.log 2>&1
+	    $(abspath rtl/pwm_gen_cosim.sv) $(abspath rtl/pwm_gen.sv) > vlnggen.log 2>&1 $(TIMED)
 	@# vlnggen names its library after a .v file, so .sv sources leave it as '.so'
 	@test -s $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
@@ -121,7 +125,7 @@ trim-transistors: setup netlist cosim $(BUILD)/layout/int1.pex.spice
 
 # Unit tests of the measurement code
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests $(TIMED)
 
 # Whole sign-off on every configuration side by side, then the open items
 # Each run's printout is kept in build/logs and shown whole once that run ends.

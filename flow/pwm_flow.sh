@@ -10,6 +10,8 @@ orfs=$work/orfs
 results=$orfs/results/ihp-sg13g2/pwm_gen/base
 reports=$orfs/reports/ihp-sg13g2/pwm_gen/base
 logs=$orfs/logs/ihp-sg13g2/pwm_gen/base
+source flow/processor_time.sh
+processor_time_on_exit pwm_flow
 
 fail() {
     echo "pwm_flow: $*" >&2

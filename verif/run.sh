@@ -10,6 +10,8 @@ case $bench in
     *) echo "$bench: no such logic bench" >&2; exit 2 ;;
 esac
 work=${SIGNOFF_DIR:-build/verif/$bench}
+source flow/processor_time.sh
+processor_time_on_exit "$bench"
 mkdir -p "$work"
 
 # Compile the testbench with the RTL
