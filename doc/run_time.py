@@ -95,7 +95,7 @@ def build_minutes(path):
         name = Path(target).name
         step = ("netlists" if "/netlist/" in target else "Verilator build" if name.endswith("_cosim.so")
                 else "tests" if target == "test" else target)
-        steps[step] = steps.get(step, 0.0) + seconds / 60
+        steps.setdefault(step, []).append(seconds / 60)
     return steps
 
 
@@ -118,8 +118,8 @@ def main(argv=None):
         # Build steps outside the sign-off
         print(f"run_time: reading {build / 'logs' / 'processor-time.txt'}", file=sys.stderr)
         for step, minutes in sorted(build_minutes(build / "logs" / "processor-time.txt").items()):
-            lines.append(row(f"build: {step}", 1, [minutes]))
-            total += minutes
+            lines.append(row(f"build: {step}", len(minutes), minutes))
+            total += sum(minutes)
 
         configs = sorted(path for path in signoff.iterdir() if (path / "report.json").is_file()) \
             if signoff.is_dir() else []
