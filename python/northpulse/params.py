@@ -90,8 +90,8 @@ def variant_top(name, rewire):
 def run_deck(c, name, deck):
     """Run one deck on one thread; an ngspice error fails the sim.
 
-    A transient deck that stops with "Timestep too small" runs once
-    more with the modulator benches' tighter fallback, as they do.
+    A transient deck that stops with "Timestep too small" under gear runs once
+    more with the modulator benches' trapezoidal fallback, as they do.
     """
     top = sim.TOP.read_text() if f".include {sim.TOP}" in deck else ""
     deck = deck.replace(".control", sim.kit_cells(top + deck, c["netlist"]) + ".control", 1)
@@ -118,8 +118,8 @@ def run_deck(c, name, deck):
         stalled = any("Timestep too small" in line for line in problems)
         if not stalled or attempt == len(attempts) - 1:
             break
-        (c["dir"] / f"{name}.first.log").write_text(output + notes)
-        log(f"{name}: ngspice stopped with timestep too small")
+        (c["dir"] / f"{name}.gear.log").write_text(output + notes)
+        log(f"{name}: ngspice stopped with timestep too small under gear")
     raise BenchError(f"{name}: ngspice failed ({returncode}); see {log_path}: "
                      + "; ".join(problems[:3]))
 

@@ -38,13 +38,10 @@ TRIM_BITS = 5
 # trtol is raised from 7 to 10: on 40-cycle cuts at tt and ss_cold it kept every
 # decision and moved x1 by under 0.02 mV across the record, with 11 % fewer Newton
 # iterations. 15 moved x1 by 0.11 mV at ss_cold and 20 changed decisions at tt.
-# The trapezoidal rule replaces gear, whose step at some clock edges spans a whole
-# delay chain of the phase generator and then finds no next point. On the 160-cycle
-# 12/16 record at tt, which stopped so under gear, it kept all 160 decisions and x1
-# within 0.036 mV of the tighter trapezoidal run, in 5.1 processor-minutes against 7.1.
 # KLU replaces Sparse on these transient decks only, since it breaks .noise. On the
-# tt records it kept every decision and x1 within 0.0003 mV, 10 to 19 % faster.
-OPTIONS = ".options method=trap reltol=1e-4 chgtol=3e-13 abstol=1e-10 trtol=10 klu"
+# 160-cycle records at tt it kept every decision and x1 within 0.0003 mV, 10 to 19 %
+# faster.
+OPTIONS = ".options method=gear reltol=1e-4 chgtol=3e-13 abstol=1e-10 trtol=10 klu"
 # The d_cosim generator and its bridges make ngspice cut trtol to 1 for the whole
 # circuit, which doubles the run time. xtrtol sets it back.
 TRUNCATION = "set xtrtol=10"
@@ -354,8 +351,9 @@ def drawn_value(text):
 def run_ngspice(c, name, deck):
     """Run one deck on one thread; any ngspice error fails the bench.
 
-    A run that stops with "Timestep too small" is run once more with a
-    tighter charge tolerance and truncation factor, and the log says so.
+    A run that stops with "Timestep too small" is run once more with the
+    trapezoidal method, a tighter charge tolerance and the truncation factor
+    checked against trtol = 1, and the log says so.
     """
     top = TOP.read_text() if f".include {TOP}" in deck else ""
     deck = deck.replace(".control", kit_cells(top + deck, c["netlist"]) + ".control", 1)
@@ -377,13 +375,13 @@ def run_ngspice(c, name, deck):
         stalled = any("Timestep too small" in line for line in problems)
         if not stalled or attempt:
             break
-        (c["dir"] / f"{name}.first.log").write_text(output)
+        (c["dir"] / f"{name}.gear.log").write_text(output)
 
         # Keep what the stalled run wrote for comparison with the rerun
         for wave in re.findall(r"^wrdata (\S+)", text, re.M):
             if Path(wave).is_file():
-                Path(wave).rename(Path(wave).with_suffix(".first.txt"))
-        log(f"{name}: ngspice stopped with timestep too small")
+                Path(wave).rename(Path(wave).with_suffix(".gear.txt"))
+        log(f"{name}: ngspice stopped with timestep too small under gear")
     raise BenchError(f"{name}: ngspice failed ({returncode}); see {log_path}: "
                      + "; ".join(problems[:3]))
 
