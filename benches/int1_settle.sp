@@ -106,6 +106,11 @@ xcw2 outn 0 cparasitic c=5f
 * extracted int1 took over 10 processor-minutes a run, against 3.2, for 0.01 ns of difference.
 .tran 0.1n 576n
 
+* KLU in place of Sparse. At tt, -40 C, 1.14 V it read 12.143 ns against 12.136 ns, with the
+* step and the residue at the sampling instant equal to six digits, in 24.0 against 29.9
+* processor-seconds. KLU breaks .noise, which this deck does not run.
+.options klu
+
 .control
 echo "int1_settle: transient, reset released at 60 ns, measured phi2 from 426 ns held to 576 ns"
 run
