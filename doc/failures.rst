@@ -534,13 +534,46 @@ Sign-off cost beyond a small CI machine
 
    ``trim_bits`` now runs 4-cycle ramps, since each weight is a difference of two balances: 17.4
    to 9.5 minutes, worst weight 0.084 steps (0.073 with 8 cycles). With these options a
-   record takes 12.3 minutes at ff_hot and 15.7 to 15.9 at tt of processor time, still above the
-   10-minute budget. About 90 % of the time goes into the PSP model at about 6 Newton
+   record takes 12.3 minutes at ff_hot and 15.7 to 15.9 at tt by the bench's clock, still above the
+   10-minute budget. These were wall time, which load on the machine stretches (next entry). About 90 % of the time goes into the PSP model at about 6 Newton
    iterations per accepted point, so the simulator's options have little left to give. The
    phases cell holds 132 of the modulator's 410 MOS devices and switches every cycle, and is the
    next place to look. The whole ``.ci/run`` is estimated at 290 to 310 processor-minutes
    against 150; ``mod_trim`` at 3 corners and 3 mismatch samples is two thirds of it. Both
    budgets stay on the open list with these figures.
+
+Sign-off cost in processor time (review finding U6)
+   The run-time table took each bench's minutes from its own clock, which is wall time. A
+   record that the table gave as 15 to 17 minutes at tt takes about 6 to 7 processor-minutes,
+   so the cost was not where the table placed it. Every modulator and model bench now logs the
+   user and system time of each ngspice child from ``os.wait4`` and a total at its end, each
+   block deck prints that of its own ngspice process (``benches/cputime.sh``, since ngspice's
+   ``rusage`` command prints wall time on this build), and ``doc/run_time.py`` adds them up
+   from a finished sign-off. Measured so, ``mod_typ`` at tt took 17.92 processor-minutes on
+   commit d08e5aa: 6.80 for the 4/16 record, then 2.37 for the 12/16 record under gear up to its
+   stop at 2.80 us and 8.75 for its trapezoidal rerun. Attempts at the 150-minute budget, each
+   on a record of the bench's own deck run alone with plain ngspice:
+
+   9. KLU on the transient decks of the modulator, probe and charge balance: 6.13 against 6.80
+      processor-minutes for the 4/16 record under gear, and 7.06 against 8.75 for the 12/16
+      record under the trapezoidal fallback, with every decision the same and x1 within 0.0002
+      and 0.0003 mV. Up to the 12/16 record's stop at 2.80225 us both solvers gave the same 7,966
+      time points. The probe at ss_cold took 1.47 against 1.93 processor-minutes and read int1's
+      gain error as -0.2432 % against -0.2431 %. ``int1_settle`` at tt, -40 C, 1.14 V read
+      12.143 ns against 12.136 ns in 24.0 against 29.9 processor-seconds. The comparator and
+      start-up decks ran no faster (10.96 against 9.69 s, 6.21 against 5.85 s) and the gain and
+      noise decks keep Sparse, since KLU breaks ``.noise``. Kept on the modulator, probe,
+      balance and settling decks.
+   10. The trapezoidal rule at gear's tolerances (chgtol 3e-13, trtol 10) for every transient
+       deck: the 12/16 record at tt ran through in 5.1 processor-minutes with every decision of
+       the fallback's record and x1 within 0.036 mV, but the probe at ss_cold decided 1 for
+       -12 and -9 mV on the comparator's rising staircase, where gear decides 0. Not kept.
+   11. A 2 ns step limit in place of 1 ns on the 4/16 record at tt: 10 % fewer time points, the
+       same processor time (368.7 against 367.6 s), every decision the same and x1 within
+       0.071 mV. Not kept.
+   12. chgtol 2e-13 under gear, which removes the stops described under "Timestep too small at
+       ss_cold with the drawn int1": 18 % more processor time on a record that gear runs
+       through. Not kept (see that entry).
 
 Timestep too small after a clock edge
    Records and charge-balance runs stopped with "Timestep too small ... trouble with node vdd"

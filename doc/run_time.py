@@ -45,8 +45,11 @@ def run_minutes(folder):
     raise Unreadable(f"{folder}: neither command.log nor run.log")
 
 
-def bench_runs(spec):
-    """Minutes a run of every bench under a configuration's spec folder."""
+def bench_runs(spec, unmeasured=()):
+    """Minutes a run of every bench under a configuration's spec folder.
+
+    A bench named in unmeasured gets None a run in place of a figure.
+    """
     benches = {}
     if not spec.is_dir():
         return benches
@@ -54,7 +57,10 @@ def bench_runs(spec):
         points = sorted(path for path in bench.iterdir() if path.is_dir())
         if not points:
             raise Unreadable(f"{bench}: no run folder")
-        benches[bench.name] = [run_minutes(point) for point in points]
+        if bench.name in unmeasured:
+            benches[bench.name] = [None] * len(points)
+        else:
+            benches[bench.name] = [run_minutes(point) for point in points]
     return benches
 
 
@@ -100,6 +106,8 @@ def build_minutes(path):
 
 
 def row(label, runs, minutes):
+    if any(value is None for value in minutes):
+        return f"| {label} | {runs} | not measured | not measured |"
     a_run = (f"{min(minutes):.2f} to {max(minutes):.2f}" if max(minutes) - min(minutes) >= 0.005
              else f"{minutes[0]:.2f}") if minutes else "-"
     return f"| {label} | {runs} | {a_run} | {sum(minutes):.1f} |"
@@ -109,7 +117,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", nargs="?", default=str(ROOT / "build"),
                         help="build folder of a finished make check (default: the project's)")
+    parser.add_argument("--unmeasured", action="append", default=[], metavar="BENCH",
+                        help="a deck that prints no processor time: listed as not measured and "
+                             "left out of the sum, which then names it")
     args = parser.parse_args(argv)
+    unmeasured = set(args.unmeasured)
+    left_out = set()
     build = Path(args.build)
     signoff = build / "signoff"
     lines = ["| Part | Runs | Processor-minutes a run | Processor-minutes |", "|---|---|---|---|"]
@@ -127,21 +140,25 @@ def main(argv=None):
             raise Unreadable(f"{signoff} holds no finished configuration")
         for config in configs:
             print(f"run_time: reading {config}", file=sys.stderr)
-            for bench, minutes in bench_runs(config / "spec").items():
+            for bench, minutes in bench_runs(config / "spec", unmeasured).items():
                 lines.append(row(f"{config.name}: {bench}", len(minutes), minutes))
-                total += sum(minutes)
+                if bench in unmeasured:
+                    left_out.add(bench)
+                else:
+                    total += sum(minutes)
 
             # Planted faults rerun their rows in a sign-off of their own
             faults = config / "faults"
             for fault in sorted(path for path in faults.iterdir() if path.is_dir()) if faults.is_dir() else []:
-                runs = bench_runs(fault / "run" / "spec")
+                runs = bench_runs(fault / "run" / "spec", unmeasured)
+                left_out |= {bench for bench in runs if bench in unmeasured}
                 minutes = [value for values in runs.values() for value in values]
                 tools = tool_minutes(fault / "run" / "report.json") if (fault / "run" / "report.json").is_file() else {}
                 if not minutes and not tools:
                     raise Unreadable(f"{fault}: no bench run and no tool check to time")
                 if minutes:
                     lines.append(row(f"{config.name}: fault {fault.name} ({', '.join(runs)})", len(minutes), minutes))
-                    total += sum(minutes)
+                    total += sum(value for value in minutes if value is not None)
                 for check, value in tools.items():
                     lines.append(row(f"{config.name}: fault {fault.name}, {check} (wall)", 1, [value]))
                     total += value
@@ -153,8 +170,13 @@ def main(argv=None):
     except (Unreadable, OSError, ValueError) as error:
         print(f"run_time: {error}", file=sys.stderr)
         return 1
+    if unmeasured - left_out:
+        print(f"run_time: --unmeasured names no bench that ran: {', '.join(sorted(unmeasured - left_out))}",
+              file=sys.stderr)
+        return 1
     print("\n".join(lines))
-    print(f"| Sum | | | {total:.1f} |")
+    label = f"Sum without {', '.join(sorted(left_out))}" if left_out else "Sum"
+    print(f"| {label} | | | {total:.1f} |")
     print("run_time: not timed here are the package install, each fault's build and signoff's own "
           "processing; .ci/run's figure includes them", file=sys.stderr)
     return 0
