@@ -549,21 +549,24 @@ Sign-off cost in processor time (review finding U6)
    user and system time of each ngspice child from ``os.wait4`` and a total at its end, each
    block deck prints that of its own ngspice process (``benches/cputime.sh``, since ngspice's
    ``rusage`` command prints wall time on this build), and ``doc/run_time.py`` adds them up
-   from a finished sign-off. Measured so, ``mod_typ`` at tt took 17.92 processor-minutes on
+   from a finished sign-off. Measured so, ``mod_typ`` at tt took 17.94 processor-minutes on
    commit d08e5aa: 6.80 for the 4/16 record, then 2.37 for the 12/16 record under gear up to its
-   stop at 2.80 us and 8.75 for its trapezoidal rerun. Attempts at the 150-minute budget, each
-   on a record of the bench's own deck run alone with plain ngspice:
+   stop at 2.80 us and 8.75 for its trapezoidal rerun. Attempts at the 150-minute budget, mostly
+   on the bench's own decks run alone with plain ngspice:
 
-   9. KLU on the transient decks of the modulator, probe and charge balance: 6.13 against 6.80
-      processor-minutes for the 4/16 record under gear, and 7.06 against 8.75 for the 12/16
-      record under the trapezoidal fallback, with every decision the same and x1 within 0.0002
-      and 0.0003 mV. Up to the 12/16 record's stop at 2.80225 us both solvers gave the same 7,966
-      time points. The probe at ss_cold took 1.47 against 1.93 processor-minutes and read int1's
-      gain error as -0.2432 % against -0.2431 %. ``int1_settle`` at tt, -40 C, 1.14 V read
-      12.143 ns against 12.136 ns in 24.0 against 29.9 processor-seconds. The comparator and
-      start-up decks ran no faster (10.96 against 9.69 s, 6.21 against 5.85 s) and the gain and
-      noise decks keep Sparse, since KLU breaks ``.noise``. Kept on the modulator, probe,
-      balance and settling decks.
+   9. KLU on the transient decks of the modulator, probe and charge balance. The 12/16 record
+      at tt, run with both solvers side by side up to gear's stop at 2.80225 us, gave the same
+      7,966 time points in 119.9 against 140.2 processor-seconds (14 % less). Whole records run
+      apart took 6.13 against 6.80 processor-minutes for the 4/16 record and 7.06 against 8.75
+      for the trapezoidal 12/16 record, with every decision the same and x1 within 0.0002 and
+      0.0003 mV. ``mod_typ`` at tt read the same figures (-0.5371 %, 0.9646 mW) in 17.58
+      processor-minutes on commit 4b87c71 against 17.94 on commit d08e5aa, with the machine
+      more loaded in the later run. The probe at ss_cold took 1.47 against 1.93
+      processor-minutes and read int1's gain error as -0.2432 % against -0.2431 %.
+      ``int1_settle`` at tt, -40 C, 1.14 V read 12.143 ns against 12.136 ns in 24.0 against
+      29.9 processor-seconds. The comparator and start-up decks ran no faster (10.96 against
+      9.69 s, 6.21 against 5.85 s), and the gain and noise decks keep Sparse, since KLU breaks
+      ``.noise``. Kept on the modulator, probe, balance and settling decks.
    10. The trapezoidal rule at gear's tolerances (chgtol 3e-13, trtol 10) for every transient
        deck: the 12/16 record at tt ran through in 5.1 processor-minutes with every decision of
        the fallback's record and x1 within 0.036 mV, but the probe at ss_cold decided 1 for
@@ -574,6 +577,11 @@ Sign-off cost in processor time (review finding U6)
    12. chgtol 2e-13 under gear, which removes the stops described under "Timestep too small at
        ss_cold with the drawn int1": 18 % more processor time on a record that gear runs
        through. Not kept (see that entry).
+
+   From these runs the whole sign-off is estimated at about 165 to 190 processor-minutes (the
+   run-time table of the README), still above the budget of 150, so ``ci-time`` stays on the
+   open list. The 14 modulator records are about 100 of it. The phase generator, whose delay
+   cells switch in every cycle and hold the stops above, is the next place to look.
 
 Timestep too small after a clock edge
    Records and charge-balance runs stopped with "Timestep too small ... trouble with node vdd"
@@ -620,6 +628,39 @@ Timestep too small at ss_cold with the drawn int1
    transistor trim ramp at tt (``make trim-transistors``) stopped under gear in its 1/16 record
    (at 2.152 us) and in its 7/16 record (at 7.40 us), and the model's probe run stops at ss_cold at 978 ns,
    2.78 ns after a clock fall; all of them ended with the fallback too.
+
+   On the records of commit 0e73e1b (KLU) gear stopped in three of six runs: the 12/16 record
+   at tt and code 16 at 2802.25 ns ("trouble with node rst" under Sparse, no node under KLU),
+   the ``trim_bits`` balance at tt at 1102.25 ns ("trouble with node vrefh"), both 2.25 ns after
+   the clock's rise, and the 12/16 record at ss_cold and code 15 at 2050.54 ns. Every node of
+   the tt record was saved for its last 12 ns. In the last step but one that gear accepted
+   (231 ps, up to 2.11 ns after the rise) the three inner nodes of p1's delay cell (xp1delay, a
+   kit sg13g2_dlygate4sd1_1) swing by 0.88 to 0.98 V and its output by 0.78 V; one more step of
+   140 ps is accepted, and then none of any size. With chgtol at 3e-13 and trtol at 10 the
+   truncation error of every capacitor may reach about 3e-12 C, while such a node holds about
+   5e-15 C, so the step control does not see the delay cells switch and lets one step span a
+   whole cell. The stop follows from gear's step control and not from one device: the node
+   that ngspice names is only the first that failed its test, and the stop moves with
+   millivolts of state. Tried on the stopped runs, each a deck of the bench run alone:
+
+   - ``newtrunc``: the same 7,966 time points and the same stop.
+   - trtol 7: ran past the tt stop, 21 % slower up to 2.9 us.
+   - chgtol 2e-13: ran through all three stopped runs and both records at 4/16. Against gear
+     where gear runs through (4/16 at tt and at ss_cold) every decision was the same and x1
+     within 0.024 and 0.067 mV, at 7.23 against 6.13 and 8.38 against 7.18 processor-minutes.
+     Against the trapezoidal reruns, the 12/16 record at tt kept every decision (x1 within
+     0.0085 mV) in 7.34 processor-minutes against 2.19 of gear and 7.06 of the rerun, but the
+     12/16 record at ss_cold took decision 128 the other way: x2 lay 0.22 mV below the
+     threshold in the rerun and 0.74 mV above it here, and ``mod_trim``'s figure at ss_cold
+     moved by one 0.049 % step, from -0.1465 % to -0.0977 %. The
+     ``trim_bits`` balance at tt ran through in 4.97 processor-minutes against 0.90 of gear and
+     5.26 of the rerun, with every code's balance within 0.0016 % and every bit weight within
+     0.002 step of the rerun's (worst weight 1.723 against 1.725 steps).
+
+   chgtol 2e-13 is not kept, because it changed a decision against the figures of record, and
+   at about one stop in two runs it would save under a minute a record on average. The
+   trapezoidal rerun stays. A mend in the circuit would be in the phase generator's delay
+   cells, which are outside this change.
 
 pwm_gen
 -------

@@ -202,31 +202,48 @@ patched copy of the same commit.
 
 ### Run time
 
-Run R took 29 minutes 56 seconds of wall time and 215.4 processor-minutes on a machine with 8
-cores, against a budget of 150 processor-minutes, and run Q 37 minutes 9 seconds and 200.7
-processor-minutes while other simulations shared the machine. Run T, the same on commit
-165e05c, whose model sums its DAC bits with the production table's helper, gave every figure
-of run R in 30 minutes 25 seconds and 219.0 processor-minutes. `.ci/run` prints both when it
-ends. Run J, with the trim bits sized to their weight, took 54 minutes 40 seconds and 354.8
-processor-minutes, and the same sign-off on commit df74eab 313.5 processor-minutes. The
-modulator records take most of the time. The gear method stops at a p2 edge in some records
-and balance runs, and each then runs again with the trapezoidal method: in run R, records at
-every corner and one `trim_bits` balance at tt did. Both budgets are on the open list. The
-times below are wall time from single runs on a machine without other load, or from run J
-where it says so, and have not been measured bench by bench since.
+The budget is 150 processor-minutes for the whole `.ci/run`, which prints its wall time and
+its processor time (user and system time of the script and of every child it waited for) when
+it ends. Run R printed 29 minutes 56 seconds and 215.4 processor-minutes on a machine with 8
+cores, and run T, the same on commit 165e05c, 30 minutes 25 seconds and 219.0. Every bench now
+logs the processor time of its ngspice runs from their rusage, and `doc/run_time.py` adds them
+up from a finished sign-off, bench by bench, with the build steps that the Makefile times:
 
-| Bench | Runs in a whole sign-off | Wall time a run, from the bench's clock |
-|---|---|---|
-| `mod_typ` | 2 records side by side, tt | 15 to 17 min a record |
-| `mod_trim` | probe run and held integrators side by side, then 2 records side by side, 3 corners and 3 mismatch samples | in run J 3.3 to 4.9 min probe (at ss_cold 3.3 min of gear and 5.9 with the trapezoidal method), 1.4 to 1.9 min held integrators, 15 to 17 min a record, and at ss_cold a second run of a stalled record with the trapezoidal method (22 to 29 min) |
-| `model_trim` | held integrators at 1.2 V and 27 C and at the held condition, side by side, 12 points and 5 mismatch samples | about 0.5 min each |
-| `model_sndr` | probe run and held integrators side by side, then 25 model runs of 2^16 samples, 3 corners | in run J 4 to 9 min (at ss_cold 2.9 min of gear and 5.8 with the trapezoidal method), about 1 min of it the model |
-| `trim_bits` | one 116-cycle balance, 3 corners | 4.3 to 5.4 min of wall time in run R |
-| `int1_settle` | 12 in each of two configurations | about 1.5 min |
-| `ota_gain`, `loop_stability` | 12 each | about 0.25 and 0.5 to 0.75 min |
-| other block benches | 12 each, or 3 | 0.1 to 1 min |
-| `pwm_bench`, `pwm_reset` | 1 each | about 2 s |
-| `pwm_flow` | 1 | about 1.5 min wall time and 1.5 processor-minutes |
+    python3 doc/run_time.py build --unmeasured phases --unmeasured pwm_switch
+
+The `phases` and `pwm_switch` decks have no control section and so print no processor time
+yet. The script fails on any other log without its figure, and names what it leaves out.
+
+The table below was measured bench by bench with `signoff sim` at one corner or point on a
+machine shared with other simulations, where processor time varies by up to about 15 % from
+run to run. Run P is commit d08e5aa, before KLU, and run K is commits 0e73e1b and 4b87c71, with
+KLU on the transient decks. The totals multiply each figure by the runs of a whole sign-off,
+so they are an estimate, not a measurement of the whole. All figures are from the extracted
+int1 with every other cell from the schematic.
+
+| Bench | Runs in a whole sign-off | Processor-minutes a run (run, corner) | Estimate for the whole, processor-minutes |
+|---|---|---|---|
+| `mod_typ` | 1 | 17.94 (P, tt), 17.58 (K, tt), each with one record run twice | 17.6 |
+| `mod_trim` | 6: 3 corners and 3 mismatch samples | 19.11 (K, ss_cold, one record run twice), about 16 without a rerun | 95 to 115 |
+| `trim_bits` | 3 | 6.20 (K, tt, the balance run twice) | 16 to 19 |
+| `int1_settle` | 24: 12 in each configuration | 0.50 (P, tt, -40 C, 1.14 V), 0.40 and 0.49 (K, the same and ss_cold, 85 C, 1.14 V) | 11 |
+| `model_sndr` | 3 | 2.51 (P, ss_cold), about 1.96 (K, from its parts in `mod_trim`) | 6 |
+| `model_trim` | 17: 12 points and 5 mismatch samples | 0.33 (K, tt, -40 C, 1.14 V), one deck of two at the trim condition | 5 |
+| `loop_stability` | 12 | 0.35 (P, tt, -40 C, 1.14 V) | 4.2 |
+| `comparator` | 12 | 0.16 (P, tt, -40 C, 1.14 V) | 1.9 |
+| `ota_gain`, `bias_startup` | 12 each | 0.10 each (P, tt) | 2.4 |
+| `phases`, `pwm_switch` | 3 each | 0.46 and 0.11 (P, tt, the deck timed alone) | 1.7 |
+| `pwm_flow`, `pwm_bench`, `pwm_reset` | 1 each | 1.13, 0.002 and 0.001 (K) | 1.1 |
+| Planted faults | `bias_startup` and `model_trim` at 12 points each, `pwm_reset`, LVS | as their benches | 5.2 |
+| Tests, netlists, Verilator build, DRC, LVS, extraction | 1 each | 0.1, 0.01, 0.18, and 0.28 for the three checks in wall time | 0.6 |
+| Sum | | | about 165 to 190 |
+
+The 14 modulator records cost most, about 7 processor-minutes each under gear (6.98 at tt and
+7.18 at ss_cold in run K). Gear stops at a clock edge in about one run in two, and such a run
+is run again with the trapezoidal method, which adds the minutes of its first attempt and one
+more record (2.19 and 8.39 at tt in run K). The estimate of about 165 to 190 misses the budget
+of 150, and a 2-core machine would need about an hour and a half. Both budgets stay on the
+open list (`record-time`, `ci-time`), and the design failures hold the attempts.
 
 ## Running it
 
