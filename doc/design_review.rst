@@ -103,11 +103,11 @@ First review
        devices.
      - int1 is drawn with 232 MIM devices since its trim array became unit elements (192
        before), and its capacitance extraction took about 9 s with 192. A
-       record still takes 12.3 to 15.9 processor-minutes, and the whole CI run misses its 150
-       processor-minutes: 313.5 on commit df74eab and 354.8 in run J of the README, with the model
-       and logic benches
-       (``record-time`` and ``ci-time`` in the open items). ``.ci/run`` prints its wall and
-       processor time.
+       record takes about 7 processor-minutes under gear (6.98 at tt and 7.18 at ss_cold on
+       commits 4b87c71 and 0e73e1b), and about 10.6 when gear stops at a clock edge and the
+       record runs again. The whole CI run misses its 150 processor-minutes: 219.0 printed on
+       commit 165e05c, and about 165 to 190 estimated with KLU (``record-time`` and ``ci-time``
+       in the open items). ``.ci/run`` prints its wall and processor time.
    * - R9
      - A trim code clipped at 0 or 31 passes silently with up to 0.34 % of gain error left.
      - moderate
@@ -314,3 +314,15 @@ revision takes up are listed with the run or test that covers them.
        between the halves of the tail.
      - ``test_ktc_noise_against_a_hand_value``; DRC and LVS of the redrawn int1 in
        ``signoff run signoff/int1.toml``.
+   * - U6
+     - The README's processor time a run was wall time from each bench's clock. A record takes
+       about 7 processor-minutes at tt, not 15 to 17, so ``record-time`` and ``ci-time`` cited
+       the wrong figures and the cost was not where the table put it.
+     - moderate
+     - Each modulator and model bench logs the processor time of every ngspice child from its
+       rusage, each block deck prints that of its own ngspice process, and the Makefile times
+       the build steps. ``doc/run_time.py`` adds them up from a finished sign-off. KLU runs the
+       transient decks, and the README's table and both open items are in processor time.
+     - ``doc/run_time.py`` on the whole sign-off's build folder, whose sum is compared with what
+       ``.ci/run`` prints, and ``tests/test_run_time.py``. Single-bench runs estimate the whole at
+       about 165 to 190 processor-minutes against 150 (``ci-time``).
