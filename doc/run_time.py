@@ -116,7 +116,8 @@ def row(label, runs, minutes):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", nargs="?", default=str(ROOT / "build"),
-                        help="build folder of a finished make check (default: the project's)")
+                        help="build folder of a finished make check on a clean clone, since the "
+                             "Makefile appends to its logs/processor-time.txt (default: the project's)")
     parser.add_argument("--unmeasured", action="append", default=[], metavar="BENCH",
                         help="a deck that prints no processor time: listed as not measured and "
                              "left out of the sum, which then names it")

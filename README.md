@@ -235,7 +235,7 @@ int1 with every other cell from the schematic.
 | `phases`, `pwm_switch` | 3 each | 0.46 and 0.11 (P, tt, the deck timed alone) | 1.7 |
 | `pwm_flow`, `pwm_bench`, `pwm_reset` | 1 each | 1.13, 0.002 and 0.001 (K) | 1.1 |
 | Planted faults | `bias_startup` and `model_trim` at 12 points each, `pwm_reset`, LVS | as their benches | 5.2 |
-| Tests, netlists, Verilator build, DRC, LVS, extraction | 1 each | 0.1, 0.01, 0.18, and 0.28 for the three checks in wall time | 0.6 |
+| Tests, netlists, Verilator build, DRC, LVS, extraction | 1 each | 0.20, 0.01 and 0.18 (K), and 0.28 for DRC, LVS and extraction together in wall time (the int1 configuration's report in the main checkout) | 0.7 |
 | Sum | | | about 165 to 190 |
 
 The 14 modulator records cost most, about 7 processor-minutes each under gear (6.98 at tt and
