@@ -1,7 +1,7 @@
-# Processor time of a bench script, reported on exit
-# Source it, then call processor_time_on_exit NAME. times must run in the
-# script's own shell, since a subshell starts its count at zero.
+# Processor time of a bench script
 
+# Print the script's own and its children's user and system time. times must run in
+# the script's shell, since a subshell starts its count at zero.
 processor_time_report() {
     local record
     record=$(mktemp)
@@ -17,6 +17,7 @@ processor_time_report() {
     rm -f "$record"
 }
 
+# Report it when the script exits, however it exits
 processor_time_on_exit() {
     trap "processor_time_report $1" EXIT
 }
