@@ -562,7 +562,10 @@ Sign-off cost in processor time (review finding U6)
       0.0003 mV. ``mod_typ`` at tt read the same figures (-0.5371 %, 0.9646 mW) in 17.58
       processor-minutes on commit 4b87c71 against 17.94 on commit d08e5aa, with the machine
       more loaded in the later run. The probe at ss_cold took 1.47 against 1.93
-      processor-minutes and read int1's gain error as -0.2432 % against -0.2431 %.
+      processor-minutes and read int1's gain error as -0.2432 % against -0.2431 %, with the same
+      comparator thresholds, edge, step and slope. The ``trim_bits`` balance at tt under the
+      trapezoidal fallback gave the same 20,792 time points and every code's balance equal to
+      five decimals with both solvers.
       ``int1_settle`` at tt, -40 C, 1.14 V read 12.143 ns against 12.136 ns in 24.0 against
       29.9 processor-seconds. The comparator and start-up decks ran no faster (10.96 against
       9.69 s, 6.21 against 5.85 s), and the gain and noise decks keep Sparse, since KLU breaks
@@ -573,7 +576,8 @@ Sign-off cost in processor time (review finding U6)
        -12 and -9 mV on the comparator's rising staircase, where gear decides 0. Not kept.
    11. A 2 ns step limit in place of 1 ns on the 4/16 record at tt: 10 % fewer time points, the
        same processor time (368.7 against 367.6 s), every decision the same and x1 within
-       0.071 mV. Not kept.
+       0.071 mV. ``bypass=1`` gave the same time points up to the 12/16 record's stop and no
+       saving. Neither kept.
    12. chgtol 2e-13 under gear, which removes the stops described under "Timestep too small at
        ss_cold with the drawn int1": 18 % more processor time on a record that gear runs
        through. Not kept (see that entry).
