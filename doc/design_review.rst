@@ -104,9 +104,9 @@ First review
      - int1 is drawn with 232 MIM devices since its trim array became unit elements (192
        before), and its capacitance extraction took about 9 s with 192. A
        record takes about 7 processor-minutes under gear (6.98 at tt and 7.18 at ss_cold on
-       commits 4b87c71 and 0e73e1b), and about 10.6 when gear stops at a clock edge and the
+       commits 4b87c71 and 0e73e1b), and 9.4 to 14.6 when gear stops at a clock edge and the
        record runs again. The whole CI run misses its 150 processor-minutes: 219.0 printed on
-       commit 165e05c, and about 165 to 190 estimated with KLU (``record-time`` and ``ci-time``
+       commit 165e05c, and about 180 to 210 estimated with KLU (``record-time`` and ``ci-time``
        in the open items). ``.ci/run`` prints its wall and processor time.
    * - R9
      - A trim code clipped at 0 or 31 passes silently with up to 0.34 % of gain error left.
@@ -325,4 +325,4 @@ revision takes up are listed with the run or test that covers them.
        transient decks, and the README's table and both open items are in processor time.
      - ``doc/run_time.py`` on the whole sign-off's build folder, whose sum is compared with what
        ``.ci/run`` prints, and ``tests/test_run_time.py``. Single-bench runs estimate the whole at
-       about 165 to 190 processor-minutes against 150 (``ci-time``).
+       about 180 to 210 processor-minutes against 150 (``ci-time``).

@@ -578,13 +578,13 @@ Sign-off cost in processor time (review finding U6)
        same processor time (368.7 against 367.6 s), every decision the same and x1 within
        0.071 mV. ``bypass=1`` gave the same time points up to the 12/16 record's stop and no
        saving. Neither kept.
-   12. chgtol 2e-13 under gear, which removes the stops described under "Timestep too small at
+   12. chgtol 2e-13 under gear, against the stops described under "Timestep too small at
        ss_cold with the drawn int1": 18 % more processor time on a record that gear runs
-       through. Not kept (see that entry).
+       through, and one record still stopped. Not kept (see that entry).
 
-   From these runs the whole sign-off is estimated at about 165 to 190 processor-minutes (the
+   From these runs the whole sign-off is estimated at about 180 to 210 processor-minutes (the
    run-time table of the README), still above the budget of 150, so ``ci-time`` stays on the
-   open list. The 14 modulator records are about 100 of it. The phase generator, whose delay
+   open list. The 14 modulator records and their reruns are about 130 of it. The phase generator, whose delay
    cells switch in every cycle and hold the stops above, is the next place to look.
 
 Timestep too small after a clock edge
@@ -633,38 +633,41 @@ Timestep too small at ss_cold with the drawn int1
    (at 2.152 us) and in its 7/16 record (at 7.40 us), and the model's probe run stops at ss_cold at 978 ns,
    2.78 ns after a clock fall; all of them ended with the fallback too.
 
-   On the records of commit 0e73e1b (KLU) gear stopped in three of six runs: the 12/16 record
-   at tt and code 16 at 2802.25 ns ("trouble with node rst" under Sparse, no node under KLU),
-   the ``trim_bits`` balance at tt at 1102.25 ns ("trouble with node vrefh"), both 2.25 ns after
-   the clock's rise, and the 12/16 record at ss_cold and code 15 at 2050.54 ns. Every node of
-   the tt record was saved for its last 12 ns. In the last step but one that gear accepted
-   (231 ps, up to 2.11 ns after the rise) the three inner nodes of p1's delay cell (xp1delay, a
-   kit sg13g2_dlygate4sd1_1) swing by 0.88 to 0.98 V and its output by 0.78 V; one more step of
-   140 ps is accepted, and then none of any size. With chgtol at 3e-13 and trtol at 10 the
-   truncation error of every capacitor may reach about 3e-12 C, while such a node holds about
-   5e-15 C, so the step control does not see the delay cells switch and lets one step span a
-   whole cell. The stop follows from gear's step control and not from one device: the node
-   that ngspice names is only the first that failed its test, and the stop moves with
-   millivolts of state. Tried on the stopped runs, each a deck of the bench run alone:
+   In the single-bench runs on commits 0e73e1b and 4b87c71 (KLU) gear stopped in four of the
+   eight records and in one of the two ``trim_bits`` balances: at tt the 12/16 record at code 16
+   at 2802.25 ns ("trouble with node rst" under Sparse, no node under KLU), the 4/16 record at
+   code 15 at 7202.25 ns and the balance at 1102.25 ns ("trouble with node vrefh"), each 2.25 ns
+   after the clock's rise, the 4/16 record at ff_hot at 2351.89 ns and the 12/16 record at
+   ss_cold at 2050.54 ns. The first attempts cost 12.95 processor-minutes between them, and each
+   rerun about 1.5 more than gear's record. Every node of the first tt record was saved for its
+   last 12 ns. In the last step but one that gear accepted (231 ps, up to 2.11 ns after the
+   rise) the three inner nodes of p1's delay cell (xp1delay, a kit sg13g2_dlygate4sd1_1) swing
+   by 0.88 to 0.98 V and its output by 0.78 V; one more step of 140 ps is accepted, and then
+   none of any size. With chgtol at 3e-13 and trtol at 10 the truncation error of every
+   capacitor may reach about 3e-12 C, while such a node holds about 5e-15 C, so the step control
+   does not see the delay cells switch and lets one step span a whole cell. The stop follows
+   from gear's step control at the phase generator's delay cells and not from the node that
+   ngspice names, which is only the first to fail its test, and it moves with millivolts of
+   state. Tried on the stopped runs, each the bench's deck run alone:
 
-   - ``newtrunc``: the same 7,966 time points and the same stop.
-   - trtol 7: ran past the tt stop, 21 % slower up to 2.9 us.
-   - chgtol 2e-13: ran through all three stopped runs and both records at 4/16. Against gear
-     where gear runs through (4/16 at tt and at ss_cold) every decision was the same and x1
-     within 0.024 and 0.067 mV, at 7.23 against 6.13 and 8.38 against 7.18 processor-minutes.
-     Against the trapezoidal reruns, the 12/16 record at tt kept every decision (x1 within
-     0.0085 mV) in 7.34 processor-minutes against 2.19 of gear and 7.06 of the rerun, but the
-     12/16 record at ss_cold took decision 128 the other way: x2 lay 0.22 mV below the
-     threshold in the rerun and 0.74 mV above it here, and ``mod_trim``'s figure at ss_cold
-     moved by one 0.049 % step, from -0.1465 % to -0.0977 %. The
-     ``trim_bits`` balance at tt ran through in 4.97 processor-minutes against 0.90 of gear and
-     5.26 of the rerun, with every code's balance within 0.0016 % and every bit weight within
-     0.002 step of the rerun's (worst weight 1.723 against 1.725 steps).
+   - ``newtrunc`` and ``bypass=1``: the same 7,966 time points and the same stop.
+   - trtol 7: ran past the first tt stop, 21 % slower up to 2.9 us.
+   - chgtol 2e-13: ran through four of the five stopped runs it was given and both 4/16 records
+     that gear runs through, but the 4/16 record at ff_hot stopped again at 7776.87 ns after
+     5.86 processor-minutes. Against gear, the 4/16 records at tt and ss_cold kept every
+     decision, with x1 within 0.024 and 0.067 mV, in 7.23 against 6.13 and 8.38 against 7.18
+     processor-minutes. Against the trapezoidal reruns, the records at tt (12/16 at code 16,
+     4/16 at code 15) kept every decision, with x1 within 0.0085 and 0.114 mV, but the 12/16
+     record at ss_cold took decision 128 the other way: x2 lay 0.22 mV below the threshold in
+     the rerun and 0.74 mV above it here, and ``mod_trim``'s figure at ss_cold moved by one
+     0.049 % step, from -0.1465 % to -0.0977 %. The ``trim_bits`` balance at tt ran through in
+     4.97 processor-minutes against 0.90 of gear and 5.26 of the rerun, with every code's
+     balance within 0.0016 % and every bit weight within 0.002 step of the rerun's.
 
-   chgtol 2e-13 is not kept, because it changed a decision against the figures of record, and
-   at about one stop in two runs it would save under a minute a record on average. The
-   trapezoidal rerun stays. A mend in the circuit would be in the phase generator's delay
-   cells, which are outside this change.
+   None is kept: chgtol 2e-13 still stops, costs 18 % a record and moved a decision, and trtol
+   7 costs about as much. The trapezoidal rerun stays. At the rate seen here the stops cost
+   about 30 processor-minutes of a whole sign-off. A mend that removes them would be in the
+   phase generator's delay cells, which are outside this change.
 
 pwm_gen
 -------

@@ -216,18 +216,19 @@ yet. The script fails on any other log without its figure, and names what it lea
 
 The table below was measured bench by bench with `signoff sim` at one corner or point on a
 machine shared with other simulations, where processor time varies by up to about 15 % from
-run to run. Run P is commit d08e5aa, before KLU, and run K is commits 0e73e1b and 4b87c71, with
-KLU on the transient decks. The totals multiply each figure by the runs of a whole sign-off,
+run to run. Run P is commit d08e5aa, before KLU, and run K is the simulation code of commit 4b87c71, with
+KLU on the transient decks (0e73e1b for `mod_trim` at ss_cold and `model_trim`, which lacks
+only the settling deck's KLU). The totals multiply each figure by the runs of a whole sign-off,
 so they are an estimate, not a measurement of the whole. All figures are from the extracted
 int1 with every other cell from the schematic.
 
 | Bench | Runs in a whole sign-off | Processor-minutes a run (run, corner) | Estimate for the whole, processor-minutes |
 |---|---|---|---|
 | `mod_typ` | 1 | 17.94 (P, tt), 17.58 (K, tt), each with one record run twice | 17.6 |
-| `mod_trim` | 6: 3 corners and 3 mismatch samples | 19.11 (K, ss_cold, one record run twice), about 16 without a rerun | 95 to 115 |
-| `trim_bits` | 3 | 6.20 (K, tt, the balance run twice) | 16 to 19 |
+| `mod_trim` | 6: 3 corners and 3 mismatch samples | 23.51, 19.11 and 18.69 (K, tt, ss_cold and ff_hot, each with one record run twice) | 110 to 130 |
+| `trim_bits` | 3 | 6.20 (K, tt, the balance run twice), 4.98 (K, ss_cold) | 16 |
 | `int1_settle` | 24: 12 in each configuration | 0.50 (P, tt, -40 C, 1.14 V), 0.40 and 0.49 (K, the same and ss_cold, 85 C, 1.14 V) | 11 |
-| `model_sndr` | 3 | 2.51 (P, ss_cold), about 1.96 (K, from its parts in `mod_trim`) | 6 |
+| `model_sndr` | 3 | 2.51 (P, ss_cold), 2.2 to 2.8 (K, from its parts in `mod_trim` at the three corners) | 7 |
 | `model_trim` | 17: 12 points and 5 mismatch samples | 0.33 (K, tt, -40 C, 1.14 V), one deck of two at the trim condition | 5 |
 | `loop_stability` | 12 | 0.35 (P, tt, -40 C, 1.14 V) | 4.2 |
 | `comparator` | 12 | 0.16 (P, tt, -40 C, 1.14 V) | 1.9 |
@@ -236,14 +237,15 @@ int1 with every other cell from the schematic.
 | `pwm_flow`, `pwm_bench`, `pwm_reset` | 1 each | 1.13, 0.002 and 0.001 (K) | 1.1 |
 | Planted faults | `bias_startup` and `model_trim` at 12 points each, `pwm_reset`, LVS | as their benches | 5.2 |
 | Tests, netlists, Verilator build, DRC, LVS, extraction | 1 each | 0.20, 0.01 and 0.18 (K), and 0.28 for DRC, LVS and extraction together in wall time (the int1 configuration's report in the main checkout) | 0.7 |
-| Sum | | | about 165 to 190 |
+| Sum | | | about 180 to 210 |
 
-The 14 modulator records cost most, about 7 processor-minutes each under gear (6.98 at tt and
-7.18 at ss_cold in run K). Gear stops at a clock edge in about one run in two, and such a run
-is run again with the trapezoidal method, which adds the minutes of its first attempt and one
-more record (2.19 and 8.39 at tt in run K). The estimate of about 165 to 190 misses the budget
-of 150, and a 2-core machine would need about an hour and a half. Both budgets stay on the
-open list (`record-time`, `ci-time`), and the design failures hold the attempts.
+The 14 modulator records cost most, about 6.5 to 7 processor-minutes each under gear (6.98 at
+tt, 7.18 at ss_cold and 6.51 at ff_hot in run K). Gear stopped at a clock edge in four of the
+eight records of run K and in one of its two balances, and each such run went again with the
+trapezoidal method, which adds the minutes of the first attempt (0.9 to 5.7) and about 1.5 more
+than gear's record. The estimate of about 180 to 210 misses the budget of 150, and a 2-core
+machine would need about an hour and three quarters. Both budgets stay on the open list
+(`record-time`, `ci-time`), and the design failures hold the attempts.
 
 ## Running it
 
@@ -346,10 +348,10 @@ benches, the model and its parameter runs import.
 | `bias_startup` | 1 us and 10 ms supply ramps, and full supply from the zero-current state |
 | `phases`, `pwm_switch` | non-overlap of the clock phases, settling of a test-mode transition |
 | `mod_typ` | 160 cycles at duty 12/16 and 4/16, trim code 16 |
-| `mod_trim` | two-polarity charge balance of int1 to a trim code, then the same pair at that code; the model's pair at the same code with this corner's and sample's parameters, and their difference |
+| `mod_trim` | 6: 3 corners and 3 mismatch samples | 23.51, 19.11 and 18.69 (K, tt, ss_cold and ff_hot, each with one record run twice) | 110 to 130 |
 | `model_trim` | the production trim on the model with parameters from runs at 1.2 V and 27 C, then the gain error at the held supply and temperature with parameters from runs there |
-| `model_sndr` | the model's peak in-band SNDR over an amplitude sweep, with this corner's parameters and noise, trimmed as in production |
-| `trim_bits` | int1's charge balance at codes 0, 1, 2, 4, 8, 16 and 31, 4-cycle ramps after a power-up reset ten cycles longer than a record's, each bit's weight and the largest departure of an adjacent-code step from one step |
+| `model_sndr` | 3 | 2.51 (P, ss_cold), 2.2 to 2.8 (K, from its parts in `mod_trim` at the three corners) | 7 |
+| `trim_bits` | 3 | 6.20 (K, tt, the balance run twice), 4.98 (K, ss_cold) | 16 |
 | `comparator_offset`, `int1_balance`, `trim_offset`, `mod_swing`, `trim_ramp` | outside CI: comparator offset by bisection, int1's gain error and offset, the code with 3 mV on one of int1's input gates, a duty-9/16 record with x1's peak, and the production ramp on transistors (16 records of 160 cycles, one a duty) fed to the fitter |
 
 The block benches load each block with its next stage and drive it through 20 to 100 ohm with
