@@ -534,9 +534,10 @@ Sign-off cost beyond a small CI machine
 
    ``trim_bits`` now runs 4-cycle ramps, since each weight is a difference of two balances: 17.4
    to 9.5 minutes, worst weight 0.084 steps (0.073 with 8 cycles). With these options a
-   record takes 12.3 minutes at ff_hot and 15.7 to 15.9 at tt by the bench's clock, still above the
-   10-minute budget. These were wall time, which load on the machine stretches (next entry). About 90 % of the time goes into the PSP model at about 6 Newton
-   iterations per accepted point, so the simulator's options have little left to give. The
+   record takes 12.3 minutes at ff_hot and 15.7 to 15.9 at tt by the bench's clock, still above
+   the 10-minute budget. These were wall time, which load on the machine stretches (next
+   entry). About 90 % of the time goes into the PSP model at about 6 Newton iterations per
+   accepted point, so the simulator's options have little left to give. The
    phases cell holds 132 of the modulator's 410 MOS devices and switches every cycle, and is the
    next place to look. The whole ``.ci/run`` is estimated at 290 to 310 processor-minutes
    against 150; ``mod_trim`` at 3 corners and 3 mismatch samples is two thirds of it. Both
@@ -565,9 +566,8 @@ Sign-off cost in processor time (review finding U6)
       processor-minutes and read int1's gain error as -0.2432 % against -0.2431 %, with the same
       comparator thresholds, edge, step and slope. The ``trim_bits`` balance at tt under the
       trapezoidal fallback gave the same 20,792 time points and every code's balance equal to
-      five decimals with both solvers.
-      ``int1_settle`` at tt, -40 C, 1.14 V read 12.143 ns against 12.136 ns in 24.0 against
-      29.9 processor-seconds. The comparator and start-up decks ran no faster (10.96 against
+      five decimals with both solvers. ``int1_settle`` at tt, -40 C, 1.14 V read 12.143 ns
+      against 12.136 ns in 24.0 against 29.9 processor-seconds. The comparator and start-up decks ran no faster (10.96 against
       9.69 s, 6.21 against 5.85 s), and the gain and noise decks keep Sparse, since KLU breaks
       ``.noise``. Kept on the modulator, probe, balance and settling decks.
    10. The trapezoidal rule at gear's tolerances (chgtol 3e-13, trtol 10) for every transient
@@ -584,8 +584,9 @@ Sign-off cost in processor time (review finding U6)
 
    From these runs the whole sign-off is estimated at about 180 to 210 processor-minutes (the
    run-time table of the README), still above the budget of 150, so ``ci-time`` stays on the
-   open list. The 14 modulator records and their reruns are about 130 of it. The phase generator, whose delay
-   cells switch in every cycle and hold the stops above, is the next place to look.
+   open list. The 14 modulator records and their reruns are about 130 of it. The phase
+   generator, whose delay cells switch in every cycle and hold the stops below, is the next
+   place to look.
 
 Timestep too small after a clock edge
    Records and charge-balance runs stopped with "Timestep too small ... trouble with node vdd"
@@ -639,7 +640,7 @@ Timestep too small at ss_cold with the drawn int1
    code 15 at 7202.25 ns and the balance at 1102.25 ns ("trouble with node vrefh"), each 2.25 ns
    after the clock's rise, the 4/16 record at ff_hot at 2351.89 ns and the 12/16 record at
    ss_cold at 2050.54 ns. The first attempts cost 12.95 processor-minutes between them, and each
-   rerun about 1.5 more than gear's record. Every node of the first tt record was saved for its
+   rerun 0.3 to 2.4 more than gear's record. Every node of the first tt record was saved for its
    last 12 ns. In the last step but one that gear accepted (231 ps, up to 2.11 ns after the
    rise) the three inner nodes of p1's delay cell (xp1delay, a kit sg13g2_dlygate4sd1_1) swing
    by 0.88 to 0.98 V and its output by 0.78 V; one more step of 140 ps is accepted, and then
