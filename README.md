@@ -242,7 +242,7 @@ int1 with every other cell from the schematic.
 The 14 modulator records cost most, about 6.5 to 7 processor-minutes each under gear (6.98 at
 tt, 7.18 at ss_cold and 6.51 at ff_hot in run K). Gear stopped at a clock edge in four of the
 eight records of run K and in one of its two balances, and each such run went again with the
-trapezoidal method, which adds the minutes of the first attempt (0.9 to 5.7) and about 1.5 more
+trapezoidal method, which adds the minutes of the first attempt (0.9 to 5.7) and 0.3 to 2.4 more
 than gear's record. The estimate of about 180 to 210 misses the budget of 150, and a 2-core
 machine would need about an hour and three quarters. Both budgets stay on the open list
 (`record-time`, `ci-time`), and the design failures hold the attempts.
