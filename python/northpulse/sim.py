@@ -38,9 +38,10 @@ TRIM_BITS = 5
 # trtol is raised from 7 to 10: on 40-cycle cuts at tt and ss_cold it kept every
 # decision and moved x1 by under 0.02 mV across the record, with 11 % fewer Newton
 # iterations. 15 moved x1 by 0.11 mV at ss_cold and 20 changed decisions at tt.
-# KLU replaces Sparse on these transient decks only, since it breaks .noise. On the
-# 160-cycle records at tt it kept every decision and x1 within 0.0003 mV, 10 to 19 %
-# faster.
+# KLU replaces Sparse on these transient decks only, since it breaks .noise. The 160-cycle
+# records at tt kept every decision and x1 within 0.0003 mV, the probe and the trim_bits
+# balance read the same figures, and up to a gear stop the same time points took 14 % less
+# processor time.
 OPTIONS = ".options method=gear reltol=1e-4 chgtol=3e-13 abstol=1e-10 trtol=10 klu"
 # The d_cosim generator and its bridges make ngspice cut trtol to 1 for the whole
 # circuit, which doubles the run time. xtrtol sets it back.
