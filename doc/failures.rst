@@ -534,13 +534,59 @@ Sign-off cost beyond a small CI machine
 
    ``trim_bits`` now runs 4-cycle ramps, since each weight is a difference of two balances: 17.4
    to 9.5 minutes, worst weight 0.084 steps (0.073 with 8 cycles). With these options a
-   record takes 12.3 minutes at ff_hot and 15.7 to 15.9 at tt of processor time, still above the
-   10-minute budget. About 90 % of the time goes into the PSP model at about 6 Newton
-   iterations per accepted point, so the simulator's options have little left to give. The
+   record takes 12.3 minutes at ff_hot and 15.7 to 15.9 at tt by the bench's clock, still above
+   the 10-minute budget. These were wall time, which load on the machine stretches (next
+   entry). About 90 % of the time goes into the PSP model at about 6 Newton iterations per
+   accepted point, so the simulator's options have little left to give. The
    phases cell holds 132 of the modulator's 410 MOS devices and switches every cycle, and is the
    next place to look. The whole ``.ci/run`` is estimated at 290 to 310 processor-minutes
    against 150; ``mod_trim`` at 3 corners and 3 mismatch samples is two thirds of it. Both
    budgets stay on the open list with these figures.
+
+Sign-off cost in processor time (review finding U6)
+   The run-time table took each bench's minutes from its own clock, which is wall time. A
+   record that the table gave as 15 to 17 minutes at tt takes about 6 to 7 processor-minutes,
+   so the cost was not where the table placed it. Every modulator and model bench now logs the
+   user and system time of each ngspice child from ``os.wait4`` and a total at its end, each
+   block deck prints that of its own ngspice process (``benches/cputime.sh``, since ngspice's
+   ``rusage`` command prints wall time on this build), and ``doc/run_time.py`` adds them up
+   from a finished sign-off. Measured so, ``mod_typ`` at tt took 17.94 processor-minutes on
+   commit d08e5aa: 6.80 for the 4/16 record, then 2.37 for the 12/16 record under gear up to its
+   stop at 2.80 us and 8.75 for its trapezoidal rerun. Attempts at the 150-minute budget, mostly
+   on the bench's own decks run alone with plain ngspice:
+
+   9. KLU on the transient decks of the modulator, probe and charge balance. The 12/16 record
+      at tt, run with both solvers side by side up to gear's stop at 2.80225 us, gave the same
+      7,966 time points in 119.9 against 140.2 processor-seconds (14 % less). Whole records run
+      apart took 6.13 against 6.80 processor-minutes for the 4/16 record and 7.06 against 8.75
+      for the trapezoidal 12/16 record, with every decision the same and x1 within 0.0002 and
+      0.0003 mV. ``mod_typ`` at tt read the same figures (-0.5371 %, 0.9646 mW) in 17.58
+      processor-minutes on commit 4b87c71 against 17.94 on commit d08e5aa, with the machine
+      more loaded in the later run. The probe at ss_cold took 1.47 against 1.93
+      processor-minutes and read int1's gain error as -0.2432 % against -0.2431 %, with the same
+      comparator thresholds, edge, step and slope. The ``trim_bits`` balance at tt under the
+      trapezoidal fallback gave the same 20,792 time points and every code's balance equal to
+      five decimals with both solvers. ``int1_settle`` at tt, -40 C, 1.14 V read 12.143 ns
+      against 12.136 ns in 24.0 against 29.9 processor-seconds. The comparator and start-up decks ran no faster (10.96 against
+      9.69 s, 6.21 against 5.85 s), and the gain and noise decks keep Sparse, since KLU breaks
+      ``.noise``. Kept on the modulator, probe, balance and settling decks.
+   10. The trapezoidal rule at gear's tolerances (chgtol 3e-13, trtol 10) for every transient
+       deck: the 12/16 record at tt ran through in 5.1 processor-minutes with every decision of
+       the fallback's record and x1 within 0.036 mV, but the probe at ss_cold decided 1 for
+       -12 and -9 mV on the comparator's rising staircase, where gear decides 0. Not kept.
+   11. A 2 ns step limit in place of 1 ns on the 4/16 record at tt: 10 % fewer time points, the
+       same processor time (368.7 against 367.6 s), every decision the same and x1 within
+       0.071 mV. ``bypass=1`` gave the same time points up to the 12/16 record's stop and no
+       saving. Neither kept.
+   12. chgtol 2e-13 under gear, against the stops described under "Timestep too small at
+       ss_cold with the drawn int1": 18 % more processor time on a record that gear runs
+       through, and one record still stopped. Not kept (see that entry).
+
+   From these runs the whole sign-off is estimated at about 180 to 210 processor-minutes (the
+   run-time table of the README), still above the budget of 150, so ``ci-time`` stays on the
+   open list. The 14 modulator records and their reruns are about 130 of it. The phase
+   generator, whose delay cells switch in every cycle and hold the stops below, is the next
+   place to look.
 
 Timestep too small after a clock edge
    Records and charge-balance runs stopped with "Timestep too small ... trouble with node vdd"
@@ -587,6 +633,42 @@ Timestep too small at ss_cold with the drawn int1
    transistor trim ramp at tt (``make trim-transistors``) stopped under gear in its 1/16 record
    (at 2.152 us) and in its 7/16 record (at 7.40 us), and the model's probe run stops at ss_cold at 978 ns,
    2.78 ns after a clock fall; all of them ended with the fallback too.
+
+   In the single-bench runs on commits 0e73e1b and 4b87c71 (KLU) gear stopped in four of the
+   eight records and in one of the two ``trim_bits`` balances: at tt the 12/16 record at code 16
+   at 2802.25 ns ("trouble with node rst" under Sparse, no node under KLU), the 4/16 record at
+   code 15 at 7202.25 ns and the balance at 1102.25 ns ("trouble with node vrefh"), each 2.25 ns
+   after the clock's rise, the 4/16 record at ff_hot at 2351.89 ns and the 12/16 record at
+   ss_cold at 2050.54 ns. The first attempts cost 12.95 processor-minutes between them, and each
+   rerun 0.3 to 2.4 more than gear's record. Every node of the first tt record was saved for its
+   last 12 ns. In the last step but one that gear accepted (231 ps, up to 2.11 ns after the
+   rise) the three inner nodes of p1's delay cell (xp1delay, a kit sg13g2_dlygate4sd1_1) swing
+   by 0.88 to 0.98 V and its output by 0.78 V; one more step of 140 ps is accepted, and then
+   none of any size. With chgtol at 3e-13 and trtol at 10 the truncation error of every
+   capacitor may reach about 3e-12 C, while such a node holds about 5e-15 C, so the step control
+   does not see the delay cells switch and lets one step span a whole cell. The stop follows
+   from gear's step control at the phase generator's delay cells and not from the node that
+   ngspice names, which is only the first to fail its test, and it moves with millivolts of
+   state. Tried on the stopped runs, each the bench's deck run alone:
+
+   - ``newtrunc`` and ``bypass=1``: the same 7,966 time points and the same stop.
+   - trtol 7: ran past the first tt stop, 21 % slower up to 2.9 us.
+   - chgtol 2e-13: ran through four of the five stopped runs it was given and both 4/16 records
+     that gear runs through, but the 4/16 record at ff_hot stopped again at 7776.87 ns after
+     5.86 processor-minutes. Against gear, the 4/16 records at tt and ss_cold kept every
+     decision, with x1 within 0.024 and 0.067 mV, in 7.23 against 6.13 and 8.38 against 7.18
+     processor-minutes. Against the trapezoidal reruns, the records at tt (12/16 at code 16,
+     4/16 at code 15) kept every decision, with x1 within 0.0085 and 0.114 mV, but the 12/16
+     record at ss_cold took decision 128 the other way: x2 lay 0.22 mV below the threshold in
+     the rerun and 0.74 mV above it here, and ``mod_trim``'s figure at ss_cold moved by one
+     0.049 % step, from -0.1465 % to -0.0977 %. The ``trim_bits`` balance at tt ran through in
+     4.97 processor-minutes against 0.90 of gear and 5.26 of the rerun, with every code's
+     balance within 0.0016 % and every bit weight within 0.002 step of the rerun's.
+
+   None is kept: chgtol 2e-13 still stops, costs 18 % a record and moved a decision, and trtol
+   7 costs about as much. The trapezoidal rerun stays. At the rate seen here the stops cost
+   about 30 processor-minutes of a whole sign-off. A mend that removes them would be in the
+   phase generator's delay cells, which are outside this change.
 
 pwm_gen
 -------
