@@ -43,6 +43,7 @@ C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1420 1300 0 0 {name=xp2late1 VDD=vd
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1620 1300 0 0 {name=xp2late2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1820 1300 0 0 {name=xp2late3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2020 1300 0 0 {name=xp2late4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2140 1300 0 0 {name=xp2late5 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 1660 0 0 {name=xdb VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1000 1540 0 0 {name=xdacpb VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1300 1540 0 0 {name=xdacp VDD=vdd VSS=vss prefix=sg13g2_}
@@ -101,7 +102,7 @@ N 1500 1200 2600 1200 {}
 N 1460 1300 1580 1300 {}
 N 1660 1300 1780 1300 {}
 N 1860 1300 1980 1300 {}
-N 2060 1300 2180 1300 {}
+N 2060 1300 2100 1300 {}
 N 2180 1300 2180 1380 {}
 N 2180 1380 250 1380 {}
 N 250 1380 250 320 {}
@@ -140,7 +141,8 @@ C {lab_pin.sym} 1120 1100 2 0 {name=l8 lab=p2dly}
 C {lab_pin.sym} 1470 1300 2 0 {name=l9 lab=p2late1}
 C {lab_pin.sym} 1670 1300 2 0 {name=l10 lab=p2late2}
 C {lab_pin.sym} 1870 1300 2 0 {name=l11 lab=p2late3}
-C {lab_pin.sym} 2120 1300 2 0 {name=l12 lab=p2late}
+C {lab_pin.sym} 2080 1300 2 0 {name=l12 lab=p2late4}
+C {lab_pin.sym} 2180 1300 2 0 {name=l12b lab=p2late}
 C {lab_pin.sym} 300 280 3 0 {name=l13 lab=clkb}
 C {lab_pin.sym} 200 1500 0 0 {name=l14 lab=p2d}
 C {lab_pin.sym} 400 1700 2 0 {name=l15 lab=db}
@@ -162,4 +164,5 @@ T {bottom-plate switches open 0.1 to 0.3 ns after the top plates} 900 540 0 0 0.
 T {four sd3 gates: 1 ns non-overlap at ff_hot} 1380 740 0 0 0.2 0.2 {}
 T {wire loads: phase lines run along both integrators, about 300 um} 1880 230 0 0 0.2 0.2 {}
 T {DAC select follows p2d, decided one phase earlier} 500 1400 0 0 0.2 0.2 {}
+T {a fifth gate: the DAC select falls two gates after p2d, so phi1 waits longer than phi2} 1420 1240 0 0 0.2 0.2 {}
 T {Two-phase non-overlapping clock, delayed phases, strobe and DAC select} 0 -300 0 0 0.4 0.4 {}

@@ -18,14 +18,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 250 200 0 0 {name=Mn_normal_p l=0.13u w=4u ng=2 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 200 0 1 {name=Mp_normal_p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1270 200 0 0 {name=Mn_normal_n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1470 200 0 1 {name=Mp_normal_n l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 590 200 0 0 {name=Mn_high_p l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 790 200 0 1 {name=Mp_high_p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1610 200 0 0 {name=Mn_high_n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1810 200 0 1 {name=Mp_high_n l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 930 200 0 0 {name=Mn_low_p l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1130 200 0 1 {name=Mp_low_p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1950 200 0 0 {name=Mn_low_n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 200 0 1 {name=Mp_low_n l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 590 200 0 0 {name=Mn_high_p l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 790 200 0 1 {name=Mp_high_p l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1610 200 0 0 {name=Mn_high_n l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1810 200 0 1 {name=Mp_high_n l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 930 200 0 0 {name=Mn_low_p l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1130 200 0 1 {name=Mp_low_p l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 200 0 0 {name=Mn_low_n l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 200 0 1 {name=Mp_low_n l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 250 560 0 0 {name=xteb VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 450 560 0 0 {name=xte VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 270 660 0 0 {name=xhb VDD=vdd VSS=vss prefix=sg13g2_}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1930 200 0 0 {name=l29 lab=l}
 C {lab_pin.sym} 1970 200 2 0 {name=l30 lab=vss}
 C {lab_pin.sym} 2170 200 2 0 {name=l31 lab=lb}
 C {lab_pin.sym} 2130 200 0 0 {name=l32 lab=vdd}
-T {TGs: 150 ohm with the 20 ohm source into 0.86 pF settles 0.01 % in under 3 ns} 400 385 0 0 0.2 0.2 {}
+T {test-mode TGs five times wider: in series with int1's top-plate switches they set the settling at ss, 1.14 V, -40 C} 400 385 0 0 0.2 0.2 {}
 T {normal: vinp} 250 280 0 0 0.2 0.2 {}
 T {test, pwm high: vrefh} 590 280 0 0 0.2 0.2 {}
 T {test, pwm low: vrefl} 930 280 0 0 0.2 0.2 {}
