@@ -5,7 +5,8 @@
 vsupply vdd 0 pwl(0 0 2n {vdd})
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 24.9n 50n)
 rclock clock_source clk 50
-vd d_source 0 pwl(0 0 10n 0 10.1n {vdd} 130n {vdd} 130.1n 0)
+* d changes 2 ns into phi1, as the latch does after the strobe: dacn, dacp, dacn
+vd d_source 0 pwl(0 0 54n 0 54.1n {vdd} 104n {vdd} 104.1n 0)
 rd d_source d 1k
 
 xdut vdd 0 clk d p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb strobe phases
@@ -25,21 +26,34 @@ xl11 dacn 0 cap_cmim w=7u l=7u
 xl12 dacnb 0 cap_cmim w=7u l=7u
 xl13 strobe 0 cap_cmim w=4u l=4u
 
-.tran 10p 160n
+.tran 10p 170n
 .save v(p1) v(p1d) v(p2) v(p2d) v(dacp) v(dacn) v(strobe) v(clk)
 
 * Measure each gap between one phase's last fall and the other's first rise
+* phi2 to phi1 with dacp, then phi1 to phi2, then phi2 to phi1 with dacn
+.meas tran p1d_fall0 when v(p1d)={vdd/2} fall=1 td=60n
+.meas tran dacp_rise when v(dacp)={vdd/2} rise=1 td=60n
+.meas tran p2_fall when v(p2)={vdd/2} fall=1 td=95n
 .meas tran p2d_fall when v(p2d)={vdd/2} fall=1 td=95n
 .meas tran dacp_fall when v(dacp)={vdd/2} fall=1 td=95n
 .meas tran p1_rise when v(p1)={vdd/2} rise=1 td=95n
 .meas tran p1_fall when v(p1)={vdd/2} fall=1 td=110n
 .meas tran p1d_fall when v(p1d)={vdd/2} fall=1 td=110n
 .meas tran p2_rise when v(p2)={vdd/2} rise=1 td=110n
+.meas tran dacn_rise when v(dacn)={vdd/2} rise=1 td=110n
+.meas tran p2d_fall2 when v(p2d)={vdd/2} fall=1 td=145n
+.meas tran dacn_fall when v(dacn)={vdd/2} fall=1 td=145n
+.meas tran p1_rise2 when v(p1)={vdd/2} rise=1 td=145n
 .meas tran strobe_rise when v(strobe)={vdd/2} rise=1 td=95n
 .meas tran gap12 param='(p2_rise-p1d_fall)*1e9'
-.meas tran gap21 param='(p1_rise-p2d_fall)*1e9'
-.meas tran gap_dac param='(p1_rise-dacp_fall)*1e9'
-.meas tran nonoverlap_ns param='min(min(gap12,gap21),gap_dac)'
+.meas tran gap21 param='min(p1_rise-p2d_fall,p1_rise2-p2d_fall2)*1e9'
+.meas tran gap_dacp param='min(p1_rise-dacp_fall,dacp_rise-p1d_fall0)*1e9'
+.meas tran gap_dacn param='min(p1_rise2-dacn_fall,dacn_rise-p1d_fall)*1e9'
+.meas tran nonoverlap_ns param='min(min(gap12,gap21),min(gap_dacp,gap_dacn))'
 .meas tran phi1_ns param='(p1_fall-p1_rise)*1e9'
 .meas tran strobe_lead_ns param='(p1_rise-strobe_rise)*1e9'
+
+* DAC select opens after the top plates, as the bottom plates do
+.meas tran dac_lag_ns param='(dacp_fall-p2_fall)*1e9'
+.meas tran bottom_lag_ns param='(p2d_fall-p2_fall)*1e9'
 .end

@@ -1,7 +1,7 @@
-* pwm_switch: settling of a test-mode transition into int1's sampling capacitors
+* pwm_switch: test-mode settling into int1's sampling capacitors
 
-* Supply, references and inputs through 20 ohm
-vsupply vdd 0 {vdd}
+* Supply ramps up under reset, references and inputs through 20 ohm
+vsupply vdd 0 pwl(0 0 20n {vdd})
 vrefh_source refh_source 0 {vrefh}
 rrefh refh_source vrefh 20
 vrefl_source refl_source 0 {vrefl}
@@ -11,26 +11,102 @@ rinp inp_source vinp 20
 vinn_source inn_source 0 {(vrefh+vrefl)/2}
 rinn inn_source vinn 20
 
-* pwm toggles with 100 ps edges through a kit buffer, test mode on
-vpwm pwm_source 0 pulse(0 {vdd} 10n 100p 100p 50n 100n)
+* On-chip decoupling of the top level
+xdecouple_h vrefh 0 cap_cmim w=80u l=80u
+xdecouple_l vrefl 0 cap_cmim w=80u l=80u
+xdecouple_vdd vdd 0 cap_cmim w=115u l=115u
+
+* Clock with 100 ps edges, reset released at the start of the second phi2, test mode on
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
+rreset reset_source rst 50
+vtest test_source 0 {vdd}
+rtest test_source test_en 1k
+
+* Trim code 16
+vtrim_low trim_low 0 0
+vtrim_high trim_high 0 {vdd}
+
+* pwm changes 0.3 ns after the clock edge that opens phi1, as pwm_gen's output does, and d
+* 2 ns after it, as the latch does. Eight cycles with d following pwm bring vcmx, the summing
+* nodes and the CMFB to their steady state. From cycle 10 d no longer follows pwm, so the
+* judged edges meet both earlier DAC states: pwm 1 0 0 1 0, d 1 0 1 0 1.
+vpwm pwm_source 0 pwl(0 0 100.3n 0 100.4n {vdd} 150.3n {vdd} 150.4n 0 200.3n 0 200.4n {vdd}
++ 250.3n {vdd} 250.4n 0 300.3n 0 300.4n {vdd} 350.3n {vdd} 350.4n 0 400.3n 0 400.4n {vdd}
++ 450.3n {vdd} 450.4n 0 500.3n 0 500.4n {vdd} 550.3n {vdd} 550.4n 0 650.3n 0 650.4n {vdd}
++ 700.3n {vdd} 700.4n 0)
 xpwm pwm pwm_source vdd 0 sg13g2_buf_1
-vtest test_en 0 {vdd}
+vd d_source 0 pwl(0 0 102n 0 102.1n {vdd} 152n {vdd} 152.1n 0 202n 0 202.1n {vdd} 252n {vdd}
++ 252.1n 0 302n 0 302.1n {vdd} 352n {vdd} 352.1n 0 402n 0 402.1n {vdd} 452n {vdd} 452.1n 0
++ 502n 0 502.1n {vdd} 552n {vdd} 552.1n 0 602n 0 602.1n {vdd} 652n {vdd} 652.1n 0 702n 0
++ 702.1n {vdd})
+xd d d_source vdd 0 sg13g2_buf_1
 
-xdut vdd 0 vinp vinn vrefh vrefl pwm test_en outp outn pwm_switch
+* The modulator's input path, int1 first as in the top
+xint1 vdd 0 sample_p sample_n vrefh vrefl p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
++ rst trim_low trim_low trim_low trim_low trim_high ib1 x1p x1n int1
+xbias vdd 0 ib1 ib2 bias
+xswitch vdd 0 vinp vinn vrefh vrefl pwm test_en sample_p sample_n pwm_switch
+xphases vdd 0 clk d p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb strobe phases
+xint2 vdd 0 x1p x1n vrefh vrefl p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn dacnb
++ rst ib2 x2p x2n int2
+xcomparator vdd 0 x2p x2n strobe rst q qb comparator
 
-* int1's sampling capacitors and their bottom-plate switches
-xcsp outp 0 cap_cmim w=23.9u l=23.9u
-xcsn outn 0 cap_cmim w=23.9u l=23.9u
+.save v(pwm) v(p1) v(vdd) v(xint1.bp) v(xint1.tp) v(xint1.bn) v(xint1.tn)
+* The last exit is read from the time points, so the step is held to 0.1 ns
+.tran 0.1n 728n 0 0.1n
 
-.tran 10p 110n
-.save v(outp) v(outn) v(pwm)
+.control
+echo "pwm_switch: transient, reset released at 75 ns, judged pwm edges at 500, 550, 650 and 700 ns"
+run
 
-* Settle to 0.01 % of the 1 V differential step, 50 uV a side, after each pwm edge
-.meas tran rise_edge when v(pwm)={vdd/2} rise=1
-.meas tran fall_edge when v(pwm)={vdd/2} fall=1
-.meas tran p_high when v(outp)={vrefh-50u} rise=1
-.meas tran n_low when v(outn)={vrefl+50u} fall=1
-.meas tran p_low when v(outp)={vrefl+50u} fall=1 td=55n
-.meas tran n_high when v(outn)={vrefh-50u} rise=1 td=55n
-.meas tran settle_ns param='max(max(p_high,n_low)-rise_edge,max(p_low,n_high)-fall_edge)*1e9'
+* Voltage across both sampling capacitors. Each half's common mode follows vcmx, which is
+* still recovering from the top plates' charge when phi1 opens. The integrator rejects it,
+* so the row judges the difference, which holds both halves.
+let vsup = v(vdd)[length(v(vdd)) - 1]
+let half = vsup / 2
+let open = 0.95 * vsup
+let vs = v(xint1.bp) - v(xint1.tp) - v(xint1.bn) + v(xint1.tn)
+
+* Band of 0.01 % of the 1 V differential full-scale step
+let band = 100u
+
+* pwm edges in order: rise after d = 0, fall after d = 1, rise after d = 1, fall after d = 0
+meas tran edge1 when v(pwm)=$&half rise=1 td=495n
+meas tran edge2 when v(pwm)=$&half fall=1 td=495n
+meas tran edge3 when v(pwm)=$&half rise=2 td=495n
+meas tran edge4 when v(pwm)=$&half fall=2 td=495n
+
+* Top plates open as p1 starts to fall
+meas tran open1 when v(p1)=$&open fall=1 td=$&edge1
+meas tran open2 when v(p1)=$&open fall=1 td=$&edge2
+meas tran open3 when v(p1)=$&open fall=1 td=$&edge3
+meas tran open4 when v(p1)=$&open fall=1 td=$&edge4
+
+* Values held at each opening
+meas tran held1 find vs at=$&open1
+meas tran held2 find vs at=$&open2
+meas tran held3 find vs at=$&open3
+meas tran held4 find vs at=$&open4
+
+* Last exit from the band between each edge and its opening. A value that never
+* enters the band exits last just before the opening, so it reads as the whole phase.
+let last1 = vecmax((time ge edge1) * (time le open1) * time * (abs(vs - held1) gt band))
+let last2 = vecmax((time ge edge2) * (time le open2) * time * (abs(vs - held2) gt band))
+let last3 = vecmax((time ge edge3) * (time le open3) * time * (abs(vs - held3) gt band))
+let last4 = vecmax((time ge edge4) * (time le open4) * time * (abs(vs - held4) gt band))
+let rise_d0_ns = (last1 - edge1) * 1e9
+let fall_d1_ns = (last2 - edge2) * 1e9
+let rise_d1_ns = (last3 - edge3) * 1e9
+let fall_d0_ns = (last4 - edge4) * 1e9
+
+* Phase available and the step between the held values
+let window_ns = (open1 - edge1) * 1e9
+let step_mv = (held1 - held2) * 1e3
+print rise_d0_ns fall_d1_ns rise_d1_ns fall_d0_ns window_ns step_mv
+compose settles values $&rise_d0_ns $&fall_d1_ns $&rise_d1_ns $&fall_d0_ns
+let settle_ns = vecmax(settles)
+print settle_ns
+.endc
 .end

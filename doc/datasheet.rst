@@ -184,12 +184,15 @@ Model figures use parameters from runs of the same netlists at the same corner a
 - **L**: ``make trim-transistors`` at tt on commit d427b89, with the trim bits sized to their
   weight before the array became unit elements: the production ramp on transistors, 16 records
   of 160 cycles. It has not been run since.
+- **P**: ``signoff sim signoff/northpulse.toml phases`` and the same for ``pwm_switch``, at the
+  three corners and every supply and temperature pair, on commit 97a91e0, with the fifth delay
+  gate before phi1 and the wider test-mode switch. ``phases`` is the schematic alone.
 
 Block rows hold at each process corner at 1.14 and 1.26 V and at -40 and 85 C. Each cell is the
 worst of those four pairs. Where two values stand in one cell, the first is int1's and the
 second int2's.
 
-.. list-table:: Blocks, transistors (run R)
+.. list-table:: Blocks, transistors (run R, and run P where a row says so)
    :header-rows: 1
    :widths: 40 14 10 12 12 12
 
@@ -235,18 +238,18 @@ second int2's.
      - 0.330
      - 0.314
      - 0.259
-   * - Clock phase non-overlap
+   * - Clock phase non-overlap, DAC select included, schematic (run P)
      - at least 1
      - ns
-     - 1.32
-     - 1.45
-     - 1.23
-   * - Test-mode input settling to 0.01 %
+     - 1.38
+     - 1.54
+     - 1.22
+   * - Test-mode settling to 0.01 % in int1's sampling capacitors (run P)
      - at most 20
      - ns
-     - 5.02
-     - 8.49
-     - 3.40
+     - 13.4
+     - 19.2
+     - 9.56
    * - Largest departure of an adjacent-code trim step from one step
      - at most 0.5
      - steps

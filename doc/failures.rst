@@ -61,6 +61,46 @@ No operating point at ss_cold
    gates and their delay chains form a loop with more than one DC state. The bench now ramps the
    supply from zero in 2 ns, as a real power-up does, and the loop starts from a defined state.
 
+DAC select 0.972 ns ahead of phi1 at ff, 1.26 V, -40 C
+   Once the row ran at the supply and temperature pairs, ``phases`` read 0.972 ns at ff_hot,
+   1.26 V, -40 C against its minimum of 1 ns, from the DAC select falling to p1 rising. p1
+   waited for p2d through four sd3 gates, as p2 waits for p1d, but the DAC select falls a NAND
+   and an inverter after p2d, 0.25 to 0.3 ns later. A fifth sd3 gate before phi1's NOR
+   (xp2late5) gives 1.228 ns there, and the worst gap over every corner and pair is now p1d
+   falling to p2 rising, 1.216 ns at the same point. phi1 starts 0.26 to 0.37 ns later at
+   ff_hot. Driving both DAC-select NANDs from p2d's own delay tap instead, with no gate added,
+   gave only 1.072 ns. The bench now also measures dacn, both DAC selects rising after p1d and
+   the DAC select opening after the top plates, with d changing in phi1 as the latch does.
+
+pwm_switch
+----------
+
+The figures in this section come from ``signoff sim`` of ``pwm_switch`` with int1 extracted and
+every other cell from its schematic.
+
+Settling read from the first entry into the band
+   ``pwm_switch`` loaded the switch with a bare 0.86 pF and took the first instant each output
+   came within 50 uV of vrefh or vrefl, so it missed anything that left the band again. It also
+   missed int1's own input path: the bottom-plate switches, the top-plate switches to vcmx, the
+   DAC plates that move in the same phi1 and the real phase timing. It read at most 8.49 ns,
+   at ss_cold. The bench now runs int1 on the real phases with its vcmx divider, int2, the bias
+   and the comparator, and takes the last exit of the voltage across both sampling capacitors
+   from 100 uV around the value held when p1 starts to fall, after each pwm edge and either
+   earlier DAC state. With the old switch and the phase generator's fifth delay it read
+   22.42 ns at ss_cold, 1.14 V, -40 C. Before the bench had eight warm-up cycles it read
+   24.70 ns there, because vcmx and int1's output common mode were still rising from power-up.
+
+Test-mode settling of 22.4 ns at ss, 1.14 V, -40 C
+   vcmx sits near 0.73 V in phi1 there, so both devices of int1's top-plate switches (S3 and
+   S4) are close to threshold, and the 4u/8u test-mode TGs added about as much resistance again
+   from the references. Test-mode TGs of 10u/20u gave 20.62 ns, and 20u/40u give 19.22 ns. The
+   top-plate switches are now the larger part: a plain ngspice run of the same deck, with the
+   TGs at 10u/20u and S3P and S4P doubled in a copy of the extracted int1, read 14.03 ns.
+   int1's drawing is unchanged.
+   Each half's common mode follows vcmx, which is still recovering from the top plates' charge
+   when phi1 opens (1 to 1.4 mV off at tt), so the bench judges the difference across both
+   capacitors, which the integrator takes.
+
 comparator
 ----------
 

@@ -75,6 +75,10 @@ below is the worst of those four supply and temperature pairs. The runs are:
   trim array became unit elements. It has not been run since.
 - **L**: `make trim-transistors` at tt on commit d427b89, with the trim bits sized to their
   weight. It has not been run since.
+- **P**: `signoff sim signoff/northpulse.toml phases` and the same for `pwm_switch`, at the
+  three corners and every supply and temperature pair, on commit 97a91e0, with the fifth delay
+  gate before phi1 and the wider test-mode switch. `phases` is the schematic alone, and
+  `pwm_switch` simulates int1 from its drawn layout and the other cells from their schematics.
 
 | Figure | Limit | Unit | View, run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -87,8 +91,8 @@ below is the worst of those four supply and temperature pairs. The runs are:
 | Common-mode phase margin, both phases | at least 45 | deg | int1 extracted, R | 107.0 | 101.8 | 113.0 |
 | Comparator resolves 1 mV | at most 3 | ns | schematic, R | 0.868 | 1.18 | 0.694 |
 | Bias start-up, slowest case | at most 5 | us | schematic, R | 0.330 | 0.314 | 0.259 |
-| Clock phase non-overlap | at least 1 | ns | schematic, R | 1.32 | 1.45 | 1.23 |
-| Test-mode input settling to 0.01 % | at most 20 | ns | schematic, R | 5.02 | 8.49 | 3.40 |
+| Clock phase non-overlap, DAC select included | at least 1 | ns | schematic, P | 1.38 | 1.54 | 1.22 |
+| Test-mode settling to 0.01 % in int1's sampling capacitors | at most 20 | ns | int1 extracted, P | 13.38 | 19.21 | 9.56 |
 | Largest departure of an adjacent-code trim step from one step (`trim_steps`) | at most 0.5 | steps | int1 extracted, R | 0.206 | 0.206 | 0.234 |
 | Trim-bit weight error against 2^k steps, worst bit (`trim_weights`) | at most 0.5 | steps | int1 extracted, R | 1.725 (open) | 1.460 (open) | 2.062 (open) |
 | 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | int1 extracted, R | -0.293 (code 15) | -0.147 (code 15) | -0.293 (code 15) |
@@ -163,7 +167,7 @@ missing half; both ss_cold records stopped under gear and ended with the trapezo
 |---|---|
 | Block rows at the three corners, each at its own supply and temperature | met (int1 settles in 12.8, 17.2 and 13.0 ns) |
 | int1 settling at the crossings | 9.9 to 19.7 ns, the slowest at ff with wcs passives (19.67 ns), where the wcs rsil lowers the bias current while the wcs capacitors load int1 more |
-| Other block rows at the crossings | met: A0 at least 54.9 dB, phase margins at least 69.6 and 108.6 degrees, comparator 1.01 ns, start-up 0.29 us, non-overlap 1.14 ns, test-mode settling 6.07 ns |
+| Other block rows at the crossings | met: A0 at least 54.9 dB, phase margins at least 69.6 and 108.6 degrees, comparator 1.01 ns, start-up 0.29 us, non-overlap 1.14 ns, test-mode settling 6.07 ns (both on the earlier phase generator and benches) |
 | `main_trimmed` at ss, 1.14 V, 85 C | -0.39 % (code 17) |
 | `main_trimmed` at ff, 1.26 V, -40 C | -0.20 % (code 17) |
 | Trim-bit weight error at tt, ss_cold and ff_hot | 0.369, 0.314 and 0.355 steps |
@@ -353,7 +357,8 @@ benches, the model and its parameter runs import.
 | `loop_stability` | both integrators in both phases with their real next stage as load, differential and common-mode return ratios, the worst margin |
 | `comparator` | 1 mV of both signs at 0.5, 0.6 and 0.7 V common mode, the latch flipping every strobe |
 | `bias_startup` | 1 us and 10 ms supply ramps, and full supply from the zero-current state |
-| `phases`, `pwm_switch` | non-overlap of the clock phases, settling of a test-mode transition |
+| `phases` | the phase generator with its switch loads, d changing in phi1 as the latch does: every gap between one phase's or DAC select's opening and the other phase's closing, and the DAC select opening after the top plates |
+| `pwm_switch` | the test switch driving int1 on the real phases, with its vcmx divider, int2, the bias and the comparator, at trim code 16: after eight warm-up cycles, a pwm edge each way after either DAC state, each judged by the last exit of the voltage across both sampling capacitors from 100 uV around the value held when phi1 opens |
 | `mod_typ` | 160 cycles at duty 12/16 and 4/16, trim code 16 |
 | `mod_trim` | 6: 3 corners and 3 mismatch samples | 23.51, 19.11 and 18.69 (K, tt, ss_cold and ff_hot, each with one record run twice) | 110 to 130 |
 | `model_trim` | the production trim on the model with parameters from runs at 1.2 V and 27 C, then the gain error at the held supply and temperature with parameters from runs there |

@@ -2,8 +2,11 @@
 
 These six netlists are generated files. They are the output of `make netlist` (xschem 3.4.7
 with the kit's xschemrc, each cell netlisted as a subcircuit) on the schematics of commit
-cb33396, copied unchanged from `build/netlist/`. Each was taken before the cells were redrawn
-with wires.
+cb33396, copied unchanged from `build/netlist/`, taken before the cells were redrawn with
+wires. `phases.spice` and `pwm_switch.spice` were taken again on the schematics of commit
+d44189c, after the intended change to those two cells: the fifth delay gate before the DAC
+select falls (`xp2late5`) and the wider test-mode gates (NMOS 20u in 4 fingers, PMOS 40u in 8).
+Against the earlier references those two differ in these device lines only.
 
 `tests/test_schematics.py` netlists every schematic in `sch/` again and compares it with its
 reference here. The comparison ignores comment lines (the `** sch_path` line, which names the
