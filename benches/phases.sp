@@ -27,33 +27,52 @@ xl12 dacnb 0 cap_cmim w=7u l=7u
 xl13 strobe 0 cap_cmim w=4u l=4u
 
 .tran 10p 170n
-.save v(p1) v(p1d) v(p2) v(p2d) v(dacp) v(dacn) v(strobe) v(clk)
+.save v(vdd) v(p1) v(p1d) v(p2) v(p2d) v(dacp) v(dacn) v(strobe) v(clk)
+
+.control
+echo "phases: transient, d changes 2 ns into phi1 at 54 and 104 ns"
+run
+
+* Threshold at half the settled supply
+let vsup = v(vdd)[length(v(vdd)) - 1]
+let half = vsup / 2
 
 * Measure each gap between one phase's last fall and the other's first rise
 * phi2 to phi1 with dacp, then phi1 to phi2, then phi2 to phi1 with dacn
-.meas tran p1d_fall0 when v(p1d)={vdd/2} fall=1 td=60n
-.meas tran dacp_rise when v(dacp)={vdd/2} rise=1 td=60n
-.meas tran p2_fall when v(p2)={vdd/2} fall=1 td=95n
-.meas tran p2d_fall when v(p2d)={vdd/2} fall=1 td=95n
-.meas tran dacp_fall when v(dacp)={vdd/2} fall=1 td=95n
-.meas tran p1_rise when v(p1)={vdd/2} rise=1 td=95n
-.meas tran p1_fall when v(p1)={vdd/2} fall=1 td=110n
-.meas tran p1d_fall when v(p1d)={vdd/2} fall=1 td=110n
-.meas tran p2_rise when v(p2)={vdd/2} rise=1 td=110n
-.meas tran dacn_rise when v(dacn)={vdd/2} rise=1 td=110n
-.meas tran p2d_fall2 when v(p2d)={vdd/2} fall=1 td=145n
-.meas tran dacn_fall when v(dacn)={vdd/2} fall=1 td=145n
-.meas tran p1_rise2 when v(p1)={vdd/2} rise=1 td=145n
-.meas tran strobe_rise when v(strobe)={vdd/2} rise=1 td=95n
-.meas tran gap12 param='(p2_rise-p1d_fall)*1e9'
-.meas tran gap21 param='min(p1_rise-p2d_fall,p1_rise2-p2d_fall2)*1e9'
-.meas tran gap_dacp param='min(p1_rise-dacp_fall,dacp_rise-p1d_fall0)*1e9'
-.meas tran gap_dacn param='min(p1_rise2-dacn_fall,dacn_rise-p1d_fall)*1e9'
-.meas tran nonoverlap_ns param='min(min(gap12,gap21),min(gap_dacp,gap_dacn))'
-.meas tran phi1_ns param='(p1_fall-p1_rise)*1e9'
-.meas tran strobe_lead_ns param='(p1_rise-strobe_rise)*1e9'
+meas tran p1d_fall0 when v(p1d)=$&half fall=1 td=60n
+meas tran dacp_rise when v(dacp)=$&half rise=1 td=60n
+meas tran p2_fall when v(p2)=$&half fall=1 td=95n
+meas tran p2d_fall when v(p2d)=$&half fall=1 td=95n
+meas tran dacp_fall when v(dacp)=$&half fall=1 td=95n
+meas tran p1_rise when v(p1)=$&half rise=1 td=95n
+meas tran p1_fall when v(p1)=$&half fall=1 td=110n
+meas tran p1d_fall when v(p1d)=$&half fall=1 td=110n
+meas tran p2_rise when v(p2)=$&half rise=1 td=110n
+meas tran dacn_rise when v(dacn)=$&half rise=1 td=110n
+meas tran p2d_fall2 when v(p2d)=$&half fall=1 td=145n
+meas tran dacn_fall when v(dacn)=$&half fall=1 td=145n
+meas tran p1_rise2 when v(p1)=$&half rise=1 td=145n
+meas tran strobe_rise when v(strobe)=$&half rise=1 td=95n
+
+let gap12 = (p2_rise - p1d_fall) * 1e9
+let gap21a = (p1_rise - p2d_fall) * 1e9
+let gap21b = (p1_rise2 - p2d_fall2) * 1e9
+let gap_dacp_a = (p1_rise - dacp_fall) * 1e9
+let gap_dacp_b = (dacp_rise - p1d_fall0) * 1e9
+let gap_dacn_a = (p1_rise2 - dacn_fall) * 1e9
+let gap_dacn_b = (dacn_rise - p1d_fall) * 1e9
+compose gaps values $&gap12 $&gap21a $&gap21b $&gap_dacp_a $&gap_dacp_b $&gap_dacn_a $&gap_dacn_b
+let nonoverlap_ns = vecmin(gaps)
+let phi1_ns = (p1_fall - p1_rise) * 1e9
+let strobe_lead_ns = (p1_rise - strobe_rise) * 1e9
 
 * DAC select opens after the top plates, as the bottom plates do
-.meas tran dac_lag_ns param='(dacp_fall-p2_fall)*1e9'
-.meas tran bottom_lag_ns param='(p2d_fall-p2_fall)*1e9'
+let dac_lag_ns = (dacp_fall - p2_fall) * 1e9
+let bottom_lag_ns = (p2d_fall - p2_fall) * 1e9
+print gap12 gap21a gap21b gap_dacp_a gap_dacp_b gap_dacn_a gap_dacn_b
+print nonoverlap_ns phi1_ns strobe_lead_ns dac_lag_ns bottom_lag_ns
+
+* Report the run's processor time
+shell sh $ROOT/benches/cputime.sh
+.endc
 .end

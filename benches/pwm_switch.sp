@@ -54,6 +54,8 @@ xint2 vdd 0 x1p x1n vrefh vrefl p1 p1b p1d p1db p2 p2b p2d p2db dacp dacpb dacn 
 xcomparator vdd 0 x2p x2n strobe rst q qb comparator
 
 .save v(pwm) v(p1) v(vdd) v(xint1.bp) v(xint1.tp) v(xint1.bn) v(xint1.tn)
+* KLU in place of Sparse, for the extracted int1's many nodes; the deck runs no .noise
+.options klu
 * The last exit is read from the time points, so the step is held to 0.1 ns
 .tran 0.1n 728n 0 0.1n
 
@@ -90,12 +92,30 @@ meas tran held2 find vs at=$&open2
 meas tran held3 find vs at=$&open3
 meas tran held4 find vs at=$&open4
 
-* Last exit from the band between each edge and its opening. A value that never
-* enters the band exits last just before the opening, so it reads as the whole phase.
-let last1 = vecmax((time ge edge1) * (time le open1) * time * (abs(vs - held1) gt band))
-let last2 = vecmax((time ge edge2) * (time le open2) * time * (abs(vs - held2) gt band))
-let last3 = vecmax((time ge edge3) * (time le open3) * time * (abs(vs - held3) gt band))
-let last4 = vecmax((time ge edge4) * (time le open4) * time * (abs(vs - held4) gt band))
+* Last exit from the band between each edge and its opening: the last time point outside
+* the band and the next, with the crossing between them interpolated, since the last point
+* outside alone reads early by up to a step. A value that never enters the band reads as the
+* whole phase, and one that never leaves it as zero.
+let idx = vector(length(time))
+foreach n 1 2 3 4
+  let err = abs(vs - held$n) - band
+  let outside = (time ge edge$n) * (time le open$n) * (err gt 0)
+  let k = vecmax(outside * idx)
+  let k1 = k + 1
+  let ta = time[$&k]
+  let tb = time[$&k1]
+  let ea = err[$&k]
+  let eb = err[$&k1]
+  if vecmax(outside) eq 0
+    let last$n = edge$n
+  else
+    if eb gt 0
+      let last$n = open$n
+    else
+      let last$n = ta + (tb - ta) * ea / (ea - eb)
+    end
+  end
+end
 let rise_d0_ns = (last1 - edge1) * 1e9
 let fall_d1_ns = (last2 - edge2) * 1e9
 let rise_d1_ns = (last3 - edge3) * 1e9
@@ -108,5 +128,8 @@ print rise_d0_ns fall_d1_ns rise_d1_ns fall_d0_ns window_ns step_mv
 compose settles values $&rise_d0_ns $&fall_d1_ns $&rise_d1_ns $&fall_d0_ns
 let settle_ns = vecmax(settles)
 print settle_ns
+
+* Report the run's processor time
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -418,6 +418,13 @@ open list with their attempts in the design failures. The trimmed gain at ff_hot
 close to its limit, because the drawn step is 0.28 % and the model's own bit weights differ from
 the table's.
 
+The test-mode settling row is met with 0.8 ns to spare at ss_cold, 1.14 V, -40 C (run P). There
+int1's top-plate switches to vcmx are near their threshold, with vcmx at about 0.73 V, and vcmx
+dips about 90 mV each time phi1 closes the top plates. With the test-mode gates at 10u/20u and
+int1's top-plate switches S3P and S4P doubled in a copy of the extracted int1, a plain ngspice
+run of the bench at that point read 14.03 ns. That is a change to int1 and its drawn layout,
+and has not been made.
+
 
 Plots
 -----

@@ -304,6 +304,31 @@ revision takes up are listed with the run or test that covers them.
        agreement beside the row. The cause and seven attempts are in the design failures
        (Model, Model and transistors apart at ss_cold; int2, Transfer 11 % short at
        ss_cold).
+   * - U3
+     - ``phases_nonoverlap`` read 0.972 ns at ff, 1.26 V, -40 C (DAC select falling to phi1
+       rising) against 1 ns on commit cb33396, and it and ``pwm_switch_settle`` were the only
+       block rows held at their corners' own supply and temperature alone.
+     - moderate
+     - Both rows carry the supply and temperature pairs of every other block row. A fifth
+       delay gate (``xp2late5``) before the DAC select falls makes phi1 wait for it, and the
+       bench changes d 2 ns into phi1, as the latch does, and judges every gap with dacp and
+       dacn both.
+     - ``phases`` at the three corners and four pairs (run P, ``signoff sim`` on commit
+       97a91e0, schematic): the worst gap is 1.216 ns at ff_hot, 1.26 V, -40 C (p1d falling to
+       p2 rising), the DAC-select gap there 1.228 ns.
+   * - U4
+     - ``pwm_switch`` loaded the switch with a bare 0.86 pF and judged the first entry into the
+       band. With int1's real input path it read 22.42 ns against 20 at ss_cold, 1.14 V,
+       -40 C with the switch as it was.
+     - moderate
+     - The bench drives int1 itself on the real phases, with its vcmx divider, int2, the bias
+       cell and the comparator, and judges the last exit from 100 uV around the value held
+       when phi1 opens, after either DAC state and for both pwm edges. The test-mode gates are
+       five times wider (NMOS 20u in 4 fingers, PMOS 40u in 8); twice as wide read 20.62 ns.
+     - ``pwm_switch`` at the three corners and four pairs (run P, ``signoff sim`` on commit
+       97a91e0, int1 extracted): the slowest is 19.215 ns at ss_cold, 1.14 V, -40 C (pwm
+       falling after d = 1), 13.38 ns at tt and 9.56 ns at ff_hot. The margin is thin; the
+       datasheet's results say where it goes.
    * - U5
      - The model's kT/C is 2kT (Cs + Cdac), where two sides and two phases give 4kT. The
        README described end dummies on the cascode rows and a two-row input pair, which the
@@ -341,3 +366,15 @@ revision takes up are listed with the run or test that covers them.
        ``test_model_takes_the_record_from_its_own_module``, which read the imports of every module
        of the package; ``model_trim`` at tt gives the same 0.0778 % as before the move
        (``signoff sim`` at tt with int1 extracted, on the code of commit ffcf135).
+   * - U8
+     - Every schematic connected its devices by pin labels alone, with no wire in any of the
+       six cells, so a schematic showed no topology.
+     - moderate
+     - The six cells are redrawn with wires in signal-flow order, a comment beside each size,
+       and their netlists unchanged.
+     - ``tests/test_schematics.py`` netlists every cell and compares it, device by device,
+       with the references taken before the redraw on commit cb33396: identical for all six.
+       ``phases`` and ``pwm_switch`` were then changed on purpose (U3, U4) and their
+       references taken again on commit d44189c. LVS of int1 (``signoff run
+       signoff/int1.toml --only lvs``) passed on commit 8451987. The pictures of int1 and the
+       comparator are in the datasheet.

@@ -213,10 +213,11 @@ cores, and run T, the same on commit 165e05c, 30 minutes 25 seconds and 219.0. E
 logs the processor time of its ngspice runs from their rusage, and `doc/run_time.py` adds them
 up from a finished sign-off, bench by bench, with the build steps that the Makefile times:
 
-    python3 doc/run_time.py build --unmeasured phases --unmeasured pwm_switch
+    python3 doc/run_time.py build
 
-The `phases` and `pwm_switch` decks have no control section and so print no processor time
-yet. The script fails on any other log without its figure, and names what it leaves out.
+The script fails on any log without its figure. Its `--unmeasured BENCH` lists a bench as not
+measured and names it beside the sum; every deck prints its processor time now, so a whole
+sign-off needs none.
 
 The table below was measured bench by bench with `signoff sim` at one corner or point on a
 machine shared with other simulations, where processor time varies by up to about 15 % from
