@@ -101,6 +101,17 @@ Test-mode settling of 22.4 ns at ss, 1.14 V, -40 C
    when phi1 opens (1 to 1.4 mV off at tt), so the bench judges the difference across both
    capacitors, which the integrator takes.
 
+Last exit read from the time points
+   The bench took the last time point outside the band as the exit, which reads early by up to
+   one 0.1 ns step, since the crossing lies between that point and the next. It now
+   interpolates between the two. At tt, 1.14 V, -40 C the reading went from 13.377 to
+   13.429 ns (the bench's deck run alone with plain ngspice, int1 extracted), and at ss_cold,
+   1.14 V, -40 C from 19.215 ns in run P to 19.239 ns (``signoff sim`` at ss_cold on commit
+   5247f77). A coarser step was tried on the tt deck with the interpolation: 0.5 ns and 1 ns
+   read 12.84 and 13.12 ns, so the waveform itself needs the 0.1 ns step, and they saved only
+   15 % of the processor time. KLU in place of Sparse saved 11 % at tt (121 against 136
+   processor-seconds a run on average over the four points).
+
 comparator
 ----------
 
@@ -856,6 +867,33 @@ Model and transistors apart at ss_cold
    the threshold. int2's short transfer placed them differently from the model, and with int2
    mended the two agree. int1's power-up reset residue at ss_cold (about -13 mV) is still
    there, and it is on the open list as ``int1-reset``.
+
+Model and transistors apart on mismatch sample 3 at tt
+   The whole sign-off on commit 5247f77 (run V), the first after the phase generator gained its
+   fifth delay gate and the test switch its wider gates, read ``model_agreement_mismatch`` at
+   -1.074 % of full scale on sample 3 at tt, against 0.5. The transistors read +0.586 % at
+   code 16 (sinc2 means +0.50488 and -0.50098) and the model -0.488 %, while the
+   state-corrected figures agree within 0.146 % (-0.231 % and -0.377 %). Samples 1 and 2 and
+   the three corners agree within 0.2 %. Run R on commit f9e6343 read 0.000, -0.195 and
+   -0.195 % on the three samples. Whether the circuit change or a different draw of the
+   sample's mismatch moved it was not run. Compared cycle by cycle with the model on the
+   parameter set that run wrote (Python runs of the model on the run's records):
+
+   - The decisions agree to decision 64 of the 12/16 record and 56 of the 4/16 record.
+   - Before that, x1 of the transistors drifts from the model's by about -0.1 mV a cycle in
+     both records (-6 and -10 mV by cycle 60). The probe gives int1 an offset of -1.204 mV,
+     which the model does not carry. With that offset added to the model's input, the drift is
+     gone from the 12/16 record (within 1.6 mV) and down to -2.5 mV in the 4/16 record, the
+     decisions part at 48 and 25, and the model reads -0.293 %, so agreement is still -0.879 %.
+   - The model's own figure over 1000 sets, with the comparator offset within 0.75 mV of the
+     probe's, x1 and x2 starting within 1 and 10 mV of zero and int1's offset added, spans
+     -0.977 to +0.586 % (mean -0.305 %, sd 0.275 %); 9.4 % of the sets lie within 0.5 of the
+     transistors' +0.586 %. Without the offset it spans -1.172 to -0.195 %, and with the
+     comparator offset alone it reads -0.488 % in every set.
+
+   The transistors' figure lies at the edge of what the model gives with every term it has and
+   int1's offset, and the cause of the rest was not found. The row stands on the open list with
+   this figure.
 
 Trim ramp of 160-cycle records misplaces the code
    The production procedure with 160-cycle records (32 discarded, 64 + 64 kept), as the transistor
