@@ -7,6 +7,10 @@ wires. `phases.spice` and `pwm_switch.spice` were taken again on the schematics 
 d44189c, after the intended change to those two cells: the fifth delay gate before the DAC
 select falls (`xp2late5`) and the wider test-mode gates (NMOS 20u in 4 fingers, PMOS 40u in 8).
 Against the earlier references those two differ in these device lines only.
+`phases.spice` was taken once more after its kit delay gates were replaced: two `buf_1` before
+each bottom-plate buffer (`xp1delay1`, `xp1delay2`, `xp2delay1`, `xp2delay2`) and chains of
+`inv_1` into `inv_16` pairs in place of the late gates (`xp1late1` to `xp1late14`, `xp2late1` to
+`xp2late18`).
 
 `tests/test_schematics.py` netlists every schematic in `sch/` again and compares it with its
 reference here. The comparison ignores comment lines (the `** sch_path` line, which names the
