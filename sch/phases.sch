@@ -239,6 +239,6 @@ N 3500 1300 3540 1300 {}
 N 3540 1300 3540 1380 {}
 N 3540 1380 250 1380 {}
 C {lab_pin.sym} 3540 1300 2 0 {name=lp2late lab=p2late}
-T {two buf_1 in place of the kit delay gate: bottom plates open 0.2 ns (ff) to 0.45 ns (ss, 1.14 V) after the top plates} 900 540 0 0 0.2 0.2 {}
+T {two buf_1 in place of the kit delay gate: bottom plates open 0.2 ns (ff) to 0.41 ns (ss, 1.14 V) after the top plates} 900 540 0 0 0.2 0.2 {}
 T {seven inv_1 into inv_16 pairs in place of four kit delay gates, since gear stopped on the small internal nodes of those gates. 1 ns non-overlap at ff_hot} 1380 740 0 0 0.2 0.2 {}
 T {nine pairs, two more than p1 has, because the DAC select falls two gates after p2d and phi1 waits for it} 1380 1240 0 0 0.2 0.2 {}
