@@ -309,10 +309,11 @@ revision takes up are listed with the run or test that covers them.
        rising) against 1 ns on commit cb33396, and it and ``pwm_switch_settle`` were the only
        block rows held at their corners' own supply and temperature alone.
      - moderate
-     - Both rows carry the supply and temperature pairs of every other block row. A fifth
-       delay gate (``xp2late5``) before the DAC select falls makes phi1 wait for it, and the
-       bench changes d 2 ns into phi1, as the latch does, and judges every gap with dacp and
-       dacn both.
+     - Both rows carry the supply and temperature pairs of every other block row. phi1 waits
+       one stage longer than phi2, for the DAC select, which falls a NAND and an inverter after
+       p2d: first a fifth kit delay gate, then a ninth inverter pair once the delay gates gave
+       way to inverter pairs for the simulator's sake (U6). The bench changes d 2 ns into phi1,
+       as the latch does, and judges every gap with dacp and dacn both.
      - ``phases`` at the three corners and four pairs (run P, ``signoff sim`` on commit
        97a91e0, schematic): the worst gap is 1.216 ns at ff_hot, 1.26 V, -40 C (p1d falling to
        p2 rising), the DAC-select gap there 1.228 ns.

@@ -71,6 +71,27 @@ DAC select 0.972 ns ahead of phi1 at ff, 1.26 V, -40 C
    ff_hot. Driving both DAC-select NANDs from p2d's own delay tap instead, with no gate added,
    gave only 1.072 ns. The bench now also measures dacn, both DAC selects rising after p1d and
    the DAC select opening after the top plates, with d changing in phi1 as the latch does.
+   The kit delay gates were later replaced by inverter pairs (Gear stopped on the delay gates),
+   which keeps the DAC select's extra stage as a ninth pair before phi1.
+
+Gear stopped on the delay gates
+   The records stopped under gear 0.5 to 2.3 ns after a clock edge, with the inner nodes of the
+   kit delay gates (sg13g2_dlygate4sd1_1 and sd3_1) swinging by nearly the whole supply in one
+   accepted step (see Timestep too small at ss_cold with the drawn int1). Each bottom-plate
+   delay gate is now two buf_1, with about the same delay (108 against 117 ps at tt), and the
+   late chains are pairs of an inv_1 driving an inv_16, seven before p2 and nine before p1, so
+   each stage is a single well-loaded node that gear follows. Chains of buf_1 alone, with the
+   same non-overlap, stopped earlier (at 578 ns in the ss_cold 4/16 record, which stopped at
+   1603 ns before, and at 127 ns in the ff_hot probe, which stopped at 1052 ns) and cost 60
+   against 23 processor-seconds in ``phases``. With the inverter pairs, ``signoff sim`` of
+   ``mod_typ`` and ``trim_bits`` at tt and ss_cold and of ``mod_trim`` at ss_cold with its three
+   mismatch samples (commit 837d3c1) ran 10 records, 4 probes and 2 balances with no stop, and
+   the cut ff_hot decks that stopped before ran through. Where both circuits ran through, every
+   decision was the same, x1 within 0.078 mV, and the bit weights equal. Gear takes 26 to 29 %
+   more time points a record (31,486 against 24,915 in the 12/16 record at tt), about 5 % more
+   processor time, and the record draws 38 uW more at tt. The worst non-overlap is 1.162 ns at
+   ff_hot, 1.26 V, -40 C (was 1.216 ns), and phi1 starts about 0.25 ns later at ss, 1.14 V,
+   so the test-mode settling there reads 19.43 ns (was 19.24 ns).
 
 pwm_switch
 ----------
@@ -718,8 +739,8 @@ Timestep too small at ss_cold with the drawn int1
 
    None is kept: chgtol 2e-13 still stops, costs 18 % a record and moved a decision, and trtol
    7 costs about as much. The trapezoidal rerun stays. At the rate seen here the stops cost
-   about 30 processor-minutes of a whole sign-off. A mend that removes them would be in the
-   phase generator's delay cells, which are outside this change.
+   about 30 processor-minutes of a whole sign-off. The mend is in the phase generator
+   (phases, Gear stopped on the delay gates).
 
 pwm_gen
 -------
