@@ -41,8 +41,8 @@ Operating conditions
      - 312.5 kHz, 32
      -
    * - Power, supply and references
-     - 0.96 mW
-     - tt, transistors (run R)
+     - 1.00 mW
+     - tt, transistors (run X)
 
 Ports
 -----
@@ -177,7 +177,13 @@ The figures below come from these runs. Transistor figures simulate int1 from it
 (capacitance extraction, parallel devices merged) and every other cell from its schematic.
 Model figures use parameters from runs of the same netlists at the same corner and sample.
 
+- **X**: the whole sign-off, ``.ci/run`` on a clean clone of commit 159e0ab with an empty HOME,
+  with the phase generator's inverter pairs and the wider test-mode switch. Both
+  configurations ended ``SIGNOFF OPEN`` with only rows of the open list failing, and no record,
+  probe or balance stopped under gear.
 - **R**: the whole sign-off, ``.ci/run`` on a clean clone of commit f9e6343 with an empty HOME.
+  The block rows of int1, int2, the comparator and the bias cell read the same worst values
+  per corner in run X, to the digits shown, and are given from run R.
 - **S**: the runs of ``make datasheet`` on the code of commit f9e6343: ``model_trim`` at every
   corner and supply and temperature pair, and ``model_sndr`` at tt (int1 extracted and on its
   schematic) and at ss_cold.
@@ -185,14 +191,14 @@ Model figures use parameters from runs of the same netlists at the same corner a
   weight before the array became unit elements: the production ramp on transistors, 16 records
   of 160 cycles. It has not been run since.
 - **P**: ``signoff sim signoff/northpulse.toml phases`` and the same for ``pwm_switch``, at the
-  three corners and every supply and temperature pair, on commit 97a91e0, with the fifth delay
-  gate before phi1 and the wider test-mode switch. ``phases`` is the schematic alone.
+  three corners and every supply and temperature pair, on commit 97a91e0, with the fifth kit
+  delay gate before phi1 and the wider test-mode switch. It has not been run since.
 
 Block rows hold at each process corner at 1.14 and 1.26 V and at -40 and 85 C. Each cell is the
 worst of those four pairs. Where two values stand in one cell, the first is int1's and the
 second int2's.
 
-.. list-table:: Blocks, transistors (run R, and run P where a row says so)
+.. list-table:: Blocks, transistors (run R, and run X where a row says so)
    :header-rows: 1
    :widths: 40 14 10 12 12 12
 
@@ -238,32 +244,32 @@ second int2's.
      - 0.330
      - 0.314
      - 0.259
-   * - Clock phase non-overlap, DAC select included, schematic (run P)
+   * - Clock phase non-overlap, DAC select included, schematic (run X)
      - at least 1
      - ns
-     - 1.38
-     - 1.54
-     - 1.22
-   * - Test-mode settling to 0.01 % in int1's sampling capacitors (run P)
+     - 1.43
+     - 1.67
+     - 1.16
+   * - Test-mode settling to 0.01 % in int1's sampling capacitors (run X)
      - at most 20
      - ns
-     - 13.4
-     - 19.2
-     - 9.56
-   * - Largest departure of an adjacent-code trim step from one step
+     - 13.6
+     - 19.4
+     - 9.55
+   * - Largest departure of an adjacent-code trim step from one step (run X)
      - at most 0.5
      - steps
-     - 0.206
-     - 0.206
+     - 0.208
+     - 0.185
      - 0.234
-   * - Trim-bit weight error against 2^k steps, worst bit
+   * - Trim-bit weight error against 2^k steps, worst bit (run X)
      - at most 0.5
      - steps
-     - 1.725 (open)
-     - 1.460 (open)
-     - 2.062 (open)
+     - 1.729 (open)
+     - 1.436 (open)
+     - 2.065 (open)
 
-.. list-table:: Modulator on transistors, 160 cycles (run R)
+.. list-table:: Modulator on transistors, 160 cycles (run X)
    :header-rows: 1
    :widths: 40 14 10 12 12 12
 
@@ -276,29 +282,29 @@ second int2's.
    * - 12/16 - 4/16 difference after trim, error
      - -1 to 1
      - %
-     - -0.293 (code 15)
+     - -0.244 (code 15)
      - -0.147 (code 15)
-     - -0.293 (code 15)
+     - -0.391 (code 15)
    * - The same on three mismatch samples
      - -1 to 1
      - %
-     - -0.195, -0.195, -0.195 (codes 14, 14, 16)
+     - -0.195, -0.293, -0.195 (codes 14, 14, 16)
      -
      -
    * - 12/16 - 4/16 difference at mid-code
      - -4 to 3.75
      - %
-     - -0.537 (code 16)
+     - -0.586 (code 16)
      -
      -
    * - Power, supply and references
      - at most 4.5
      - mW
-     - 0.965
+     - 1.003
      -
      -
 
-.. list-table:: Model (runs R and S)
+.. list-table:: Model (runs X and S)
    :header-rows: 1
    :widths: 40 14 10 12 12 12
 
@@ -308,42 +314,42 @@ second int2's.
      - tt
      - ss_cold
      - ff_hot
-   * - Gain error after trim, worst of the four pairs (R; S gave the same)
+   * - Gain error after trim, worst of the four pairs (X; S gave the same)
      - -0.3 to 0.3
      - %
      - +0.078
      - +0.128
      - +0.283
-   * - The same on five mismatch samples at 1.2 V and 27 C (R)
+   * - The same on five mismatch samples at 1.2 V and 27 C (X)
      - -0.3 to 0.3
      - %
      - -0.069 to +0.243
      -
      -
-   * - Model minus transistors, 12/16 - 4/16 difference (R)
+   * - Model minus transistors, 12/16 - 4/16 difference (X)
      - -0.5 to 0.5
      - % of FS
-     - -0.049
-     - -0.049
-     - -0.195
-   * - The same on three mismatch samples (R)
+     - -0.098
+     - -0.147
+     - -0.098
+   * - The same on three mismatch samples (X)
      - -0.5 to 0.5
      - % of FS
-     - 0.000, -0.195, -0.195
+     - +0.049, -0.098, -0.635 (open)
      -
      -
-   * - Peak in-band SNDR, at -2.0, -2.0 and -1.5 dBFS (R)
+   * - Peak in-band SNDR (X)
      - at least 60
      - dB
-     - 57.09 (open)
-     - 56.88 (open)
-     - 56.77 (open)
-   * - Peak in-band SNDR, stretch (R)
+     - 57.13 (open)
+     - 56.73 (open)
+     - 56.80 (open)
+   * - Peak in-band SNDR, stretch (X)
      - at least 66
      - dB
-     - 57.09
-     - 56.88
-     - 56.77
+     - 57.13
+     - 56.73
+     - 56.80
    * - Peak in-band SNDR, int1 on its schematic (S)
      -
      - dB
@@ -361,12 +367,12 @@ Production trim at tt, side by side:
      - Gain error
      - Offset
      - Code
-   * - Model, 16 steps of 960 kept decisions at 1.2 V and 27 C (``model_trim`` at tt, run R)
+   * - Model, 16 steps of 960 kept decisions at 1.2 V and 27 C (``model_trim`` at tt, run X)
      - -0.605 %
      - +0.002 %
      - 14
-   * - Transistors, int1's two-polarity charge balance (``mod_trim`` at tt, run R)
-     - -0.296 %
+   * - Transistors, int1's two-polarity charge balance (``mod_trim`` at tt, run X)
+     - -0.308 %
      -
      - 15
    * - Transistors, 16 records of 160 cycles, 128 kept, bits sized to their weight (run L)
@@ -383,7 +389,7 @@ the ideal loop their fit misplaces the gain error by -0.44 to +0.65 % across the
 against 0.01 % with 960 kept decisions. The transistor ramp's records logged 275 minutes of wall time between them (two of
 its records ran again with the trapezoidal method), so it is run outside CI.
 
-.. list-table:: PWM generator (run R)
+.. list-table:: PWM generator (run X)
    :header-rows: 1
    :widths: 50 16 16 18
 
@@ -418,7 +424,7 @@ open list with their attempts in the design failures. The trimmed gain at ff_hot
 close to its limit, because the drawn step is 0.28 % and the model's own bit weights differ from
 the table's.
 
-The test-mode settling row is met with 0.8 ns to spare at ss_cold, 1.14 V, -40 C (run P). There
+The test-mode settling row is met with 0.57 ns to spare at ss_cold, 1.14 V, -40 C (run X). There
 int1's top-plate switches to vcmx are near their threshold, with vcmx at about 0.73 V, and vcmx
 dips about 90 mV each time phi1 closes the top plates. With the test-mode gates at 10u/20u and
 int1's top-plate switches S3P and S4P doubled in a copy of the extracted int1, a plain ngspice

@@ -102,12 +102,11 @@ First review
      - Each run must take 10 minutes or less on one thread. int1 stays under about 300 MIM
        devices.
      - int1 is drawn with 232 MIM devices since its trim array became unit elements (192
-       before), and its capacitance extraction took about 9 s with 192. A
-       record takes about 7 processor-minutes under gear (6.98 at tt and 7.18 at ss_cold on
-       commits 4b87c71 and 0e73e1b), and 9.4 to 14.6 when gear stops at a clock edge and the
-       record runs again. The whole CI run misses its 150 processor-minutes: 219.0 printed on
-       commit 165e05c, and about 180 to 210 estimated with KLU (``record-time`` and ``ci-time``
-       in the open items). ``.ci/run`` prints its wall and processor time.
+       before), and its capacitance extraction took about 9 s with 192. A record takes 6.69 to
+       7.39 processor-minutes under gear with KLU and, since the phase generator's delay gates
+       became inverter pairs, none stops and runs again (the whole sign-off on commit 159e0ab,
+       run X). The whole CI run misses its 150 processor-minutes: 198.1 printed in run X
+       (``ci-time`` in the open items). ``.ci/run`` prints its wall and processor time.
    * - R9
      - A trim code clipped at 0 or 31 passes silently with up to 0.34 % of gain error left.
      - moderate
@@ -314,9 +313,10 @@ revision takes up are listed with the run or test that covers them.
        p2d: first a fifth kit delay gate, then a ninth inverter pair once the delay gates gave
        way to inverter pairs for the simulator's sake (U6). The bench changes d 2 ns into phi1,
        as the latch does, and judges every gap with dacp and dacn both.
-     - ``phases`` at the three corners and four pairs (run P, ``signoff sim`` on commit
-       97a91e0, schematic): the worst gap is 1.216 ns at ff_hot, 1.26 V, -40 C (p1d falling to
-       p2 rising), the DAC-select gap there 1.228 ns.
+     - ``phases`` at the three corners and four pairs, schematic: with the fifth delay gate the
+       worst gap was 1.216 ns at ff_hot, 1.26 V, -40 C (p1d falling to p2 rising), the
+       DAC-select gap there 1.228 ns (``signoff sim`` on commit 97a91e0). With the inverter
+       pairs it is 1.162 ns at the same point in the whole sign-off on commit 739342d (run W).
    * - U4
      - ``pwm_switch`` loaded the switch with a bare 0.86 pF and judged the first entry into the
        band. With int1's real input path it read 22.42 ns against 20 at ss_cold, 1.14 V,
@@ -326,10 +326,12 @@ revision takes up are listed with the run or test that covers them.
        cell and the comparator, and judges the last exit from 100 uV around the value held
        when phi1 opens, after either DAC state and for both pwm edges. The test-mode gates are
        five times wider (NMOS 20u in 4 fingers, PMOS 40u in 8); twice as wide read 20.62 ns.
-     - ``pwm_switch`` at the three corners and four pairs (run P, ``signoff sim`` on commit
-       97a91e0, int1 extracted): the slowest is 19.215 ns at ss_cold, 1.14 V, -40 C (pwm
-       falling after d = 1), 13.38 ns at tt and 9.56 ns at ff_hot. The margin is thin; the
-       datasheet's results say where it goes.
+     - ``pwm_switch`` at the three corners and four pairs, int1 extracted: the slowest was
+       19.215 ns at ss_cold, 1.14 V, -40 C (pwm falling after d = 1) on commit 97a91e0. With
+       the last exit interpolated between time points and phi1 starting about 0.25 ns later
+       behind the inverter pairs, it is 19.43 ns there, 13.56 ns at tt and 9.55 ns at ff_hot in
+       run W (the whole sign-off on commit 739342d). The margin is thin; the datasheet's
+       results say where it goes.
    * - U5
      - The model's kT/C is 2kT (Cs + Cdac), where two sides and two phases give 4kT. The
        README described end dummies on the cascode rows and a two-row input pair, which the
@@ -348,10 +350,12 @@ revision takes up are listed with the run or test that covers them.
      - Each modulator and model bench logs the processor time of every ngspice child from its
        rusage, each block deck prints that of its own ngspice process, and the Makefile times
        the build steps. ``doc/run_time.py`` adds them up from a finished sign-off. KLU runs the
-       transient decks, and the README's table and both open items are in processor time.
-     - ``doc/run_time.py`` on the whole sign-off's build folder, whose sum is compared with what
-       ``.ci/run`` prints, and ``tests/test_run_time.py``. Single-bench runs estimate the whole at
-       about 180 to 210 processor-minutes against 150 (``ci-time``).
+       transient decks, and the README's table and the open item are in processor time.
+     - ``doc/run_time.py`` on the build folder of the whole sign-off on commit 159e0ab (run X):
+       197.4 processor-minutes, against 198.1 printed by ``.ci/run``, and
+       ``tests/test_run_time.py``. The budget of 150 is missed (``ci-time``). The phase
+       generator's inverter pairs ended the gear stops, so no record runs twice, and every
+       record took 6.69 to 7.39 processor-minutes in that run.
    * - U7
      - ``bench.py``, ``model.py`` and ``params.py`` imported each other in a circle, the model
        taking the record's length and duties from the bench, and the product model carried a

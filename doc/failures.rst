@@ -654,11 +654,18 @@ Sign-off cost in processor time (review finding U6)
        ss_cold with the drawn int1": 18 % more processor time on a record that gear runs
        through, and one record still stopped. Not kept (see that entry).
 
-   From these runs the whole sign-off is estimated at about 180 to 210 processor-minutes (the
-   run-time table of the README), still above the budget of 150, so ``ci-time`` stays on the
-   open list. The 14 modulator records and their reruns are about 130 of it. The phase
-   generator, whose delay cells switch in every cycle and hold the stops below, is the next
-   place to look.
+   From these runs the whole sign-off was estimated at about 180 to 210 processor-minutes, still
+   above the budget of 150. The 14 modulator records and their reruns were about 130 of it.
+
+   13. The phase generator's kit delay gates replaced by inverter pairs (phases, Gear stopped
+       on the delay gates), which ends the trapezoidal reruns. In the whole sign-off on commit
+       159e0ab (run X) no record, probe or balance stopped, each record took 6.69 to 7.39
+       processor-minutes, and ``.ci/run`` printed 198.1 processor-minutes in 27 minutes 36
+       seconds on 8 cores. ``doc/run_time.py`` on that build sums 197.4: ``mod_trim`` 96.3,
+       ``pwm_switch`` 30.0 (12 points on int1's real input path, where the earlier bench cost
+       about 1.7 at 3 points), ``mod_typ`` 14.1 and ``trim_bits`` 12.5. ``ci-time`` stays on the
+       open list with this figure. The next place to look is the records themselves: each
+       ``mod_trim`` run simulates two 160-cycle records on transistors.
 
 Timestep too small after a clock edge
    Records and charge-balance runs stopped with "Timestep too small ... trouble with node vdd"

@@ -61,6 +61,15 @@ that netlist.
 The block rows hold at each process corner at 1.14 and 1.26 V and at -40 and 85 C. Each cell
 below is the worst of those four supply and temperature pairs. The runs are:
 
+- **X**: the whole sign-off, `.ci/run` on a clean clone of commit 159e0ab with an empty HOME,
+  with the phase generator's inverter pairs, the wider test-mode switch and the benches of
+  `phases` and `pwm_switch` on the real path. It simulates int1 from its drawn layout and every
+  other cell from the schematic, and the model with parameters from runs of the same netlists.
+  Both configurations ended `SIGNOFF OPEN`, with only rows of the open list failing (`sndr`,
+  `trim_weights`, `model_agreement_mismatch` on sample 3, and `int1_settle` in int1's own
+  configuration). No record, probe or balance stopped under gear. Run W, the same on commit
+  739342d before the planted bias faults were taken again on the redrawn schematic, read every
+  row the same.
 - **R**: the whole sign-off, `.ci/run` on a clean clone of commit f9e6343 with an empty HOME.
   It simulates int1 from its drawn layout (capacitance extraction with parallel devices merged)
   and every other cell from the schematic, and the model with parameters from runs of the same
@@ -76,9 +85,11 @@ below is the worst of those four supply and temperature pairs. The runs are:
 - **L**: `make trim-transistors` at tt on commit d427b89, with the trim bits sized to their
   weight. It has not been run since.
 - **P**: `signoff sim signoff/northpulse.toml phases` and the same for `pwm_switch`, at the
-  three corners and every supply and temperature pair, on commit 97a91e0, with the fifth delay
-  gate before phi1 and the wider test-mode switch. `phases` is the schematic alone, and
-  `pwm_switch` simulates int1 from its drawn layout and the other cells from their schematics.
+  three corners and every supply and temperature pair, on commit 97a91e0, with the fifth kit
+  delay gate before phi1 and the wider test-mode switch. It has not been run since.
+
+The block rows of int1, int2, the comparator and the bias cell read the same worst values per
+corner in run X as in run R, to the digits shown, and are given from run R.
 
 | Figure | Limit | Unit | View, run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -91,24 +102,24 @@ below is the worst of those four supply and temperature pairs. The runs are:
 | Common-mode phase margin, both phases | at least 45 | deg | int1 extracted, R | 107.0 | 101.8 | 113.0 |
 | Comparator resolves 1 mV | at most 3 | ns | schematic, R | 0.868 | 1.18 | 0.694 |
 | Bias start-up, slowest case | at most 5 | us | schematic, R | 0.330 | 0.314 | 0.259 |
-| Clock phase non-overlap, DAC select included | at least 1 | ns | schematic, P | 1.38 | 1.54 | 1.22 |
-| Test-mode settling to 0.01 % in int1's sampling capacitors | at most 20 | ns | int1 extracted, P | 13.38 | 19.21 | 9.56 |
-| Largest departure of an adjacent-code trim step from one step (`trim_steps`) | at most 0.5 | steps | int1 extracted, R | 0.206 | 0.206 | 0.234 |
-| Trim-bit weight error against 2^k steps, worst bit (`trim_weights`) | at most 0.5 | steps | int1 extracted, R | 1.725 (open) | 1.460 (open) | 2.062 (open) |
-| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | int1 extracted, R | -0.293 (code 15) | -0.147 (code 15) | -0.293 (code 15) |
-| The same on three mismatch samples (`main_trimmed_mismatch`) | -1 to 1 | % | int1 extracted, R | -0.195 (code 14), -0.195 (code 14), -0.195 (code 16) | | |
-| 12/16 - 4/16 difference at mid-code (`main_typical`) | -4 to 3.75 | % | int1 extracted, R | -0.537 (code 16) | | |
-| Power, supply and references | at most 4.5 | mW | int1 extracted, R | 0.965 | | |
-| Gain error after the production trim at 1.2 V and 27 C, held (`trimmed_gain`) | -0.3 to 0.3 | % | model, R | +0.078 (code 14) | +0.128 (code 14) | +0.283 (code 13) |
-| The same on five mismatch samples (`trimmed_gain_mismatch`) | -0.3 to 0.3 | % | model, R | -0.069 to +0.243 | | |
-| Model minus transistors, 12/16 - 4/16 difference (`model_agreement`) | -0.5 to 0.5 | % of FS | model and extracted, R | -0.049 | -0.049 | -0.195 |
-| The same on three mismatch samples (`model_agreement_mismatch`) | -0.5 to 0.5 | % of FS | model and extracted, R | 0.000, -0.195, -0.195 | | |
-| Peak in-band SNDR (`sndr`) | at least 60 | dB | model, R | 57.09 (open) | 56.88 (open) | 56.77 (open) |
-| Peak in-band SNDR, stretch (`sndr_stretch`) | at least 66 | dB | model, R | 57.09 | 56.88 | 56.77 |
-| pwm_gen against its reference model (`pwm_bench`) | at most 0 | failures | RTL, R | 0 | | |
-| pwm_gen from reset (`pwm_reset`) | at most 0 | unknown outputs | RTL, R | 0 | | |
-| pwm_gen's worst slack, slow and fast corners, 5 % derate (`pwm_slack`) | at least 0 | ns | routed, R | 0.135 | | |
-| pwm_gen's violations after routing (`pwm_route`) | at most 0 | | routed, R | 0 | | |
+| Clock phase non-overlap, DAC select included | at least 1 | ns | schematic, X | 1.43 | 1.67 | 1.16 |
+| Test-mode settling to 0.01 % in int1's sampling capacitors | at most 20 | ns | int1 extracted, X | 13.56 | 19.43 | 9.55 |
+| Largest departure of an adjacent-code trim step from one step (`trim_steps`) | at most 0.5 | steps | int1 extracted, X | 0.208 | 0.185 | 0.234 |
+| Trim-bit weight error against 2^k steps, worst bit (`trim_weights`) | at most 0.5 | steps | int1 extracted, X | 1.729 (open) | 1.436 (open) | 2.065 (open) |
+| 12/16 - 4/16 difference after trim, error (`main_trimmed`) | -1 to 1 | % | int1 extracted, X | -0.244 (code 15) | -0.147 (code 15) | -0.391 (code 15) |
+| The same on three mismatch samples (`main_trimmed_mismatch`) | -1 to 1 | % | int1 extracted, X | -0.195 (code 14), -0.293 (code 14), -0.195 (code 16) | | |
+| 12/16 - 4/16 difference at mid-code (`main_typical`) | -4 to 3.75 | % | int1 extracted, X | -0.586 (code 16) | | |
+| Power, supply and references | at most 4.5 | mW | int1 extracted, X | 1.003 | | |
+| Gain error after the production trim at 1.2 V and 27 C, held (`trimmed_gain`) | -0.3 to 0.3 | % | model, X | +0.078 (code 14) | +0.128 (code 14) | +0.283 (code 13) |
+| The same on five mismatch samples (`trimmed_gain_mismatch`) | -0.3 to 0.3 | % | model, X | -0.069 to +0.243 | | |
+| Model minus transistors, 12/16 - 4/16 difference (`model_agreement`) | -0.5 to 0.5 | % of FS | model and extracted, X | -0.098 | -0.147 | -0.098 |
+| The same on three mismatch samples (`model_agreement_mismatch`) | -0.5 to 0.5 | % of FS | model and extracted, X | +0.049, -0.098, -0.635 (open) | | |
+| Peak in-band SNDR (`sndr`) | at least 60 | dB | model, X | 57.13 (open) | 56.73 (open) | 56.80 (open) |
+| Peak in-band SNDR, stretch (`sndr_stretch`) | at least 66 | dB | model, X | 57.13 | 56.73 | 56.80 |
+| pwm_gen against its reference model (`pwm_bench`) | at most 0 | failures | RTL, X | 0 | | |
+| pwm_gen from reset (`pwm_reset`) | at most 0 | unknown outputs | RTL, X | 0 | | |
+| pwm_gen's worst slack, slow and fast corners, 5 % derate (`pwm_slack`) | at least 0 | ns | routed, X | 0.135 | | |
+| pwm_gen's violations after routing (`pwm_route`) | at most 0 | | routed, X | 0 | | |
 
 The modulator rows are on transistors over 160 cycles, with the PWM generator co-simulated.
 int1's drawn threshold shift was the same in the four decks of every mismatch sample, the
@@ -118,7 +129,12 @@ decision taken within a millivolt of the comparator's threshold can move it by 1
 the transistors read +0.879 % in run Q, where int2's top-plate and DAC-plate switches to vcm
 were near threshold and int2 transferred 11 % less than its capacitors, and -0.147 % in run R
 with those switches four times wider, against -0.195 % on the model (design failures, Model).
-The model now agrees within 0.2 % at every corner and sample.
+In run X the model agrees within 0.15 % at every corner and on two of the three mismatch
+samples. On sample 3 at tt the transistors read -0.195 % and the model -0.830 % (agreement
+-0.635 %), while the state-corrected figures agree within 0.16 %. The model carries no offset
+for int1, whose probe gives -1.2 mV on that sample, and that accounts for only part of it. The
+row is on the open list with its analysis in the design failures (Model and transistors apart
+on mismatch sample 3 at tt).
 
 The production trim on the model picks its code from the drawn code table. int1's gain at
 mid-code is about 0.5 % low with the unit-element array (in run R, -0.60 % on the model at tt,
@@ -139,8 +155,9 @@ int1's A0 at +-0.5 V: 51.65 dB extracted at ff_hot, 85 C, 1.14 V, against 53, be
 output stack has about 0.32 V for its two devices there and carries 10 % more current. It is on
 the open list as `int1-margins`.
 
-The extracted int1 passes DRC with no violation and LVS with 174 devices and 70 nets matched
-(run R). The four planted faults are caught in the same run: the layout fault, trim bit 1
+The extracted int1 passes DRC with no violation, and LVS matches 147 devices and 27 ports
+(run X). The four planted faults are caught in run X, the two bias
+faults written against the bias schematic as it is drawn with wires: the layout fault, trim bit 1
 wired to bit 2's plate track, by LVS; the bias start-up device that cannot pull by
 `bias_startup` (8 of the 12 combinations outside the limit); int1's bias mirror entered with
 m=20 in place of m=2, which moves the model's gain after trim to -1.61 to +3.37 % (5 of 12
@@ -208,49 +225,56 @@ patched copy of the same commit.
 
 The budget is 150 processor-minutes for the whole `.ci/run`, which prints its wall time and
 its processor time (user and system time of the script and of every child it waited for) when
-it ends. Run R printed 29 minutes 56 seconds and 215.4 processor-minutes on a machine with 8
-cores, and run T, the same on commit 165e05c, 30 minutes 25 seconds and 219.0. Every bench now
-logs the processor time of its ngspice runs from their rusage, and `doc/run_time.py` adds them
-up from a finished sign-off, bench by bench, with the build steps that the Makefile times:
+it ends. Run X printed 27 minutes 36 seconds and 198.1 processor-minutes on a machine with 8
+cores. Every bench logs the processor time of its ngspice runs from their rusage, and
+`doc/run_time.py` adds them up from a finished sign-off, bench by bench, with the build steps
+that the Makefile times:
 
     python3 doc/run_time.py build
 
 The script fails on any log without its figure. Its `--unmeasured BENCH` lists a bench as not
 measured and names it beside the sum; every deck prints its processor time now, so a whole
-sign-off needs none.
+sign-off needs none. The table below is its output on the build folder of run X (commit
+159e0ab). Its sum, 197.4 processor-minutes, lies 0.4 % below what `.ci/run` printed. DRC, LVS
+and extraction run on one thread each, so their wall time stands for their processor time.
 
-The table below was measured bench by bench with `signoff sim` at one corner or point on a
-machine shared with other simulations, where processor time varies by up to about 15 % from
-run to run. Run P is commit d08e5aa, before KLU, and run K is the simulation code of commit 4b87c71, with
-KLU on the transient decks (0e73e1b for `mod_trim` at ss_cold and `model_trim`, which lacks
-only the settling deck's KLU). The totals multiply each figure by the runs of a whole sign-off,
-so they are an estimate, not a measurement of the whole. All figures are from the extracted
-int1 with every other cell from the schematic.
-
-| Bench | Runs in a whole sign-off | Processor-minutes a run (run, corner) | Estimate for the whole, processor-minutes |
+| Part | Runs | Processor-minutes a run | Processor-minutes |
 |---|---|---|---|
-| `mod_typ` | 1 | 17.94 (P, tt), 17.58 (K, tt), each with one record run twice | 17.6 |
-| `mod_trim` | 6: 3 corners and 3 mismatch samples | 23.51, 19.11 and 18.69 (K, tt, ss_cold and ff_hot, each with one record run twice) | 110 to 130 |
-| `trim_bits` | 3 | 6.20 (K, tt, the balance run twice), 4.98 (K, ss_cold) | 16 |
-| `int1_settle` | 24: 12 in each configuration | 0.50 (P, tt, -40 C, 1.14 V), 0.40 and 0.49 (K, the same and ss_cold, 85 C, 1.14 V) | 11 |
-| `model_sndr` | 3 | 2.51 (P, ss_cold), 2.2 to 2.8 (K, from its parts in `mod_trim` at the three corners) | 7 |
-| `model_trim` | 17: 12 points and 5 mismatch samples | 0.33 (K, tt, -40 C, 1.14 V), one deck of two at the trim condition | 5 |
-| `loop_stability` | 12 | 0.35 (P, tt, -40 C, 1.14 V) | 4.2 |
-| `comparator` | 12 | 0.16 (P, tt, -40 C, 1.14 V) | 1.9 |
-| `ota_gain`, `bias_startup` | 12 each | 0.10 each (P, tt) | 2.4 |
-| `phases`, `pwm_switch` | 3 each | 0.46 and 0.11 (P, tt, the deck timed alone) | 1.7 |
-| `pwm_flow`, `pwm_bench`, `pwm_reset` | 1 each | 1.13, 0.002 and 0.001 (K) | 1.1 |
-| Planted faults | `bias_startup` and `model_trim` at 12 points each, `pwm_reset`, LVS | as their benches | 5.2 |
-| Tests, netlists, Verilator build, DRC, LVS, extraction | 1 each | 0.20, 0.01 and 0.18 (K), and 0.28 for DRC, LVS and extraction together in wall time (the int1 configuration's report in the main checkout) | 0.7 |
-| Sum | | | about 180 to 210 |
+| build: Verilator build | 1 | 0.13 | 0.1 |
+| build: netlists | 6 | 0.00 | 0.0 |
+| build: tests | 1 | 0.22 | 0.2 |
+| int1: int1_settle | 12 | 0.46 to 0.67 | 6.1 |
+| int1: fault trim_bit_crossed, lvs (wall) | 1 | 0.13 | 0.1 |
+| int1: drc (wall) | 1 | 0.24 | 0.2 |
+| int1: lvs (wall) | 1 | 0.06 | 0.1 |
+| int1: pex (wall) | 1 | 0.05 | 0.1 |
+| northpulse: bias_startup | 12 | 0.06 to 0.08 | 0.8 |
+| northpulse: comparator | 12 | 0.16 to 0.21 | 2.2 |
+| northpulse: int1_settle | 12 | 0.47 to 0.65 | 6.2 |
+| northpulse: loop_stability | 12 | 0.27 to 0.90 | 5.2 |
+| northpulse: mod_trim | 6 | 15.66 to 17.19 | 96.3 |
+| northpulse: mod_typ | 1 | 14.07 | 14.1 |
+| northpulse: model_sndr | 3 | 2.15 to 2.34 | 6.7 |
+| northpulse: model_trim | 17 | 0.14 to 0.42 | 5.0 |
+| northpulse: ota_gain | 12 | 0.10 to 0.14 | 1.5 |
+| northpulse: phases | 12 | 0.36 to 0.42 | 4.7 |
+| northpulse: pwm_bench | 1 | 0.00 | 0.0 |
+| northpulse: pwm_flow | 1 | 0.75 | 0.8 |
+| northpulse: pwm_reset | 1 | 0.00 | 0.0 |
+| northpulse: pwm_switch | 12 | 2.16 to 2.89 | 30.0 |
+| northpulse: trim_bits | 3 | 3.92 to 4.48 | 12.5 |
+| northpulse: fault int1_mirror_tenfold (model_trim) | 12 | 0.24 to 0.40 | 3.8 |
+| northpulse: fault pwm_count_not_reset (pwm_reset) | 1 | 0.00 | 0.0 |
+| northpulse: fault startup_cannot_pull (bias_startup) | 12 | 0.06 to 0.10 | 0.9 |
+| Sum | | | 197.4 |
 
-The 14 modulator records cost most, about 6.5 to 7 processor-minutes each under gear (6.98 at
-tt, 7.18 at ss_cold and 6.51 at ff_hot in run K). Gear stopped at a clock edge in four of the
-eight records of run K and in one of its two balances, and each such run went again with the
-trapezoidal method, which adds the minutes of the first attempt (0.9 to 5.7) and 0.3 to 2.4 more
-than gear's record. The estimate of about 180 to 210 misses the budget of 150, and a 2-core
-machine would need about an hour and three quarters. Both budgets stay on the open list
-(`record-time`, `ci-time`), and the design failures hold the attempts.
+The 14 modulator records cost most: 6.69 to 7.39 processor-minutes each under gear with KLU,
+with no rerun, since the phase generator's delay gates gave way to inverter pairs. Each
+`mod_trim` run is two records, the model's probe and amplifier runs (about 2 processor-minutes)
+and its model records. `pwm_switch`, now on int1's real input path at 12 points, is the second
+largest item. The sum misses the budget of 150, and a 2-core machine would need about an hour
+and forty minutes of wall time. The budget stays on the open list (`ci-time`), and the design
+failures hold the attempts.
 
 ## Running it
 
@@ -361,10 +385,10 @@ benches, the model and its parameter runs import.
 | `phases` | the phase generator with its switch loads, d changing in phi1 as the latch does: every gap between one phase's or DAC select's opening and the other phase's closing, and the DAC select opening after the top plates |
 | `pwm_switch` | the test switch driving int1 on the real phases, with its vcmx divider, int2, the bias and the comparator, at trim code 16: after eight warm-up cycles, a pwm edge each way after either DAC state, each judged by the last exit of the voltage across both sampling capacitors from 100 uV around the value held when phi1 opens |
 | `mod_typ` | 160 cycles at duty 12/16 and 4/16, trim code 16 |
-| `mod_trim` | 6: 3 corners and 3 mismatch samples | 23.51, 19.11 and 18.69 (K, tt, ss_cold and ff_hot, each with one record run twice) | 110 to 130 |
+| `mod_trim` | the model's parameter runs with int1's charge-balance probe, the production code from the drawn code table, the 12/16 and 4/16 records at that code, and the model's record pair at the same code |
 | `model_trim` | the production trim on the model with parameters from runs at 1.2 V and 27 C, then the gain error at the held supply and temperature with parameters from runs there |
-| `model_sndr` | 3 | 2.51 (P, ss_cold), 2.2 to 2.8 (K, from its parts in `mod_trim` at the three corners) | 7 |
-| `trim_bits` | 3 | 6.20 (K, tt, the balance run twice), 4.98 (K, ss_cold) | 16 |
+| `model_sndr` | the model with this corner's parameters, trimmed as in production, swept from -12 to 0 dBFS in 0.5 dB steps; the peak in-band SNDR |
+| `trim_bits` | int1's charge balance at codes 0, 1, 2, 4, 8, 16 and 31 with 4-cycle ramps: each bit's weight and the 31 adjacent-code steps |
 | `comparator_offset`, `int1_balance`, `trim_offset`, `mod_swing`, `trim_ramp` | outside CI: comparator offset by bisection, int1's gain error and offset, the code with 3 mV on one of int1's input gates, a duty-9/16 record with x1's peak, and the production ramp on transistors (16 records of 160 cycles, one a duty) fed to the fitter |
 
 The block benches load each block with its next stage and drive it through 20 to 100 ohm with
