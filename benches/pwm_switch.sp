@@ -56,7 +56,7 @@ xcomparator vdd 0 x2p x2n strobe rst q qb comparator
 .save v(pwm) v(p1) v(vdd) v(xint1.bp) v(xint1.tp) v(xint1.bn) v(xint1.tn)
 * KLU in place of Sparse, for the extracted int1's many nodes; the deck runs no .noise
 .options klu
-* The last exit is read from the time points, so the step is held to 0.1 ns
+* Hold the step to 0.1 ns: 0.5 and 1 ns moved the reading by 0.3 to 0.6 ns at tt
 .tran 0.1n 728n 0 0.1n
 
 .control

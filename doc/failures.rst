@@ -93,6 +93,19 @@ Gear stopped on the delay gates
    ff_hot, 1.26 V, -40 C (was 1.216 ns), and phi1 starts about 0.25 ns later at ss, 1.14 V,
    so the test-mode settling there reads 19.43 ns (was 19.24 ns).
 
+Planted faults
+--------------
+
+Bias faults that no longer applied
+   The whole sign-off on commit 5247f77 stopped its fault check with "1 out of 1 hunk FAILED"
+   for both bias faults, because their patches were written against the bias schematic before
+   it was drawn with wires. They were written again, and the first rewrite of the start-up
+   fault renamed the label on MS3's drain wire, which on the wired schematic also names the
+   PMOS gate net, so the patched netlist had no node np and ``bias_startup`` stopped with an
+   .ic syntax error (run W). The patch now cuts MS3's drain wire short of the np net and labels
+   it nb. The patched netlist differs from the design's in MS3's drain alone, and
+   ``bias_startup`` reads 1000 us at tt, -40 C, 1.14 V on it. Run X catches all four faults.
+
 pwm_switch
 ----------
 
@@ -132,6 +145,8 @@ Last exit read from the time points
    read 12.84 and 13.12 ns, so the waveform itself needs the 0.1 ns step, and they saved only
    15 % of the processor time. KLU in place of Sparse saved 11 % at tt (121 against 136
    processor-seconds a run on average over the four points).
+   ``int1_settle`` still takes the last time point outside its band, so it reads early by up to
+   its 0.1 ns step, against a margin of 2.86 ns in run X. It has not been changed or rerun.
 
 comparator
 ----------
