@@ -226,7 +226,9 @@ patched copy of the same commit.
 The budget is 150 processor-minutes for the whole `.ci/run`, which prints its wall time and
 its processor time (user and system time of the script and of every child it waited for) when
 it ends. Run X printed 27 minutes 36 seconds and 198.1 processor-minutes on a machine with 8
-cores. Every bench logs the processor time of its ngspice runs from their rusage, and
+cores, and the same on commit f4a8174, with every figure the same, 29 minutes 44 seconds and
+209.7 (208.9 summed by the script below), so processor time varies by about 6 % from run to run
+on this machine. Every bench logs the processor time of its ngspice runs from their rusage, and
 `doc/run_time.py` adds them up from a finished sign-off, bench by bench, with the build steps
 that the Makefile times:
 
